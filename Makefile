@@ -1,0 +1,61 @@
+# ==============================================================================
+# Makefile    build and sign-off of bhaws designs
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TOOL     := lib/bhaws/bhaws.tcl lib/bhaws/pkgIndex.tcl $(wildcard lib/bhaws/*.tcl)
+PARAMS   := design/ifamp/ifamp_params.tcl
+
+.PHONY: all check test signoff views clean
+
+all: build/ifamp/ifamp.spice build/layout/ifamp.gds
+
+# ------------------------------------------------------------------------------
+# schematic and netlist
+# ------------------------------------------------------------------------------
+
+build/ifamp/ifamp.sch build/ifamp/ifamp.sym: $(PARAMS) $(TOOL)
+	bin/bhaws schematic $(PARAMS) -o build/ifamp
+
+# xschem fails without a settings folder in HOME, and clashes between runs
+# started in one second unless undo is kept in memory.
+build/ifamp/ifamp.spice: build/ifamp/ifamp.sch
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/ifamp -N ifamp.spice build/ifamp/ifamp.sch
+	grep -q '^\.subckt ifamp IN OUT VDD VSS' $@
+
+# ------------------------------------------------------------------------------
+# layout and abstract
+# ------------------------------------------------------------------------------
+
+build/layout/ifamp.gds build/lef/ifamp.lef: layout/ifamp.tcl $(PARAMS)
+	mkdir -p build/layout build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ifamp.tcl > build/layout/ifamp.log 2>&1 \
+	    || { tail -n 30 build/layout/ifamp.log; exit 1; }
+	test -s build/layout/ifamp.gds && test -s build/lef/ifamp.lef
+
+# ------------------------------------------------------------------------------
+# committed views
+# ------------------------------------------------------------------------------
+
+views: build/ifamp/ifamp.sch build/ifamp/ifamp.sym
+	cp build/ifamp/ifamp.sch build/ifamp/ifamp.sym design/ifamp/
+
+# ------------------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------------------
+
+check: test signoff
+
+test: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/ifamp.toml
+
+clean:
+	rm -rf build runs

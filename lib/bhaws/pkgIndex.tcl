@@ -1,0 +1,10 @@
+# ==============================================================================
+# pkgIndex.tcl    package index of bhaws
+# ==============================================================================
+
+package ifneeded bhaws 0.1 [list apply {{folder} {
+    foreach part {fbcascode schematic} {
+        source [file join $folder $part.tcl]
+    }
+    source [file join $folder bhaws.tcl]
+}} $dir]
