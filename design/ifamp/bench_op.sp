@@ -1,6 +1,6 @@
 * ifamp op bench
 * ==============================================================================
-* bench_op.sp    supply current at the quiescent point
+* bench_op.sp    supply current, levels and driver offset shift
 * ==============================================================================
 
 * Run by hand from this folder after make; signoff replaces the models,
@@ -34,5 +34,6 @@ ccomp   out    0      30f
 set num_threads=1
 .include ../../lib/bhaws/measure/quiescent.sp
 .include ../../lib/bhaws/measure/op.sp
+.include ../../lib/bhaws/measure/shift.sp
 .endc
 .end

@@ -1,0 +1,50 @@
+<!-- ===========================================================================
+     README.md    bhaws, the project's front page
+     =========================================================================== -->
+
+# bhaws
+
+## 1. What it is
+
+bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband front ends on SKY130 from gm/ID tables and hand equations, writes xschem schematics and ngspice benches, and proves its blocks in sign-off. It is used from tclsh, from the xschem console and from Magic. The first block is `ifamp`, an inductorless DC-coupled resistive-feedback cascode amplifier.
+
+## 2. Commands
+
+The project is built and checked with two commands, run from its root.
+
+| Command | What it does |
+|---|---|
+| `make` | writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
+| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/ifamp.toml` |
+
+`make views` copies the written schematic and symbol into `design/ifamp/`, where they are committed. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands.
+
+## 3. Required tools
+
+The tools below must be on the PATH. `.ci/run` installs the Debian packages and expects the rest as installed on the build machine.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification rows over corners and mismatch |
+| tclsh 8.6 with tcllib | the tool and its tests |
+| ngspice | benches and tests |
+| xschem | netlist of the schematic |
+| Magic, with the sky130A kit under `PDK_ROOT` | layout and LEF |
+| netgen, KLayout | used by `signoff` for LVS and DRC |
+
+Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, each with its reason; such a block is not signed off.
+
+## 4. Layout of the repository
+
+The folders are listed below.
+
+| Path | Contents |
+|---|---|
+| `bin/bhaws` | shell entry |
+| `lib/bhaws/` | the package; `measure/` holds the ngspice measurement code that every bench includes |
+| `design/ifamp/` | parameter file, written schematic and symbol, benches |
+| `layout/` | Magic script of the layout |
+| `signoff/` | sign-off configuration, copies of the locked limits, open items |
+| `doc/` | datasheets and the design review table |
+| `tests/` | tcltest suite; `cases/` holds its own inputs |
+| `build/`, `runs/` | built files and run folders, never committed |
