@@ -16,9 +16,16 @@ let f3db_mhz = edge_hz/1e6
 print f3db_mhz
 
 * peaking, never negative
+* The sweep's last point lands a hair above 5 GHz (by 4.6e-5 Hz in
+* ngspice 45), so max with to=5e9 leaves it out; find takes the end, as
+* for S11.
 let rise_db = transfer_db - gain_db
 meas ac rise_max_db max rise_db from=10e6 to=5e9
+meas ac rise_end_db find rise_db at=5e9
 let peaking_db = rise_max_db
+if rise_end_db > peaking_db
+  let peaking_db = rise_end_db
+end
 if peaking_db < 0
   let peaking_db = 0
 end
