@@ -42,7 +42,7 @@ proc deck_text {file {parameter ""} {value ""}} {
 
 proc network {name offset} {
     return [::bhaws::ngspice::run [file join $::runs $name] \
-        [deck_text [file join $::cases levels_network.sp] offset $offset] {vds2_v vsd_mp_v out_shift_v_per_v}]
+        [deck_text [file join $::cases levels_network.sp] offset $offset] {vds1_v vds2_v vsd_mp_v out_shift_v_per_v}]
 }
 
 proc near {value expected tolerance} {
@@ -63,7 +63,7 @@ set input_share [expr {1200.0 / 1250.0}]
 proc expected_levels {offset} {
     set in  [expr {$::rest_in + $offset * $::input_share}]
     set out [expr {5.32 - 6.0 * $in}]
-    return [list [expr {$out - 0.5 * $in}] [expr {1.8 - $out}]]
+    return [list [expr {0.5 * $in}] [expr {$out - 0.5 * $in}] [expr {1.8 - $out}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -80,15 +80,15 @@ test levels-1.1 {shift of an inverting block is negative and A*Rin/(Rin+Rs)} -bo
 
 test levels-2.1 {driver high lowers OUT: cascode headroom shrinks} -body {
     set figures [network high 0.05]
-    lassign [expected_levels 0.05] vds2 vsd
-    list [near [dict get $figures vds2_v] $vds2 1e-4] [near [dict get $figures vsd_mp_v] $vsd 1e-4]
-} -result {ok ok}
+    lassign [expected_levels 0.05] vds1 vds2 vsd
+    list [near [dict get $figures vds1_v] $vds1 1e-4] [near [dict get $figures vds2_v] $vds2 1e-4] [near [dict get $figures vsd_mp_v] $vsd 1e-4]
+} -result {ok ok ok}
 
 test levels-2.2 {driver low raises OUT: load headroom shrinks} -body {
     set figures [network low -0.05]
-    lassign [expected_levels -0.05] vds2 vsd
-    list [near [dict get $figures vds2_v] $vds2 1e-4] [near [dict get $figures vsd_mp_v] $vsd 1e-4]
-} -result {ok ok}
+    lassign [expected_levels -0.05] vds1 vds2 vsd
+    list [near [dict get $figures vds1_v] $vds1 1e-4] [near [dict get $figures vds2_v] $vds2 1e-4] [near [dict get $figures vsd_mp_v] $vsd 1e-4]
+} -result {ok ok ok}
 
 # ------------------------------------------------------------------------------
 # shift on the amplifier against its ac transfer
@@ -115,7 +115,7 @@ test levels-3.1 {amplifier shift matches the transfer at 1 kHz} -body {
 
 test levels-4.1 {a block with no inner node X fails} -body {
     set deck [string map {{ex      x        vss} {ex      y        vss}} [deck_text [file join $cases levels_network.sp]]]
-    ::bhaws::ngspice::run [file join $runs no_node] $deck {vds2_v vsd_mp_v out_shift_v_per_v}
+    ::bhaws::ngspice::run [file join $runs no_node] $deck {vds1_v vds2_v vsd_mp_v out_shift_v_per_v}
 } -returnCodes error -match glob -result *
 
 test levels-4.2 {a source named otherwise fails the quiescent step} -body {

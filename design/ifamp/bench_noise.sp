@@ -8,6 +8,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/ifamp/ifamp.spice
 .param vdd=1.8
+.param offset=0
 
 * ------------------------------------------------------------------------------
 * circuit
@@ -17,8 +18,10 @@ xdut    in     out    vdd    vss    ifamp
 vdd     vdd    0      {vdd}
 vss     vss    0      0
 
-* source, 50 ohm, with a probe of the input current
-vs      src    0      dc 0 ac 1
+* source, 50 ohm, with a probe of the input current; a driver offset
+* from the quiescent input is added by {offset}
+vs      base   0      dc 0 ac 1
+voffset src    base   {offset}
 rs      src    sense  50
 vsense  sense  in     0
 

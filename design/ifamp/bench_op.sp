@@ -1,6 +1,6 @@
 * ifamp op bench
 * ==============================================================================
-* bench_op.sp    supply current, levels and driver offset shift
+* bench_op.sp    supply current, levels, headroom and offset shift
 * ==============================================================================
 
 * Run by hand from this folder after make; signoff replaces the models,
@@ -8,6 +8,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/ifamp/ifamp.spice
 .param vdd=1.8
+.param offset=0
 
 * ------------------------------------------------------------------------------
 * circuit
@@ -17,8 +18,10 @@ xdut    in     out    vdd    vss    ifamp
 vdd     vdd    0      {vdd}
 vss     vss    0      0
 
-* source, 50 ohm, with a probe of the input current
-vs      src    0      dc 0 ac 1
+* source, 50 ohm, with a probe of the input current; a driver offset
+* from the quiescent input is added by {offset}
+vs      base   0      dc 0 ac 1
+voffset src    base   {offset}
 rs      src    sense  50
 vsense  sense  in     0
 
@@ -34,6 +37,7 @@ ccomp   out    0      30f
 set num_threads=1
 .include ../../lib/bhaws/measure/quiescent.sp
 .include ../../lib/bhaws/measure/op.sp
+.include ../../lib/bhaws/measure/window.sp
 .include ../../lib/bhaws/measure/shift.sp
 .endc
 .end

@@ -1,5 +1,5 @@
 # ==============================================================================
-# ifamp_params.tcl    hand-sized, until bhaws size replaces it
+# ifamp_params.tcl    hand-written first cut, until bhaws size replaces it
 # ==============================================================================
 
 # Every size, finger count and segment count of the schematic and the layout
