@@ -23,18 +23,24 @@ set tap_width        0.41    ;# tap strip of every guard ring
 set ring_clearance   0.5     ;# devices and wires to the ring strip
 set resistor_clear   0.6     ;# resistor poly to its ring strip (poly.9 is 0.48)
 set bar_width        0.5     ;# met1 gate bar beyond the poly contact row
-set row_space        0.3     ;# between gate bars of stacked rows
+
+# The IN bars feed 160 gates from one end; at 1.5 um their resistance seen
+# by the input is near 1 ohm (a third of the two bars in parallel).
+set bar_widths       [dict create m1 1.5]
+set row_space        1.0     ;# between gate bars of stacked rows, IN beside VCAS
 set device_space     1.0     ;# between diffusions of devices in one row
 set joint_space      0.5     ;# diffusion edge to gate joint
 set joint_width      0.6     ;# met1 joint of a device's two gate bars
-set bus_split        0.14    ;# half the gap between the two met2 buses (met2.3b)
+set bus_split        0.3     ;# half the gap between the two met2 buses of a row
+set contact_cover    40      ;# percent of a wide finger's length under contacts
 set strap_width      2.0     ;# met2 straps of OUT between M2 and MP
 set strap_pitch      10.0
 set trunk_height     1.0     ;# met2 OUT trunk, carries the RD current only
-set trunk_margin     0.2     ;# trunk to the ring strips on either side
+set trunk_margin     0.6     ;# trunk to the ring strips on either side
 set spine_width      1.0     ;# met1 VSS spine along each side edge
 set channel_width    3.0     ;# room for met3 risers beside the core
 set route_width      0.6     ;# met2 and met3 bias routes
+set in_width         1.0     ;# met2 from the IN port to M1's gates
 set pad_margin       0.4     ;# resistor contact head to a route over the body
 
 # The poly contact rows of the kit's MOS generator sit this far outside the
@@ -163,19 +169,34 @@ proc mos_outline {model sizes} {
     return [list $type $side $end]
 }
 
-# A transistor with both gate bars and the via1 columns of its two buses.
-# lower and upper name the nets of the stripes joined below and above the
-# row's middle: even stripes (both outer ones included) go to even_net.
-proc mos_device {name x_diffusion y_center even_net odd_net} {
+# Places a transistor by its diffusion's left edge and middle. The stripes
+# of lower_net join a met2 bus over the lower half of the row, those of
+# upper_net one over the upper half; the generator's even stripes, the two
+# outer ones among them, carry outer_net. Where the two nets differ, the
+# contacts cover the middle of a wide finger only and each stripe's met1
+# its own half, so that drain and source li and met1 run side by side for
+# as short a length as possible.
+proc mos_device {name x_diffusion y_center lower_net upper_net outer_net} {
     global params
     set sizes [dict get $params $name]
     set model [dict get $sizes model]
+    set inner_net [expr {$outer_net eq $lower_net ? $upper_net : $lower_net}]
+    set finger_width [dict get $sizes finger_width]
     set parameters [mos_parameters $sizes]
+    set cover 100
+    if {$lower_net ne $upper_net} {
+        set cover [expr {$finger_width >= 3.0 ? $::contact_cover : 100}]
+        dict set parameters diffcov $cover
+        dict set parameters viadrn  0
+        dict set parameters viasrc  0
+    }
+    set contact [expr {($finger_width - 0.12) * $cover / 200.0}]
+    if {$lower_net ne $upper_net && $contact - $::bus_split - 0.1 < 0.3} {
+        error "$name: fingers of $finger_width um are too narrow for two buses"
+    }
     lassign [mos_outline $model $sizes] type side end
     lassign [measure $model $parameters] width height
 
-    # place by the diffusion's left edge and middle
-    set finger_width [dict get $sizes finger_width]
     set x [snap_um [expr {$x_diffusion - $side}]]
     set y [snap_um [expr {$y_center - $height / 2.0}]]
     lassign [generate $model $parameters $x $y] x1 y1 x2 y2
@@ -200,56 +221,79 @@ proc mos_device {name x_diffusion y_center even_net odd_net} {
     set top_row    [snap_um [expr {$dy2 + $offset}]]
     set bottom_row [snap_um [expr {$dy1 - $offset}]]
 
-    set device [dict create name $name type $type model $model \
+    return [dict create name $name type $type model $model \
         diffusion [list $dx1 $dy1 $dx2 $dy2] middle [snap_um $y_center] \
+        contact [list [snap_um [expr {$y_center - $contact + 0.01}]] [snap_um [expr {$y_center + $contact - 0.01}]]] \
         stripes $stripes top_row $top_row bottom_row $bottom_row \
-        even_net $even_net odd_net $odd_net]
-    return $device
+        length [dict get $sizes length] \
+        lower_net $lower_net upper_net $upper_net \
+        even_net $outer_net odd_net $inner_net]
 }
 
-# Poly, li and met1 bars over each contact row; met1 may run on to a joint.
+# met1 bar over each contact row, run on to a joint where asked. Poly and li
+# bars join the contact heads only where the heads stand closer than the
+# poly or li spacing; elsewhere they would add capacitance to the gate.
+proc bar_width {device} {
+    set name [dict get $device name]
+    return [expr {[dict exists $::bar_widths $name] ? [dict get $::bar_widths $name] : $::bar_width}]
+}
+
 proc gate_bars {device {left {}} {right {}}} {
     lassign [dict get $device diffusion] dx1 dy1 dx2 dy2
     set bar_left  [expr {$left  eq "" ? $dx1 : $left}]
     set bar_right [expr {$right eq "" ? $dx2 : $right}]
+    set stripes   [dict get $device stripes]
+    set pitch     [expr {[lindex $stripes 1] - [lindex $stripes 0]}]
+    set head_gap  [expr {$pitch - max([dict get $device length], 0.33)}]
+    set width     [bar_width $device]
     foreach row [list [dict get $device top_row] [dict get $device bottom_row]] \
             direction {1 -1} {
-        rect poly $dx1 [expr {$row - 0.165}] $dx2 [expr {$row + 0.165}]
-        rect li   $dx1 [expr {$row - 0.085}] $dx2 [expr {$row + 0.085}]
+        if {$head_gap < 0.21} {
+            rect poly $dx1 [expr {$row - 0.165}] $dx2 [expr {$row + 0.165}]
+        }
+        if {$head_gap < 0.17} {
+            rect li $dx1 [expr {$row - 0.085}] $dx2 [expr {$row + 0.085}]
+        }
         set inner [expr {$row - $direction * 0.115}]
-        set outer [expr {$row + $direction * ($::bar_width - 0.115)}]
+        set outer [expr {$row + $direction * ($width - 0.115)}]
         rect m1 $bar_left [expr {min($inner, $outer)}] $bar_right [expr {max($inner, $outer)}]
     }
 }
 
 # outer edges of the gate bars
 proc bar_extent {device} {
-    set top    [expr {[dict get $device top_row] + $::bar_width - 0.115}]
-    set bottom [expr {[dict get $device bottom_row] - $::bar_width + 0.115}]
+    set width  [bar_width $device]
+    set top    [expr {[dict get $device top_row] + $width - 0.115}]
+    set bottom [expr {[dict get $device bottom_row] - $width + 0.115}]
     return [list $bottom $top]
 }
 
 # Via1 columns on the stripes: each stripe joins the bus of its own net,
-# the lower half, the upper half or both.
-proc stripe_vias {device lower_net upper_net} {
+# the lower half, the upper half or both. Where the generator drew no mcon,
+# mcon and met1 cover the stripe's own half of the contact.
+proc stripe_vias {device} {
     lassign [dict get $device diffusion] dx1 dy1 dx2 dy2
-    set middle [dict get $device middle]
+    lassign [dict get $device contact] contact_low contact_high
+    set middle    [dict get $device middle]
+    set lower_net [dict get $device lower_net]
+    set upper_net [dict get $device upper_net]
+    set gap       [expr {$::bus_split + 0.1}]
     set index 0
     foreach stripe [dict get $device stripes] {
         set net [dict get $device [expr {$index % 2 == 0 ? "even_net" : "odd_net"}]]
-        set spans {}
-        if {$net eq $lower_net && $net eq $upper_net} {
-            lappend spans [list [expr {$dy1 + 0.15}] [expr {$dy2 - 0.15}]]
-        } elseif {$net eq $lower_net} {
-            lappend spans [list [expr {$dy1 + 0.15}] [expr {$middle - 0.25}]]
-        } elseif {$net eq $upper_net} {
-            lappend spans [list [expr {$middle + 0.25}] [expr {$dy2 - 0.15}]]
-        }
-        foreach span $spans {
-            lassign $span low high
-            via via1 [expr {$stripe - 0.13}] $low [expr {$stripe + 0.13}] $high
-        }
         incr index
+        if {$lower_net eq $upper_net} {
+            via via1 [expr {$stripe - 0.13}] [expr {$dy1 + 0.15}] [expr {$stripe + 0.13}] [expr {$dy2 - 0.15}]
+            continue
+        }
+        if {$net eq $lower_net} {
+            set span [list $contact_low [expr {$middle - $gap}]]
+        } else {
+            set span [list [expr {$middle + $gap}] $contact_high]
+        }
+        lassign $span low high
+        via mcon [expr {$stripe - 0.085}] $low [expr {$stripe + 0.085}] $high
+        via via1 [expr {$stripe - 0.13}] [expr {$low + 0.06}] [expr {$stripe + 0.13}] [expr {$high - 0.06}]
     }
 }
 
@@ -326,12 +370,14 @@ proc resistor_array {name ring_x ring_y start_net start_side} {
         top    [expr {[lindex $ring 3] - $::tap_width / 2.0}]]
     set other_side [dict get {bottom top top bottom} $start_side]
 
-    # dummies: met1 over the whole stripe, out to the ring's side
+    # dummies: each head tied out to the ring's side
     foreach index [list 0 [expr {$count - 1}]] side [list $ring_x [lindex $ring 2]] {
         set centre [lindex $centres $index]
         set outer  [expr {$index == 0 ? $side + 0.2 : $side - 0.2}]
-        rect m1 [expr {min($outer, $centre - $head)}] [lindex [dict get $heads bottom] 0] \
-            [expr {max($outer, $centre + $head)}] [lindex [dict get $heads top] 1]
+        foreach head_side {bottom top} {
+            lassign [dict get $heads $head_side] low high
+            rect m1 [expr {min($outer, $centre - $head)}] $low [expr {max($outer, $centre + $head)}] $high
+        }
     }
 
     # segments
@@ -435,7 +481,11 @@ proc bias_route {joint_x y_exit x_channel y_route terminals} {
     via_at via1 $joint_x $y_exit
     rect m2 [expr {min($joint_x, $x_channel) - $half}] [expr {$y_exit - $half}] \
         [expr {max($joint_x, $x_channel) + $half}] [expr {$y_exit + $half}]
-    if {abs($y_exit - $y_route) > 0.001} {
+    if {abs($y_exit - $y_route) < 1.5} {
+        # a short jog stays on met2, where no other route fits between
+        rect m2 [expr {$x_channel - $half}] [expr {min($y_exit, $y_route) - $half}] \
+            [expr {$x_channel + $half}] [expr {max($y_exit, $y_route) + $half}]
+    } else {
         via_at via2 $x_channel $y_exit
         rect m3 [expr {$x_channel - $half}] [expr {min($y_exit, $y_route) - $half}] \
             [expr {$x_channel + $half}] [expr {max($y_exit, $y_route) + $half}]
@@ -515,7 +565,7 @@ foreach name {mcc m1 m2 mpb mp mcf} {
     lassign [measure $model [mos_parameters $sizes]] width height
     dict set length $name [expr {$width - 2 * $side}]
     dict set half $name [expr {[dict get $sizes finger_width] / 2.0 \
-        + [dict get $poly_contact_offset $type] + $bar_width - 0.115}]
+        + [dict get $poly_contact_offset $type] + [bar_width [dict create name $name]] - 0.115}]
 }
 
 set ring_sizes [dict create]
@@ -616,13 +666,15 @@ set rcas_bottom_x [expr {$rcas_top_x - [ring_width rcas_bottom] + $tap_width}]
 # transistors
 # ------------------------------------------------------------------------------
 
-#                       name  diffusion x  row middle                even  odd
-set mcc [mos_device     mcc   $x0          [dict get $heights mcc]   VSS   VSS]
-set m1  [mos_device     m1    $x0          [dict get $heights m1]    VSS   X]
-set m2  [mos_device     m2    $x0          [dict get $heights m2]    X     OUT]
-set mpb [mos_device     mpb   $x0          [dict get $heights mp]    VDD   PB]
-set mp  [mos_device     mp    $mp_x        [dict get $heights mp]    VDD   OUT]
-set mcf [mos_device     mcf   $x0          [dict get $heights mcf]   VDD   VDD]
+# The outer stripes go to the net with the least need of a small junction:
+# X in M2 and VDD in MP leave OUT the inner, shared drains.
+#                       name  diffusion x  row middle                lower  upper  outer
+set mcc [mos_device     mcc   $x0          [dict get $heights mcc]   VSS    VSS    VSS]
+set m1  [mos_device     m1    $x0          [dict get $heights m1]    VSS    X      VSS]
+set m2  [mos_device     m2    $x0          [dict get $heights m2]    X      OUT    X]
+set mpb [mos_device     mpb   $x0          [dict get $heights mp]    PB     VDD    VDD]
+set mp  [mos_device     mp    $mp_x        [dict get $heights mp]    OUT    VDD    VDD]
+set mcf [mos_device     mcf   $x0          [dict get $heights mcf]   VDD    VDD    VDD]
 
 # gate joints left and right of the rows
 set joint_left  [expr {$x0 - $joint_space - $joint_width}]
@@ -648,12 +700,9 @@ dict for {net joint} $joints {
 }
 
 # source and drain stripes to their buses
-stripe_vias $mcc VSS VSS
-stripe_vias $m1  VSS X
-stripe_vias $m2  X   OUT
-stripe_vias $mpb PB  VDD
-stripe_vias $mp  OUT VDD
-stripe_vias $mcf VDD VDD
+foreach device [list $mcc $m1 $m2 $mpb $mp $mcf] {
+    stripe_vias $device
+}
 
 # ------------------------------------------------------------------------------
 # rails, rings and spines
@@ -697,43 +746,61 @@ set rcas_bottom [resistor_array rcas_bottom  $rcas_bottom_x  $rcas_y    VSS     
 set rcas_top    [resistor_array rcas_top     $rcas_top_x     $rcas_y    VCAS       bottom]
 
 # ------------------------------------------------------------------------------
-# VSS, X and VDD plates
+# buses and straps
 # ------------------------------------------------------------------------------
+
+# Rows are joined by met2 straps rather than whole plates, which keeps met2
+# off most of the gate bars that lie between the rows.
+proc straps {low high bottom top} {
+    if {$high - $low < $::strap_width} {
+        error "rows overlap by [expr {$high - $low}] um, too little for a strap"
+    }
+    set count [expr {max(1, round(($high - $low) / $::strap_pitch))}]
+    set room  [expr {$high - $low - $::strap_width}]
+    set lefts {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [snap_um [expr {$low + ($count == 1 ? $room / 2.0 : $index * $room / ($count - 1))}]]
+        rect m2 $x $bottom [expr {$x + $::strap_width}] $top
+        lappend lefts $x
+    }
+    return $lefts
+}
+
+proc overlap_of {first second} {
+    lassign [dict get $first diffusion] x1 - x2 -
+    lassign [dict get $second diffusion] x3 - x4 -
+    return [list [expr {max($x1, $x3)}] [expr {min($x2, $x4)}]]
+}
 
 set split $bus_split
-rect m2 $x0 0 $substrate_right [expr {[dict get $heights m1] - $split}]
-rect m2 $x0 [expr {[dict get $heights m1] + $split}] $substrate_right [expr {[dict get $heights m2] - $split}]
-rect m2 $x0 [expr {[dict get $heights mp] + $split}] $well_right $total_height
+lassign [dict get $mcc diffusion] - - - mcc_top
 
-# ------------------------------------------------------------------------------
-# OUT
-# ------------------------------------------------------------------------------
+# VSS: the rail, MCC whole and M1's lower half
+rect m2 $x0 0 $substrate_right $mcc_top
+bus $m1 lower
+straps {*}[overlap_of $m1 $m1] $mcc_top [expr {[dict get $heights m1] - $split}]
 
+# X: M1's upper half to M2's lower half
+bus $m1 upper
+bus $m2 lower
+straps {*}[overlap_of $m1 $m2] [expr {[dict get $heights m1] + $split}] [expr {[dict get $heights m2] - $split}]
+
+# OUT: M2's upper half across both rings and the trunk to MP's lower half
 bus $m2 upper
 bus $mp lower
+set out_straps [straps {*}[overlap_of $m2 $mp] [expr {[dict get $heights m2] + $split}] [expr {[dict get $heights mp] - $split}]]
 
-# straps from M2 to MP across both rings and the trunk
-lassign [dict get $m2 diffusion] m2_x1 - m2_x2 -
-lassign [dict get $mp diffusion] mp_x1 - mp_x2 -
-set strap_low  [expr {max($m2_x1, $mp_x1)}]
-set strap_high [expr {min($m2_x2, $mp_x2)}]
-if {$strap_high - $strap_low < $strap_width} {
-    error "M2 and MP overlap by too little for an OUT strap"
-}
-set straps [expr {max(1, round(($strap_high - $strap_low) / $strap_pitch))}]
-for {set index 0} {$index < $straps} {incr index} {
-    set centre [snap_um [expr {$strap_low + $strap_width / 2.0 \
-        + ($index + 0.5) * ($strap_high - $strap_low - $strap_width) / $straps}]]
-    rect m2 [expr {$centre - $strap_width / 2.0}] [expr {[dict get $heights m2] + $split}] \
-        [expr {$centre + $strap_width / 2.0}] [expr {[dict get $heights mp] - $split}]
-}
+# VDD: MPB and MP's upper halves, MCF and the rail
+rect m2 $x0 [expr {[dict get $heights mp] + $split}] $well_right $total_height
 
-# trunk from RFB to the right edge, over RD's lower heads
+# Trunk from RFB to the first strap and from the last strap over RD's lower
+# heads to the right edge; between the straps the buses carry OUT.
 set trunk_top [expr {$trunk_y + $trunk_height}]
 lassign [terminal_span $rfb OUT] rfb_out_x1 rfb_out_x2
 lassign [terminal_heads $rfb OUT] low high
 terminal_plate $rfb OUT $rfb_out_x1 $rfb_out_x2 [expr {min($low, $trunk_y)}] [expr {max($high, $trunk_top)}]
-rect m2 $rfb_out_x1 $trunk_y $total_width $trunk_top
+rect m2 $rfb_out_x1 $trunk_y [expr {[lindex $out_straps 0] + $strap_width}] $trunk_top
+rect m2 [lindex $out_straps end] $trunk_y $total_width $trunk_top
 lassign [terminal_span $rd OUT] x1 x2
 lassign [terminal_heads $rd OUT] low high
 terminal_plate $rd OUT $x1 $x2 [expr {min($low, $trunk_y)}] [expr {max($high, $trunk_top)}]
@@ -747,16 +814,19 @@ terminal_plate $rd VDD $x1 $x2 $low [expr {$vdd_y + 0.5}]
 # IN
 # ------------------------------------------------------------------------------
 
+# A plate over the heads of RX and RFB on IN, fed from the left edge and
+# joined to M1's gate joint, each by a narrow met2 wire.
 set y_in [dict get $heights m1]
 lassign [terminal_span $rx IN] rx_in_x1 rx_in_x2
 lassign [terminal_span $rfb IN] rfb_in_x1 rfb_in_x2
+set in_x1 [expr {min($rx_in_x1, $rfb_in_x1)}]
+set in_x2 [expr {max($rx_in_x2, $rfb_in_x2)}]
 lassign [terminal_heads $rx IN] low -
 lassign [terminal_heads $rfb IN] - high
-terminal_plate $rx IN 0 [expr {max($rx_in_x2, $rfb_in_x2)}] $low $high
-terminal_plate $rfb IN 0 [expr {max($rx_in_x2, $rfb_in_x2)}] $low $high
-rect m2 [expr {max($rx_in_x2, $rfb_in_x2) - 0.5}] [expr {$y_in - 0.75}] \
-    [expr {$joint_left + $joint_width}] [expr {$y_in + 0.75}]
-via via1 [expr {$joint_left + 0.17}] [expr {$y_in - 0.6}] [expr {$joint_left + $joint_width - 0.17}] [expr {$y_in + 0.6}]
+terminal_plate $rx  IN $in_x1 $in_x2 $low $high
+terminal_plate $rfb IN $in_x1 $in_x2 $low $high
+rect m2 0 [expr {$y_in - $in_width / 2.0}] [expr {$joint_left + $joint_width}] [expr {$y_in + $in_width / 2.0}]
+via via1 [expr {$joint_left + 0.17}] [expr {$y_in - 0.4}] [expr {$joint_left + $joint_width - 0.17}] [expr {$y_in + 0.4}]
 
 # ------------------------------------------------------------------------------
 # bias routes
