@@ -73,6 +73,13 @@ proc grow {rectangle amount} {
 # direction of the enclosure rules.
 proc via {kind x1 y1 x2 y2} {
     set area [list $x1 $y1 $x2 $y2]
+
+    # Magic writes no cut for an area below the minimum, and says nothing.
+    set least [dict get {mcon 0.17 via1 0.26 via2 0.28} $kind]
+    if {$x2 - $x1 < $least - 0.001 || $y2 - $y1 < $least - 0.001} {
+        error "$kind area $area is below its minimum of $least um"
+    }
+
     switch -- $kind {
         mcon { rect m1 {*}[grow $area 0.06] }
         via1 { rect m1 {*}[grow $area 0.05]; rect m2 {*}[grow $area 0.05] }
@@ -185,13 +192,14 @@ proc mos_device {name x_diffusion y_center lower_net upper_net outer_net} {
     set parameters [mos_parameters $sizes]
     set cover 100
     if {$lower_net ne $upper_net} {
-        set cover [expr {$finger_width >= 3.0 ? $::contact_cover : 100}]
+        set needed [expr {int(ceil(200 * ($::bus_split + 0.55) / ($finger_width - 0.12)))}]
+        set cover  [expr {min(100, max($::contact_cover, $needed))}]
         dict set parameters diffcov $cover
         dict set parameters viadrn  0
         dict set parameters viasrc  0
     }
     set contact [expr {($finger_width - 0.12) * $cover / 200.0}]
-    if {$lower_net ne $upper_net && $contact - $::bus_split - 0.1 < 0.3} {
+    if {$lower_net ne $upper_net && $contact - $::bus_split - 0.1 < 0.4} {
         error "$name: fingers of $finger_width um are too narrow for two buses"
     }
     lassign [mos_outline $model $sizes] type side end
