@@ -717,10 +717,13 @@ foreach device [list $mcc $m1 $m2 $mpb $mp $mcf] {
 # ------------------------------------------------------------------------------
 
 set vdd_y [expr {$total_height - $rail_height}]
-foreach y [list 0 $vdd_y] {
-    rect m1 0 $y $total_width [expr {$y + $rail_height}]
-    via via1 0.3 [expr {$y + 0.3}] [expr {$total_width - 0.3}] [expr {$y + $rail_height - 0.3}]
-}
+# Via1 fills the inner part of each rail; the outer part is bare met1 and
+# carries the port label, since Magic makes a pin of the labelled layer only.
+set pin_height 2.0
+rect m1 0 0 $total_width $rail_height
+rect m1 0 $vdd_y $total_width $total_height
+via via1 0.3 [expr {$pin_height + 0.3}] [expr {$total_width - 0.3}] [expr {$rail_height - 0.3}]
+via via1 0.3 [expr {$vdd_y + 0.3}] [expr {$total_width - 0.3}] [expr {$total_height - $pin_height - 0.3}]
 
 set substrate_ring [list $ring_left [expr {$rail_height - $rail_inset - $tap_width}] \
     [expr {$substrate_right + $inner}] [expr {[dict get $heights p_strip] + $tap_width}]]
@@ -889,8 +892,8 @@ rect m2 [expr {$channel_vdd - $half_route}] [expr {$route_vdd - $half_route}] \
 set ports [list \
     IN   m2  [list 0 [expr {$y_in - 0.5}] 0.5 [expr {$y_in + 0.5}]]              1  input   signal \
     OUT  m2  [list [expr {$total_width - 0.5}] $trunk_y $total_width $trunk_top]  2  output  signal \
-    VDD  m1  [list 0 $vdd_y $total_width $total_height]                          3  inout   power \
-    VSS  m1  [list 0 0 $total_width $rail_height]                                 4  inout   ground]
+    VDD  m1  [list 0 [expr {$total_height - $pin_height}] $total_width $total_height]  3  inout   power \
+    VSS  m1  [list 0 0 $total_width $pin_height]                                  4  inout   ground]
 foreach {name layer area index class use} $ports {
     box values {*}[lmap value $area { internal $value }]
     label $name c $layer
@@ -907,7 +910,7 @@ select top cell
 puts "ifamp: [format %.2f $total_width] um x [format %.2f $total_height] um"
 file mkdir [file dirname $gds_file] [file dirname $lef_file]
 gds write $gds_file
-lef write $lef_file
+lef write $lef_file -hide
 
 } problem]} {
     puts stderr "ifamp.tcl: $problem"
