@@ -2,10 +2,9 @@
 # ifamp.tcl    layout of the feedback cascode amplifier
 # ==============================================================================
 
-# Run by Magic from the project root. All lengths are in um and every shape
-# is snapped to the 5 nm grid. Horizontal routes are on met2 and vertical
-# bias routes on met3, so that a route never meets another net's wire on
-# its own layer.
+# Run by Magic from the project root. Lengths are in um, snapped to the 5 nm
+# grid. Bias routes run on met2 across the resistor bodies and on met3 up
+# and down, so that they cross one another on different layers.
 
 set instances      0
 set sizes_seen     [dict create]
@@ -23,16 +22,12 @@ set tap_width        0.41    ;# tap strip of every guard ring
 set ring_clearance   0.5     ;# devices and wires to the ring strip
 set resistor_clear   0.6     ;# resistor poly to its ring strip (poly.9 is 0.48)
 set bar_width        0.5     ;# met1 gate bar beyond the poly contact row
-
-# The IN bars feed 160 gates from one end; at 1.5 um their resistance seen
-# by the input is near 1 ohm (a third of the two bars in parallel).
-set bar_widths       [dict create m1 1.5]
 set row_space        1.0     ;# between gate bars of stacked rows, IN beside VCAS
 set device_space     1.0     ;# between diffusions of devices in one row
 set joint_space      0.5     ;# diffusion edge to gate joint
 set joint_width      0.6     ;# met1 joint of a device's two gate bars
 set bus_split        0.3     ;# half the gap between the two met2 buses of a row
-set contact_cover    40      ;# percent of a wide finger's length under contacts
+set contact_cover    40      ;# percent of a finger's length under contacts
 set strap_width      2.0     ;# met2 straps of OUT between M2 and MP
 set strap_pitch      10.0
 set trunk_height     1.0     ;# met2 OUT trunk, carries the RD current only
@@ -42,6 +37,16 @@ set channel_width    3.0     ;# room for met3 risers beside the core
 set route_width      0.6     ;# met2 and met3 bias routes
 set in_width         1.0     ;# met2 from the IN port to M1's gates
 set pad_margin       0.4     ;# resistor contact head to a route over the body
+set finger_limit     5.0     ;# widest finger of M1 and M2
+
+# M1's gate bars feed all its gates from the left end. At 1.5 um, a third of
+# the two bars in parallel, the resistance the input sees, is near 1 ohm.
+set bar_widths       [dict create m1 1.5]
+
+# Contacts cover the middle 40% of a wide finger that has two nets. The
+# rest of its length is diffusion 1.5 um long, which adds a few millivolts
+# of drop at 30 uA a finger, and the li and met1 of drain and source no
+# longer run side by side over the whole finger (a third of OUT's wiring).
 
 # The poly contact rows of the kit's MOS generator sit this far outside the
 # diffusion edge (ruleset gate_to_polycont, and 0.32 for the pfet).
@@ -115,10 +120,6 @@ proc tap_ring {type x1 y1 x2 y2} {
     tap_strip $type [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
-proc interval_overlap {low1 high1 low2 high2} {
-    return [expr {min($high1, $high2) - max($low1, $low2)}]
-}
-
 # ------------------------------------------------------------------------------
 # MOS devices
 # ------------------------------------------------------------------------------
@@ -168,7 +169,7 @@ proc measure {model parameters} {
 
 # Outline of a MOS cell relative to its diffusion: the pfet cell carries
 # its own n-well 0.18 beyond the diffusion.
-proc mos_outline {model sizes} {
+proc mos_outline {model} {
     set type   [string index $model 0]
     set offset [dict get $::poly_contact_offset $type]
     set side   [expr {$type eq "p" ? 0.18 : 0.0}]
@@ -202,7 +203,7 @@ proc mos_device {name x_diffusion y_center lower_net upper_net outer_net} {
     if {$lower_net ne $upper_net && $contact - $::bus_split - 0.1 < 0.4} {
         error "$name: fingers of $finger_width um are too narrow for two buses"
     }
-    lassign [mos_outline $model $sizes] type side end
+    lassign [mos_outline $model] type side end
     lassign [measure $model $parameters] width height
 
     set x [snap_um [expr {$x_diffusion - $side}]]
@@ -458,9 +459,9 @@ proc terminal_plate {array net x1 x2 y1 y2} {
     set terminal [terminal $array $net]
     set head [dict get $array head]
     lassign [dict get $array heads [dict get $terminal side]] low high
+    set half [expr {max(0.13, min($head, 1.0) - 0.05)}]
     foreach centre [dict get $terminal centres] {
-        via via1 [expr {$centre - min($head, 1.0) + 0.05}] [expr {$low + 0.1}] \
-            [expr {$centre + min($head, 1.0) - 0.05}] [expr {$high - 0.1}]
+        via via1 [expr {$centre - $half}] [expr {$low + 0.1}] [expr {$centre + $half}] [expr {$high - 0.1}]
     }
     rect m2 $x1 $y1 $x2 $y2
 }
@@ -569,7 +570,7 @@ set length [dict create]
 foreach name {mcc m1 m2 mpb mp mcf} {
     set sizes [dict get $params $name]
     set model [dict get $sizes model]
-    lassign [mos_outline $model $sizes] type side end
+    lassign [mos_outline $model] type side end
     lassign [measure $model [mos_parameters $sizes]] width height
     dict set length $name [expr {$width - 2 * $side}]
     dict set half $name [expr {[dict get $sizes finger_width] / 2.0 \
@@ -582,6 +583,12 @@ foreach name {rd rfb rx rref rfilt rcas_top rcas_bottom} {
 }
 proc ring_width  {name} { lindex [dict get $::ring_sizes $name] 0 }
 proc ring_height {name} { lindex [dict get $::ring_sizes $name] 1 }
+
+foreach name {m1 m2} {
+    if {[dict get $params $name finger_width] > $finger_limit} {
+        error "$name: fingers of [dict get $params $name finger_width] um, wider than $finger_limit um"
+    }
+}
 
 # RFB and RD need their two terminals on opposite sides.
 foreach name {rfb rd} {
