@@ -32,7 +32,7 @@ build/ifamp/ifamp.spice: build/ifamp/ifamp.sch
 # layout and abstract
 # ------------------------------------------------------------------------------
 
-build/layout/ifamp.gds build/lef/ifamp.lef: layout/ifamp.tcl $(PARAMS)
+build/layout/ifamp.gds build/lef/ifamp.lef: layout/ifamp.tcl lib/bhaws/fbcascode.tcl $(PARAMS)
 	mkdir -p build/layout build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ifamp.tcl > build/layout/ifamp.log 2>&1 \
 	    || { tail -n 30 build/layout/ifamp.log; exit 1; }
