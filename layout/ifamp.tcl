@@ -18,6 +18,7 @@ set lef_file       build/lef/ifamp.lef
 
 set rail_height      5.0     ;# VSS and VDD rails, carry the branch current
 set rail_inset       0.3     ;# ring strip below the top edge of its rail
+set rail_space       0.4     ;# rail to other met1 (met1.3b beside wide metal)
 set tap_width        0.41    ;# tap strip of every guard ring
 set ring_clearance   0.5     ;# devices and wires to the ring strip
 set resistor_clear   0.6     ;# resistor poly to its ring strip (poly.9 is 0.48)
@@ -467,10 +468,16 @@ proc terminal_plate {array net x1 x2 y1 y2} {
 }
 
 # Via stack from a terminal head up to met3 and a met3 riser to height y;
-# returns the riser's x.
+# returns the riser's x. Lower heads rise from the first stripe and upper
+# ones from the last, so that the two risers of an array stand apart.
+proc riser_x {array net} {
+    set terminal [terminal $array $net]
+    return [lindex [dict get $terminal centres] [expr {[dict get $terminal side] eq "bottom" ? 0 : "end"}]]
+}
+
 proc terminal_riser {array net y} {
     set terminal [terminal $array $net]
-    set centre [lindex [dict get $terminal centres] 0]
+    set centre [riser_x $array $net]
     lassign [dict get $array heads [dict get $terminal side]] low high
     set middle [expr {($low + $high) / 2.0}]
     via via1 [expr {$centre - 0.13}] [expr {$low + 0.1}] [expr {$centre + 0.13}] [expr {$middle - 0.15}]
@@ -541,6 +548,27 @@ proc free_height {want arrays taken} {
     error "no free height for a route over [lmap array $arrays { dict get $array name }]"
 }
 
+# Routes for two nets with risers in one array: when both risers stand on
+# one stripe (a single segment), the net of the lower head takes the lowest
+# height over the arrays and the other the highest.
+proc route_pair {array first first_want first_arrays second second_want second_arrays {taken {}}} {
+    set first_route [free_height $first_want $first_arrays {}]
+    set second_route [free_height $second_want $second_arrays [list $first_route {*}$taken]]
+    if {[riser_x $array $first] != [riser_x $array $second]} {
+        return [list $first_route $second_route]
+    }
+    set first_low [expr {[dict get [terminal $array $first] side] eq "bottom"}]
+    if {$first_low == ($first_route < $second_route)} {
+        return [list $first_route $second_route]
+    }
+    set bottom [route_height -1e9 [expr {$first_low ? $first_arrays : $second_arrays}]]
+    set top    [route_height 1e9 [expr {$first_low ? $second_arrays : $first_arrays}]]
+    if {$top - $bottom < $::route_width + 0.4} {
+        error "[dict get $array name]: no room for two routes over one stripe"
+    }
+    return [expr {$first_low ? [list $bottom $top] : [list $top $bottom]}]
+}
+
 proc clamp {value low high} {
     return [snap_um [expr {min(max($value, $low), $high)}]]
 }
@@ -607,10 +635,10 @@ foreach name {rfb rd} {
 # strips lie under the rails. shift lifts the core where a side column
 # needs more room below it.
 proc core_heights {shift} {
-    global half rail_height rail_inset ring_clearance row_space tap_width \
+    global half rail_height rail_space ring_clearance row_space tap_width \
         trunk_margin trunk_height
     set y [dict create]
-    set bottom [expr {$rail_height - $rail_inset + $ring_clearance + $shift}]
+    set bottom [expr {$rail_height + $rail_space + $shift}]
     dict set y mcc [expr {$bottom + [dict get $half mcc]}]
     dict set y m1  [expr {[dict get $y mcc] + [dict get $half mcc] + $row_space + [dict get $half m1]}]
     dict set y m2  [expr {[dict get $y m1] + [dict get $half m1] + $row_space + [dict get $half m2]}]
@@ -620,7 +648,7 @@ proc core_heights {shift} {
     set row_d [expr {max([dict get $half mpb], [dict get $half mp])}]
     dict set y mp  [expr {[dict get $y n_strip] + $tap_width + $ring_clearance + $row_d}]
     dict set y mcf [expr {[dict get $y mp] + $row_d + $row_space + [dict get $half mcf]}]
-    dict set y top [expr {[dict get $y mcf] + [dict get $half mcf] + $ring_clearance}]
+    dict set y top [expr {[dict get $y mcf] + [dict get $half mcf] + $rail_space}]
     dict for {key value} $y { dict set y $key [snap_um $value] }
     return $y
 }
@@ -651,7 +679,7 @@ set upper_y [snap_um [expr {max($rfb_y + [ring_height rfb], $trunk_y + $trunk_he
 set rd_y    [snap_um [rd_ring_bottom $heights]]
 set rcas_y  $lowest
 
-set total_height [snap_um [expr {max([dict get $heights top] - $rail_inset, \
+set total_height [snap_um [expr {max([dict get $heights top], \
     $upper_y + max([ring_height rref], [ring_height rfilt]) + $rail_inset, \
     $rd_y + [ring_height rd] + $rail_inset) + $rail_height}]]
 
@@ -866,22 +894,25 @@ proc joint_x {net} {
 }
 
 set exit_pg  [joint_height pg [dict get $heights mcf]]
-set route_pg [free_height $exit_pg [list $rfilt] {}]
+lassign [dict get $mpb diffusion] - mpb_y1 - -
+set exit_pb  [joint_height pb [expr {($mpb_y1 + [dict get $heights mp]) / 2.0}]]
+lassign [route_pair $rfilt PG $exit_pg [list $rfilt] PB $exit_pb [list $rref $rfilt] [list $exit_pg]] \
+    route_pg route_pb
+if {abs($route_pb - $exit_pg) < $route_width + 0.4} {
+    error "the PB route meets the PG exit at [format %.2f $exit_pg] um"
+}
 bias_route [joint_x pg] $exit_pg $channel_pg $route_pg [list $rfilt PG]
 
 bus $mpb lower $joint_left
-lassign [dict get $mpb diffusion] - mpb_y1 - -
-set exit_pb  [joint_height pb [expr {($mpb_y1 + [dict get $heights mp]) / 2.0}]]
-set route_pb [free_height $exit_pb [list $rref $rfilt] [list $route_pg $exit_pg]]
 bias_route [joint_x pb] $exit_pb $channel_pb $route_pb [list $rfilt PB $rref PB]
 
 set exit_vcas  [joint_height vcas [dict get $heights m2]]
-set route_vcas [free_height $exit_vcas [list $rcas_bottom $rcas_top] {}]
+set rcas [list $rcas_bottom $rcas_top]
+lassign [route_pair $rcas_top VCAS $exit_vcas $rcas VDD [expr {$exit_vcas - 1.5}] $rcas] route_vcas route_vdd
 bias_route [joint_x vcas] $exit_vcas $channel_vcas $route_vcas \
     [list $rcas_bottom VCAS $rcas_top VCAS]
 
 # VDD of RCAS_TOP comes down from the rail on met3.
-set route_vdd [free_height [expr {$route_vcas - 1.5}] [list $rcas_bottom $rcas_top] [list $route_vcas]]
 set half_route [expr {$route_width / 2.0}]
 via_at via2 $channel_vdd [expr {$vdd_y + $rail_height / 2.0}]
 rect m3 [expr {$channel_vdd - $half_route}] [expr {$route_vdd - $half_route}] \
