@@ -19,6 +19,7 @@ set lef_file       build/lef/ifamp.lef
 set rail_height      5.0     ;# VSS and VDD rails, carry the branch current
 set rail_inset       0.3     ;# ring strip below the top edge of its rail
 set rail_space       0.4     ;# rail to other met1 (met1.3b beside wide metal)
+set pin_height       2.0     ;# bare met1 along the outer edge of each rail
 set tap_width        0.41    ;# tap strip of every guard ring
 set ring_clearance   0.5     ;# devices and wires to the ring strip
 set resistor_clear   0.6     ;# resistor poly to its ring strip (poly.9 is 0.48)
@@ -751,10 +752,9 @@ foreach device [list $mcc $m1 $m2 $mpb $mp $mcf] {
 # rails, rings and spines
 # ------------------------------------------------------------------------------
 
-set vdd_y [expr {$total_height - $rail_height}]
 # Via1 fills the inner part of each rail; the outer part is bare met1 and
 # carries the port label, since Magic makes a pin of the labelled layer only.
-set pin_height 2.0
+set vdd_y [expr {$total_height - $rail_height}]
 rect m1 0 0 $total_width $rail_height
 rect m1 0 $vdd_y $total_width $total_height
 via via1 0.3 [expr {$pin_height + 0.3}] [expr {$total_width - 0.3}] [expr {$rail_height - 0.3}]
@@ -836,6 +836,9 @@ bus $m2 upper
 bus $mp lower
 set out_straps [straps {*}[overlap_of $m2 $mp] [expr {[dict get $heights m2] + $split}] [expr {[dict get $heights mp] - $split}]]
 
+# PB: MPB's lower half, out over its gate joint
+bus $mpb lower $joint_left
+
 # VDD: MPB and MP's upper halves, MCF and the rail
 rect m2 $x0 [expr {[dict get $heights mp] + $split}] $well_right $total_height
 
@@ -903,7 +906,6 @@ if {abs($route_pb - $exit_pg) < $route_width + 0.4} {
 }
 bias_route [joint_x pg] $exit_pg $channel_pg $route_pg [list $rfilt PG]
 
-bus $mpb lower $joint_left
 bias_route [joint_x pb] $exit_pb $channel_pb $route_pb [list $rfilt PB $rref PB]
 
 set exit_vcas  [joint_height vcas [dict get $heights m2]]
@@ -926,12 +928,13 @@ rect m2 [expr {$channel_vdd - $half_route}] [expr {$route_vdd - $half_route}] \
 # ports
 # ------------------------------------------------------------------------------
 
-# name  layer  rectangle                                                     index  class   use
+set pin_top [expr {$total_height - $pin_height}]
+#   name  layer  rectangle                                                      index  class   use
 set ports [list \
-    IN   m2  [list 0 [expr {$y_in - 0.5}] 0.5 [expr {$y_in + 0.5}]]              1  input   signal \
-    OUT  m2  [list [expr {$total_width - 0.5}] $trunk_y $total_width $trunk_top]  2  output  signal \
-    VDD  m1  [list 0 [expr {$total_height - $pin_height}] $total_width $total_height]  3  inout   power \
-    VSS  m1  [list 0 0 $total_width $pin_height]                                  4  inout   ground]
+    IN    m2     [list 0 [expr {$y_in - 0.5}] 0.5 [expr {$y_in + 0.5}]]             1      input   signal \
+    OUT   m2     [list [expr {$total_width - 0.5}] $trunk_y $total_width $trunk_top] 2      output  signal \
+    VDD   m1     [list 0 $pin_top $total_width $total_height]                       3      inout   power \
+    VSS   m1     [list 0 0 $total_width $pin_height]                                4      inout   ground]
 foreach {name layer area index class use} $ports {
     box values {*}[lmap value $area { internal $value }]
     label $name c $layer
