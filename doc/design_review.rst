@@ -75,3 +75,38 @@ The findings are listed below, most serious first.
      - low
      - The pad case runs at 16.85 °C, and a second case checks the 6.13 dB at 27 °C.
      - ``tests/measure.test``
+
+3. Cases of the second review
+=============================
+
+The cases below were raised by reading the plan; each was checked by the shortest simulation that could show it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - C1
+     - The offset of the comparator is found by a bisection of its input with ``alterparam`` and ``reset``. If ``reset`` draws new mismatch, each step tests another comparator and the sigma reads low.
+     - high
+     - In ngspice 45 with ``.option seed`` set, as in every sign-off and project run, a transistor kept its drawn mismatch across ``alterparam`` and ``reset``; with no seed set it drew again. The comparator is not built yet. Its offset search is to step the input source with ``alter`` and no ``reset``, and its test is to repeat a sample's first input level after the search and require the same device parameters.
+     - ``bhaws:offset_search`` in ``signoff/pending``
+   * - C2
+     - Nothing generates the comparator's reference, which must follow the DC level of OUT over corners. An ideal reference in the benches passes every row, while a fixed one in use is up to 75 mV off and blocks small signals.
+     - high
+     - Not built yet. The reference is to come from a scaled replica of ``ifamp`` with the same input level and source resistance, used in place of an ideal source in the comparator benches and the crossing study.
+     - ``bhaws:reference_replica`` in ``signoff/pending``
+   * - C3
+     - The benches set the source to each corner's own quiescent input, so no row sees a driver offset, although OUT moves by about six times that offset and the headroom of M2 and MP is small.
+     - medium
+     - Every bench now takes a driver offset ``{offset}`` from the quiescent input. The rows ``window_gain``, ``window_cascode`` and ``window_load`` hold the gain, VDS of M2 and VSD of MP at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner. A driver level that follows IN, from a replica's undriven input, is not built yet.
+     - rows ``window_*``; ``tests/levels.test``; ``bhaws:driver_replica`` in ``signoff/pending``
+   * - C4
+     - The comparator's noise row takes the noise of the preamplifier alone, because ``.tran`` simulates no device noise and the latch then decides without noise.
+     - medium
+     - Not built yet. A second ``trnoise`` source is to sit at the latch input, sized from the latch pair's noise in its integration phase; the preamplifier's source and the 1 mV row stay as they are.
+     - ``bhaws:latch_noise`` in ``signoff/pending``

@@ -953,6 +953,17 @@ file mkdir [file dirname $gds_file] [file dirname $lef_file]
 gds write $gds_file
 lef write $lef_file -hide
 
+# banner on the abstract, which is committed as a generated view
+set channel [open $lef_file r]
+set abstract [read $channel]
+close $channel
+set channel [open $lef_file w]
+puts $channel "# [string repeat = 78]"
+puts $channel "# ifamp.lef    abstract written by layout/ifamp.tcl; do not edit"
+puts $channel "# [string repeat = 78]"
+puts -nonewline $channel $abstract
+close $channel
+
 } problem]} {
     puts stderr "ifamp.tcl: $problem"
     puts stderr $errorInfo
