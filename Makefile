@@ -42,8 +42,9 @@ build/layout/ifamp.gds build/lef/ifamp.lef: layout/ifamp.tcl lib/bhaws/fbcascode
 # committed views
 # ------------------------------------------------------------------------------
 
-views: build/ifamp/ifamp.sch build/ifamp/ifamp.sym
+views: build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef
 	cp build/ifamp/ifamp.sch build/ifamp/ifamp.sym design/ifamp/
+	cp build/lef/ifamp.lef lef/
 
 # ------------------------------------------------------------------------------
 # tests and sign-off

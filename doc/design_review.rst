@@ -49,7 +49,7 @@ The findings are listed below, most serious first.
      - The gain definition dropped the input divider, which rewards a mismatched input.
      - medium
      - The gain is 20·log10 of 2·v(OUT)/v(S) at 10 MHz.
-     - row ``gain``; RC low-pass and divider cases in ``tests/measure.test``
+     - row ``gain``; RC low-pass cases in ``tests/measure.test``, whose gain is that of their resistive divider
    * - R6
      - The output shift per millivolt of driver offset was given as Rfb/Rs; it is A·Rin/(Rin + Rs) and inverting.
      - medium
@@ -63,8 +63,8 @@ The findings are listed below, most serious first.
    * - R8
      - With R1 open, the fault "Rfb doubled" could not fail the S11 row, and the gain row can never catch it.
      - medium
-     - The fault is planted with the sizer; it names only the S11 row.
-     - ``ifamp:faults:*`` in ``signoff/pending``
+     - The fault is to be planted with the sizer, naming only the S11 row.
+     - ``bhaws:faults`` in ``signoff/pending``
    * - R9
      - The cascode output resistance left out gmb2·ro2·ro1 + ro1 + ro2.
      - low

@@ -121,4 +121,22 @@ test schematic-2.5 {a file that sets no params fails} -body {
     ::bhaws::schematic::write $file [file join $folder empty]
 } -returnCodes error -match glob -result {*sets no dict params}
 
+# ------------------------------------------------------------------------------
+# shell entry
+# ------------------------------------------------------------------------------
+
+set entry [file join [file dirname $here] bin bhaws]
+
+test schematic-3.1 {bin/bhaws writes the schematic and names the files} -body {
+    exec $entry schematic [file join $cases small_params.tcl] -o [file join $folder shell]
+} -result "[file join $folder shell small.sch]\n[file join $folder shell small.sym]"
+
+test schematic-3.2 {bin/bhaws fails on an unknown command} -body {
+    exec $entry nothing
+} -returnCodes error -match glob -result {bhaws: unknown command 'nothing'*}
+
+test schematic-3.3 {bin/bhaws fails on a missing parameter file} -body {
+    exec $entry schematic [file join $folder absent_params.tcl]
+} -returnCodes error -match glob -result {bhaws: no parameter file *}
+
 cleanupTests

@@ -3,31 +3,9 @@
 * bench_op.sp    supply current, levels, headroom and offset shift
 * ==============================================================================
 
-* Run by hand from this folder after make; signoff replaces the models,
-* the cell and the corner.
+* Models for a run by hand; ngspice reads a .lib only in the top deck.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/ifamp/ifamp.spice
-.param vdd=1.8
-.param offset=0
-
-* ------------------------------------------------------------------------------
-* circuit
-* ------------------------------------------------------------------------------
-
-xdut    in     out    vdd    vss    ifamp
-vdd     vdd    0      {vdd}
-vss     vss    0      0
-
-* source, 50 ohm, with a probe of the input current; a driver offset
-* from the quiescent input is added by {offset}
-vs      base   0      dc 0 ac 1
-voffset src    base   {offset}
-rs      src    sense  50
-vsense  sense  in     0
-
-* load: pad and comparator stand-in
-cpad    out    0      0.4p
-ccomp   out    0      30f
+.include bench_circuit.sp
 
 * ------------------------------------------------------------------------------
 * measurement

@@ -17,7 +17,7 @@ The project is built and checked with two commands, run from its root.
 | `make` | writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
 | `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/ifamp.toml` |
 
-`make views` copies the written schematic and symbol into `design/ifamp/`, where they are committed. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands.
+`make views` copies the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands.
 
 ## 3. Required tools
 
@@ -42,9 +42,10 @@ The folders are listed below.
 |---|---|
 | `bin/bhaws` | shell entry |
 | `lib/bhaws/` | the package; `measure/` holds the ngspice measurement code that every bench includes |
-| `design/ifamp/` | parameter file, written schematic and symbol, benches |
+| `design/ifamp/` | parameter file, written schematic and symbol, benches and their shared circuit |
 | `layout/` | Magic script of the layout |
+| `lef/` | LEF abstract written by the layout script, committed and compared with the built one by `signoff` |
 | `signoff/` | sign-off configuration, copies of the locked limits, open items |
 | `doc/` | datasheets and the design review table |
-| `tests/` | tcltest suite; `cases/` holds its own inputs |
+| `tests/` | tcltest suite; `cases/` holds its own inputs, `faults/` the planted faults that `signoff` applies to a copy |
 | `build/`, `runs/` | built files and run folders, never committed |
