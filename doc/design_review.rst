@@ -94,7 +94,7 @@ The cases below were raised by reading the plan; each was checked by the shortes
      - The offset of the comparator is found by a bisection of its input with ``alterparam`` and ``reset``. If ``reset`` draws new mismatch, each step tests another comparator and the sigma reads low.
      - high
      - In ngspice 45 with ``.option seed`` set, as in every sign-off and project run, a transistor kept its drawn mismatch across ``alterparam`` and ``reset``; with no seed set it drew again. The comparator is not built yet. Its offset search is to step the input source with ``alter`` and no ``reset``, and its test is to repeat a sample's first input level after the search and require the same device parameters.
-     - ``bhaws:offset_search`` in ``signoff/pending``
+     - ``tests/mismatch.test`` (one draw through ``alterparam`` and ``reset``); ``bhaws:offset_search`` in ``signoff/pending``
    * - C2
      - Nothing generates the comparator's reference, which must follow the DC level of OUT over corners. An ideal reference in the benches passes every row, while a fixed one in use is up to 75 mV off and blocks small signals.
      - high

@@ -1,0 +1,41 @@
+* reference: one mismatch draw across alterparam and reset
+* ==============================================================================
+* mismatch_reset.sp    drain current before and after a reset
+* ==============================================================================
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.option seed=5
+.param gate=0.7
+
+* ------------------------------------------------------------------------------
+* circuit
+* ------------------------------------------------------------------------------
+
+xm1     drain  gate   0      0      sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+vgate   gate   0      {gate}
+vdrain  drain  0      0.9
+
+* ------------------------------------------------------------------------------
+* measurement
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+op
+let first_ua = -i(vdrain)*1e6
+print first_ua
+
+* another level by alterparam, which takes effect at reset
+alterparam gate=0.75
+reset
+op
+let stepped_ua = -i(vdrain)*1e6
+print stepped_ua
+
+* back to the first level by alter, without reset
+alter vgate dc=0.7
+op
+let repeated_ua = -i(vdrain)*1e6
+print repeated_ua
+.endc
+.end
