@@ -37,7 +37,8 @@ set trunk_margin     0.6     ;# trunk to the ring strips on either side
 set spine_width      1.0     ;# met1 VSS spine along each side edge
 set channel_width    3.0     ;# room for met3 risers beside the core
 set route_width      0.6     ;# met2 and met3 bias routes
-set in_width         1.0     ;# met2 from the IN port to M1's gates
+set via_piece        2.0     ;# via areas along wide IN metal
+set via_pitch        2.5
 set pad_margin       0.4     ;# resistor contact head to a route over the body
 set finger_limit     5.0     ;# widest finger of M1 and M2
 
@@ -99,6 +100,25 @@ proc via {kind x1 y1 x2 y2} {
 proc via_at {kind x y} {
     set half [dict get {via1 0.13 via2 0.14} $kind]
     via $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via areas along the longer side of a wide route, via_piece long at about
+# via_pitch. Magic extracts each via area as one node at its centre, so a
+# single long area would join the two metals at one point only.
+proc via_pieces {kind x1 y1 x2 y2} {
+    set along [expr {$x2 - $x1 >= $y2 - $y1}]
+    lassign [expr {$along ? [list $x1 $x2] : [list $y1 $y2]}] start end
+    set room  [expr {$end - $start - $::via_piece}]
+    set count [expr {$room <= 0 ? 1 : int(floor($room / $::via_pitch)) + 2}]
+    for {set index 0} {$index < $count} {incr index} {
+        set a [snap_um [expr {$count == 1 ? $start : $start + $index * $room / ($count - 1)}]]
+        set b [expr {$count == 1 ? $end : $a + $::via_piece}]
+        if {$along} {
+            via $kind $a $y1 $b $y2
+        } else {
+            via $kind $x1 $a $x2 $b
+        }
+    }
 }
 
 # Tap strip with licon, li, mcon and met1 along its whole length.
@@ -863,19 +883,25 @@ terminal_plate $rd VDD $x1 $x2 $low [expr {$vdd_y + 0.5}]
 # IN
 # ------------------------------------------------------------------------------
 
-# A plate over the heads of RX and RFB on IN, fed from the left edge and
-# joined to M1's gate joint, each by a narrow met2 wire.
-set y_in [dict get $heights m1]
-lassign [terminal_span $rx IN] rx_in_x1 rx_in_x2
-lassign [terminal_span $rfb IN] rfb_in_x1 rfb_in_x2
-set in_x1 [expr {min($rx_in_x1, $rfb_in_x1)}]
-set in_x2 [expr {max($rx_in_x2, $rfb_in_x2)}]
-lassign [terminal_heads $rx IN] low -
-lassign [terminal_heads $rfb IN] - high
-terminal_plate $rx  IN $in_x1 $in_x2 $low $high
-terminal_plate $rfb IN $in_x1 $in_x2 $low $high
-rect m2 0 [expr {$y_in - $in_width / 2.0}] [expr {$joint_left + $joint_width}] [expr {$y_in + $in_width / 2.0}]
-via via1 [expr {$joint_left + 0.17}] [expr {$y_in - 0.4}] [expr {$joint_left + $joint_width - 0.17}] [expr {$y_in + 0.4}]
+# One band from the left edge to M1's gate joint, over the IN heads of RX
+# and RFB and no taller than they are, which keeps it off the resistor
+# bodies: met2, and met3 joined to it by via2 along its length. The met3
+# stops rail_inset short of the cell's edge, where the met2 port is.
+lassign [terminal_heads $rx IN] in_low -
+lassign [terminal_heads $rfb IN] - in_high
+set joint_right [expr {$joint_left + $joint_width}]
+terminal_plate $rx  IN 0 $joint_right $in_low $in_high
+terminal_plate $rfb IN 0 $joint_right $in_low $in_high
+rect m3 $rail_inset $in_low $joint_right $in_high
+via_pieces via2 [expr {$rail_inset + 0.1}] [expr {$in_low + 0.1}] \
+    [expr {$joint_left - 0.1}] [expr {$in_high - 0.1}]
+
+# M1's gate joint: met2 over its whole height, via1 down to the joint and
+# the ends of the bars
+lassign [dict get $joints in] - joint_low joint_high
+rect m2 $joint_left $joint_low $joint_right $joint_high
+via_pieces via1 [expr {$joint_left + 0.17}] [expr {$joint_low + 0.1}] \
+    [expr {$joint_right - 0.17}] [expr {$joint_high - 0.1}]
 
 # ------------------------------------------------------------------------------
 # bias routes
@@ -931,7 +957,7 @@ rect m2 [expr {$channel_vdd - $half_route}] [expr {$route_vdd - $half_route}] \
 set pin_top [expr {$total_height - $pin_height}]
 #   name  layer  rectangle                                                      index  class   use
 set ports [list \
-    IN    m2     [list 0 [expr {$y_in - 0.5}] 0.5 [expr {$y_in + 0.5}]]             1      input   signal \
+    IN    m2     [list 0 $in_low 0.5 $in_high]                                  1      input   signal \
     OUT   m2     [list [expr {$total_width - 0.5}] $trunk_y $total_width $trunk_top] 2      output  signal \
     VDD   m1     [list 0 $pin_top $total_width $total_height]                       3      inout   power \
     VSS   m1     [list 0 0 $total_width $pin_height]                                4      inout   ground]
