@@ -37,13 +37,15 @@ set trunk_margin     0.6     ;# trunk to the ring strips on either side
 set spine_width      1.0     ;# met1 VSS spine along each side edge
 set channel_width    3.0     ;# room for met3 risers beside the core
 set route_width      0.6     ;# met2 and met3 bias routes
+set strap_clear      0.3     ;# met2 over a gate bar to a crossing strap
+set bus_clear        0.45    ;# met2 over a gate bar to its row's bus
 set via_piece        2.0     ;# via areas along wide IN metal
 set via_pitch        2.5
 set pad_margin       0.4     ;# resistor contact head to a route over the body
 set finger_limit     5.0     ;# widest finger of M1 and M2
 
-# M1's gate bars feed all its gates from the left end. At 1.5 um, a third of
-# the two bars in parallel, the resistance the input sees, is near 1 ohm.
+# M1's gate bars feed all its gates from the left end. bar_lines lines them
+# with met2 and met3, which carry most of the gate current along the row.
 set bar_widths       [dict create m1 1.5]
 
 # Contacts cover the middle 40% of a wide finger that has two nets. The
@@ -297,6 +299,39 @@ proc bar_extent {device} {
     set top    [expr {[dict get $device top_row] + $width - 0.115}]
     set bottom [expr {[dict get $device bottom_row] - $width + 0.115}]
     return [list $bottom $top]
+}
+
+# Lines over the gate bars of a device that carries the signal: met3 along
+# each whole bar, and met2 over it between the straps that cross it, tied
+# down to the bar by via1 and up to the line by via2. crossings holds the
+# left edges of the straps over the bottom bar and over the top one. Both
+# metals stand back from the row's buses, to which they would add coupling.
+proc bar_lines {device left crossings} {
+    lassign [dict get $device diffusion] - dy1 dx2 dy2
+    lassign [bar_extent $device] bottom top
+    set lines [dict create \
+        bottom [list $bottom [expr {min($bottom + [bar_width $device], $dy1 - $::bus_clear)}]] \
+        top    [list [expr {max($top - [bar_width $device], $dy2 + $::bus_clear)}] $top]]
+    foreach side {bottom top} straps $crossings {
+        lassign [dict get $lines $side] low high
+        rect m3 $left $low $dx2 $high
+
+        # met2 between the straps
+        set gaps {}
+        set x $left
+        foreach strap [lsort -real $straps] {
+            lappend gaps $x [expr {$strap - $::strap_clear}]
+            set x [expr {$strap + $::strap_width + $::strap_clear}]
+        }
+        lappend gaps $x $dx2
+        foreach {x1 x2} $gaps {
+            if {$x2 - $x1 < 0.5} { continue }
+            set area [list [expr {$x1 + 0.06}] [expr {$low + 0.06}] [expr {$x2 - 0.06}] [expr {$high - 0.06}]]
+            rect m2 $x1 $low $x2 $high
+            via_pieces via1 {*}$area
+            via_pieces via2 {*}$area
+        }
+    }
 }
 
 # Via1 columns on the stripes: each stripe joins the bus of its own net,
@@ -844,12 +879,13 @@ lassign [dict get $mcc diffusion] - - - mcc_top
 # VSS: the rail, MCC whole and M1's lower half
 rect m2 $x0 0 $substrate_right $mcc_top
 bus $m1 lower
-straps {*}[overlap_of $m1 $m1] $mcc_top [expr {[dict get $heights m1] - $split}]
+set vss_straps [straps {*}[overlap_of $m1 $m1] $mcc_top [expr {[dict get $heights m1] - $split}]]
 
 # X: M1's upper half to M2's lower half
 bus $m1 upper
 bus $m2 lower
-straps {*}[overlap_of $m1 $m2] [expr {[dict get $heights m1] + $split}] [expr {[dict get $heights m2] - $split}]
+set x_straps [straps {*}[overlap_of $m1 $m2] \
+    [expr {[dict get $heights m1] + $split}] [expr {[dict get $heights m2] - $split}]]
 
 # OUT: M2's upper half across both rings and the trunk to MP's lower half
 bus $m2 upper
@@ -896,12 +932,18 @@ rect m3 $rail_inset $in_low $joint_right $in_high
 via_pieces via2 [expr {$rail_inset + 0.1}] [expr {$in_low + 0.1}] \
     [expr {$joint_left - 0.1}] [expr {$in_high - 0.1}]
 
-# M1's gate joint: met2 over its whole height, via1 down to the joint and
-# the ends of the bars
+# M1's gate joint: met2 and met3 over its whole height, via1 down to the
+# joint and the ends of the bars, via2 up to the lines over the bars
 lassign [dict get $joints in] - joint_low joint_high
 rect m2 $joint_left $joint_low $joint_right $joint_high
+rect m3 $joint_left $joint_low $joint_right $joint_high
 via_pieces via1 [expr {$joint_left + 0.17}] [expr {$joint_low + 0.1}] \
     [expr {$joint_right - 0.17}] [expr {$joint_high - 0.1}]
+via_pieces via2 [expr {$joint_left + 0.16}] [expr {$joint_low + 0.1}] \
+    [expr {$joint_right - 0.16}] [expr {$joint_high - 0.1}]
+
+# lines over M1's gate bars, between the VSS and X straps
+bar_lines $m1 $joint_left [list $vss_straps $x_straps]
 
 # ------------------------------------------------------------------------------
 # bias routes
