@@ -52,6 +52,10 @@ set bar_widths       [dict create m1 1.5]
 # rest of its length is diffusion 1.5 um long, which adds a few millivolts
 # of drop at 30 uA a finger, and the li and met1 of drain and source no
 # longer run side by side over the whole finger (a third of OUT's wiring).
+# On M1's source stripes mcon and met1 still cover the whole contact: their
+# resistance degenerates the input device, and X beside them is a
+# low-impedance node.
+set full_contacts    [dict create m1 VSS]
 
 # The poly contact rows of the kit's MOS generator sit this far outside the
 # diffusion edge (ruleset gate_to_polycont, and 0.32 for the pfet).
@@ -336,13 +340,16 @@ proc bar_lines {device left crossings} {
 
 # Via1 columns on the stripes: each stripe joins the bus of its own net,
 # the lower half, the upper half or both. Where the generator drew no mcon,
-# mcon and met1 cover the stripe's own half of the contact.
+# mcon and met1 cover the stripe's own half of the contact, or all of it on
+# the device's net in full_contacts.
 proc stripe_vias {device} {
     lassign [dict get $device diffusion] dx1 dy1 dx2 dy2
     lassign [dict get $device contact] contact_low contact_high
+    set name      [dict get $device name]
     set middle    [dict get $device middle]
     set lower_net [dict get $device lower_net]
     set upper_net [dict get $device upper_net]
+    set full_net  [expr {[dict exists $::full_contacts $name] ? [dict get $::full_contacts $name] : ""}]
     set gap       [expr {$::bus_split + 0.1}]
     set index 0
     foreach stripe [dict get $device stripes] {
@@ -358,7 +365,8 @@ proc stripe_vias {device} {
             set span [list [expr {$middle + $gap}] $contact_high]
         }
         lassign $span low high
-        via mcon [expr {$stripe - 0.085}] $low [expr {$stripe + 0.085}] $high
+        lassign [expr {$net eq $full_net ? [list $contact_low $contact_high] : $span}] mcon_low mcon_high
+        via mcon [expr {$stripe - 0.085}] $mcon_low [expr {$stripe + 0.085}] $mcon_high
         via via1 [expr {$stripe - 0.13}] [expr {$low + 0.06}] [expr {$stripe + 0.13}] [expr {$high - 0.06}]
     }
 }
