@@ -39,7 +39,7 @@ set channel_width    3.0     ;# room for met3 risers beside the core
 set route_width      0.6     ;# met2 and met3 bias routes
 set strap_clear      0.3     ;# met2 over a gate bar to a crossing strap
 set bus_clear        0.45    ;# met2 over a gate bar to its row's bus
-set via_piece        2.0     ;# via areas along wide IN metal
+set via_piece        2.0     ;# via areas along wide IN and OUT metal
 set via_pitch        2.5
 set pad_margin       0.4     ;# resistor contact head to a route over the body
 set finger_limit     5.0     ;# widest finger of M1 and M2
@@ -999,6 +999,25 @@ via_at via2 $channel_vdd $route_vdd
 set riser [terminal_riser $rcas_top VDD $route_vdd]
 rect m2 [expr {$channel_vdd - $half_route}] [expr {$route_vdd - $half_route}] \
     [expr {$riser + $half_route}] [expr {$route_vdd + $half_route}]
+
+# ------------------------------------------------------------------------------
+# OUT line
+# ------------------------------------------------------------------------------
+
+# met3 over the trunk from the last strap to the right edge, over the
+# trunk's margins too, in two pieces either side of the VDD riser. The
+# trunk alone is 1 um of met2 across most of the cell, between the drains
+# and RD and the port.
+# Like the IN band's met3, it stops rail_inset short of the cell's edge.
+set line_low  [expr {$trunk_y - $trunk_margin}]
+set line_high [expr {$trunk_top + $trunk_margin}]
+set riser_gap [expr {$half_route + 0.4}]
+foreach {x1 x2} [list [lindex $out_straps end] [expr {$channel_vdd - $riser_gap}] \
+        [expr {$channel_vdd + $riser_gap}] [expr {$total_width - $rail_inset}]] {
+    rect m3 $x1 $line_low $x2 $line_high
+    via_pieces via2 [expr {$x1 + 0.1}] [expr {$trunk_y + 0.1}] \
+        [expr {$x2 - 0.1}] [expr {$trunk_top - 0.1}]
+}
 
 # ------------------------------------------------------------------------------
 # ports
