@@ -1007,8 +1007,8 @@ rect m2 [expr {$channel_vdd - $half_route}] [expr {$route_vdd - $half_route}] \
 # met3 over the trunk from the last strap to the right edge, over the
 # trunk's margins too, in two pieces either side of the VDD riser. The
 # trunk alone is 1 um of met2 across most of the cell, between the drains
-# and RD and the port.
-# Like the IN band's met3, it stops rail_inset short of the cell's edge.
+# and RD and the port. Like the IN band's met3, the line stops rail_inset
+# short of the cell's edge.
 set line_low  [expr {$trunk_y - $trunk_margin}]
 set line_high [expr {$trunk_top + $trunk_margin}]
 set riser_gap [expr {$half_route + 0.4}]
