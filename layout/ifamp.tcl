@@ -37,18 +37,25 @@ set trunk_margin     0.6     ;# trunk to the ring strips on either side
 set spine_width      1.0     ;# met1 VSS spine along each side edge
 set channel_width    3.0     ;# room for met3 risers beside the core
 set route_width      0.6     ;# met2 and met3 bias routes
-set in_width         1.0     ;# met2 from the IN port to M1's gates
+set strap_clear      0.3     ;# met2 over a gate bar to a crossing strap
+set bus_clear        0.45    ;# met2 over a gate bar to its row's bus
+set via_piece        2.0     ;# via areas along wide IN and OUT metal
+set via_pitch        2.5
 set pad_margin       0.4     ;# resistor contact head to a route over the body
 set finger_limit     5.0     ;# widest finger of M1 and M2
 
-# M1's gate bars feed all its gates from the left end. At 1.5 um, a third of
-# the two bars in parallel, the resistance the input sees, is near 1 ohm.
+# M1's gate bars feed all its gates from the left end. bar_lines lines them
+# with met2 and met3, which carry most of the gate current along the row.
 set bar_widths       [dict create m1 1.5]
 
 # Contacts cover the middle 40% of a wide finger that has two nets. The
 # rest of its length is diffusion 1.5 um long, which adds a few millivolts
 # of drop at 30 uA a finger, and the li and met1 of drain and source no
 # longer run side by side over the whole finger (a third of OUT's wiring).
+# On M1's source stripes mcon and met1 still cover the whole contact: their
+# resistance degenerates the input device, and X beside them is a
+# low-impedance node.
+set full_contacts    [dict create m1 VSS]
 
 # The poly contact rows of the kit's MOS generator sit this far outside the
 # diffusion edge (ruleset gate_to_polycont, and 0.32 for the pfet).
@@ -99,6 +106,25 @@ proc via {kind x1 y1 x2 y2} {
 proc via_at {kind x y} {
     set half [dict get {via1 0.13 via2 0.14} $kind]
     via $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via areas along the longer side of a wide route, via_piece long at about
+# via_pitch. Magic extracts each via area as one node at its centre, so a
+# single long area would join the two metals at one point only.
+proc via_pieces {kind x1 y1 x2 y2} {
+    set along [expr {$x2 - $x1 >= $y2 - $y1}]
+    lassign [expr {$along ? [list $x1 $x2] : [list $y1 $y2]}] start end
+    set room  [expr {$end - $start - $::via_piece}]
+    set count [expr {$room <= 0 ? 1 : int(floor($room / $::via_pitch)) + 2}]
+    for {set index 0} {$index < $count} {incr index} {
+        set a [snap_um [expr {$count == 1 ? $start : $start + $index * $room / ($count - 1)}]]
+        set b [expr {$count == 1 ? $end : $a + $::via_piece}]
+        if {$along} {
+            via $kind $a $y1 $b $y2
+        } else {
+            via $kind $x1 $a $x2 $b
+        }
+    }
 }
 
 # Tap strip with licon, li, mcon and met1 along its whole length.
@@ -279,15 +305,51 @@ proc bar_extent {device} {
     return [list $bottom $top]
 }
 
+# Lines over the gate bars of a device that carries the signal: met3 along
+# each whole bar, and met2 over it between the straps that cross it, tied
+# down to the bar by via1 and up to the line by via2. crossings holds the
+# left edges of the straps over the bottom bar and over the top one. Both
+# metals stand back from the row's buses, to which they would add coupling.
+proc bar_lines {device left crossings} {
+    lassign [dict get $device diffusion] - dy1 dx2 dy2
+    lassign [bar_extent $device] bottom top
+    set lines [dict create \
+        bottom [list $bottom [expr {min($bottom + [bar_width $device], $dy1 - $::bus_clear)}]] \
+        top    [list [expr {max($top - [bar_width $device], $dy2 + $::bus_clear)}] $top]]
+    foreach side {bottom top} straps $crossings {
+        lassign [dict get $lines $side] low high
+        rect m3 $left $low $dx2 $high
+
+        # met2 between the straps
+        set gaps {}
+        set x $left
+        foreach strap [lsort -real $straps] {
+            lappend gaps $x [expr {$strap - $::strap_clear}]
+            set x [expr {$strap + $::strap_width + $::strap_clear}]
+        }
+        lappend gaps $x $dx2
+        foreach {x1 x2} $gaps {
+            if {$x2 - $x1 < 0.5} { continue }
+            set area [list [expr {$x1 + 0.06}] [expr {$low + 0.06}] [expr {$x2 - 0.06}] [expr {$high - 0.06}]]
+            rect m2 $x1 $low $x2 $high
+            via_pieces via1 {*}$area
+            via_pieces via2 {*}$area
+        }
+    }
+}
+
 # Via1 columns on the stripes: each stripe joins the bus of its own net,
 # the lower half, the upper half or both. Where the generator drew no mcon,
-# mcon and met1 cover the stripe's own half of the contact.
+# mcon and met1 cover the stripe's own half of the contact, or all of it on
+# the device's net in full_contacts.
 proc stripe_vias {device} {
     lassign [dict get $device diffusion] dx1 dy1 dx2 dy2
     lassign [dict get $device contact] contact_low contact_high
+    set name      [dict get $device name]
     set middle    [dict get $device middle]
     set lower_net [dict get $device lower_net]
     set upper_net [dict get $device upper_net]
+    set full_net  [expr {[dict exists $::full_contacts $name] ? [dict get $::full_contacts $name] : ""}]
     set gap       [expr {$::bus_split + 0.1}]
     set index 0
     foreach stripe [dict get $device stripes] {
@@ -303,7 +365,8 @@ proc stripe_vias {device} {
             set span [list [expr {$middle + $gap}] $contact_high]
         }
         lassign $span low high
-        via mcon [expr {$stripe - 0.085}] $low [expr {$stripe + 0.085}] $high
+        lassign [expr {$net eq $full_net ? [list $contact_low $contact_high] : $span}] mcon_low mcon_high
+        via mcon [expr {$stripe - 0.085}] $mcon_low [expr {$stripe + 0.085}] $mcon_high
         via via1 [expr {$stripe - 0.13}] [expr {$low + 0.06}] [expr {$stripe + 0.13}] [expr {$high - 0.06}]
     }
 }
@@ -824,12 +887,13 @@ lassign [dict get $mcc diffusion] - - - mcc_top
 # VSS: the rail, MCC whole and M1's lower half
 rect m2 $x0 0 $substrate_right $mcc_top
 bus $m1 lower
-straps {*}[overlap_of $m1 $m1] $mcc_top [expr {[dict get $heights m1] - $split}]
+set vss_straps [straps {*}[overlap_of $m1 $m1] $mcc_top [expr {[dict get $heights m1] - $split}]]
 
 # X: M1's upper half to M2's lower half
 bus $m1 upper
 bus $m2 lower
-straps {*}[overlap_of $m1 $m2] [expr {[dict get $heights m1] + $split}] [expr {[dict get $heights m2] - $split}]
+set x_straps [straps {*}[overlap_of $m1 $m2] \
+    [expr {[dict get $heights m1] + $split}] [expr {[dict get $heights m2] - $split}]]
 
 # OUT: M2's upper half across both rings and the trunk to MP's lower half
 bus $m2 upper
@@ -863,19 +927,31 @@ terminal_plate $rd VDD $x1 $x2 $low [expr {$vdd_y + 0.5}]
 # IN
 # ------------------------------------------------------------------------------
 
-# A plate over the heads of RX and RFB on IN, fed from the left edge and
-# joined to M1's gate joint, each by a narrow met2 wire.
-set y_in [dict get $heights m1]
-lassign [terminal_span $rx IN] rx_in_x1 rx_in_x2
-lassign [terminal_span $rfb IN] rfb_in_x1 rfb_in_x2
-set in_x1 [expr {min($rx_in_x1, $rfb_in_x1)}]
-set in_x2 [expr {max($rx_in_x2, $rfb_in_x2)}]
-lassign [terminal_heads $rx IN] low -
-lassign [terminal_heads $rfb IN] - high
-terminal_plate $rx  IN $in_x1 $in_x2 $low $high
-terminal_plate $rfb IN $in_x1 $in_x2 $low $high
-rect m2 0 [expr {$y_in - $in_width / 2.0}] [expr {$joint_left + $joint_width}] [expr {$y_in + $in_width / 2.0}]
-via via1 [expr {$joint_left + 0.17}] [expr {$y_in - 0.4}] [expr {$joint_left + $joint_width - 0.17}] [expr {$y_in + 0.4}]
+# One band from the left edge to M1's gate joint, over the IN heads of RX
+# and RFB and no taller than they are, which keeps it off the resistor
+# bodies: met2, and met3 joined to it by via2 along its length. The met3
+# stops rail_inset short of the cell's edge, where the met2 port is.
+lassign [terminal_heads $rx IN] in_low -
+lassign [terminal_heads $rfb IN] - in_high
+set joint_right [expr {$joint_left + $joint_width}]
+terminal_plate $rx  IN 0 $joint_right $in_low $in_high
+terminal_plate $rfb IN 0 $joint_right $in_low $in_high
+rect m3 $rail_inset $in_low $joint_right $in_high
+via_pieces via2 [expr {$rail_inset + 0.1}] [expr {$in_low + 0.1}] \
+    [expr {$joint_left - 0.1}] [expr {$in_high - 0.1}]
+
+# M1's gate joint: met2 and met3 over its whole height, via1 down to the
+# joint and the ends of the bars, via2 up to the lines over the bars
+lassign [dict get $joints in] - joint_low joint_high
+rect m2 $joint_left $joint_low $joint_right $joint_high
+rect m3 $joint_left $joint_low $joint_right $joint_high
+via_pieces via1 [expr {$joint_left + 0.17}] [expr {$joint_low + 0.1}] \
+    [expr {$joint_right - 0.17}] [expr {$joint_high - 0.1}]
+via_pieces via2 [expr {$joint_left + 0.16}] [expr {$joint_low + 0.1}] \
+    [expr {$joint_right - 0.16}] [expr {$joint_high - 0.1}]
+
+# lines over M1's gate bars, between the VSS and X straps
+bar_lines $m1 $joint_left [list $vss_straps $x_straps]
 
 # ------------------------------------------------------------------------------
 # bias routes
@@ -925,13 +1001,32 @@ rect m2 [expr {$channel_vdd - $half_route}] [expr {$route_vdd - $half_route}] \
     [expr {$riser + $half_route}] [expr {$route_vdd + $half_route}]
 
 # ------------------------------------------------------------------------------
+# OUT line
+# ------------------------------------------------------------------------------
+
+# met3 over the trunk from the last strap to the right edge, over the
+# trunk's margins too, in two pieces either side of the VDD riser. The
+# trunk alone is 1 um of met2 across most of the cell, between the drains
+# and RD and the port. Like the IN band's met3, the line stops rail_inset
+# short of the cell's edge.
+set line_low  [expr {$trunk_y - $trunk_margin}]
+set line_high [expr {$trunk_top + $trunk_margin}]
+set riser_gap [expr {$half_route + 0.4}]
+foreach {x1 x2} [list [lindex $out_straps end] [expr {$channel_vdd - $riser_gap}] \
+        [expr {$channel_vdd + $riser_gap}] [expr {$total_width - $rail_inset}]] {
+    rect m3 $x1 $line_low $x2 $line_high
+    via_pieces via2 [expr {$x1 + 0.1}] [expr {$trunk_y + 0.1}] \
+        [expr {$x2 - 0.1}] [expr {$trunk_top - 0.1}]
+}
+
+# ------------------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------------------
 
 set pin_top [expr {$total_height - $pin_height}]
 #   name  layer  rectangle                                                      index  class   use
 set ports [list \
-    IN    m2     [list 0 [expr {$y_in - 0.5}] 0.5 [expr {$y_in + 0.5}]]             1      input   signal \
+    IN    m2     [list 0 $in_low 0.5 $in_high]                                  1      input   signal \
     OUT   m2     [list [expr {$total_width - 0.5}] $trunk_y $total_width $trunk_top] 2      output  signal \
     VDD   m1     [list 0 $pin_top $total_width $total_height]                       3      inout   power \
     VSS   m1     [list 0 0 $total_width $pin_height]                                4      inout   ground]
