@@ -9,7 +9,7 @@ Design review of ``ifamp``
 1. Scope
 ========
 
-This table holds the findings of the design review of the architecture (R1 to R10) and the cases of the second review of the plan (C1 to C4). For each it gives the failing case, its severity, the fix or the reason for none, and what in this repository covers it: a test file under ``tests/``, a row of ``signoff run signoff/ifamp.toml``, or a row of ``signoff/pending`` where the part is not built yet. A row of the specification is judged by ``signoff`` on the extracted netlist at tt, ss_hot and ff_cold.
+This document holds the findings of the design review of the architecture (R1 to R10) and the cases of the second review of the plan (C1 to C4). For each it gives the failing case, its severity, the fix or the reason for none, and what in this repository covers it: a test file under ``tests/``, a row of ``signoff run signoff/ifamp.toml``, or a row of ``signoff/pending`` where the part is not built yet. A row of the specification is judged by ``signoff`` on the extracted netlist, with wire resistance, at tt, ss_hot and ff_cold. Figures below come from ``signoff run signoff/ifamp.toml`` at commit f4757f3, which ended in SIGNOFF PASS.
 
 2. Findings of the design review
 ================================
@@ -28,12 +28,12 @@ The findings are listed below, most serious first.
    * - R1
      - S11 was budgeted from the DC input resistance. The loop gain falls at 1/(2π·(Ro ∥ Rfb)·Cout), so Zin turns inductive inside the band and S11 near 500 MHz misses −10 dB at ss_hot.
      - high
-     - S11 is measured on the complex Zin = v(IN)/i(IN) up to 500 MHz, both ends of the range included. The first cut keeps the loop pole well above 500 MHz.
+     - S11 is measured on the complex Zin = v(IN)/i(IN) up to 500 MHz, both ends of the range included. The first cut keeps the loop pole well above 500 MHz: the worst S11 was −12.17 dB, at ss_hot near 500 MHz.
      - row ``s11`` at every corner; reference cases in ``tests/measure.test`` (75 Ω load, worst at 1 MHz and at 500 MHz)
    * - R2
      - The noise budget had no bias, cascode-bias or gate-resistance terms and an unsquared factor k, so NF came to 6 to 8 dB against the 5 dB row.
      - high
-     - MP's gate is filtered by RFILT and MCF and VCAS is bypassed by MCC, both below 5 MHz; M1 is at L 0.25 µm in 5 µm fingers with gates contacted at both ends. The prediction of F − 1 belongs to ``bhaws compare``, which is not built yet.
+     - MP's gate is filtered by RFILT and MCF and VCAS is bypassed by MCC, both sized for corners below 5 MHz; M1 is at L 0.25 µm in 5 µm fingers with gates contacted at both ends, and the input route runs on wide met2 and met3, because sign-off extracts wire resistance. The worst NF was 4.46 dB, at ss_hot. The prediction of F − 1 belongs to ``bhaws compare``, which is not built yet.
      - row ``nf`` at every corner; NF reference cases in ``tests/measure.test``; ``bhaws:compare`` in ``signoff/pending``
    * - R3
      - The edge was defined on v(OUT)/v(IN), whose pole is the open-loop one, while the budget predicted the closed-loop edge of the transfer from the source.
@@ -103,8 +103,8 @@ The cases below were raised by reading the plan; each was checked by the shortes
    * - C3
      - The benches set the source to each corner's own quiescent input, so no row sees a driver offset, although OUT moves by about six times that offset and the headroom of M2 and MP is small.
      - medium
-     - Every bench now takes a driver offset ``{offset}`` from the quiescent input. The rows ``window_gain``, ``window_cascode`` and ``window_load`` hold the gain, VDS of M2 and VSD of MP at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner. A driver level that follows IN, from a replica's undriven input, is not built yet.
-     - rows ``window_*``; ``tests/levels.test``; ``bhaws:driver_replica`` in ``signoff/pending``
+     - Every bench now takes a driver offset ``{offset}`` from the quiescent input. The rows ``window_gain``, ``window_cascode`` and ``window_load`` hold the gain, VDS of M2 and VSD of MP at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner. Their worst values after extraction were 18.51 dB (ff_cold, driver 50 mV low, 1.71 V), 0.367 V (ss_hot, 50 mV high, 1.89 V) and 0.447 V (ff_cold, 50 mV low, 1.71 V). The supply was 6.29 mA at ff_cold with the driver 50 mV high at 1.8 V, above the 6 mA that the supply row holds at the quiescent input; this is listed. A driver level that follows IN, from a replica's undriven input, is not built yet.
+     - rows ``window_*``; ``tests/levels.test``; ``bhaws:driver_replica`` and ``bhaws:window_supply`` in ``signoff/pending``
    * - C4
      - The comparator's noise row takes the noise of the preamplifier alone, because ``.tran`` simulates no device noise and the latch then decides without noise.
      - medium
