@@ -18,17 +18,10 @@ file mkdir $runs
 # helpers
 # ------------------------------------------------------------------------------
 
-proc read_text {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A deck with its includes made absolute and one .param line replaced.
 proc deck_text {file {parameter ""} {value ""}} {
     set lines {}
-    foreach line [split [read_text $file] \n] {
+    foreach line [split [::bhaws::ngspice::read_file $file] \n] {
         if {[regexp {^(\.(?:include|lib)\s+)(\S+)(.*)$} $line -> keyword path rest] && ![string match {$*} $path]} {
             set line $keyword[file normalize [file join [file dirname $file] $path]]$rest
         }

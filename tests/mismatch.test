@@ -14,19 +14,12 @@ package require bhaws
 file delete -force $runs
 file mkdir $runs
 
-proc read_text {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # one run per deck
 set done [dict create]
 proc currents {name} {
     if {![dict exists $::done $name]} {
         dict set ::done $name [::bhaws::ngspice::run [file join $::runs $name] \
-            [read_text [file join $::cases $name.sp]] {first_ua stepped_ua repeated_ua}]
+            [::bhaws::ngspice::read_file [file join $::cases $name.sp]] {first_ua stepped_ua repeated_ua}]
     }
     return [dict get $::done $name]
 }
