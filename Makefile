@@ -8,9 +8,22 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOL     := lib/bhaws/bhaws.tcl lib/bhaws/pkgIndex.tcl $(wildcard lib/bhaws/*.tcl)
 PARAMS   := design/ifamp/ifamp_params.tcl
 
+# device tables of every device at every corner of the limits files
+LUT_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
+LUT_CORNERS := tt ss_hot ff_cold
+LUT_FILES   := $(foreach device,$(LUT_DEVICES),$(foreach corner,$(LUT_CORNERS),lut/$(device)/$(corner).tsv))
+
 .PHONY: all check test signoff views clean
 
-all: build/ifamp/ifamp.spice build/layout/ifamp.gds
+all: build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES)
+
+# ------------------------------------------------------------------------------
+# device tables
+# ------------------------------------------------------------------------------
+
+# One call builds every table, one ngspice process per device and corner.
+$(LUT_FILES) &: lib/bhaws/lut.tcl lib/bhaws/ngspice.tcl lib/bhaws/limits.tcl $(wildcard signoff/*.limits.toml)
+	bin/bhaws lut build -device {$(LUT_DEVICES)} -corners {$(LUT_CORNERS)}
 
 # ------------------------------------------------------------------------------
 # schematic and netlist
@@ -59,4 +72,4 @@ signoff: all
 	signoff run signoff/ifamp.toml
 
 clean:
-	rm -rf build runs
+	rm -rf build runs lut

@@ -21,8 +21,11 @@ proc ::bhaws::bhaws {command args} {
             }
             error "usage: bhaws schematic PARAMS_FILE ?-o FOLDER?"
         }
+        lut {
+            return [::bhaws::lut::command {*}$args]
+        }
         default {
-            error "unknown command '$command'; known: schematic"
+            error "unknown command '$command'; known: schematic, lut"
         }
     }
 }

@@ -21,6 +21,10 @@ namespace eval ::bhaws::ngspice {
         {(?i)simulation(\(s\))? (aborted|interrupted)}
         {(?i)^\s*meas\M.*\mfailed}
     }
+
+    # Every pattern above holds one of these words; a line without any of
+    # them is passed over unread, which keeps long sweep logs fast.
+    variable error_words {(?i)^.*(error|fatal|no such|not available|undefined|can't|could not|cannot|timestep|singular|iteration|simulation|failed).*$}
 }
 
 # ------------------------------------------------------------------------------
@@ -73,8 +77,9 @@ proc ::bhaws::ngspice::read_file {file} {
 # The title line is the deck's own text and is not searched.
 proc ::bhaws::ngspice::error_lines {log} {
     variable error_patterns
+    variable error_words
     set found {}
-    foreach line [split $log \n] {
+    foreach {line -} [regexp -all -inline -line $error_words $log] {
         if {[string match "Circuit: *" $line]} {
             continue
         }
@@ -117,62 +122,197 @@ proc ::bhaws::ngspice::figures {log} {
 }
 
 # ------------------------------------------------------------------------------
+# parallel runs
+# ------------------------------------------------------------------------------
+
+# Each job {key folder deck} runs in its own folder, at most workers at a
+# time. Standard error goes to a file of its own, because ngspice writes the
+# two streams unsynchronised and a merged log can carry an error message in
+# the middle of a printed line. on_line, where given, is called with the key
+# and each line of standard output as it arrives. Returns key -> standard
+# output; once every run has ended, the first failed job is an error.
+proc ::bhaws::ngspice::run_all {jobs workers {on_line {}}} {
+    variable program
+    variable pool
+
+    # program and worker count
+    set command [auto_execok $program]
+    if {$command eq ""} {
+        fail PROGRAM "$program not found on PATH"
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        fail DECK "worker count '$workers' is not a positive integer"
+    }
+    set keys {}
+    foreach job $jobs {
+        if {[llength $job] != 3} {
+            fail DECK "job '$job' is not {key folder deck}"
+        }
+        lappend keys [lindex $job 0]
+    }
+    if {[llength [lsort -unique $keys]] != [llength $keys]} {
+        fail DECK "two jobs share a key"
+    }
+
+    # runs
+    set pool [dict create waiting $jobs running 0 results {} command $command on_line $on_line]
+    while {[llength [dict get $pool waiting]] > 0 || [dict get $pool running] > 0} {
+        while {[dict get $pool running] < $workers && [llength [dict get $pool waiting]] > 0} {
+            set job [lindex [dict get $pool waiting] 0]
+            dict set pool waiting [lrange [dict get $pool waiting] 1 end]
+            start_job $job
+        }
+        if {[dict get $pool running] > 0} {
+            vwait ::bhaws::ngspice::pool
+        }
+    }
+
+    # verdicts in job order
+    set results [dict get $pool results]
+    set outputs [dict create]
+    foreach key $keys {
+        set result [dict get $results $key]
+        if {[dict get $result status] ne "ok"} {
+            fail [dict get $result status] [dict get $result message]
+        }
+        dict set outputs $key [dict get $result output]
+    }
+    return $outputs
+}
+
+proc ::bhaws::ngspice::start_job {job} {
+    variable pool
+    variable pending
+    lassign $job key folder deck
+    set folder [file normalize $folder]
+    file mkdir $folder
+    foreach name {deck.sp ngspice.log ngspice.err} {
+        file delete [file join $folder $name]
+    }
+
+    # a deck that cannot be made is a failed job, not a stop of the others
+    try {
+        write_file [file join $folder deck.sp] [thread_deck $deck]
+    } trap {BHAWS NGSPICE DECK} message {
+        dict set pool results $key [dict create status DECK message $message]
+        return
+    }
+
+    # -n keeps any .spiceinit in HOME or in the folder out of the run
+    set here [pwd]
+    cd $folder
+    try {
+        set pipe [open |[list {*}[dict get $pool command] -b -n deck.sp 2> [file join $folder ngspice.err]] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $pipe -blocking 0
+    set log [open [file join $folder ngspice.log] w]
+    set pending($key) ""
+    dict incr pool running
+    fileevent $pipe readable [list ::bhaws::ngspice::job_event $key $folder $pipe $log]
+}
+
+# An error inside the handler would go to bgerror and leave run_all
+# waiting for ever, so it ends the job as failed instead.
+proc ::bhaws::ngspice::job_event {key folder pipe log} {
+    variable pool
+    try {
+        job_output $key $folder $pipe $log
+    } on error message {
+        fileevent $pipe readable {}
+        catch {close $log}
+        catch {fconfigure $pipe -blocking 1}
+        catch {close $pipe}
+        dict set pool results $key [dict create status EXIT message "ngspice run in $folder: $message"]
+        dict incr pool running -1
+    }
+}
+
+proc ::bhaws::ngspice::job_output {key folder pipe log} {
+    variable pool
+    variable pending
+
+    # whole lines to the log and to on_line, the rest kept for the next read
+    set chunk [read $pipe]
+    puts -nonewline $log $chunk
+    set lines [split $pending($key)$chunk \n]
+    set pending($key) [lindex $lines end]
+    set lines [lrange $lines 0 end-1]
+    if {[eof $pipe] && $pending($key) ne ""} {
+        lappend lines $pending($key)
+        set pending($key) ""
+    }
+    set on_line [dict get $pool on_line]
+    if {$on_line ne ""} {
+        foreach line $lines {
+            {*}$on_line $key $line
+        }
+    }
+    if {![eof $pipe]} {
+        return
+    }
+
+    # exit status
+    fileevent $pipe readable {}
+    fconfigure $pipe -blocking 1
+    close $log
+    set result [dict create status ok]
+    try {
+        close $pipe
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        set first [lindex [concat [job_errors $folder] [list "no error line"]] 0]
+        set result [dict create status EXIT message "ngspice exited with status $status in $folder: $first"]
+    } trap CHILDKILLED {- options} {
+        set signal [lindex [dict get $options -errorcode] 2]
+        set result [dict create status EXIT message "ngspice was killed ($signal) in $folder"]
+    }
+
+    # errors in the output
+    if {[dict get $result status] eq "ok"} {
+        set errors [job_errors $folder]
+        if {[llength $errors] > 0} {
+            set more [expr {[llength $errors] - 1}]
+            set tail [expr {$more > 0 ? " (and $more more, see $folder)" : ""}]
+            set result [dict create status LOG message "ngspice run in $folder: [lindex $errors 0]$tail"]
+        } else {
+            dict set result output [read_file [file join $folder ngspice.log]]
+        }
+    }
+    dict set pool results $key $result
+    dict incr pool running -1
+}
+
+proc ::bhaws::ngspice::job_errors {folder} {
+    set found {}
+    foreach name {ngspice.err ngspice.log} {
+        set file [file join $folder $name]
+        if {[file exists $file]} {
+            lappend found {*}[error_lines [read_file $file]]
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------------
 
 # Runs deck in folder (made if missing) and returns the dict of printed
 # figures; each name in wanted must be among them.
 proc ::bhaws::ngspice::run {folder deck {wanted {}}} {
-    variable program
-    set folder    [file normalize $folder]
-    set deck_file [file join $folder deck.sp]
-    set log_file  [file join $folder ngspice.log]
-
-    # program
-    set command [auto_execok $program]
-    if {$command eq ""} {
-        fail PROGRAM "$program not found on PATH"
-    }
-
-    # deck
-    file mkdir $folder
-    file delete $log_file
-    write_file $deck_file [thread_deck $deck]
-
-    # run; -n keeps any .spiceinit in HOME or in the folder out of it
-    set here [pwd]
-    cd $folder
-    try {
-        exec {*}$command -b -n deck.sp >& ngspice.log
-    } trap CHILDSTATUS {- options} {
-        set status [lindex [dict get $options -errorcode] 2]
-        set log [read_file $log_file]
-        set first [lindex [concat [error_lines $log] [list "no error line"]] 0]
-        fail EXIT "ngspice exited with status $status in $folder: $first"
-    } trap CHILDKILLED {- options} {
-        fail EXIT "ngspice was killed ([lindex [dict get $options -errorcode] 2]) in $folder"
-    } finally {
-        cd $here
-    }
-
-    # errors in the log
-    set log [read_file $log_file]
-    set errors [error_lines $log]
-    if {[llength $errors] > 0} {
-        set more [expr {[llength $errors] - 1}]
-        set tail [expr {$more > 0 ? " (and $more more, see $log_file)" : ""}]
-        fail LOG "ngspice run in $folder: [lindex $errors 0]$tail"
-    }
+    set output [dict get [run_all [list [list run $folder $deck]] 1] run]
 
     # figures
     try {
-        set result [figures $log]
+        set result [figures $output]
     } trap {BHAWS NGSPICE VALUE} message {
-        fail VALUE "ngspice run in $folder $message"
+        fail VALUE "ngspice run in [file normalize $folder] $message"
     }
     foreach name $wanted {
         if {![dict exists $result $name]} {
-            fail FIGURE "ngspice run in $folder printed no $name"
+            fail FIGURE "ngspice run in [file normalize $folder] printed no $name"
         }
     }
     return $result

@@ -1,0 +1,891 @@
+# ==============================================================================
+# lut.tcl    gm/ID tables from ngspice sweeps
+# ==============================================================================
+
+namespace eval ::bhaws::lut {
+
+    # Default lengths and body-source grids of each device; the nfet grid
+    # reaches past the cascode's own VSB of about 0.45 V.
+    variable devices {
+        sky130_fd_pr__nfet_01v8 {
+            polarity  n
+            lengths   {0.15 0.25 0.5 1.0}
+            vsb       {0 0.15 0.3 0.45 0.6 0.8}
+        }
+        sky130_fd_pr__pfet_01v8 {
+            polarity  p
+            lengths   {0.15 0.25 0.5 1.0}
+            vsb       {0 0.2 0.4}
+        }
+    }
+    variable processes {tt ss ff sf fs}
+    variable room_temperature 27
+
+    # grids, in magnitudes
+    variable vds_grid {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0 1.2 1.5 1.8}
+    variable vgs_from 0.1
+    variable vgs_to   1.8
+    variable vgs_step 0.025
+
+    # The reference is one finger inside a multi-finger device, whose drain
+    # and source diffusions are each shared with a neighbour. The 0.29 um
+    # diffusion length is the one the kit's schematic symbols use, so that
+    # the tables and the written schematics count the same junctions.
+    variable finger_width     5.0
+    variable diffusion_length 0.29
+
+    # analyses
+    variable ac_frequency      1e6
+    variable noise_frequencies {1e6 1e8}
+    variable boltzmann         1.380649e-23
+
+    # columns and units
+    variable columns {
+        l        um
+        vds      V
+        vsb      V
+        vgs      V
+        id_w     uA/um
+        gm_id    1/V
+        gm_gds   1
+        gmb_gm   1
+        ft       GHz
+        cgg      fF/um
+        cgs      fF/um
+        cgd      fF/um
+        cdg      fF/um
+        cdd      fF/um
+        vth      V
+        vdsat    V
+        gamma    1
+        flicker  A2/um
+    }
+
+    # figures each swept point prints, after lut_point
+    variable point_fields {l vds vsb vgs id gm gds gsum cgg cgs cgd cdg cdd vth vdsat noise_low noise_high}
+
+    # header keys of a table file
+    variable header_keys {kit library device corner finger signs analyses noise command grid_l grid_vds grid_vsb grid_vgs points}
+
+    variable cache [dict create]
+    variable progress stdout
+}
+
+# ------------------------------------------------------------------------------
+# errors
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::lut::fail {message} {
+    return -code error -errorcode {BHAWS LUT} $message
+}
+
+# ------------------------------------------------------------------------------
+# names
+# ------------------------------------------------------------------------------
+
+# Full model name of a device, from it or from the name without the
+# library prefix.
+proc ::bhaws::lut::device_name {name} {
+    variable devices
+    foreach full [list $name sky130_fd_pr__$name] {
+        if {[dict exists $devices $full]} {
+            return $full
+        }
+    }
+    fail "unknown device '$name'; known: [join [dict keys $devices] {, }]"
+}
+
+proc ::bhaws::lut::pdk_root {} {
+    global env
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        return $env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+# Model library of a kit under PDK_ROOT.
+proc ::bhaws::lut::library {kit} {
+    set root [pdk_root]
+    if {$kit eq "" || ![file isdirectory [file join $root $kit]]} {
+        fail "kit '$kit' is not under PDK_ROOT ($root)"
+    }
+    set file [file join $root $kit libs.tech combined sky130.lib.spice]
+    if {![file readable $file]} {
+        fail "kit '$kit' has no model library libs.tech/combined/sky130.lib.spice"
+    }
+    return $file
+}
+
+# Corner name -> {process P temp T}: a corner of a limits file, or one of
+# the kit's process corners at room temperature.
+proc ::bhaws::lut::corner {name named library} {
+    variable processes
+    variable room_temperature
+    if {[dict exists $named $name]} {
+        set corner [dict create process [dict get $named $name process] temp [dict get $named $name temp]]
+    } elseif {$name in $processes} {
+        set corner [dict create process $name temp $room_temperature]
+    } else {
+        set known [lsort -unique [concat [dict keys $named] $processes]]
+        fail "unknown corner '$name'; known: [join $known {, }]"
+    }
+
+    # the process must be a section of the library
+    set process [dict get $corner process]
+    set channel [open $library r]
+    set text [::read $channel]
+    close $channel
+    if {![regexp -line "^\\.lib\\s+[regsub -all {\W} $process {\\&}]\\s*$" $text]} {
+        fail "corner '$name': process '$process' is not a section of $library"
+    }
+    return $corner
+}
+
+# ------------------------------------------------------------------------------
+# grids
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::lut::default_vgs {} {
+    variable vgs_from
+    variable vgs_to
+    variable vgs_step
+    set count [expr {int(round(($vgs_to - $vgs_from) / $vgs_step))}]
+    set values {}
+    for {set step 0} {$step <= $count} {incr step} {
+        lappend values [format %.6g [expr {$vgs_from + $step * $vgs_step}]]
+    }
+    return $values
+}
+
+# A grid is a non-empty list of numbers, rising, none below the floor;
+# inclusive says whether the floor itself is allowed.
+proc ::bhaws::lut::check_grid {name values floor inclusive} {
+    if {[llength $values] == 0} {
+        fail "$name grid is empty"
+    }
+    set last ""
+    foreach value $values {
+        if {![::bhaws::ngspice::finite $value]} {
+            fail "$name value '$value' is not a number"
+        }
+        if {$value < $floor || (!$inclusive && $value == $floor)} {
+            fail "$name value $value is [expr {$inclusive ? "below" : "not above"}] $floor"
+        }
+        if {$last ne "" && $value <= $last} {
+            fail "$name grid does not rise at $value"
+        }
+        set last $value
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+
+# Three copies of the device share one bias. Each is driven at one terminal
+# by an AC source and sensed at the others by zero-volt sources, so that one
+# AC run gives the terminal conductances and the capacitances; the copy
+# driven at the gate also carries the drain noise, sensed by a unit
+# transresistance.
+proc ::bhaws::lut::deck {device corner library grid} {
+    variable devices
+    variable finger_width
+    variable diffusion_length
+    variable ac_frequency
+    variable noise_frequencies
+    set polarity [dict get $devices $device polarity]
+    set sign     [expr {$polarity eq "n" ? "" : "-"}]
+    set bulk     [expr {$polarity eq "n" ? "-" : ""}]
+    set process  [dict get $corner process]
+    set temp     [dict get $corner temp]
+    set area      [format %.6g [expr {$finger_width * $diffusion_length / 2}]]
+    set perimeter [format %.6g [expr {$finger_width + $diffusion_length}]]
+    set geometry "l={length} w=$finger_width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set instance "msky130_fd_pr__[regsub {^sky130_fd_pr__} $device {}]"
+    lassign $noise_frequencies low high
+
+    set lines [list \
+        "* bhaws lut: $device, process $process, $temp C" \
+        ".lib $library $process" \
+        ".temp $temp" \
+        ".param length=[lindex [dict get $grid l] 0]" \
+        "" \
+        "* bias shared by the three copies" \
+        "vgate   g      0      dc 0" \
+        "vdrain  d      0      dc 0" \
+        "vbulk   b      0      dc 0" \
+        "" \
+        "* driven at the gate: gm, Cgg, Cdg and drain noise" \
+        "vgg     gg     g      dc 0 ac 1" \
+        "vgd     dg     d      dc 0" \
+        "xg      dg     gg     0      b      $device $geometry" \
+        "hnoise  noise  0      vgd    1" \
+        "" \
+        "* driven at the drain: gds, Cgd and Cdd" \
+        "vdg     gd     g      dc 0" \
+        "vdd     dd     d      dc 0 ac 1" \
+        "xd      dd     gd     0      b      $device $geometry" \
+        "" \
+        "* driven at the source: gm + gds + gmb and Cgs" \
+        "vsg     gs     g      dc 0" \
+        "vsd     sd     d      dc 0" \
+        "vss     ss     0      dc 0 ac 1" \
+        "xs      sd     gs     ss     b      $device $geometry" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "let omega = 2*pi*$ac_frequency" \
+        "" \
+        "foreach lval [dict get $grid l]" \
+        "  alterparam length=\$lval" \
+        "  reset" \
+        "  foreach vds [dict get $grid vds]" \
+        "    alter vdrain dc = $sign\$vds" \
+        "    foreach vsb [dict get $grid vsb]" \
+        "      alter vbulk dc = $bulk\$vsb" \
+        "      foreach vgs [dict get $grid vgs]" \
+        "        alter vgate dc = $sign\$vgs" \
+        "" \
+        "        ac lin 1 $ac_frequency $ac_frequency" \
+        "        let gm   = real(-i(vgd))" \
+        "        let cgg  = imag(-i(vgg))/omega" \
+        "        let cdg  = imag(i(vgd))/omega" \
+        "        let gds  = real(-i(vdd))" \
+        "        let cdd  = imag(-i(vdd))/omega" \
+        "        let cgd  = imag(i(vdg))/omega" \
+        "        let gsum = real(i(vsd))" \
+        "        let cgs  = imag(i(vsg))/omega" \
+        "        set small = \"\$&@m.xg.$instance\[id\] \$&gm \$&gds \$&gsum \$&cgg \$&cgs \$&cgd \$&cdg \$&cdd \$&@m.xg.$instance\[vth\] \$&@m.xg.$instance\[vdsat\]\"" \
+        "" \
+        "        noise v(noise) vgg lin 2 $low $high" \
+        "        setplot previous" \
+        "        let noise_low  = onoise_spectrum\[0\]" \
+        "        let noise_high = onoise_spectrum\[1\]" \
+        "        echo \"lut_point \$lval \$vds \$vsb \$vgs \$small \$&noise_low \$&noise_high\"" \
+        "        destroy all" \
+        "      end" \
+        "    end" \
+        "  end" \
+        "  echo \"lut_length \$lval\"" \
+        "end" \
+        ".endc" \
+        ".end"]
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------------
+# points
+# ------------------------------------------------------------------------------
+
+# Raw points of one run's output, checked against the grid in sweep order.
+proc ::bhaws::lut::points {output grid} {
+    variable point_fields
+    set expected {}
+    foreach l [dict get $grid l] {
+        foreach vds [dict get $grid vds] {
+            foreach vsb [dict get $grid vsb] {
+                foreach vgs [dict get $grid vgs] {
+                    lappend expected [list $l $vds $vsb $vgs]
+                }
+            }
+        }
+    }
+
+    set points {}
+    foreach line [split $output \n] {
+        if {![string match lut_* $line]} {
+            continue
+        }
+        if {[regexp {^lut_length \S+$} $line]} {
+            continue
+        }
+        set fields [lrange $line 1 end]
+        if {[lindex $line 0] ne "lut_point" || [llength $fields] != [llength $point_fields]} {
+            fail "cannot read the line '$line'"
+        }
+        foreach field $fields name $point_fields {
+            if {![::bhaws::ngspice::finite $field]} {
+                fail "point '[lrange $fields 0 3]' has $name '$field', not a number"
+            }
+        }
+        set where [lindex $expected [llength $points]]
+        if {$where eq ""} {
+            fail "more points than the grid has"
+        }
+        foreach value [lrange $fields 0 3] want $where {
+            if {abs($value - $want) > 1e-9} {
+                fail "point '[lrange $fields 0 3]' is out of sweep order; expected '$where'"
+            }
+        }
+        lappend points $fields
+    }
+    if {[llength $points] != [llength $expected]} {
+        fail "printed [llength $points] of [llength $expected] points"
+    }
+    return $points
+}
+
+# Table row of a raw point: magnitudes, per um of width, noise split into
+# a white part 4kT gamma gm and a flicker part K/f fitted at both
+# frequencies, so that the row gives back both simulated densities.
+proc ::bhaws::lut::row {point temp} {
+    variable point_fields
+    variable finger_width
+    variable noise_frequencies
+    variable boltzmann
+    foreach name $point_fields value $point {
+        set $name [expr {double($value)}]
+    }
+    lassign $noise_frequencies low high
+    set id [expr {abs($id)}]
+    set width $finger_width
+    set kt4 [expr {4 * $boltzmann * ($temp + 273.15)}]
+    set density_low  [expr {$noise_low ** 2}]
+    set density_high [expr {$noise_high ** 2}]
+    try {
+        set white   [expr {($density_high * $high - $density_low * $low) / ($high - $low)}]
+        set flicker [expr {($density_low - $density_high) * $low * $high / ($high - $low)}]
+        set values [list \
+            [expr {1e6 * $id / $width}] \
+            [expr {$gm / $id}] \
+            [expr {$gm / $gds}] \
+            [expr {($gsum - $gm - $gds) / $gm}] \
+            [expr {$gm / (2 * acos(-1) * $cgg) / 1e9}] \
+            [expr {1e15 * $cgg / $width}] \
+            [expr {1e15 * $cgs / $width}] \
+            [expr {1e15 * $cgd / $width}] \
+            [expr {1e15 * $cdg / $width}] \
+            [expr {1e15 * $cdd / $width}] \
+            [expr {abs($vth)}] \
+            [expr {abs($vdsat)}] \
+            [expr {$white / ($kt4 * $gm)}] \
+            [expr {$flicker / $width}]]
+    } on error message {
+        fail "point '[lrange $point 0 3]': $message"
+    }
+    set row [lrange $point 0 3]
+    foreach value $values {
+        lappend row [format %.6g $value]
+    }
+    return $row
+}
+
+# ------------------------------------------------------------------------------
+# table files
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::lut::table_file {folder device corner} {
+    return [file join $folder $device $corner.tsv]
+}
+
+proc ::bhaws::lut::header_line {key value} {
+    return [format "# %-10s %s" $key $value]
+}
+
+# Written beside the target and renamed into place, so that a run that
+# stops half-way never leaves a short table where a whole one is expected.
+proc ::bhaws::lut::write_table {file header rows} {
+    variable columns
+    set lines [list \
+        "# [string repeat = 78]" \
+        "# [file tail $file]    gm/ID table, written by bhaws lut build; do not edit" \
+        "# [string repeat = 78]"]
+    foreach {key value} $header {
+        lappend lines [header_line $key $value]
+    }
+    set names {}
+    foreach {name unit} $columns {
+        lappend names "$name\[$unit\]"
+    }
+    lappend lines [join $names \t]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    file mkdir [file dirname $file]
+    set partial $file.partial
+    set channel [open $partial w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $partial $file
+    return $file
+}
+
+# ------------------------------------------------------------------------------
+# build
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::lut::option_values {args_list defaults} {
+    set options $defaults
+    if {[llength $args_list] % 2} {
+        fail "options come in pairs; got '$args_list'"
+    }
+    foreach {option value} $args_list {
+        if {![dict exists $defaults $option]} {
+            fail "unknown option '$option'; known: [join [dict keys $defaults] {, }]"
+        }
+        dict set options $option $value
+    }
+    return $options
+}
+
+proc ::bhaws::lut::worker_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        fail "cannot count the cores (nproc: $count)"
+    }
+    return $count
+}
+
+proc ::bhaws::lut::report {line} {
+    variable progress
+    if {$progress ne ""} {
+        puts $progress $line
+        flush $progress
+    }
+}
+
+# Progress line at the end of each length of a run.
+proc ::bhaws::lut::progress_line {lengths key line} {
+    if {[regexp {^lut_length (\S+)$} $line -> length]} {
+        set index [expr {[lsearch -real [dict get $lengths $key] $length] + 1}]
+        report "lut: [join [split $key /] { at }], L $length um done ($index of [llength [dict get $lengths $key]])"
+    }
+}
+
+proc ::bhaws::lut::build {args} {
+    variable devices
+    variable vds_grid
+    variable finger_width
+    variable diffusion_length
+    variable ac_frequency
+    variable noise_frequencies
+    set options [option_values $args [dict create \
+        -device  [dict keys $devices] \
+        -L       "" \
+        -corners "" \
+        -vds     $vds_grid \
+        -vsb     "" \
+        -vgs     [default_vgs] \
+        -kit     sky130A \
+        -limits  [lsort [glob -nocomplain signoff/*.limits.toml]] \
+        -o       lut \
+        -runs    [file join runs lut] \
+        -j       ""]]
+
+    # kit, corners and devices
+    set library [library [dict get $options -kit]]
+    set named   [::bhaws::limits::corners [dict get $options -limits]]
+    set corner_names [dict get $options -corners]
+    if {$corner_names eq ""} {
+        set corner_names [dict keys $named]
+    }
+    if {[llength $corner_names] == 0} {
+        fail "no corners given and no limits file names any"
+    }
+    set corners [dict create]
+    foreach name $corner_names {
+        dict set corners $name [corner $name $named $library]
+    }
+    set device_names {}
+    foreach name [dict get $options -device] {
+        lappend device_names [device_name $name]
+    }
+    if {[llength $device_names] == 0} {
+        fail "no device given"
+    }
+    set workers [dict get $options -j]
+    if {$workers eq ""} {
+        set workers [worker_count]
+    }
+
+    # one job per device and corner
+    set jobs    {}
+    set grids   [dict create]
+    set lengths [dict create]
+    foreach device $device_names {
+        set grid [dict create \
+            l   [dict get $options -L] \
+            vds [dict get $options -vds] \
+            vsb [dict get $options -vsb] \
+            vgs [dict get $options -vgs]]
+        foreach {key field} {l lengths vsb vsb} {
+            if {[dict get $grid $key] eq ""} {
+                dict set grid $key [dict get $devices $device $field]
+            }
+        }
+        check_grid L   [dict get $grid l]   0 0
+        check_grid VDS [dict get $grid vds] 0 0
+        check_grid VSB [dict get $grid vsb] 0 1
+        check_grid VGS [dict get $grid vgs] 0 1
+        foreach name $corner_names {
+            set key $device/$name
+            set file [table_file [dict get $options -o] $device $name]
+            file delete $file $file.partial
+            dict set grids   $key $grid
+            dict set lengths $key [dict get $grid l]
+            lappend jobs [list $key [file join [dict get $options -runs] $device $name] \
+                [deck $device [dict get $corners $name] $library $grid]]
+        }
+    }
+
+    # runs
+    try {
+        set outputs [::bhaws::ngspice::run_all $jobs $workers \
+            [list ::bhaws::lut::progress_line $lengths]]
+    } trap {BHAWS NGSPICE} message {
+        fail $message
+    }
+
+    # tables
+    set area      [format %.6g [expr {$finger_width * $diffusion_length / 2}]]
+    set perimeter [format %.6g [expr {$finger_width + $diffusion_length}]]
+    set written {}
+    foreach job $jobs {
+        lassign $job key folder
+        lassign [split $key /] device name
+        set corner [dict get $corners $name]
+        set grid   [dict get $grids $key]
+        try {
+            set points [points [dict get $outputs $key] $grid]
+        } trap {BHAWS LUT} message {
+            fail "ngspice run in [file normalize $folder]: $message"
+        }
+        set rows {}
+        foreach point $points {
+            lappend rows [row $point [dict get $corner temp]]
+        }
+        set polarity [dict get $devices $device polarity]
+        set header [list \
+            kit      [dict get $options -kit] \
+            library  "$library section [dict get $corner process]" \
+            device   $device \
+            corner   "$name: process [dict get $corner process], [dict get $corner temp] C" \
+            finger   "w $finger_width um, nf 1, ad as $area um2, pd ps $perimeter um (diffusions shared with neighbours)" \
+            signs    [expr {$polarity eq "n" ? "as simulated" : "magnitudes: vgs, vds and vsb are -VGS, -VDS and VBS; id_w, vth and vdsat are magnitudes"}] \
+            analyses "ac at $ac_frequency Hz for conductances and capacitances; noise at [join $noise_frequencies { and }] Hz" \
+            noise    "drain current noise S(f) = 4 k T gamma gm + flicker w / f, fitted at both noise frequencies" \
+            command  "bhaws lut build $args" \
+            grid_l   [dict get $grid l] \
+            grid_vds [dict get $grid vds] \
+            grid_vsb [dict get $grid vsb] \
+            grid_vgs [dict get $grid vgs] \
+            points   [llength $rows]]
+        lappend written [write_table [table_file [dict get $options -o] $device $name] $header $rows]
+    }
+    return $written
+}
+
+# ------------------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------------------
+
+# A table as a dict: file, header, grid (l vds vsb vgs), columns and rows
+# in sweep order, every field a double. Anything short or garbled fails.
+proc ::bhaws::lut::read {file} {
+    variable columns
+    variable header_keys
+    if {![file readable $file]} {
+        fail "no table $file"
+    }
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+
+    # header
+    set lines  [split [string trimright $text \n] \n]
+    set header [dict create]
+    set number 0
+    foreach line $lines {
+        if {[string index $line 0] ne "#"} {
+            break
+        }
+        incr number
+        if {[regexp {^# (\w+)\s+(.*)$} $line -> key value] && $key in $header_keys} {
+            dict set header $key $value
+        }
+    }
+    foreach key $header_keys {
+        if {![dict exists $header $key]} {
+            fail "$file: the header has no $key line"
+        }
+    }
+    set grid [dict create]
+    foreach axis {l vds vsb vgs} {
+        set values [dict get $header grid_$axis]
+        try {
+            check_grid $axis $values -1e9 1
+        } trap {BHAWS LUT} message {
+            fail "$file: $message"
+        }
+        dict set grid $axis $values
+    }
+
+    # column line
+    set names [split [lindex $lines $number] \t]
+    incr number
+    set expected {}
+    foreach {name unit} $columns {
+        lappend expected "$name\[$unit\]"
+    }
+    foreach column $expected {
+        if {$column ni $names} {
+            fail "$file: no column $column"
+        }
+    }
+    if {$names ne $expected} {
+        fail "$file: the columns are not in the order [join $expected { }]"
+    }
+
+    # rows, at the grid points in sweep order
+    set count [expr {[llength [dict get $grid l]] * [llength [dict get $grid vds]]
+                     * [llength [dict get $grid vsb]] * [llength [dict get $grid vgs]]}]
+    if {[dict get $header points] ne $count} {
+        fail "$file: the header counts [dict get $header points] points, the grid $count"
+    }
+    set rows {}
+    foreach l [dict get $grid l] {
+        foreach vds [dict get $grid vds] {
+            foreach vsb [dict get $grid vsb] {
+                foreach vgs [dict get $grid vgs] {
+                    set line [lindex $lines $number]
+                    incr number
+                    if {$number > [llength $lines]} {
+                        fail "$file: [llength $rows] of $count rows; the table is cut short"
+                    }
+                    set fields [split $line \t]
+                    if {[llength $fields] != [llength $expected]} {
+                        fail "$file line $number: [llength $fields] fields, not [llength $expected]"
+                    }
+                    set row {}
+                    foreach field $fields column $expected {
+                        if {![::bhaws::ngspice::finite $field]} {
+                            fail "$file line $number: $column is '$field', not a number"
+                        }
+                        lappend row [expr {double($field)}]
+                    }
+                    foreach value [lrange $row 0 3] want [list $l $vds $vsb $vgs] {
+                        if {abs($value - $want) > 1e-9} {
+                            fail "$file line $number: not at the grid point $l $vds $vsb $vgs"
+                        }
+                    }
+                    lappend rows $row
+                }
+            }
+        }
+    }
+    if {$number != [llength $lines]} {
+        fail "$file line [expr {$number + 1}]: more rows than the grid has"
+    }
+    set names {}
+    foreach {name unit} $columns {
+        lappend names $name
+    }
+    return [dict create file $file header $header grid $grid columns $names rows $rows]
+}
+
+# A table of lut/DEVICE/CORNER.tsv, read once while the file is unchanged.
+proc ::bhaws::lut::table {device corner {folder lut}} {
+    variable cache
+    set file [table_file $folder [device_name $device] $corner]
+    if {![file exists $file]} {
+        fail "no table $file; build it with bhaws lut build"
+    }
+    set stamp [list [file mtime $file] [file size $file]]
+    if {[dict exists $cache $file] && [dict get $cache $file stamp] eq $stamp} {
+        return [dict get $cache $file table]
+    }
+    set table [read $file]
+    dict set cache $file [dict create stamp $stamp table $table]
+    return $table
+}
+
+# ------------------------------------------------------------------------------
+# lookup
+# ------------------------------------------------------------------------------
+
+# Bracketing grid indices of value and the weight of the upper one; a grid
+# value itself gives one index, so that a lookup there is exact.
+proc ::bhaws::lut::bracket {values value name unit} {
+    set last [expr {[llength $values] - 1}]
+    if {$value < [lindex $values 0]} {
+        fail "$name $value is below the table's smallest [lindex $values 0] $unit"
+    }
+    if {$value > [lindex $values end]} {
+        fail "$name $value is above the table's largest [lindex $values end] $unit"
+    }
+    for {set index 0} {$index <= $last} {incr index} {
+        set at [lindex $values $index]
+        if {$value == $at} {
+            return [list $index $index 0.0]
+        }
+        set next [lindex $values $index+1]
+        if {$value < $next} {
+            return [list $index [expr {$index + 1}] [expr {($value - $at) / ($next - $at)}]]
+        }
+    }
+    fail "$name $value cannot be placed in the table"
+}
+
+# Column along VGS at one grid point of L, VDS and VSB, at a VGS or at a
+# gm/ID. gm/ID is taken on the side of its peak towards strong inversion,
+# at the lowest VGS that reaches it.
+proc ::bhaws::lut::line_value {table column_index line by value} {
+    set grid  [dict get $table grid]
+    set vgs   [dict get $grid vgs]
+    set count [llength $vgs]
+    set rows  [lrange [dict get $table rows] [expr {$line * $count}] [expr {($line + 1) * $count - 1}]]
+    set series {}
+    foreach row $rows {
+        lappend series [lindex $row $column_index]
+    }
+    if {$by eq "vgs"} {
+        lassign [bracket $vgs $value VGS V] lower upper weight
+        return [expr {[lindex $series $lower] + $weight * ([lindex $series $upper] - [lindex $series $lower])}]
+    }
+
+    # gm/ID
+    set gm_id {}
+    foreach row $rows {
+        lappend gm_id [lindex $row 5]
+    }
+    lassign [lindex $rows 0] l vds vsb
+    set where [format "at L %g um, VDS %g V, VSB %g V" $l $vds $vsb]
+    set peak 0
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $gm_id $index] > [lindex $gm_id $peak]} {
+            set peak $index
+        }
+    }
+    set largest [lindex $gm_id $peak]
+    if {$value > $largest} {
+        fail "gm/ID $value is above the table's largest [format %.6g $largest] $where"
+    }
+    for {set index $peak} {$index < $count} {incr index} {
+        set here [lindex $gm_id $index]
+        if {$value == $here} {
+            return [lindex $series $index]
+        }
+        if {$index + 1 < $count} {
+            set next [lindex $gm_id $index+1]
+            if {$here > $value && $value > $next} {
+                set weight [expr {($here - $value) / ($here - $next)}]
+                set lower [lindex $series $index]
+                return [expr {$lower + $weight * ([lindex $series $index+1] - $lower)}]
+            }
+        }
+    }
+    set smallest [tcl::mathfunc::min {*}[lrange $gm_id $peak end]]
+    fail "gm/ID $value is below the table's smallest [format %.6g $smallest] $where"
+}
+
+# Any column at L, VDS and VSB and at one of gm/ID or VGS:
+#   lookup $table id_w -l 0.15 -vds 0.6 -vsb 0 -gmid 12
+proc ::bhaws::lut::lookup {table column args} {
+    variable columns
+    set options [option_values $args {-l "" -vds "" -vsb "" -gmid "" -vgs ""}]
+    foreach option {-l -vds -vsb} {
+        if {![::bhaws::ngspice::finite [dict get $options $option]]} {
+            fail "lookup needs $option as a number, got '[dict get $options $option]'"
+        }
+    }
+    set gmid [dict get $options -gmid]
+    set vgs  [dict get $options -vgs]
+    if {($gmid eq "") == ($vgs eq "")} {
+        fail "lookup needs one of -gmid and -vgs"
+    }
+    set by    [expr {$gmid ne "" ? "gm_id" : "vgs"}]
+    set value [expr {$gmid ne "" ? $gmid : $vgs}]
+    if {![::bhaws::ngspice::finite $value]} {
+        fail "lookup needs -$by as a number, got '$value'"
+    }
+    set index [lsearch -exact [dict get $table columns] $column]
+    if {$index < 0} {
+        fail "no column '$column'; columns: [join [dict get $table columns] {, }]"
+    }
+
+    # bracketing lines of L, VDS and VSB
+    set grid [dict get $table grid]
+    set brackets {}
+    foreach axis {l vds vsb} name {L VDS VSB} unit {um V V} {
+        lappend brackets [bracket [dict get $grid $axis] [dict get $options -$axis] $name $unit]
+    }
+    set count_vds [llength [dict get $grid vds]]
+    set count_vsb [llength [dict get $grid vsb]]
+
+    # weighted sum over the corners of the cell
+    set total 0.0
+    foreach corner_l [corner_weights [lindex $brackets 0]] {
+        foreach corner_vds [corner_weights [lindex $brackets 1]] {
+            foreach corner_vsb [corner_weights [lindex $brackets 2]] {
+                lassign $corner_l il wl
+                lassign $corner_vds ids wds
+                lassign $corner_vsb isb wsb
+                set line [expr {($il * $count_vds + $ids) * $count_vsb + $isb}]
+                set total [expr {$total + $wl * $wds * $wsb * [line_value $table $index $line $by $value]}]
+            }
+        }
+    }
+    return $total
+}
+
+# {index weight} pairs of a bracket, leaving out zero weights.
+proc ::bhaws::lut::corner_weights {bracket} {
+    lassign $bracket lower upper weight
+    if {$lower == $upper} {
+        return [list [list $lower 1.0]]
+    }
+    set pairs {}
+    if {$weight < 1.0} {
+        lappend pairs [list $lower [expr {1.0 - $weight}]]
+    }
+    if {$weight > 0.0} {
+        lappend pairs [list $upper $weight]
+    }
+    return $pairs
+}
+
+# ------------------------------------------------------------------------------
+# commands
+# ------------------------------------------------------------------------------
+
+#   bhaws lut build ?options?
+#   bhaws lut lookup -device D -corner C -L L -vds V -vsb V -gmid G|-vgs V COLUMN ...
+proc ::bhaws::lut::command {args} {
+    set verb [lindex $args 0]
+    set rest [lrange $args 1 end]
+    switch -- $verb {
+        build {
+            return [build {*}$rest]
+        }
+        lookup {
+            set known {-device -corner -L -vds -vsb -gmid -vgs -dir}
+            set pairs {}
+            while {[string match -* [lindex $rest 0]]} {
+                if {[lindex $rest 0] ni $known || [llength $rest] < 2} {
+                    fail "lookup option '[lindex $rest 0]' is unknown or has no value; known: [join $known {, }]"
+                }
+                lappend pairs {*}[lrange $rest 0 1]
+                set rest [lrange $rest 2 end]
+            }
+            if {[llength $rest] == 0} {
+                fail "lookup names no column"
+            }
+            set options [option_values $pairs {-device "" -corner "" -L "" -vds "" -vsb "" -gmid "" -vgs "" -dir lut}]
+            set table [table [dict get $options -device] [dict get $options -corner] [dict get $options -dir]]
+            set query [list -l [dict get $options -L] -vds [dict get $options -vds] -vsb [dict get $options -vsb]]
+            foreach option {-gmid -vgs} {
+                if {[dict get $options $option] ne ""} {
+                    lappend query $option [dict get $options $option]
+                }
+            }
+            set lines {}
+            foreach column $rest {
+                lappend lines "$column = [format %.6g [lookup $table $column {*}$query]]"
+            }
+            return $lines
+        }
+        default {
+            fail "usage: bhaws lut build ?options? | bhaws lut lookup options COLUMN ..."
+        }
+    }
+}

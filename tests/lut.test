@@ -1,0 +1,579 @@
+# ==============================================================================
+# lut.test    device tables: build, reading, lookup and errors
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set runs  [file join $root runs tests lut]
+lappend auto_path [file join $root lib]
+package require bhaws
+file delete -force $runs
+file mkdir $runs
+cd $root
+
+set ::bhaws::lut::progress ""
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+proc read_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+# relative error of each measured figure against the table, and the
+# figures off by more than the tolerance
+proc misses {pairs tolerance} {
+    set found {}
+    foreach {name table measured} $pairs {
+        set error [expr {abs($table - $measured) / abs($measured)}]
+        if {$error > $tolerance} {
+            lappend found "$name: table [format %.5g $table], run [format %.5g $measured]"
+        }
+    }
+    return [expr {$found eq "" ? "ok" : $found}]
+}
+
+# A small table in the file format, with every column but gm_id linear in
+# the grid coordinates, so that an interpolated value has a closed form.
+# gm_id rises to its peak at the second VGS on the lines of L 0.15 and
+# starts at its peak on those of L 0.5.
+set small_grid {l {0.15 0.5} vds {0.2 0.6} vsb {0 0.4} vgs {0.2 0.4 0.6 0.8 1.0}}
+set small_gm_id {0.15 {15 16 14 12 10} 0.5 {17 16 14 12 10}}
+set small_columns {l vds vsb vgs id_w gm_id gm_gds gmb_gm ft cgg cgs cgd cdg cdd vth vdsat gamma flicker}
+set small_units   {um V V V uA/um 1/V 1 1 GHz fF/um fF/um fF/um fF/um fF/um V V 1 A2/um}
+
+proc small_value {column l vds vsb vgs} {
+    set index [lsearch $::small_columns $column]
+    if {$column eq "id_w"} {
+        return [expr {10 * $vgs + 2 * $vds + 3 * $vsb + 4 * $l}]
+    }
+    return [expr {$index + $l + $vds + $vsb + $vgs}]
+}
+
+proc small_table_text {} {
+    global small_grid small_gm_id small_columns small_units
+    set lines [list \
+        "# ==============================================================================" \
+        "# small.tsv    synthetic table of lut.test" \
+        "# ==============================================================================" \
+        "# kit        sky130A" \
+        "# library    synthetic" \
+        "# device     sky130_fd_pr__nfet_01v8" \
+        "# corner     tt: process tt, 27 C" \
+        "# finger     w 5.0 um" \
+        "# signs      as simulated" \
+        "# analyses   none" \
+        "# noise      none" \
+        "# command    lut.test" \
+        "# grid_l     [dict get $small_grid l]" \
+        "# grid_vds   [dict get $small_grid vds]" \
+        "# grid_vsb   [dict get $small_grid vsb]" \
+        "# grid_vgs   [dict get $small_grid vgs]" \
+        "# points     40"]
+    lappend lines [join [lmap column $small_columns unit $small_units {string cat $column \[ $unit \]}] \t]
+    foreach l [dict get $small_grid l] {
+        foreach vds [dict get $small_grid vds] {
+            foreach vsb [dict get $small_grid vsb] {
+                foreach vgs [dict get $small_grid vgs] gm_id [dict get $small_gm_id $l] {
+                    set row {}
+                    foreach column $small_columns {
+                        switch -- $column {
+                            l       { lappend row $l }
+                            vds     { lappend row $vds }
+                            vsb     { lappend row $vsb }
+                            vgs     { lappend row $vgs }
+                            gm_id   { lappend row $gm_id }
+                            default { lappend row [small_value $column $l $vds $vsb $vgs] }
+                        }
+                    }
+                    lappend lines [join $row \t]
+                }
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+set small_file [write_text [file join $runs small sky130_fd_pr__nfet_01v8 tt.tsv] [small_table_text]]
+set small [::bhaws::lut::read $small_file]
+
+# a copy of the small table with one change
+proc garbled {name pattern replacement} {
+    set text [regsub -line $pattern [small_table_text] $replacement]
+    return [write_text [file join $::runs garbled $name.tsv] $text]
+}
+
+proc near {value expected} {
+    if {abs($value - $expected) <= 1e-9 * max(1.0, abs($expected))} {
+        return ok
+    }
+    return "got $value, expected $expected"
+}
+
+# ------------------------------------------------------------------------------
+# the built tables against separate runs
+# ------------------------------------------------------------------------------
+
+# The point of each device is in saturation with gm/gds above 10, so that a
+# table with gm and gds swapped is off by more than ten times there.
+set check_points {
+    sky130_fd_pr__nfet_01v8 {l 0.5 vds 0.6 vsb 0.3 vgs 0.7}
+    sky130_fd_pr__pfet_01v8 {l 0.5 vds 0.7 vsb 0.2 vgs 1.2}
+}
+set check_corners {tt ss_hot ff_cold}
+set check_step 1e-3
+set check_band 2e4
+
+# One device alone: ID and its central differences in VGS, VDS and VBS from
+# op runs, the capacitances from AC runs with the gate, the drain and the
+# source driven in turn, and the drain noise sensed by a unit
+# transresistance and integrated over a band of 2% about each frequency,
+# which the integrated-noise plot gives without a plot name.
+proc check_deck {device point header} {
+    global check_step check_band
+    regexp {^(\S+) section (\S+)$} [dict get $header library] -> library process
+    regexp {, (-?[0-9.]+) C$} [dict get $header corner] -> temp
+    regexp {ad as (\S+) um2, pd ps (\S+) um} [dict get $header finger] -> area perimeter
+    set sign [expr {[string match *pfet* $device] ? -1 : 1}]
+    set model "@m.xm.m$device"
+    dict with point {}
+    set gate  [expr {$sign * $vgs}]
+    set drain [expr {$sign * $vds}]
+    set bulk  [expr {-$sign * $vsb}]
+    set lines [list \
+        "* lut check point" \
+        ".lib $library $process" \
+        ".temp $temp" \
+        "vg     g      0      dc $gate ac 1" \
+        "vd     d      0      dc $drain" \
+        "vs     s      0      dc 0" \
+        "vb     b      0      dc $bulk" \
+        "vsense dd     d      dc 0" \
+        "xm     dd     g      s      b      $device l=$l w=5 nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter" \
+        "hn     nout   0      vsense 1" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let id_at = abs(i(vsense))" \
+        "let vth_run = abs($model\[vth\])" \
+        "let vdsat_run = abs($model\[vdsat\])" \
+        "print id_at vth_run vdsat_run"]
+
+    # differences, each towards more current first
+    foreach {name source rest} [list gate vg $gate drain vd $drain bulk vb $bulk] {
+        foreach {side step} {up 1 down -1} {
+            lappend lines \
+                "alter $source dc = [expr {$rest + $step * $sign * $check_step}]" \
+                "op" \
+                "let id_${name}_$side = abs(i(vsense))" \
+                "print id_${name}_$side"
+        }
+        lappend lines "alter $source dc = $rest"
+    }
+
+    # capacitances
+    lappend lines \
+        "ac lin 1 1e6 1e6" \
+        "let cgg_run = -imag(i(vg))/(2*pi*1e6)" \
+        "let cdg_run = imag(i(vd))/(2*pi*1e6)" \
+        "print cgg_run cdg_run" \
+        "alter vg acmag = 0" \
+        "alter vd acmag = 1" \
+        "ac lin 1 1e6 1e6" \
+        "let cgd_run = imag(i(vg))/(2*pi*1e6)" \
+        "let cdd_run = -imag(i(vd))/(2*pi*1e6)" \
+        "print cgd_run cdd_run" \
+        "alter vd acmag = 0" \
+        "alter vs acmag = 1" \
+        "ac lin 1 1e6 1e6" \
+        "let cgs_run = imag(i(vg))/(2*pi*1e6)" \
+        "print cgs_run" \
+        "alter vs acmag = 0" \
+        "alter vg acmag = 1"
+
+    # noise
+    lappend lines \
+        "noise v(nout) vg lin 2 [expr {1e6 - $check_band / 2}] [expr {1e6 + $check_band / 2}]" \
+        "let noise_low = onoise_total" \
+        "print noise_low" \
+        "noise v(nout) vg lin 2 [expr {1e8 - 100 * $check_band / 2}] [expr {1e8 + 100 * $check_band / 2}]" \
+        "let noise_high = onoise_total" \
+        "print noise_high" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]\n
+}
+
+# the separate runs, all at once
+set check_jobs {}
+set check_rows [dict create]
+foreach {device point} $check_points {
+    foreach corner $check_corners {
+        set table [::bhaws::lut::table $device $corner]
+        set row {}
+        foreach column [dict get $table columns] {
+            if {$column in {l vds vsb vgs}} {
+                lappend row [dict get $point $column]
+            } else {
+                dict with point {}
+                lappend row [::bhaws::lut::lookup $table $column -l $l -vds $vds -vsb $vsb -vgs $vgs]
+            }
+        }
+        dict set check_rows $device/$corner [dict create header [dict get $table header] \
+            row [dict create {*}[concat {*}[lmap column [dict get $table columns] value $row {list $column $value}]]]]
+        lappend check_jobs [list $device/$corner [file join $runs check $device $corner] \
+            [check_deck $device $point [dict get $table header]]]
+    }
+}
+set check_outputs [::bhaws::ngspice::run_all $check_jobs [::bhaws::lut::worker_count]]
+
+proc check {device corner} {
+    global check_outputs check_rows check_step check_band
+    set figures [::bhaws::ngspice::figures [dict get $check_outputs $device/$corner]]
+    set row    [dict get $check_rows $device/$corner row]
+    set header [dict get $check_rows $device/$corner header]
+    regexp {, (-?[0-9.]+) C$} [dict get $header corner] -> temp
+    dict with figures {}
+
+    # measured
+    set gm_run  [expr {($id_gate_up - $id_gate_down) / (2 * $check_step)}]
+    set gds_run [expr {($id_drain_up - $id_drain_down) / (2 * $check_step)}]
+    set gmb_run [expr {($id_bulk_up - $id_bulk_down) / (2 * $check_step)}]
+    set noise_low_run  [expr {$noise_low ** 2 / $check_band}]
+    set noise_high_run [expr {$noise_high ** 2 / (100 * $check_band)}]
+
+    # from the table
+    set id    [expr {[dict get $row id_w] * 5 * 1e-6}]
+    set gm    [expr {[dict get $row gm_id] * $id}]
+    set gds   [expr {$gm / [dict get $row gm_gds]}]
+    set gmb   [expr {$gm * [dict get $row gmb_gm]}]
+    set white [expr {4 * 1.380649e-23 * ($temp + 273.15) * [dict get $row gamma] * $gm}]
+    set low   [expr {$white + [dict get $row flicker] * 5 / 1e6}]
+    set high  [expr {$white + [dict get $row flicker] * 5 / 1e8}]
+    set pairs [list id $id $id_at gm $gm $gm_run gds $gds $gds_run gmb $gmb $gmb_run \
+        vth [dict get $row vth] $vth_run vdsat [dict get $row vdsat] $vdsat_run \
+        noise_1MHz $low $noise_low_run noise_100MHz $high $noise_high_run]
+    foreach name {cgg cgs cgd cdg cdd} {
+        lappend pairs $name [expr {[dict get $row $name] * 5 * 1e-15}] [set ${name}_run]
+    }
+    set result [misses $pairs 0.01]
+    if {[dict get $row gm_gds] <= 10} {
+        set result [concat [lsearch -all -inline -not $result ok] \
+            [list "gm/gds is [dict get $row gm_gds] at the check point, too low to show a swap"]]
+    }
+    return $result
+}
+
+foreach {device point} $check_points {
+    foreach corner $check_corners {
+        test lut-1.$device.$corner "$device at $corner: every simulated column within 1% of separate runs" -body {
+            check $device $corner
+        } -result ok
+    }
+}
+
+# The test itself: gm and gds swapped in the table row miss by over ten times.
+test lut-1.swapped {the check fails a row whose gm and gds are swapped} -body {
+    set key sky130_fd_pr__nfet_01v8/tt
+    set saved [dict get $check_rows $key row]
+    set row $saved
+    set gm_gds [dict get $row gm_gds]
+    dict set row gm_id [expr {[dict get $row gm_id] / $gm_gds}]
+    dict set row gm_gds [expr {1.0 / $gm_gds}]
+    dict set check_rows $key row $row
+    set result [check sky130_fd_pr__nfet_01v8 tt]
+    dict set check_rows $key row $saved
+    list [llength [lsearch -all $result "gm: *"]] [llength [lsearch -all $result "gds: *"]]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# build
+# ------------------------------------------------------------------------------
+
+set build_grid {-L {0.15 0.5} -vds {0.3 0.6} -vsb {0 0.45} -vgs {0.4 0.7 1.0}}
+
+proc small_build {name args} {
+    set output [file join $::runs $name tables]
+    set folder [file join $::runs $name runs]
+    return [::bhaws::lut::build {*}$::build_grid -o $output -runs $folder {*}$args]
+}
+
+test lut-2.1 {one table and one ngspice run per corner, a progress line per corner and length} -setup {
+    set progress_file [file join $runs build_progress.txt]
+    set ::bhaws::lut::progress [open $progress_file w]
+} -body {
+    set written [small_build build -device sky130_fd_pr__nfet_01v8 -corners {tt ss ff}]
+    close $::bhaws::lut::progress
+    set decks [glob -directory [file join $runs build runs sky130_fd_pr__nfet_01v8] */deck.sp]
+    set lines [split [string trim [read_text $progress_file]] \n]
+    list [lmap file $written {file tail $file}] [llength $decks] [llength $lines] \
+        [lsort [lmap line $lines {lindex [split $line ,] 0}]]
+} -cleanup {
+    set ::bhaws::lut::progress ""
+} -result {{tt.tsv ss.tsv ff.tsv} 3 6 {{lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at tt} {lut: sky130_fd_pr__nfet_01v8 at tt}}}
+
+test lut-2.2 {each sweep loads the models once and resets per length} -body {
+    set deck [read_text [file join $runs build runs sky130_fd_pr__nfet_01v8 tt deck.sp]]
+    list [regexp -all -line {^\.lib } $deck] [regexp -all -line {^\s*reset\s*$} $deck] \
+        [regexp -all -line {^\s*foreach lval 0.15 0.5$} $deck] [regexp -all -line {^set num_threads=1$} $deck]
+} -result {1 1 1 1}
+
+test lut-2.3 {header names kit, corner, finger, command and grid; the table reads back} -body {
+    set table [::bhaws::lut::read [file join $runs build tables sky130_fd_pr__nfet_01v8 ss.tsv]]
+    set header [dict get $table header]
+    list [dict get $header kit] [dict get $header corner] [dict get $header finger] \
+        [string match "bhaws lut build *-corners {tt ss ff}*" [dict get $header command]] \
+        [dict get $table grid] [llength [dict get $table rows]]
+} -result {sky130A {ss: process ss, 27 C} {w 5.0 um, nf 1, ad as 0.725 um2, pd ps 5.29 um (diffusions shared with neighbours)} 1 {l {0.15 0.5} vds {0.3 0.6} vsb {0 0.45} vgs {0.4 0.7 1.0}} 24}
+
+test lut-2.4 {a corner of a limits file carries its temperature} -body {
+    small_build limits_corner -device nfet_01v8 -corners ss_hot
+    set table [::bhaws::lut::read [file join $runs limits_corner tables sky130_fd_pr__nfet_01v8 ss_hot.tsv]]
+    list [dict get $table header corner] [regexp -line {^\.temp 85$} [read_text [file join $runs limits_corner runs sky130_fd_pr__nfet_01v8 ss_hot deck.sp]]]
+} -result {{ss_hot: process ss, 85 C} 1}
+
+test lut-2.5 {pfet values are magnitudes; an nfet and a pfet in one call} -body {
+    small_build pfet -device {nfet_01v8 pfet_01v8} -corners tt -L 0.5 -vds 0.7 -vsb 0 -vgs {1.0 1.3}
+    set table [::bhaws::lut::read [file join $runs pfet tables sky130_fd_pr__pfet_01v8 tt.tsv]]
+    set negative {}
+    foreach row [dict get $table rows] {
+        foreach column [dict get $table columns] value $row {
+            if {$column ni {flicker vsb} && $value <= 0 || $value < 0 && $column ne "flicker"} {
+                lappend negative $column
+            }
+        }
+    }
+    list [lsort -unique $negative] [file exists [file join $runs pfet tables sky130_fd_pr__nfet_01v8 tt.tsv]]
+} -result {{} 1}
+
+# ------------------------------------------------------------------------------
+# build errors
+# ------------------------------------------------------------------------------
+
+test lut-3.1 {unknown device} -body {
+    small_build unknown_device -device nfet_99v9 -corners tt
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {unknown device 'nfet_99v9'; known: *}
+
+test lut-3.2 {unknown corner} -body {
+    small_build unknown_corner -device nfet_01v8 -corners {tt slow_hot}
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {unknown corner 'slow_hot'; known: *ss_hot*}
+
+test lut-3.3 {a kit that is not on this machine} -body {
+    small_build no_kit -device nfet_01v8 -corners tt -kit nokit
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {kit 'nokit' is not under PDK_ROOT*}
+
+test lut-3.4 {unknown option} -body {
+    small_build unknown_option -device nfet_01v8 -corner tt
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {unknown option '-corner'*}
+
+test lut-3.5 {a VDS grid that reaches 0} -body {
+    small_build zero_vds -device nfet_01v8 -corners tt -vds {0 0.6}
+} -returnCodes error -errorCode {BHAWS LUT} -result {VDS value 0 is not above 0}
+
+test lut-3.6 {a grid that does not rise} -body {
+    small_build falling -device nfet_01v8 -corners tt -vgs {0.7 0.4}
+} -returnCodes error -errorCode {BHAWS LUT} -result {VGS grid does not rise at 0.4}
+
+# A failed run leaves no table, not even the one an earlier build wrote.
+proc failed_build {name program} {
+    set target [write_text [file join $::runs $name tables sky130_fd_pr__nfet_01v8 tt.tsv] "earlier table\n"]
+    set ::bhaws::ngspice::program [file join $::cases $program]
+    try {
+        small_build $name -device nfet_01v8 -corners tt
+    } on error {message options} {
+        return [list [dict get $options -errorcode] $message [file exists $target] [file exists $target.partial]]
+    } finally {
+        set ::bhaws::ngspice::program ngspice
+    }
+    return "built"
+}
+
+test lut-3.7 {an ngspice run that fails} -body {
+    failed_build exit ngspice_exit.sh
+} -match glob -result {{BHAWS LUT} {ngspice exited with status 3 in *: Error: stand-in run failed} 0 0}
+
+test lut-3.8 {an ngspice run that stops short} -body {
+    failed_build short ngspice_short.sh
+} -match glob -result {{BHAWS LUT} {ngspice run in *: printed 2 of 24 points} 0 0}
+
+test lut-3.9 {an ngspice run that prints a broken point} -body {
+    failed_build garbled ngspice_garbled.sh
+} -match glob -result {{BHAWS LUT} {ngspice run in *: point '0.15 0.3 0 0.4' has gds 'nan', not a number} 0 0}
+
+test lut-3.10 {a point out of sweep order} -body {
+    ::bhaws::lut::points "lut_point 0.15 0.6 0 0.7 1 1 1 1 1 1 1 1 1 1 1 1 1" {l 0.15 vds 0.6 vsb 0 vgs {0.5 0.7}}
+} -returnCodes error -result {point '0.15 0.6 0 0.7' is out of sweep order; expected '0.15 0.6 0 0.5'}
+
+test lut-3.11 {a lut line that cannot be read} -body {
+    ::bhaws::lut::points "lut_point 0.15 0.6 0 0.5 1 1" {l 0.15 vds 0.6 vsb 0 vgs 0.5}
+} -returnCodes error -result {cannot read the line 'lut_point 0.15 0.6 0 0.5 1 1'}
+
+# ------------------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------------------
+
+test lut-4.1 {the small table reads back whole} -body {
+    list [dict get $small grid] [llength [dict get $small rows]] [llength [dict get $small columns]]
+} -result {{l {0.15 0.5} vds {0.2 0.6} vsb {0 0.4} vgs {0.2 0.4 0.6 0.8 1.0}} 40 18}
+
+test lut-4.2 {a missing table} -body {
+    ::bhaws::lut::read [file join $runs no_such.tsv]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {no table *no_such.tsv}
+
+test lut-4.3 {a missing column} -body {
+    ::bhaws::lut::read [garbled no_column {\tcgd\[fF/um\]} {}]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {*: no column cgd\[fF/um\]}
+
+test lut-4.4 {a field that is not a number} -body {
+    ::bhaws::lut::read [garbled not_number {^(0.5\t0.6\t0.4\t0.8\t[^\t]+\t)12\t} "\\1twelve\t"]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {*line 57: gm_id\[1/V\] is 'twelve', not a number}
+
+test lut-4.5 {a table cut in the middle of a row} -body {
+    set text [small_table_text]
+    ::bhaws::lut::read [write_text [file join $runs garbled cut_row.tsv] [string range $text 0 end-40]]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {*line 58: * fields, not 18}
+
+test lut-4.6 {a table cut at the end of a row} -body {
+    set lines [split [string trimright [small_table_text] \n] \n]
+    ::bhaws::lut::read [write_text [file join $runs garbled cut_end.tsv] [join [lrange $lines 0 end-3] \n]\n]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {*: 37 of 40 rows; the table is cut short}
+
+test lut-4.7 {a header without its points line} -body {
+    ::bhaws::lut::read [garbled no_points {^# points .*$} {}]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {*: the header has no points line}
+
+test lut-4.8 {a row more than the grid has} -body {
+    ::bhaws::lut::read [write_text [file join $runs garbled extra.tsv] "[small_table_text][lindex [split [small_table_text] \n] end-1]\n"]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {*line 59: more rows than the grid has}
+
+test lut-4.9 {a row off its grid point} -body {
+    ::bhaws::lut::read [garbled off_grid {^0.15\t0.2\t0\t0.4\t} "0.15\t0.2\t0\t0.45\t"]
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {*line 20: not at the grid point 0.15 0.2 0 0.4}
+
+# ------------------------------------------------------------------------------
+# lookup
+# ------------------------------------------------------------------------------
+
+test lut-5.1 {exact at a grid point by VGS} -body {
+    set value [::bhaws::lut::lookup $small cdd -l 0.5 -vds 0.6 -vsb 0.4 -vgs 0.8]
+    expr {$value == [lindex [dict get $small rows] 38 13]}
+} -result 1
+
+test lut-5.2 {exact at a grid point by gm/ID} -body {
+    set value [::bhaws::lut::lookup $small id_w -l 0.15 -vds 0.2 -vsb 0.4 -gmid 14]
+    expr {$value == [lindex [dict get $small rows] 7 4]}
+} -result 1
+
+test lut-5.3 {between grid points in every axis, by VGS} -body {
+    near [::bhaws::lut::lookup $small id_w -l 0.3 -vds 0.5 -vsb 0.1 -vgs 0.7] [small_value id_w 0.3 0.5 0.1 0.7]
+} -result ok
+
+test lut-5.4 {between grid points in every axis, by gm/ID} -body {
+    list [near [::bhaws::lut::lookup $small vgs -l 0.3 -vds 0.5 -vsb 0.1 -gmid 13] 0.7] \
+        [near [::bhaws::lut::lookup $small cgd -l 0.3 -vds 0.5 -vsb 0.1 -gmid 13] [small_value cgd 0.3 0.5 0.1 0.7]]
+} -result {ok ok}
+
+# gm/ID rises to 16 then falls on the L 0.15 lines, and falls from 17 on
+# the L 0.5 lines: the side above the peak is taken in both.
+test lut-5.5 {gm/ID below the peak is taken above it, peak second} -body {
+    near [::bhaws::lut::lookup $small vgs -l 0.15 -vds 0.2 -vsb 0 -gmid 15.5] 0.45
+} -result ok
+
+test lut-5.6 {gm/ID below the peak is taken above it, peak first} -body {
+    near [::bhaws::lut::lookup $small vgs -l 0.5 -vds 0.2 -vsb 0 -gmid 16.5] 0.3
+} -result ok
+
+test lut-5.7 {gm/ID above the largest, peak second} -body {
+    ::bhaws::lut::lookup $small vgs -l 0.15 -vds 0.2 -vsb 0 -gmid 16.001
+} -returnCodes error -errorCode {BHAWS LUT} -result {gm/ID 16.001 is above the table's largest 16 at L 0.15 um, VDS 0.2 V, VSB 0 V}
+
+test lut-5.8 {gm/ID above the largest, peak first} -body {
+    ::bhaws::lut::lookup $small vgs -l 0.5 -vds 0.2 -vsb 0 -gmid 17.001
+} -returnCodes error -errorCode {BHAWS LUT} -result {gm/ID 17.001 is above the table's largest 17 at L 0.5 um, VDS 0.2 V, VSB 0 V}
+
+test lut-5.9 {gm/ID just inside and just outside its smallest} -body {
+    list [near [::bhaws::lut::lookup $small vgs -l 0.15 -vds 0.2 -vsb 0 -gmid 10.001] 0.9999] \
+        [catch {::bhaws::lut::lookup $small vgs -l 0.15 -vds 0.2 -vsb 0 -gmid 9.999} message] $message
+} -result {ok 1 {gm/ID 9.999 is below the table's smallest 10 at L 0.15 um, VDS 0.2 V, VSB 0 V}}
+
+# each bound of L, VDS, VSB and VGS, a hair inside and a hair outside
+set bounds {
+    -l   0.15 0.5  L   um
+    -vds 0.2  0.6  VDS V
+    -vsb 0    0.4  VSB V
+    -vgs 0.2  1.0  VGS V
+}
+set at {-l 0.3 -vds 0.4 -vsb 0.2 -vgs 0.6}
+set number 0
+foreach {option low high name unit} $bounds {
+    foreach {edge hair} [list $low 1e-6 $high -1e-6] {
+        set inside  [dict replace $at $option [expr {$edge + $hair}]]
+        set outside [dict replace $at $option [expr {$edge - $hair}]]
+        set side [expr {$hair > 0 ? "below the table's smallest" : "above the table's largest"}]
+        test lut-6.[incr number] "$name just inside and just outside [expr {$hair > 0 ? "its smallest" : "its largest"}]" -body {
+            list [catch {::bhaws::lut::lookup $small id_w {*}$inside}] \
+                [catch {::bhaws::lut::lookup $small id_w {*}$outside} message] $message
+        } -result [list 0 1 "$name [expr {$edge - $hair}] is $side $edge $unit"]
+    }
+}
+
+test lut-7.1 {an unknown column} -body {
+    ::bhaws::lut::lookup $small gain -l 0.15 -vds 0.2 -vsb 0 -vgs 0.4
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {no column 'gain'; columns: *}
+
+test lut-7.2 {neither gm/ID nor VGS} -body {
+    ::bhaws::lut::lookup $small id_w -l 0.15 -vds 0.2 -vsb 0
+} -returnCodes error -errorCode {BHAWS LUT} -result {lookup needs one of -gmid and -vgs}
+
+test lut-7.3 {both gm/ID and VGS} -body {
+    ::bhaws::lut::lookup $small id_w -l 0.15 -vds 0.2 -vsb 0 -vgs 0.4 -gmid 12
+} -returnCodes error -errorCode {BHAWS LUT} -result {lookup needs one of -gmid and -vgs}
+
+test lut-7.4 {a length that is not a number} -body {
+    ::bhaws::lut::lookup $small id_w -l short -vds 0.2 -vsb 0 -vgs 0.4
+} -returnCodes error -errorCode {BHAWS LUT} -result {lookup needs -l as a number, got 'short'}
+
+# ------------------------------------------------------------------------------
+# shell entry
+# ------------------------------------------------------------------------------
+
+proc shell {args} {
+    set status [catch {exec [file join $::root bin bhaws] {*}$args 2>@1} output]
+    return [list $status [regsub {\nchild process exited abnormally$} $output {}]]
+}
+
+test lut-8.1 {bin/bhaws lut lookup prints each column} -body {
+    shell lut lookup -device nfet_01v8 -corner tt -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] vgs id_w
+} -result [list 0 "vgs = 0.7\nid_w = [format %.6g [small_value id_w 0.3 0.5 0.1 0.7]]"]
+
+# The words as a shell passes them: {tt and ss} apart.
+test lut-8.2 {bin/bhaws takes braced lists as the Tcl console does} -body {
+    shell lut build -device nfet_01v8 -corners \{tt ss\} -L \{0.15 0.5\} -vds \{0.3 0.6\} -vsb 0 -vgs \{0.5 0.9\} \
+        -o [file join $runs shell tables] -runs [file join $runs shell runs]
+} -match glob -result {0 {*tt.tsv*ss.tsv}}
+
+test lut-8.3 {bin/bhaws fails in one line on an unknown device} -body {
+    shell lut lookup -device nfet_99v9 -corner tt -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 id_w
+} -match glob -result {1 {bhaws: unknown device 'nfet_99v9'; known: *}}
+
+test lut-8.4 {bin/bhaws fails on a table not built} -body {
+    shell lut lookup -device nfet_01v8 -corner ss -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
+} -match glob -result {1 {bhaws: no table *ss.tsv; build it with bhaws lut build}}
+
+cleanupTests
