@@ -13,7 +13,7 @@ LUT_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 LUT_CORNERS := tt ss_hot ff_cold
 LUT_FILES   := $(foreach device,$(LUT_DEVICES),$(foreach corner,$(LUT_CORNERS),lut/$(device)/$(corner).tsv))
 
-.PHONY: all check test signoff views clean
+.PHONY: all check test signoff views benchmark clean
 
 all: build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES)
 
@@ -70,6 +70,10 @@ test: all
 
 signoff: all
 	signoff run signoff/ifamp.toml
+
+# wall time and ngspice count of a table build; prints, judges nothing
+benchmark:
+	tclsh tests/lut_benchmark.tcl
 
 clean:
 	rm -rf build runs lut

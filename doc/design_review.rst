@@ -43,8 +43,8 @@ The findings are listed below, most serious first.
    * - R4
      - Cout left out the drain junctions, so the edge at ss_hot was overestimated.
      - medium
-     - The schematic gives each transistor its drain and source areas and perimeters; sign-off simulates the extracted netlist, which carries the junctions and the wiring as drawn. The device tables that carry junctions are not built yet.
-     - row ``f3db`` at ss_hot after extraction; ``bhaws:lut`` in ``signoff/pending``
+     - The schematic gives each transistor its drain and source areas and perimeters; sign-off simulates the extracted netlist, which carries the junctions and the wiring as drawn. The device tables of ``bhaws lut build`` carry the junctions of a finger inside a multi-finger device, with the diffusion length of the kit's schematic symbols, and take every capacitance from AC runs.
+     - row ``f3db`` at ss_hot after extraction; ``tests/lut.test`` (one point of each device and corner against separate op, AC and noise runs)
    * - R5
      - The gain definition dropped the input divider, which rewards a mismatched input.
      - medium

@@ -144,4 +144,62 @@ test ngspice-missing-figure {asked-for figure not printed} -body {
     run_deck missing_figure [divider_deck {{let half = v(out)} {print half}}] {half gain_db}
 } -returnCodes error -errorCode {BHAWS NGSPICE FIGURE} -match glob -result {*printed no gain_db}
 
+# ------------------------------------------------------------------------------
+# parallel runs
+# ------------------------------------------------------------------------------
+
+proc echo_deck {value} {
+    return [divider_deck [list "echo \"value = $value\""]]
+}
+
+test ngspice-parallel-order {outputs by key, whatever order the runs end in} -body {
+    set jobs {}
+    foreach value {3 1 2} {
+        lappend jobs [list job$value [file join $runs parallel job$value] [echo_deck $value]]
+    }
+    set outputs [::bhaws::ngspice::run_all $jobs 3]
+    list [dict keys $outputs] [lmap key [dict keys $outputs] {
+        dict get [::bhaws::ngspice::figures [dict get $outputs $key]] value
+    }]
+} -result {{job3 job1 job2} {3 1 2}}
+
+test ngspice-parallel-lines {every line of standard output reaches on_line} -body {
+    set ::seen {}
+    ::bhaws::ngspice::run_all [list [list one [file join $runs lines one] [echo_deck 7]]] 1 \
+        [list apply {{key line} {if {[string match value* $line]} {lappend ::seen $key $line}}}]
+    set ::seen
+} -result {one {value = 7}}
+
+test ngspice-parallel-failed {one failed run is the error once all have ended} -body {
+    set jobs [list \
+        [list good  [file join $runs failed good]  [echo_deck 1]] \
+        [list bad   [file join $runs failed bad]   [divider_deck {{print v(nowhere)}}]] \
+        [list later [file join $runs failed later] [echo_deck 2]]]
+    set status [catch {::bhaws::ngspice::run_all $jobs 1} message options]
+    list $status [dict get $options -errorcode] [string match *bad*nowhere* $message] \
+        [file exists [file join $runs failed later ngspice.log]]
+} -result {1 {BHAWS NGSPICE LOG} 1 1}
+
+test ngspice-parallel-handler {an error in on_line ends the run as failed, not waiting} -body {
+    ::bhaws::ngspice::run_all [list [list one [file join $runs handler one] [echo_deck 7]]] 1 \
+        [list apply {{key line} {error "handler broke"}}]
+} -returnCodes error -errorCode {BHAWS NGSPICE EXIT} -match glob -result {*handler broke}
+
+test ngspice-parallel-workers {a worker count of 0} -body {
+    ::bhaws::ngspice::run_all [list [list one [file join $runs workers one] [echo_deck 7]]] 0
+} -returnCodes error -errorCode {BHAWS NGSPICE DECK} -result {worker count '0' is not a positive integer}
+
+test ngspice-parallel-keys {two jobs with one key} -body {
+    ::bhaws::ngspice::run_all [list [list one a [echo_deck 1]] [list one b [echo_deck 2]]] 2
+} -returnCodes error -errorCode {BHAWS NGSPICE DECK} -result {two jobs share a key}
+
+# ngspice writes the two streams unsynchronised, so they go to two files;
+# an error on standard error still fails the run.
+test ngspice-parallel-streams {standard error kept apart and searched} -body {
+    set folder [file join $runs streams one]
+    set status [catch {::bhaws::ngspice::run_all [list [list one $folder [divider_deck {{print v(nowhere)}}]]] 1}]
+    list $status [string match *nowhere* [read_text [file join $folder ngspice.err]]] \
+        [string match *nowhere* [read_text [file join $folder ngspice.log]]]
+} -result {1 1 0}
+
 cleanupTests

@@ -1,0 +1,163 @@
+.. =============================================================================
+.. lut.rst    device tables of bhaws lut build
+.. =============================================================================
+
+=================================
+Device tables
+=================================
+
+1. Purpose
+==========
+
+The device tables give the small-signal figures of ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` per µm of width, over length, VDS, VSB and VGS, at the corners the designs are signed off at. The sizer and ``bhaws compare`` look their devices up in them, each device at its own VDS and VSB.
+
+2. Commands
+===========
+
+``bhaws lut build`` writes one table per device and corner, as ``lut/DEVICE/CORNER.tsv``. It takes the options below; every one has a default, and ``make`` builds the tables of both devices at tt, ss_hot and ff_cold with the defaults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Option
+     - Meaning
+     - Default
+   * - ``-device``
+     - devices, with or without the ``sky130_fd_pr__`` prefix
+     - both devices
+   * - ``-L``
+     - lengths in µm
+     - 0.15, 0.25, 0.5 and 1.0
+   * - ``-corners``
+     - corner names: a corner of a limits file, or a process of the kit at 27 °C
+     - the corners of ``signoff/*.limits.toml``
+   * - ``-vds``, ``-vsb``, ``-vgs``
+     - grids in V, as magnitudes
+     - Section 3
+   * - ``-kit``
+     - kit folder under ``PDK_ROOT``
+     - ``sky130A``
+   * - ``-limits``
+     - limits files that name corners
+     - ``signoff/*.limits.toml``
+   * - ``-o``, ``-runs``
+     - folder of the tables and of the ngspice runs
+     - ``lut`` and ``runs/lut``
+   * - ``-j``
+     - ngspice processes at a time
+     - the number of cores
+
+A corner of a limits file carries its process and temperature, so ss_hot is the ss models at 85 °C. A process named alone, such as ``ss``, is simulated at 27 °C.
+
+``bhaws lut lookup`` prints columns at one length, VDS and VSB, and at one gm/ID or VGS, for example ``bhaws lut lookup -device nfet_01v8 -corner tt -L 0.15 -vds 0.6 -vsb 0 -gmid 12 id_w cgg``. From Tcl, ``::bhaws::lut::table DEVICE CORNER`` reads a table once and ``::bhaws::lut::lookup TABLE COLUMN -l L -vds V -vsb V -gmid G`` (or ``-vgs V``) returns one value.
+
+3. Sweep
+========
+
+Each device and corner is one ngspice process, which loads ``libs.tech/combined/sky130.lib.spice`` once and sweeps every length, VDS, VSB and VGS from its control block: ``alterparam`` and ``reset`` for each length, ``alter`` of the bias sources for each point. Runs go in parallel, one folder and one thread each. A progress line is printed at the end of each length of each run.
+
+The circuit holds three copies of the device on one bias. Each copy is driven at one terminal by an AC source and sensed at the others by zero-volt sources, as listed below. One AC run at 1 MHz gives the terminal conductances and the capacitances, and one noise run at 1 MHz and 100 MHz gives the drain current noise of the first copy, sensed by a unit transresistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Copy
+     - Figures
+   * - driven at the gate
+     - gm, Cgg, Cdg, drain current noise, ID, VTH and VDSAT
+   * - driven at the drain
+     - gds, Cgd, Cdd
+   * - driven at the source
+     - gm + gds + gmb, Cgs
+
+Conductances are those at the terminals, so they include the source and drain resistances of the model. The finger is 5 µm wide with nf 1, and AD, AS, PD and PS are those of a finger inside a multi-finger device whose drain and source are each shared with a neighbour: AD and AS 0.725 µm², PD and PS 5.29 µm, from the 0.29 µm diffusion length of the kit's schematic symbols.
+
+The default grids are given below. VDS reaches the cascode's own VDS of about 0.65 V between grid points 0.1 V apart, and the nfet VSB grid holds the cascode's VSB of about 0.45 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Grid
+     - Values
+   * - VGS
+     - 0.1 V to 1.8 V in steps of 25 mV
+   * - VDS
+     - 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5 and 1.8 V
+   * - VSB, nfet
+     - 0, 0.15, 0.3, 0.45, 0.6 and 0.8 V
+   * - VSB, pfet
+     - 0, 0.2 and 0.4 V
+
+For a pfet, VGS, VDS and VSB are the magnitudes −VGS, −VDS and VBS, and ID, VTH and VDSAT are stored as magnitudes.
+
+4. Columns
+==========
+
+Each row holds the columns below. Capacitances are defined as Cij = −∂Qi/∂Vj between two terminals and Cii = ∂Qi/∂Vi on one terminal, so all read positive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Column
+     - Unit
+     - Definition
+   * - ``l``, ``vds``, ``vsb``, ``vgs``
+     - µm, V
+     - grid point
+   * - ``id_w``
+     - µA/µm
+     - ID/W
+   * - ``gm_id``
+     - 1/V
+     - gm/ID
+   * - ``gm_gds``
+     - 1
+     - gm/gds
+   * - ``gmb_gm``
+     - 1
+     - gmb/gm
+   * - ``ft``
+     - GHz
+     - gm/(2π·Cgg)
+   * - ``cgg``, ``cgs``, ``cgd``, ``cdg``, ``cdd``
+     - fF/µm
+     - capacitances per µm of width, from the AC run
+   * - ``vth``, ``vdsat``
+     - V
+     - the model's threshold and saturation voltages
+   * - ``gamma``
+     - 1
+     - channel noise factor γ
+   * - ``flicker``
+     - A²/µm
+     - flicker coefficient per µm of width
+
+The drain current noise density is S(f) = 4kT·γ·gm + flicker·W/f. γ and the flicker coefficient are solved from the simulated densities at 1 MHz and at 100 MHz, so the two columns give both densities back exactly. T is the corner's temperature.
+
+5. File format
+==============
+
+A table is tab-separated text. Its header lines start with ``#`` and name the kit and model library section, the device, the corner with its process and temperature, the finger geometry, the sign convention, the analyses, the noise model, the command that made it, the four grids and the number of points. One line then names each column with its unit in brackets, such as ``id_w[uA/um]``, and one row follows per grid point: length outermost, then VDS, VSB and VGS.
+
+A table is written beside its target and renamed into place when whole, and a build first deletes the table it replaces, so a failed build leaves no table at all. Reading a table fails on a missing header line, a missing or misplaced column, a field that is not a finite number, a row off its grid point, and a file with fewer or more rows than its grids.
+
+6. Lookup
+=========
+
+A lookup interpolates linearly in length, VDS and VSB between the bracketing grid lines, and along VGS on each line. By gm/ID, each line is searched from its largest gm/ID towards higher VGS, and the lowest VGS that reaches the gm/ID is taken, so a gm/ID is always read on the side of strong inversion. A value on a grid point is returned exactly. A length, VDS, VSB or VGS outside the grid, or a gm/ID above the largest or below the smallest on any line used, is an error that names the bound; nothing is extrapolated.
+
+7. Checks
+=========
+
+``tests/lut.test`` reads one point of each device at each of tt, ss_hot and ff_cold from the tables that ``make`` built, and runs that device alone in a separate deck: ID from an op run, gm, gds and gmb from central differences of 1 mV in op runs, the five capacitances from AC runs with the gate, the drain and the source driven in turn, and the drain noise integrated over a band of 2% about 1 MHz and about 100 MHz. Each figure must agree within 1%. The point of the nfet is L 0.5 µm, VDS 0.6 V, VSB 0.3 V and VGS 0.7 V; that of the pfet is L 0.5 µm, VDS 0.7 V, VSB 0.2 V and VGS 1.2 V. gm/gds is above 10 at both, so a table with gm and gds swapped misses by more than ten times. At commit 388c854 the largest error of the 78 figures was 0.049%, on gds of the pfet at ss_hot.
+
+``tests/lut_benchmark.tcl`` (``make benchmark``) runs ``bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}``. At commit 388c854 it wrote three tables of 17,388 points each from three ngspice processes in 31.8 s on 8 cores.
+
+8. Limits of the tables
+=======================
+
+The kit's models have no gate resistance (rgatemod 0), so the tables carry none; the sizer adds its term. The flicker exponent EF of ``nfet_01v8`` is 0.84 in all 48 of its model bins (``pfet_01v8`` has 1), so for the nfet the two-frequency split is exact at 1 MHz and 100 MHz and approximate between and beyond them. The drain noise is that of the whole model, body-resistor and diffusion-resistor noise included. The junctions are those of an inner finger, so the end fingers of a real array, whose outer diffusions are not shared, carry more drain and source junction than the tables count.

@@ -10,14 +10,20 @@ bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband fr
 
 ## 2. Commands
 
-The project is built and checked with two commands, run from its root.
+The project is built and checked with the commands below, run from its root.
 
 | Command | What it does |
 |---|---|
-| `make` | writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
+| `make` | writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/`; builds the device tables of `nfet_01v8` and `pfet_01v8` at tt, ss_hot and ff_cold under `lut/` |
 | `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/ifamp.toml` |
+| `make benchmark` | builds three nfet tables in a run folder and prints the wall time and the number of ngspice processes; it judges nothing |
 
-`make views` copies the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands.
+`make views` copies the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
+
+The device tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format.
+
+    bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}
+    bhaws lut lookup -device nfet_01v8 -corner tt -L 0.15 -vds 0.6 -vsb 0 -gmid 12 id_w cgg
 
 ## 3. Required tools
 
@@ -42,10 +48,11 @@ The folders are listed below.
 |---|---|
 | `bin/bhaws` | shell entry |
 | `lib/bhaws/` | the package; `measure/` holds the ngspice measurement code that every bench includes |
+| `lut/` | device tables, one file per device and corner, built by `make` and never committed |
 | `design/ifamp/` | parameter file, written schematic and symbol, benches and their shared circuit |
 | `layout/` | Magic script of the layout |
 | `lef/` | LEF abstract written by the layout script, committed and compared with the built one by `signoff` |
 | `signoff/` | sign-off configuration, copies of the locked limits, open items |
 | `doc/` | datasheets and the design review table |
-| `tests/` | tcltest suite; `cases/` holds its own inputs, `faults/` the planted faults that `signoff` applies to a copy |
+| `tests/` | tcltest suite; `cases/` holds its own inputs, `faults/` the planted faults that `signoff` applies to a copy; `lut_benchmark.tcl` is the table benchmark |
 | `build/`, `runs/` | built files and run folders, never committed |
