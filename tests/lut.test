@@ -424,6 +424,10 @@ test lut-3.11 {a lut line that cannot be read} -body {
     ::bhaws::lut::points "lut_point 0.15 0.6 0 0.5 1 1" {l 0.15 vds 0.6 vsb 0 vgs 0.5}
 } -returnCodes error -result {cannot read the line 'lut_point 0.15 0.6 0 0.5 1 1'}
 
+test lut-3.12 {a lut line with a stray brace} -body {
+    ::bhaws::lut::points "lut_point 0.15 0.6 0 \{0.5" {l 0.15 vds 0.6 vsb 0 vgs 0.5}
+} -returnCodes error -result "cannot read the line 'lut_point 0.15 0.6 0 \{0.5'"
+
 # ------------------------------------------------------------------------------
 # reading
 # ------------------------------------------------------------------------------

@@ -33,9 +33,7 @@ proc ::bhaws::limits::read {file} {
     if {![file readable $file]} {
         fail "no limits file $file"
     }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
+    set text [::bhaws::ngspice::read_file $file]
 
     set top    [dict create]
     set tables [dict create]

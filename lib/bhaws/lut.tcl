@@ -132,9 +132,7 @@ proc ::bhaws::lut::corner {name named library} {
 
     # the process must be a section of the library
     set process [dict get $corner process]
-    set channel [open $library r]
-    set text [::read $channel]
-    close $channel
+    set text [::bhaws::ngspice::read_file $library]
     if {![regexp -line "^\\.lib\\s+[regsub -all {\W} $process {\\&}]\\s*$" $text]} {
         fail "corner '$name': process '$process' is not a section of $library"
     }
@@ -300,8 +298,9 @@ proc ::bhaws::lut::points {output grid} {
         if {[regexp {^lut_length \S+$} $line]} {
             continue
         }
-        set fields [lrange $line 1 end]
-        if {[lindex $line 0] ne "lut_point" || [llength $fields] != [llength $point_fields]} {
+        set words  [regexp -all -inline {\S+} $line]
+        set fields [lrange $words 1 end]
+        if {[lindex $words 0] ne "lut_point" || [llength $fields] != [llength $point_fields]} {
             fail "cannot read the line '$line'"
         }
         foreach field $fields name $point_fields {
@@ -587,9 +586,7 @@ proc ::bhaws::lut::read {file} {
     if {![file readable $file]} {
         fail "no table $file"
     }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
+    set text [::bhaws::ngspice::read_file $file]
 
     # header
     set lines  [split [string trimright $text \n] \n]
