@@ -390,6 +390,18 @@ test lut-3.6 {a grid that does not rise} -body {
     small_build falling -device nfet_01v8 -corners tt -vgs {0.7 0.4}
 } -returnCodes error -errorCode {BHAWS LUT} -result {VGS grid does not rise at 0.4}
 
+test lut-3.13 {no corner given and no limits file} -body {
+    small_build no_corners -device nfet_01v8 -limits {}
+} -returnCodes error -errorCode {BHAWS LUT} -result {no corners given and no limits file names any}
+
+test lut-3.14 {no device given} -body {
+    small_build no_device -device {} -corners tt
+} -returnCodes error -errorCode {BHAWS LUT} -result {no device given}
+
+test lut-3.15 {a worker count of 0} -body {
+    small_build no_workers -device nfet_01v8 -corners tt -j 0
+} -returnCodes error -errorCode {BHAWS LUT} -result {worker count '0' is not a positive integer}
+
 # A failed run leaves no table, not even the one an earlier build wrote.
 proc failed_build {name program} {
     set target [write_text [file join $::runs $name tables sky130_fd_pr__nfet_01v8 tt.tsv] "earlier table\n"]
@@ -579,5 +591,18 @@ test lut-8.3 {bin/bhaws fails in one line on an unknown device} -body {
 test lut-8.4 {bin/bhaws fails on a table not built} -body {
     shell lut lookup -device nfet_01v8 -corner ss -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
 } -match glob -result {1 {bhaws: no table *ss.tsv; build it with bhaws lut build}}
+
+test lut-8.5 {bin/bhaws fails on an unknown lookup option} -body {
+    shell lut lookup -device nfet_01v8 -corner tt -L 0.3 -vds 0.5 -vsb 0.1 -gm 13 -dir [file join $runs small] id_w
+} -match glob -result {1 {bhaws: lookup option '-gm' is unknown or has no value; known: *}}
+
+test lut-8.6 {bin/bhaws fails on a lookup without a column} -body {
+    shell lut lookup -device nfet_01v8 -corner tt -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small]
+} -result {1 {bhaws: lookup names no column}}
+
+# An open brace that the shell never closes.
+test lut-8.7 {bin/bhaws fails on a command line it cannot read} -body {
+    shell lut build -device nfet_01v8 -L \{0.15 0.5
+} -result [list 1 "bhaws: cannot read the command line 'lut build -device nfet_01v8 -L \{0.15 0.5'"]
 
 cleanupTests

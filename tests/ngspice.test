@@ -72,6 +72,29 @@ test ngspice-error-lines {error lines found, the title ignored} -body {
     } \n]
 } -result {{doAnalyses: TRAN:  Timestep too small; time = 1e-9} {meas ac edge_hz when transfer_db=-3 fall=1 from=10e6 failed!}}
 
+# One line for each pattern, so that the word filter in front of the
+# patterns is seen to let every one of them through.
+test ngspice-error-words {a line of each error pattern is found} -body {
+    set lines {
+        "Error: on line 3"
+        "a fatal error in the parser"
+        "no such vector v(x)"
+        "vector x is not available or has zero length"
+        "no such command 'plot2'"
+        "parameter r_missing undefined"
+        "can't find model nshort"
+        "could not find include file"
+        "cannot compute the operating point"
+        "doAnalyses: Timestep too small"
+        "singular matrix: check node x"
+        "gmin stepping: iteration limit reached"
+        "tran simulation(s) aborted"
+        "meas ac edge when vm(out)=1 failed!"
+    }
+    expr {[llength [::bhaws::ngspice::error_lines [join $lines \n]]] == [llength $lines]
+          && [llength $lines] == [llength $::bhaws::ngspice::error_patterns] + 2}
+} -result 1
+
 # ------------------------------------------------------------------------------
 # one thread, no .spiceinit
 # ------------------------------------------------------------------------------

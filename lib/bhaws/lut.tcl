@@ -181,6 +181,14 @@ proc ::bhaws::lut::check_grid {name values floor inclusive} {
 # deck
 # ------------------------------------------------------------------------------
 
+# AD (= AS) in um2 and PD (= PS) in um of the reference finger.
+proc ::bhaws::lut::finger_geometry {} {
+    variable finger_width
+    variable diffusion_length
+    return [list [format %.6g [expr {$finger_width * $diffusion_length / 2}]] \
+        [format %.6g [expr {$finger_width + $diffusion_length}]]]
+}
+
 # Three copies of the device share one bias. Each is driven at one terminal
 # by an AC source and sensed at the others by zero-volt sources, so that one
 # AC run gives the terminal conductances and the capacitances; the copy
@@ -189,7 +197,6 @@ proc ::bhaws::lut::check_grid {name values floor inclusive} {
 proc ::bhaws::lut::deck {device corner library grid} {
     variable devices
     variable finger_width
-    variable diffusion_length
     variable ac_frequency
     variable noise_frequencies
     set polarity [dict get $devices $device polarity]
@@ -197,8 +204,7 @@ proc ::bhaws::lut::deck {device corner library grid} {
     set bulk     [expr {$polarity eq "n" ? "-" : ""}]
     set process  [dict get $corner process]
     set temp     [dict get $corner temp]
-    set area      [format %.6g [expr {$finger_width * $diffusion_length / 2}]]
-    set perimeter [format %.6g [expr {$finger_width + $diffusion_length}]]
+    lassign [finger_geometry] area perimeter
     set geometry "l={length} w=$finger_width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
     set instance "msky130_fd_pr__[regsub {^sky130_fd_pr__} $device {}]"
     lassign $noise_frequencies low high
@@ -455,7 +461,6 @@ proc ::bhaws::lut::build {args} {
     variable devices
     variable vds_grid
     variable finger_width
-    variable diffusion_length
     variable ac_frequency
     variable noise_frequencies
     set options [option_values $args [dict create \
@@ -536,8 +541,7 @@ proc ::bhaws::lut::build {args} {
     }
 
     # tables
-    set area      [format %.6g [expr {$finger_width * $diffusion_length / 2}]]
-    set perimeter [format %.6g [expr {$finger_width + $diffusion_length}]]
+    lassign [finger_geometry] area perimeter
     set written {}
     foreach job $jobs {
         lassign $job key folder
