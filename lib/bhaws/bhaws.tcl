@@ -24,8 +24,18 @@ proc ::bhaws::bhaws {command args} {
         lut {
             return [::bhaws::lut::command {*}$args]
         }
+        size {
+            set topology [lindex $args 0]
+            if {$topology ne "fbcascode"} {
+                error "usage: bhaws size fbcascode -spec FILE -gmid G ?-o FOLDER? ?-lut FOLDER?; known topologies: fbcascode"
+            }
+            return [::bhaws::fbcascode::size_command {*}[lrange $args 1 end]]
+        }
+        compare {
+            return [::bhaws::compare::command {*}$args]
+        }
         default {
-            error "unknown command '$command'; known: schematic, lut"
+            error "unknown command '$command'; known: schematic, lut, size, compare"
         }
     }
 }

@@ -858,6 +858,9 @@ proc ::bhaws::lut::command {args} {
         build {
             return [build {*}$rest]
         }
+        resistors {
+            return [::bhaws::resistor::build {*}$rest]
+        }
         lookup {
             set known {-device -corner -L -vds -vsb -gmid -vgs -dir}
             set pairs {}
@@ -886,7 +889,7 @@ proc ::bhaws::lut::command {args} {
             return $lines
         }
         default {
-            fail "usage: bhaws lut build ?options? | bhaws lut lookup options COLUMN ..."
+            fail "usage: bhaws lut build ?options? | bhaws lut resistors ?options? | bhaws lut lookup options COLUMN ..."
         }
     }
 }

@@ -22,6 +22,12 @@ namespace eval ::bhaws::ngspice {
         {(?i)^\s*meas\M.*\mfailed}
     }
 
+    # start-up file of every run
+    variable start_lines {
+        {set ngbehavior=hsa}
+        {set ng_nomodcheck}
+    }
+
     # Every pattern above holds one of these words; a line without any of
     # them is passed over unread, which keeps long sweep logs fast.
     variable error_words {(?i)^.*(error|fatal|no such|not available|undefined|can't|could not|cannot|timestep|singular|iteration|simulation|failed).*$}
@@ -183,10 +189,11 @@ proc ::bhaws::ngspice::run_all {jobs workers {on_line {}}} {
 proc ::bhaws::ngspice::start_job {job} {
     variable pool
     variable pending
+    variable start_lines
     lassign $job key folder deck
     set folder [file normalize $folder]
     file mkdir $folder
-    foreach name {deck.sp ngspice.log ngspice.err} {
+    foreach name {deck.sp .spiceinit ngspice.log ngspice.err} {
         file delete [file join $folder $name]
     }
 
@@ -198,11 +205,15 @@ proc ::bhaws::ngspice::start_job {job} {
         return
     }
 
-    # -n keeps any .spiceinit in HOME or in the folder out of the run
+    # The kit's models need HSPICE compatibility, without which a device of
+    # several fingers carries more current than its fingers alone (7.6% at
+    # L 0.25 um, VDS 0.3 V and VGS 0.75 V).
+    # ngspice reads a .spiceinit in the folder in place of the one in HOME.
+    write_file [file join $folder .spiceinit] [join $start_lines \n]\n
     set here [pwd]
     cd $folder
     try {
-        set pipe [open |[list {*}[dict get $pool command] -b -n deck.sp 2> [file join $folder ngspice.err]] r]
+        set pipe [open |[list {*}[dict get $pool command] -b deck.sp 2> [file join $folder ngspice.err]] r]
     } finally {
         cd $here
     }

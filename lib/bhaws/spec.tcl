@@ -1,0 +1,181 @@
+# ==============================================================================
+# spec.tcl    specification files of the sizer
+# ==============================================================================
+
+namespace eval ::bhaws::spec {
+
+    # Required entries of a spec file: a key path and what its value must be.
+    variable schema {
+        cell                    name
+        topology                name
+        limits                  file
+        supply                  positive
+        {source resistance}     positive
+        {source coupling}       {word dc}
+        {load pad}              positive
+        {load comparator}       positive
+        {estimates wiring}      positive
+        {estimates gate_sheet}  positive
+        margins                 margins
+        choices                 dict
+    }
+}
+
+# ------------------------------------------------------------------------------
+# errors
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::spec::fail {message} {
+    return -code error -errorcode {BHAWS SPEC} $message
+}
+
+# ------------------------------------------------------------------------------
+# values
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::spec::is_number {value} {
+    return [expr {[string is double -strict $value] && $value == $value
+        && abs($value) <= 1.7976931348623157e308}]
+}
+
+# Checks value against one kind of the schema; returns an error text or "".
+proc ::bhaws::spec::kind_error {kind value} {
+    switch -- [lindex $kind 0] {
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                return "'$value' is not a name"
+            }
+        }
+        file {
+            if {![file readable $value]} {
+                return "file '$value' cannot be read"
+            }
+        }
+        positive {
+            if {![is_number $value] || $value <= 0} {
+                return "'$value' is not a positive number"
+            }
+        }
+        number {
+            if {![is_number $value]} {
+                return "'$value' is not a number"
+            }
+        }
+        word {
+            if {$value ni [lrange $kind 1 end]} {
+                return "'$value' is not one of [join [lrange $kind 1 end] {, }]"
+            }
+        }
+        dict - margins {
+            if {[catch {dict size $value}] || [llength $value] == 0} {
+                return "'$value' is not a list of keys and values"
+            }
+        }
+    }
+    return ""
+}
+
+# A value at a key path of a dict, or a clear error naming the path.
+proc ::bhaws::spec::value {spec path {kind ""}} {
+    if {[catch {dict exists $spec {*}$path} present] || !$present} {
+        fail "spec has no entry '[join $path { }]'"
+    }
+    set value [dict get $spec {*}$path]
+    if {$kind ne ""} {
+        set problem [kind_error $kind $value]
+        if {$problem ne ""} {
+            fail "spec entry '[join $path { }]': $problem"
+        }
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------------------
+
+# A spec file is Tcl that fills the dict spec; it runs in a child
+# interpreter, so that nothing else it sets reaches the caller.
+proc ::bhaws::spec::read {file} {
+    variable schema
+    if {![file readable $file]} {
+        fail "no spec file $file"
+    }
+    set child [interp create]
+    try {
+        if {[catch {$child eval [list source $file]} message]} {
+            fail "spec file $file: $message"
+        }
+        if {![$child eval {info exists spec}]} {
+            fail "spec file $file sets no dict spec"
+        }
+        set spec [$child eval {set spec}]
+    } finally {
+        interp delete $child
+    }
+    if {[catch {dict size $spec}]} {
+        fail "spec file $file: spec is not a dict"
+    }
+
+    # entries
+    foreach {path kind} $schema {
+        try {
+            value $spec $path $kind
+        } trap {BHAWS SPEC} message {
+            fail "spec file $file: $message"
+        }
+    }
+
+    # limits and the margin of every row
+    set limits [::bhaws::limits::read [dict get $spec limits]]
+    try {
+        dict set spec targets [targets $limits [dict get $spec margins]]
+    } trap {BHAWS SPEC} message {
+        fail "spec file $file: $message"
+    }
+    dict set spec corners [::bhaws::limits::corners [list [dict get $spec limits]]]
+    return $spec
+}
+
+# ------------------------------------------------------------------------------
+# targets
+# ------------------------------------------------------------------------------
+
+# Row name -> {figure F sense min|max limit L margin M target T unit U}.
+# Each row of the limits file needs a margin, except the mismatch rows,
+# which the hand equations cannot predict; a margin of no row is an error.
+proc ::bhaws::spec::targets {limits margins} {
+    set targets [dict create]
+    set rows    {}
+    foreach row [dict get $limits tables spec] {
+        set name [dict get $row name]
+        if {[dict exists $row samples]} {
+            continue
+        }
+        lappend rows $name
+        if {![dict exists $margins $name]} {
+            fail "no margin for row $name"
+        }
+        set margin [dict get $margins $name]
+        if {![is_number $margin] || $margin < 0} {
+            fail "margin '$margin' of row $name is not a number of zero or more"
+        }
+        foreach sense {min max} {
+            if {[dict exists $row $sense]} {
+                set limit  [dict get $row $sense]
+                set target [expr {$sense eq "min" ? $limit + $margin : $limit - $margin}]
+                dict set targets $name [dict create figure [dict get $row figure] sense $sense \
+                    limit $limit margin $margin target $target unit [dict get $row unit]]
+            }
+        }
+        if {![dict exists $targets $name]} {
+            fail "row $name has neither min nor max"
+        }
+    }
+    foreach name [dict keys $margins] {
+        if {$name ni $rows} {
+            fail "margin for '$name', which is no row of the limits file outside the mismatch rows"
+        }
+    }
+    return $targets
+}
