@@ -8,14 +8,22 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOL     := lib/bhaws/bhaws.tcl lib/bhaws/pkgIndex.tcl $(wildcard lib/bhaws/*.tcl)
 PARAMS   := design/ifamp/ifamp_params.tcl
 
+# gm/ID of the input device; gm/ID 12 misses NF and S11 at ss_hot
+IFAMP_GMID := 16
+
 # device tables of every device at every corner of the limits files
 LUT_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 LUT_CORNERS := tt ss_hot ff_cold
 LUT_FILES   := $(foreach device,$(LUT_DEVICES),$(foreach corner,$(LUT_CORNERS),lut/$(device)/$(corner).tsv))
+RES_FILES   := $(foreach corner,$(LUT_CORNERS),lut/sky130_fd_pr__res_high_po/$(corner).tsv)
 
-.PHONY: all check test signoff views benchmark clean
+# sizer's files, committed in design/ifamp
+SIZED_NAMES := ifamp_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
+SIZED       := $(addprefix build/size/ifamp/,$(SIZED_NAMES))
 
-all: build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES)
+.PHONY: all check test compare signoff views benchmark clean
+
+all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES)
 
 # ------------------------------------------------------------------------------
 # device tables
@@ -24,6 +32,16 @@ all: build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES)
 # One call builds every table, one ngspice process per device and corner.
 $(LUT_FILES) &: lib/bhaws/lut.tcl lib/bhaws/ngspice.tcl lib/bhaws/limits.tcl $(wildcard signoff/*.limits.toml)
 	bin/bhaws lut build -device {$(LUT_DEVICES)} -corners {$(LUT_CORNERS)}
+
+$(RES_FILES) &: lib/bhaws/resistor.tcl lib/bhaws/lut.tcl lib/bhaws/ngspice.tcl lib/bhaws/limits.tcl $(wildcard signoff/*.limits.toml)
+	bin/bhaws lut resistors -corners {$(LUT_CORNERS)}
+
+# ------------------------------------------------------------------------------
+# sizing
+# ------------------------------------------------------------------------------
+
+$(SIZED) &: specs/ifamp.tcl signoff/ifamp.limits.toml $(TOOL) $(LUT_FILES) $(RES_FILES)
+	bin/bhaws size fbcascode -spec specs/ifamp.tcl -gmid $(IFAMP_GMID) -o build/size/ifamp
 
 # ------------------------------------------------------------------------------
 # schematic and netlist
@@ -55,7 +73,8 @@ build/layout/ifamp.gds build/lef/ifamp.lef: layout/ifamp.tcl lib/bhaws/fbcascode
 # committed views
 # ------------------------------------------------------------------------------
 
-views: build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef
+views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef
+	cp $(SIZED) design/ifamp/
 	cp build/ifamp/ifamp.sch build/ifamp/ifamp.sym design/ifamp/
 	cp build/lef/ifamp.lef lef/
 
@@ -63,10 +82,13 @@ views: build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: test signoff
+check: test compare signoff
 
 test: all
 	tclsh tests/all.tcl
+
+compare: all
+	bin/bhaws compare ifamp
 
 signoff: all
 	signoff run signoff/ifamp.toml

@@ -57,7 +57,8 @@ dict set spec choices {
     m2            {length 0.15  gmid 13.5}
     mp            {length 0.50  gmid 6.0}
     mirror        {ratio 12}
-    loop_gain     12.0
+    loop_gain     13.0
+    match         {resistance 45}
     out_level     1.0
     filter        {corner 2.5e6}
     divider       {current 18e-6  segments 8  width 0.69}

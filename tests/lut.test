@@ -314,25 +314,27 @@ proc small_build {name args} {
     return [::bhaws::lut::build {*}$::build_grid -o $output -runs $folder {*}$args]
 }
 
-test lut-2.1 {one table and one ngspice run per corner, a progress line per corner and length} -setup {
+test lut-2.1 {one table per corner, one ngspice run and one progress line per corner and length} -setup {
     set progress_file [file join $runs build_progress.txt]
     set ::bhaws::lut::progress [open $progress_file w]
 } -body {
     set written [small_build build -device sky130_fd_pr__nfet_01v8 -corners {tt ss ff}]
     close $::bhaws::lut::progress
-    set decks [glob -directory [file join $runs build runs sky130_fd_pr__nfet_01v8] */deck.sp]
+    set decks [glob -directory [file join $runs build runs sky130_fd_pr__nfet_01v8] */*/deck.sp]
     set lines [split [string trim [read_text $progress_file]] \n]
     list [lmap file $written {file tail $file}] [llength $decks] [llength $lines] \
         [lsort [lmap line $lines {lindex [split $line ,] 0}]]
 } -cleanup {
     set ::bhaws::lut::progress ""
-} -result {{tt.tsv ss.tsv ff.tsv} 3 6 {{lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at tt} {lut: sky130_fd_pr__nfet_01v8 at tt}}}
+} -result {{tt.tsv ss.tsv ff.tsv} 6 6 {{lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at tt} {lut: sky130_fd_pr__nfet_01v8 at tt}}}
 
-test lut-2.2 {each sweep loads the models once and resets per length} -body {
-    set deck [read_text [file join $runs build runs sky130_fd_pr__nfet_01v8 tt deck.sp]]
-    list [regexp -all -line {^\.lib } $deck] [regexp -all -line {^\s*reset\s*$} $deck] \
-        [regexp -all -line {^\s*foreach lval 0.15 0.5$} $deck] [regexp -all -line {^set num_threads=1$} $deck]
-} -result {1 1 1 1}
+# A length from a parameter selects another of the kit's corner bins than
+# the same length written as a number, as netlists write it.
+test lut-2.2 {each sweep loads the models once, its length written as a number} -body {
+    set deck [read_text [file join $runs build runs sky130_fd_pr__nfet_01v8 tt L0.5 deck.sp]]
+    list [regexp -all -line {^\.lib } $deck] [regexp -all -line {^\s*(reset|alterparam)\M} $deck] \
+        [regexp -all -line {^x[gds] .* l=0\.5 w=5\.0 } $deck] [regexp -all -line {^set num_threads=1$} $deck]
+} -result {1 0 3 1}
 
 test lut-2.3 {header names kit, corner, finger, command and grid; the table reads back} -body {
     set table [::bhaws::lut::read [file join $runs build tables sky130_fd_pr__nfet_01v8 ss.tsv]]
@@ -345,7 +347,7 @@ test lut-2.3 {header names kit, corner, finger, command and grid; the table read
 test lut-2.4 {a corner of a limits file carries its temperature} -body {
     small_build limits_corner -device nfet_01v8 -corners ss_hot
     set table [::bhaws::lut::read [file join $runs limits_corner tables sky130_fd_pr__nfet_01v8 ss_hot.tsv]]
-    list [dict get $table header corner] [regexp -line {^\.temp 85$} [read_text [file join $runs limits_corner runs sky130_fd_pr__nfet_01v8 ss_hot deck.sp]]]
+    list [dict get $table header corner] [regexp -line {^\.temp 85$} [read_text [file join $runs limits_corner runs sky130_fd_pr__nfet_01v8 ss_hot L0.15 deck.sp]]]
 } -result {{ss_hot: process ss, 85 C} 1}
 
 test lut-2.5 {pfet values are magnitudes; an nfet and a pfet in one call} -body {
@@ -422,7 +424,7 @@ test lut-3.7 {an ngspice run that fails} -body {
 
 test lut-3.8 {an ngspice run that stops short} -body {
     failed_build short ngspice_short.sh
-} -match glob -result {{BHAWS LUT} {ngspice run in *: printed 2 of 24 points} 0 0}
+} -match glob -result {{BHAWS LUT} {ngspice run in */L0.15: printed 2 of 12 points} 0 0}
 
 test lut-3.9 {an ngspice run that prints a broken point} -body {
     failed_build garbled ngspice_garbled.sh

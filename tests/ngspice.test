@@ -115,7 +115,7 @@ test ngspice-no-control {a deck without .control is refused} -body {
 } -returnCodes error -errorCode {BHAWS NGSPICE DECK} -result {deck has no .control block to set one thread in}
 
 # Both .spiceinit files would print a figure if ngspice read them.
-test ngspice-spiceinit {.spiceinit in HOME and in the run folder unread} -setup {
+test ngspice-spiceinit {the runner's start-up file replaces those in HOME and in the run folder} -setup {
     set home [file join $runs home]
     file mkdir $home [file join $runs spiceinit]
     foreach folder [list $home [file join $runs spiceinit]] {
@@ -130,6 +130,23 @@ test ngspice-spiceinit {.spiceinit in HOME and in the run folder unread} -setup 
 } -cleanup {
     set env(HOME) $saved_home
 } -result 0
+
+# Without the kit's HSPICE compatibility a device of ten fingers carries
+# about 8% more than ten devices of one finger.
+test ngspice-compatibility {ten fingers of nfet_01v8 carry ten times one finger} -body {
+    set library [::bhaws::lut::library sky130A]
+    set deck [join [list \
+        "* compatibility test" \
+        ".lib $library tt" \
+        "xten  d10 g 0 0 sky130_fd_pr__nfet_01v8 l=0.25 w=50 nf=10 ad=7.25 as=7.25 pd=52.9 ps=52.9" \
+        "xone  d1  g 0 0 sky130_fd_pr__nfet_01v8 l=0.25 w=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29" \
+        "vd10  d10 0 0.3" \
+        "vd1   d1  0 0.3" \
+        "vg    g   0 0.75" \
+        ".control" "op" "let ratio = i(vd10)/i(vd1)" "print ratio" ".endc" ".end"] \n]
+    set ratio [dict get [run_deck compatibility $deck ratio] ratio]
+    expr {abs($ratio - 10) < 1e-4 ? "ten" : $ratio}
+} -result ten
 
 # ------------------------------------------------------------------------------
 # failed runs

@@ -1,9 +1,11 @@
 * ifamp ac bench
 * ==============================================================================
-* bench_ac.sp    gain, edge, peaking and S11 from a 50 ohm source
+* bench_ac.sp    gain, edge, peaking and S11 from the source
 * ==============================================================================
 
-* Models for a run by hand; ngspice reads a .lib only in the top deck.
+* Written by 'bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16'; do not edit.
+* Models for a run by hand, which needs the kit's HSPICE compatibility
+* (set ngbehavior=hsa in .spiceinit); ngspice reads a .lib only in the top deck.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench_circuit.sp
 

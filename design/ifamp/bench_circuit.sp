@@ -1,7 +1,8 @@
 * ==============================================================================
-* bench_circuit.sp    ifamp between a 50 ohm source and its load
+* bench_circuit.sp    ifamp between its source and its load
 * ==============================================================================
 
+* Written by 'bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16'; do not edit.
 * The cell for a run by hand from this folder after make; signoff replaces
 * it, and the models and corner that each bench loads.
 .include ../../build/ifamp/ifamp.spice
@@ -16,13 +17,13 @@ xdut    in     out    vdd    vss    ifamp
 vdd     vdd    0      {vdd}
 vss     vss    0      0
 
-* source, 50 ohm, with a probe of the input current; a driver offset
-* from the quiescent input is added by {offset}
+* source, with a probe of the input current; a driver offset from the
+* quiescent input is added by {offset}
 vs      base   0      dc 0 ac 1
 voffset src    base   {offset}
 rs      src    sense  50
 vsense  sense  in     0
 
 * load: pad and comparator stand-in
-cpad    out    0      0.4p
-ccomp   out    0      30f
+cpad    out    0      0.40e-12
+ccomp   out    0      30e-15

@@ -3,7 +3,9 @@
 * bench_op.sp    supply current, levels, headroom and offset shift
 * ==============================================================================
 
-* Models for a run by hand; ngspice reads a .lib only in the top deck.
+* Written by 'bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16'; do not edit.
+* Models for a run by hand, which needs the kit's HSPICE compatibility
+* (set ngbehavior=hsa in .spiceinit); ngspice reads a .lib only in the top deck.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench_circuit.sp
 

@@ -38,23 +38,33 @@ proc ::bhaws::compare::fail {message} {
 
 # Rows {figure unit predicted simulated error verdict} and the count of
 # failed figures. A figure fails when |predicted - simulated| exceeds the
-# tolerance times |simulated|; a figure missing on either side is an error.
+# tolerance times |simulated|, and when either side is missing; a value
+# that is not a number is an error.
 proc ::bhaws::compare::judge {predicted simulated} {
     variable figures
     variable tolerance
     set rows {}
     set failed 0
     foreach {figure unit form} $figures {
-        foreach {side values} [list predicted $predicted simulated $simulated] {
-            if {![dict exists $values $figure]} {
-                fail "no $side value of $figure"
+        set values {}
+        foreach {side given} [list predicted $predicted simulated $simulated] {
+            if {![dict exists $given $figure]} {
+                lappend values -
+                continue
             }
-            if {![::bhaws::ngspice::finite [dict get $values $figure]]} {
-                fail "the $side value of $figure, '[dict get $values $figure]', is not a number"
+            set value [dict get $given $figure]
+            if {![::bhaws::ngspice::finite $value]} {
+                fail "the $side value of $figure, '$value', is not a number"
             }
+            lappend values $value
         }
-        set p [dict get $predicted $figure]
-        set s [dict get $simulated $figure]
+        lassign $values p s
+        if {"-" in $values} {
+            incr failed
+            lappend rows [list $figure $unit [expr {$p eq "-" ? $p : [format $form $p]}] \
+                [expr {$s eq "-" ? $s : [format $form $s]}] - MISSING]
+            continue
+        }
         if {$s == 0} {
             fail "the simulated value of $figure is zero, so no relative error can be taken"
         }
@@ -66,6 +76,15 @@ proc ::bhaws::compare::judge {predicted simulated} {
         lappend rows [list $figure $unit [format $form $p] [format $form $s] [format %+.1f%% [expr {100 * $error}]] $verdict]
     }
     return [list $rows $failed]
+}
+
+proc ::bhaws::compare::figure_names {} {
+    variable figures
+    set names {}
+    foreach {name unit form} $figures {
+        lappend names $name
+    }
+    return $names
 }
 
 proc ::bhaws::compare::table {rows} {
@@ -106,7 +125,8 @@ proc ::bhaws::compare::decks {spec params bench_folder netlist library corner} {
     if {![regsub -line {^\s*\.include\s+\S*build/[^\s/]+/[^\s/]+\.spice\s*$} $circuit ".include $netlist" circuit]} {
         fail "[file join $bench_folder bench_circuit.sp] includes no built netlist to replace"
     }
-    set head [list ".lib $library [dict get $corner process]" ".temp [dict get $corner temp]" $circuit]
+    set head [list {*}[::bhaws::resistor::model_lines $library [::bhaws::resistor::corner_of $corner]] \
+        ".temp [dict get $corner temp]" $circuit]
     set quiescent ".include [file join $::bhaws::compare::measure_folder quiescent.sp]"
     set m1 [device $params m1]
     set m2 [device $params m2]
@@ -211,10 +231,15 @@ proc ::bhaws::compare::wanted {} {
     }
 }
 
-proc ::bhaws::compare::simulate {texts folder workers} {
+proc ::bhaws::compare::simulate {texts folder workers {wanted ""}} {
+    if {$wanted eq ""} {
+        set wanted [wanted]
+    }
     set jobs {}
     dict for {name text} $texts {
-        lappend jobs [list $name [file join $folder $name] $text]
+        if {[dict exists $wanted $name]} {
+            lappend jobs [list $name [file join $folder $name] $text]
+        }
     }
     try {
         set outputs [::bhaws::ngspice::run_all $jobs $workers]
@@ -222,7 +247,7 @@ proc ::bhaws::compare::simulate {texts folder workers} {
         fail $message
     }
     set simulated [dict create]
-    dict for {name names} [wanted] {
+    dict for {name names} $wanted {
         if {![dict exists $outputs $name]} {
             fail "no run of the $name deck"
         }
@@ -238,7 +263,9 @@ proc ::bhaws::compare::simulate {texts folder workers} {
             dict set simulated $figure [dict get $printed $figure]
         }
     }
-    dict set simulated excess_noise [expr {pow(10, [dict get $simulated nf_db] / 10.0) - 1}]
+    if {[dict exists $simulated nf_db]} {
+        dict set simulated excess_noise [expr {pow(10, [dict get $simulated nf_db] / 10.0) - 1}]
+    }
     return $simulated
 }
 
@@ -246,15 +273,16 @@ proc ::bhaws::compare::simulate {texts folder workers} {
 # command
 # ------------------------------------------------------------------------------
 
-# bhaws compare NAME ?-lut FOLDER? ?-runs FOLDER? ?-j N? ?-kit KIT?
-# Prints the table; an error after it when any figure fails.
+# bhaws compare NAME ?-corner C? ?-lut FOLDER? ?-runs FOLDER? ?-j N? ?-kit KIT?
+# Prints the table; an error after it when any figure fails. The corner is
+# the limits file's first, the typical one, unless -corner names another.
 proc ::bhaws::compare::command {args} {
     if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        fail "usage: bhaws compare NAME ?-lut FOLDER? ?-runs FOLDER? ?-j N? ?-kit KIT?"
+        fail "usage: bhaws compare NAME ?-corner C? ?-lut FOLDER? ?-runs FOLDER? ?-j N? ?-kit KIT?"
     }
     set cell [lindex $args 0]
     set options [::bhaws::lut::option_values [lrange $args 1 end] \
-        [dict create -lut lut -runs [file join runs compare $cell] -j "" -kit sky130A]]
+        [dict create -corner "" -lut lut -runs [file join runs compare $cell] -j "" -kit sky130A]]
 
     # design
     set spec_file   [file join specs $cell.tcl]
@@ -270,7 +298,13 @@ proc ::bhaws::compare::command {args} {
         fail "no netlist $netlist of the schematic; run make first"
     }
     set params [::bhaws::schematic::read_params $params_file]
-    set corner_name [lindex [dict keys [dict get $spec corners]] 0]
+    set corner_name [dict get $options -corner]
+    if {$corner_name eq ""} {
+        set corner_name [lindex [dict keys [dict get $spec corners]] 0]
+    }
+    if {![dict exists $spec corners $corner_name]} {
+        fail "no corner '$corner_name' in the limits file; known: [join [dict keys [dict get $spec corners]] {, }]"
+    }
     set corner [dict get $spec corners $corner_name]
     set workers [dict get $options -j]
     if {$workers eq ""} {
@@ -279,7 +313,8 @@ proc ::bhaws::compare::command {args} {
 
     # predicted and simulated
     try {
-        set predicted [dict get [::bhaws::fbcascode::predict $params $spec $corner_name [dict get $options -lut]] figures]
+        set prediction [::bhaws::fbcascode::predict $params $spec $corner_name [dict get $options -lut]]
+        set predicted [dict get $prediction figures]
     } trap {BHAWS LUT} message {
         fail "device tables: $message"
     } trap {BHAWS RESISTOR} message {
@@ -287,16 +322,21 @@ proc ::bhaws::compare::command {args} {
     }
     set library [::bhaws::lut::library [dict get $options -kit]]
     set texts [decks $spec $params $bench_folder $netlist $library $corner]
-    set simulated [simulate $texts [dict get $options -runs] $workers]
+    set simulated [simulate $texts [file join [dict get $options -runs] $corner_name] $workers]
 
     # table
     lassign [judge $predicted $simulated] rows failed
     set lines [list "bhaws compare $cell at $corner_name: hand equations against ngspice on the schematic" ""]
     lappend lines {*}[table $rows]
+    dict for {figure message} [dict get $prediction errors] {
+        if {$figure in [figure_names]} {
+            lappend lines "no prediction of $figure: $message"
+        }
+    }
     puts [join $lines \n]
     flush stdout
     if {$failed > 0} {
-        fail "$failed of [llength $rows] figures are more than 25% from the simulation"
+        fail "$failed of [llength $rows] figures are missing or more than 25% from the simulation"
     }
     return [list "" "all [llength $rows] figures within 25% of the simulation"]
 }

@@ -279,48 +279,75 @@ proc ::bhaws::fbcascode::network {op tables params conditions} {
     set gd [expr {1.0 / [dict get $res rd r]}]
     set go [expr {$gd + $gdsp + 1.0 / $rcas}]
 
-    # low-frequency loop gain v(OUT)/v(IN), and the Miller factor of Cgd1
-    # with the gate of M2 on its bypass capacitor and divider
-    set gain_open [expr {($gm_cascode - $gf) / ($go + $gf)}]
+    # capacitances; half of each resistor array's capacitance at each end
+    set cout [expr {[dict get $conditions pad] + [dict get $conditions comparator] + [dict get $conditions wiring] \
+        + $cdd2 + $cddp + 0.5 * ([dict get $res rfb c] + [dict get $res rd c])}]
+    set cin_base [expr {$cgg1 - $cgd1 + 0.5 * ([dict get $res rx c] + [dict get $res rfb c])}]
+    set cx [expr {$cdd1 + $cgs2 + ($cdd2 - $cgd2)}]
+    set rx_node [expr {1.0 / ($into_source + $gds1)}]
+
+    # gate of M2: its bypass capacitor and divider
     set rtop [dict get $res rcas_top r]
     set rbot [dict get $res rcas_bottom r]
     set cascode_gate [dict create \
         r [expr {$rtop * $rbot / ($rtop + $rbot)}] \
         c [mos_capacitor $tables [dict get $params mcc] [dict get $op vcas]] \
         cgs $cgs2 cgd [dict get $m2 cgd]]
-    set miller [miller_factor $gm1 $gds1 $gm2 $gmb2 $gds2 $gain_open $cascode_gate]
 
-    # capacitances; half of each resistor array's capacitance at each end
-    set cin [expr {$cgg1 - $cgd1 + $miller * $cgd1 \
-        + 0.5 * ([dict get $res rx c] + [dict get $res rfb c])}]
-    set cout [expr {[dict get $conditions pad] + [dict get $conditions comparator] + [dict get $conditions wiring] \
-        + $cdd2 + $cddp + 0.5 * ([dict get $res rfb c] + [dict get $res rd c])}]
-    set cx [expr {$cdd1 + $cgs2 + ($cdd2 - $cgd2)}]
-    set rx_node [expr {1.0 / ($into_source + $gds1)}]
-
-    return [dict create gs $gs gx $gx gf $gf gd $gd go $go gm1 $gm1 gm2 $gm2 gmb2 $gmb2 \
+    set net [dict create gs $gs gx $gx gf $gf gd $gd go $go gm1 $gm1 gm2 $gm2 gmb2 $gmb2 \
         gds1 $gds1 gds2 $gds2 gdsp $gdsp gmp $gmp rcas $rcas eta $eta gm_cascode $gm_cascode \
-        gain_open $gain_open miller $miller cin $cin cout $cout cx $cx rx_node $rx_node \
-        into_source $into_source]
+        gain_open [expr {($gm_cascode - $gf) / ($go + $gf)}] cout $cout cin_base $cin_base cgd1 $cgd1 \
+        cx $cx rx_node $rx_node into_source $into_source cascode_gate $cascode_gate]
+
+    # Miller factor of Cgd1 at 10 MHz; the time constants take Cin there
+    set factor [miller_factor $net $::bhaws::fbcascode::gain_frequency]
+    dict set net miller [expr {1.0 + [c_abs [c_add {1.0 0.0} [c_mul {-1.0 0.0} $factor]]]}]
+    dict set net cin [expr {$cin_base + $cgd1 * [lindex $factor 0]}]
+    return $net
 }
 
-# 1 + |v(X)/v(IN)| at 10 MHz, from the currents into the cascode node: M1's,
-# and M2's with the drain swinging -gain times the input. M2's gate is no
-# AC ground there: its bypass capacitor and divider pull it along with the
-# source through Cgs2 and with the drain through Cgd2.
-proc ::bhaws::fbcascode::miller_factor {gm1 gds1 gm2 gmb2 gds2 gain gate} {
-    variable gain_frequency
-    set w [expr {2 * acos(-1) * $gain_frequency}]
-    set cgs [dict get $gate cgs]
-    set cgd [dict get $gate cgd]
-    set y   [list [expr {1.0 / [dict get $gate r]}] [expr {$w * ([dict get $gate c] + $cgs + $cgd)}]]
+# Loop gain A = -v(OUT)/v(IN) and K = 1 - v(X)/v(IN), the factor that
+# multiplies Cgd1, both complex, from the currents at the cascode node and
+# at OUT. M2's gate is no AC ground: its bypass capacitor and divider let
+# it follow the source through Cgs2 and the drain through Cgd2, and the
+# cascode node carries Cx. At low frequency A is (gm eta - Gf)/(Go + Gf)
+# with Go = 1/RD + gdsp + 1/(ro1 + ro2 + (gm2 + gmb2) ro2 ro1).
+proc ::bhaws::fbcascode::cascode_solution {net frequency} {
+    set w    [expr {2 * acos(-1) * $frequency}]
+    set gate [dict get $net cascode_gate]
+    set cgs  [dict get $gate cgs]
+    set cgd  [dict get $gate cgd]
+    set y    [list [expr {1.0 / [dict get $gate r]}] [expr {$w * ([dict get $gate c] + $cgs + $cgd)}]]
     set k_source [c_div [list 0.0 [expr {$w * $cgs}]] $y]
     set k_drain  [c_div [list 0.0 [expr {$w * $cgd}]] $y]
+    foreach name {gm1 gds1 gm2 gmb2 gds2 gf gd gdsp cout cx} {
+        set $name [dict get $net $name]
+    }
 
-    # v(X)/v(IN) = (gm1 + (gm2 k_drain + gds2) gain)/(gm2 (k_source - 1) - gmb2 - gds2 - gds1)
-    set top    [c_add [list $gm1 0.0] [c_mul [c_add [c_mul [list $gm2 0.0] $k_drain] [list $gds2 0.0]] [list $gain 0.0]]]
-    set bottom [c_add [c_mul [list $gm2 0.0] [c_add $k_source {-1.0 0.0}]] [list [expr {-$gmb2 - $gds2 - $gds1}] 0.0]]
-    return [expr {1.0 + [c_abs [c_div $top $bottom]]}]
+    # v(X) = (gm1 v(IN) - b v(OUT))/a
+    set a  [c_add [c_mul [list $gm2 0.0] [c_add $k_source {-1.0 0.0}]] \
+        [list [expr {-$gmb2 - $gds2 - $gds1}] [expr {-$w * $cx}]]]
+    set b  [c_add [c_mul [list $gm2 0.0] $k_drain] [list $gds2 0.0]]
+    set y1 [list $gds1 [expr {$w * $cx}]]
+
+    # A = (gm1 (1 + y1/a) - Gf)/(Gf + YL - y1 b/a)
+    set ratio [c_div $y1 $a]
+    set top    [c_add [c_mul [list $gm1 0.0] [c_add {1.0 0.0} $ratio]] [list [expr {-$gf}] 0.0]]
+    set bottom [c_add [list [expr {$gf + $gd + $gdsp}] [expr {$w * $cout}]] [c_mul {-1.0 0.0} [c_mul $ratio $b]]]
+    set gain [c_div $top $bottom]
+    set factor [c_add {1.0 0.0} [c_mul {-1.0 0.0} [c_div [c_add [list $gm1 0.0] [c_mul $b $gain]] $a]]]
+    return [list $gain $factor]
+}
+
+proc ::bhaws::fbcascode::miller_factor {net frequency} {
+    return [lindex [cascode_solution $net $frequency] 1]
+}
+
+# Input capacitance at a frequency, complex: Cgd1 multiplied by K(jw).
+proc ::bhaws::fbcascode::input_capacitance {net frequency} {
+    set factor [miller_factor $net $frequency]
+    set cgd1 [dict get $net cgd1]
+    return [list [expr {[dict get $net cin_base] + $cgd1 * [lindex $factor 0]}] [expr {$cgd1 * [lindex $factor 1]}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -352,19 +379,18 @@ proc ::bhaws::fbcascode::c_abs {a} {
 # transfer and input impedance
 # ------------------------------------------------------------------------------
 
-# Loop gain A(jw) = (gm - Gf) (Ro || Rfb) / (1 + jw (Ro || Rfb) Cout).
+# Loop gain A(jw), near (gm - Gf) (Ro || Rfb)/(1 + jw (Ro || Rfb) Cout).
 proc ::bhaws::fbcascode::loop_gain {net frequency} {
-    set w [expr {2 * acos(-1) * $frequency}]
-    return [c_div [list [expr {[dict get $net gm_cascode] - [dict get $net gf]}] 0.0] \
-        [list [expr {[dict get $net go] + [dict get $net gf]}] [expr {$w * [dict get $net cout]}]]]
+    return [lindex [cascode_solution $net $frequency] 0]
 }
 
-# Zin = Rx || 1/(jw Cin) || Rfb/(1 + A(jw)).
+# Zin = Rx || 1/(jw Cin(jw)) || Rfb/(1 + A(jw)).
 proc ::bhaws::fbcascode::input_impedance {net frequency} {
     set w [expr {2 * acos(-1) * $frequency}]
     set a [loop_gain $net $frequency]
-    set y [list [expr {[dict get $net gx] + [dict get $net gf] * (1 + [lindex $a 0])}] \
-        [expr {$w * [dict get $net cin] + [dict get $net gf] * [lindex $a 1]}]]
+    set c [input_capacitance $net $frequency]
+    set y [list [expr {[dict get $net gx] + [dict get $net gf] * (1 + [lindex $a 0]) - $w * [lindex $c 1]}] \
+        [expr {$w * [lindex $c 0] + [dict get $net gf] * [lindex $a 1]}]]
     return [c_div {1.0 0.0} $y]
 }
 
@@ -507,7 +533,9 @@ proc ::bhaws::fbcascode::noise_terms {op tables params net conditions temp} {
     set mpb [dict get $op devices mpb]
 
     # weights
-    set gi [list [expr {[dict get $net gs] + [dict get $net gx] + [dict get $net gf]}] [expr {$w * [dict get $net cin]}]]
+    set cin [input_capacitance $net $f]
+    set gi [list [expr {[dict get $net gs] + [dict get $net gx] + [dict get $net gf] - $w * [lindex $cin 1]}] \
+        [expr {$w * [lindex $cin 0]}]]
     set gain_current [list [expr {[dict get $net gm_cascode] - [dict get $net gf]}] 0.0]
     set k_out [c_abs [c_div $gi $gain_current]]
     set k_fb  [c_abs [c_div [c_add $gi $gain_current] $gain_current]]
@@ -580,10 +608,12 @@ proc ::bhaws::fbcascode::conditions {spec} {
         gate_sheet [dict get $spec estimates gate_sheet]]
 }
 
-# Every predicted figure of a parameter set at one corner of the spec.
+# Every predicted figure of a parameter set at one corner of the spec. A
+# figure that cannot be computed is left out of figures, and errors holds
+# its reason; without an operating point every figure is left out.
 proc ::bhaws::fbcascode::predict {params spec corner {folder lut}} {
     variable gain_frequency
-    variable noise_frequency
+    variable predicted_figures
     if {![dict exists $spec corners $corner]} {
         fail "no corner '$corner' in the limits file"
     }
@@ -591,33 +621,62 @@ proc ::bhaws::fbcascode::predict {params spec corner {folder lut}} {
     set vdd    [dict get $spec corners $corner vdd]
     set temp   [dict get $spec corners $corner temp]
     set tables [corner_tables $corner $folder]
-    set op     [operating_point $params $tables $vdd]
-    set net    [network $op $tables $params $conditions]
-    set taus   [time_constants $net]
-    set noise  [noise_terms $op $tables $params $net $conditions $temp]
-    set excess [tcl::mathop::+ {*}[dict values [dict get $noise terms]]]
+    set result [dict create figures {} errors {}]
+    try {
+        set op   [operating_point $params $tables $vdd]
+        set net  [network $op $tables $params $conditions]
+        set taus [time_constants $net]
+    } on error message {
+        foreach {name -} $predicted_figures {
+            dict set result errors $name $message
+        }
+        return $result
+    }
+    dict set result op $op
+    dict set result net $net
+    dict set result taus $taus
+    try {
+        set noise [noise_terms $op $tables $params $net $conditions $temp]
+        set excess [tcl::mathop::+ {*}[dict values [dict get $noise terms]]]
+        dict set result noise $noise
+    } on error message {
+        set noise_error $message
+    }
     set two_pi [expr {2 * acos(-1)}]
+    foreach {name formula} $predicted_figures {
+        if {$name in {excess_noise nf_db} && [info exists noise_error]} {
+            dict set result errors $name $noise_error
+            continue
+        }
+        try {
+            dict set result figures $name [eval $formula]
+        } on error message {
+            dict set result errors $name $message
+        }
+    }
+    return $result
+}
 
-    set rin [lindex [input_impedance $net 1e6] 0]
-    set gain [c_abs [transfer $net $gain_frequency]]
-    set figures [dict create \
-        gm1_ms            [expr {[dict get $net gm1] * 1e3}] \
-        gm2_ms            [expr {[dict get $net gm2] * 1e3}] \
-        gmp_ms            [expr {[dict get $net gmp] * 1e3}] \
-        rout_cascode_kohm [expr {[dict get $net rcas] / 1e3}] \
-        miller            [dict get $net miller] \
-        gain              $gain \
-        rin_ohm           $rin \
-        out_pole_mhz      [expr {[edge $taus ::bhaws::fbcascode::output_response] / 1e6}] \
-        f3db_mhz          [expr {[edge $taus] / 1e6}] \
-        loop_pole_mhz     [expr {([dict get $net go] + [dict get $net gf]) / ($two_pi * [dict get $net cout]) / 1e6}] \
-        excess_noise      $excess \
-        gain_db           [expr {20 * log10($gain)}] \
-        peaking_db        [peaking_db $taus] \
-        s11_db            [worst_reflection_db $net] \
-        nf_db             [expr {10 * log10(1 + $excess)}] \
-        idd_ma            [expr {[dict get $op idd] * 1e3}]]
-    return [dict create figures $figures op $op net $net taus $taus noise $noise]
+namespace eval ::bhaws::fbcascode {
+    # formulas of the predicted figures, over op, net, taus and excess
+    variable predicted_figures {
+        gm1_ms            {expr {[dict get $net gm1] * 1e3}}
+        gm2_ms            {expr {[dict get $net gm2] * 1e3}}
+        gmp_ms            {expr {[dict get $net gmp] * 1e3}}
+        rout_cascode_kohm {expr {[dict get $net rcas] / 1e3}}
+        miller            {dict get $net miller}
+        gain              {c_abs [transfer $net $gain_frequency]}
+        rin_ohm           {lindex [input_impedance $net 1e6] 0}
+        out_pole_mhz      {expr {[edge $taus ::bhaws::fbcascode::output_response] / 1e6}}
+        f3db_mhz          {expr {[edge $taus] / 1e6}}
+        loop_pole_mhz     {expr {([dict get $net go] + [dict get $net gf]) / ($two_pi * [dict get $net cout]) / 1e6}}
+        excess_noise      {set excess}
+        gain_db           {expr {20 * log10([c_abs [transfer $net $gain_frequency]])}}
+        peaking_db        {peaking_db $taus}
+        s11_db            {worst_reflection_db $net}
+        nf_db             {expr {10 * log10(1 + $excess)}}
+        idd_ma            {expr {[dict get $op idd] * 1e3}}
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -674,7 +733,6 @@ proc ::bhaws::fbcascode::size {spec gmid {folder lut}} {
     set nfet   [dict get $tables nfet_01v8]
     set pfet   [dict get $tables pfet_01v8]
     set vdd    [dict get $spec supply]
-    set rs     [dict get $spec source resistance]
     set finger_width [choice $spec finger_width positive]
     set params [dict create]
 
@@ -696,12 +754,14 @@ proc ::bhaws::fbcascode::size {spec gmid {folder lut}} {
     set nf2  [fingers $i1 [::bhaws::lut::lookup $nfet id_w {*}$query2] $finger_width M2]
     dict set params m2 [dict create model nfet_01v8 fingers $nf2 finger_width $finger_width length $l2]
 
-    # Rfb and Rx from the match, Rin = Rs, and the output level
+    # Rfb and Rx from the input resistance, Rx || Rfb/(1 + A0), and the
+    # output level
     set loop_gain [choice $spec loop_gain positive]
+    set rin [choice $spec {match resistance} positive]
     if {$vout <= $vin} {
         fail [format "the output level %.3g V is not above the input level %.3g V" $vout $vin]
     }
-    set rfb [expr {$rs * ($loop_gain + $vout / $vin)}]
+    set rfb [expr {$rin * ($loop_gain + $vout / $vin)}]
     set rx  [expr {$rfb * $vin / ($vout - $vin)}]
 
     # RD and MP from the loop gain, (gm - Gf)/(Go + Gf)
@@ -776,8 +836,13 @@ proc ::bhaws::fbcascode::check {params spec {folder lut}} {
     foreach corner [dict keys [dict get $spec corners]] {
         dict set predictions $corner [predict $params $spec $corner $folder]
         set figures [dict get $predictions $corner figures]
+        set errors  [dict get $predictions $corner errors]
         dict for {row target} [dict get $spec targets] {
             set figure [lindex [split [dict get $target figure] .] end]
+            if {[dict exists $errors $figure]} {
+                lappend misses "row $row at $corner: no prediction of $figure: [dict get $errors $figure]"
+                continue
+            }
             if {![dict exists $figures $figure]} {
                 fail "row $row: the hand equations predict no $figure"
             }

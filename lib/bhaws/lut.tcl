@@ -193,8 +193,12 @@ proc ::bhaws::lut::finger_geometry {} {
 # by an AC source and sensed at the others by zero-volt sources, so that one
 # AC run gives the terminal conductances and the capacitances; the copy
 # driven at the gate also carries the drain noise, sensed by a unit
-# transresistance.
-proc ::bhaws::lut::deck {device corner library grid} {
+# transresistance. The length is written as a number, as in a netlist: at
+# the ss and ff corners the kit picks a length bin's corner parameters by
+# the length's rounding, and with HSPICE compatibility a length from a
+# parameter falls into the bin below a written one (ID of nfet_01v8 at L
+# 0.25 um, ff, -40 C, VGS 0.7 V and VDS 0.6 V: 1.256 against 1.011 uA).
+proc ::bhaws::lut::deck {device corner library grid length} {
     variable devices
     variable finger_width
     variable ac_frequency
@@ -205,7 +209,7 @@ proc ::bhaws::lut::deck {device corner library grid} {
     set process  [dict get $corner process]
     set temp     [dict get $corner temp]
     lassign [finger_geometry] area perimeter
-    set geometry "l={length} w=$finger_width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set geometry "l=$length w=$finger_width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
     set instance "msky130_fd_pr__[regsub {^sky130_fd_pr__} $device {}]"
     lassign $noise_frequencies low high
 
@@ -213,7 +217,6 @@ proc ::bhaws::lut::deck {device corner library grid} {
         "* bhaws lut: $device, process $process, $temp C" \
         ".lib $library $process" \
         ".temp $temp" \
-        ".param length=[lindex [dict get $grid l] 0]" \
         "" \
         "* bias shared by the three copies" \
         "vgate   g      0      dc 0" \
@@ -241,38 +244,34 @@ proc ::bhaws::lut::deck {device corner library grid} {
         "set num_threads=1" \
         "let omega = 2*pi*$ac_frequency" \
         "" \
-        "foreach lval [dict get $grid l]" \
-        "  alterparam length=\$lval" \
-        "  reset" \
-        "  foreach vds [dict get $grid vds]" \
-        "    alter vdrain dc = $sign\$vds" \
-        "    foreach vsb [dict get $grid vsb]" \
-        "      alter vbulk dc = $bulk\$vsb" \
-        "      foreach vgs [dict get $grid vgs]" \
-        "        alter vgate dc = $sign\$vgs" \
+        "foreach vds [dict get $grid vds]" \
+        "  alter vdrain dc = $sign\$vds" \
+        "  foreach vsb [dict get $grid vsb]" \
+        "    alter vbulk dc = $bulk\$vsb" \
+        "    foreach vgs [dict get $grid vgs]" \
+        "      alter vgate dc = $sign\$vgs" \
         "" \
-        "        ac lin 1 $ac_frequency $ac_frequency" \
-        "        let gm   = real(-i(vgd))" \
-        "        let cgg  = imag(-i(vgg))/omega" \
-        "        let cdg  = imag(i(vgd))/omega" \
-        "        let gds  = real(-i(vdd))" \
-        "        let cdd  = imag(-i(vdd))/omega" \
-        "        let cgd  = imag(i(vdg))/omega" \
-        "        let gsum = real(i(vsd))" \
-        "        let cgs  = imag(i(vsg))/omega" \
-        "        set small = \"\$&@m.xg.$instance\[id\] \$&gm \$&gds \$&gsum \$&cgg \$&cgs \$&cgd \$&cdg \$&cdd \$&@m.xg.$instance\[vth\] \$&@m.xg.$instance\[vdsat\]\"" \
+        "      ac lin 1 $ac_frequency $ac_frequency" \
+        "      let gm   = real(-i(vgd))" \
+        "      let cgg  = imag(-i(vgg))/omega" \
+        "      let cdg  = imag(i(vgd))/omega" \
+        "      let gds  = real(-i(vdd))" \
+        "      let cdd  = imag(-i(vdd))/omega" \
+        "      let cgd  = imag(i(vdg))/omega" \
+        "      let gsum = real(i(vsd))" \
+        "      let cgs  = imag(i(vsg))/omega" \
+        "      set small = \"\$&@m.xg.$instance\[id\] \$&gm \$&gds \$&gsum \$&cgg \$&cgs \$&cgd \$&cdg \$&cdd \$&@m.xg.$instance\[vth\] \$&@m.xg.$instance\[vdsat\]\"" \
         "" \
-        "        noise v(noise) vgg lin 2 $low $high" \
-        "        setplot previous" \
-        "        let noise_low  = onoise_spectrum\[0\]" \
-        "        let noise_high = onoise_spectrum\[1\]" \
-        "        echo \"lut_point \$lval \$vds \$vsb \$vgs \$small \$&noise_low \$&noise_high\"" \
-        "        destroy all" \
-        "      end" \
+        "      noise v(noise) vgg lin 2 $low $high" \
+        "      setplot previous" \
+        "      let noise_low  = onoise_spectrum\[0\]" \
+        "      let noise_high = onoise_spectrum\[1\]" \
+        "      echo \"lut_point $length \$vds \$vsb \$vgs \$small \$&noise_low \$&noise_high\"" \
+        "      destroy all" \
         "    end" \
         "  end" \
-        "  echo \"lut_length \$lval\"" \
         "end" \
+        "echo \"lut_length $length\"" \
         ".endc" \
         ".end"]
     return [join $lines \n]\n
@@ -449,11 +448,12 @@ proc ::bhaws::lut::report {line} {
     }
 }
 
-# Progress line at the end of each length of a run.
+# Progress line at the end of each run, one length of a device and corner.
 proc ::bhaws::lut::progress_line {lengths key line} {
     if {[regexp {^lut_length (\S+)$} $line -> length]} {
-        set index [expr {[lsearch -real [dict get $lengths $key] $length] + 1}]
-        report "lut: [join [split $key /] { at }], L $length um done ($index of [llength [dict get $lengths $key]])"
+        lassign [split $key /] device name
+        set index [expr {[lsearch -real [dict get $lengths $device/$name] $length] + 1}]
+        report "lut: $device at $name, L $length um done ($index of [llength [dict get $lengths $device/$name]])"
     }
 }
 
@@ -527,8 +527,10 @@ proc ::bhaws::lut::build {args} {
             file delete $file $file.partial
             dict set grids   $key $grid
             dict set lengths $key [dict get $grid l]
-            lappend jobs [list $key [file join [dict get $options -runs] $device $name] \
-                [deck $device [dict get $corners $name] $library $grid]]
+            foreach length [dict get $grid l] {
+                lappend jobs [list $key/$length [file join [dict get $options -runs] $device $name L$length] \
+                    [deck $device [dict get $corners $name] $library $grid $length]]
+            }
         }
     }
 
@@ -543,15 +545,17 @@ proc ::bhaws::lut::build {args} {
     # tables
     lassign [finger_geometry] area perimeter
     set written {}
-    foreach job $jobs {
-        lassign $job key folder
+    dict for {key grid} $grids {
         lassign [split $key /] device name
         set corner [dict get $corners $name]
-        set grid   [dict get $grids $key]
-        try {
-            set points [points [dict get $outputs $key] $grid]
-        } trap {BHAWS LUT} message {
-            fail "ngspice run in [file normalize $folder]: $message"
+        set points {}
+        foreach length [dict get $grid l] {
+            set folder [file join [dict get $options -runs] $device $name L$length]
+            try {
+                lappend points {*}[points [dict get $outputs $key/$length] [dict replace $grid l [list $length]]]
+            } trap {BHAWS LUT} message {
+                fail "ngspice run in [file normalize $folder]: $message"
+            }
         }
         set rows {}
         foreach point $points {

@@ -51,6 +51,16 @@ proc ::bhaws::resistor::corner {name named library} {
     return $corner
 }
 
+# Corner of a limits file as model_lines takes it, nominal where it names
+# no resistor or capacitor corner.
+proc ::bhaws::resistor::corner_of {corner} {
+    set result [dict create process [dict get $corner process] temp [dict get $corner temp]]
+    foreach key {res cap} {
+        dict set result $key [expr {[dict exists $corner $key] ? [dict get $corner $key] : "nominal"}]
+    }
+    return $result
+}
+
 # Model lines of the process section, with the resistor and capacitor
 # files of the corner in place of the nominal ones and every path absolute.
 proc ::bhaws::resistor::model_lines {library corner} {

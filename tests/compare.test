@@ -1,0 +1,241 @@
+# ==============================================================================
+# compare.test    bhaws compare: its limit, decks and failures
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set runs  [file join $root runs tests compare]
+lappend auto_path [file join $root lib]
+package require bhaws
+file delete -force $runs
+file mkdir $runs
+cd $root
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+# Every compared figure at 100, with one figure changed or left out.
+proc values {args} {
+    set values [dict create]
+    foreach name [::bhaws::compare::figure_names] {
+        dict set values $name 100.0
+    }
+    foreach {name value} $args {
+        if {$value eq "missing"} {
+            dict unset values $name
+        } else {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# verdict of one figure and the count of failed figures
+proc verdict {predicted simulated figure} {
+    lassign [::bhaws::compare::judge $predicted $simulated] rows failed
+    foreach row $rows {
+        if {[lindex $row 0] eq $figure} {
+            return [list [lindex $row 4] [lindex $row 5] $failed]
+        }
+    }
+    return "no row of $figure"
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "[format %.6g $value], expected [format %.6g $expected]"
+}
+
+# complex arithmetic of the closed forms
+proc c {re {im 0.0}} { list $re $im }
+proc c_add {a b} { ::bhaws::fbcascode::c_add $a $b }
+proc c_mul {a b} { ::bhaws::fbcascode::c_mul $a $b }
+proc c_div {a b} { ::bhaws::fbcascode::c_div $a $b }
+proc c_abs {a}   { ::bhaws::fbcascode::c_abs $a }
+
+# ------------------------------------------------------------------------------
+# limit
+# ------------------------------------------------------------------------------
+
+test judge-1.1 {24.9% above the simulation passes} -body {
+    verdict [values gain 124.9] [values] gain
+} -result {+24.9% pass 0}
+
+test judge-1.2 {25.1% above the simulation fails} -body {
+    verdict [values gain 125.1] [values] gain
+} -result {+25.1% FAIL 1}
+
+test judge-1.3 {24.9% below the simulation passes} -body {
+    verdict [values gain 75.1] [values] gain
+} -result {-24.9% pass 0}
+
+test judge-1.4 {25.1% below the simulation fails} -body {
+    verdict [values gain 74.9] [values] gain
+} -result {-25.1% FAIL 1}
+
+test judge-1.5 {the error is taken over the simulated value, not the predicted one} -body {
+    # 100 against 80 is 25% of 80 but 20% of 100
+    list [verdict [values miller 100.0] [values miller 80.0] miller] \
+        [verdict [values miller 80.0] [values miller 100.0] miller]
+} -result {{+25.0% pass 0} {-20.0% pass 0}}
+
+test judge-1.6 {a negative simulated value is judged on its magnitude} -body {
+    list [verdict [values rin_ohm -124.0] [values rin_ohm -100.0] rin_ohm] \
+        [verdict [values rin_ohm -126.0] [values rin_ohm -100.0] rin_ohm]
+} -result {{-24.0% pass 0} {-26.0% FAIL 1}}
+
+test judge-1.7 {a figure missing from the prediction fails} -body {
+    verdict [values f3db_mhz missing] [values] f3db_mhz
+} -result {- MISSING 1}
+
+test judge-1.8 {a figure missing from the simulation fails} -body {
+    verdict [values] [values excess_noise missing] excess_noise
+} -result {- MISSING 1}
+
+test judge-1.9 {a value that is not a number is an error} -body {
+    ::bhaws::compare::judge [values] [values gm1_ms nan]
+} -returnCodes error -errorCode {BHAWS COMPARE} -result {the simulated value of gm1_ms, 'nan', is not a number}
+
+test judge-1.10 {a simulated zero is an error} -body {
+    ::bhaws::compare::judge [values] [values gm2_ms 0]
+} -returnCodes error -errorCode {BHAWS COMPARE} -result {the simulated value of gm2_ms is zero, so no relative error can be taken}
+
+# ------------------------------------------------------------------------------
+# decks against closed forms
+# ------------------------------------------------------------------------------
+
+# The decks run on a linear stand-in of the cell: transistors as a
+# transconductance and a resistance, VCAS an ideal source, the bench's
+# 50 ohm source and 0.43 pF load. Every figure then has a closed form.
+set spec    [::bhaws::spec::read specs/ifamp.tcl]
+set params  [::bhaws::schematic::read_params design/ifamp/ifamp_params.tcl]
+set library [::bhaws::lut::library sky130A]
+set corner  [dict get $spec corners tt]
+set linear  [file join $cases compare_linear.spice]
+set texts   [::bhaws::compare::decks $spec $params design/ifamp $linear $library $corner]
+set measured [::bhaws::compare::simulate $texts [file join $runs linear] 3 {
+    ac      {gain f3db_mhz miller rin_ohm loop_pole_mhz}
+    output  {out_pole_mhz}
+    cascode {rout_cascode_kohm}
+}]
+
+# closed forms
+set two_pi [expr {2 * acos(-1)}]
+set gm1 0.05;  set g1 [expr {1 / 500.0}]
+set gm2 0.06;  set g2 [expr {1 / 300.0}]
+set gs [expr {1 / 50.0}];  set gx [expr {1 / 2000.0}];  set gf [expr {1 / 600.0}]
+set cload [expr {0.40e-12 + 30e-15}]
+set rcas [expr {500.0 + 300.0 + $gm2 * 300.0 * 500.0}]
+set gm_cascode [expr {$gm1 * ($gm2 + $g2) / ($gm2 + $g2 + $g1)}]
+set go [expr {1 / 300.0 + 1 / $rcas}]
+proc loop_gain {f} {
+    global gm_cascode gf go cload two_pi
+    c_div [c [expr {$gm_cascode - $gf}]] [c [expr {$go + $gf}] [expr {$two_pi * $f * $cload}]]
+}
+proc input_impedance {f} {
+    global gx gf
+    set a [loop_gain $f]
+    c_div [c 1.0] [c [expr {$gx + $gf * (1 + [lindex $a 0])}] [expr {$gf * [lindex $a 1]}]]
+}
+
+# a single pole fp read 3 dB below its 10 MHz value
+proc edge_of {fp} {
+    expr {$fp * sqrt(1 + 2 * pow(10e6 / $fp, 2))}
+}
+
+test decks-1.1 {cascode output resistance is ro1 + ro2 + gm2 ro2 ro1} -body {
+    near [dict get $measured rout_cascode_kohm] [expr {$rcas / 1000}] 1e-4
+} -result ok
+
+test decks-1.2 {the loop pole is that of v(OUT)/v(IN), (Go + Gf)/(2 pi C)} -body {
+    near [dict get $measured loop_pole_mhz] [expr {[edge_of [expr {($go + $gf) / ($two_pi * $cload)}]] / 1e6}] 2e-3
+} -result ok
+
+test decks-1.3 {Rin is the real part of Zin at 1 MHz} -body {
+    near [dict get $measured rin_ohm] [lindex [input_impedance 1e6] 0] 1e-4
+} -result ok
+
+test decks-1.4 {the gain is |2 v(OUT)/v(S)| at 10 MHz} -body {
+    set zin [input_impedance 10e6]
+    set t [c_div [c_mul [loop_gain 10e6] $zin] [c_add $zin [c 50.0]]]
+    near [dict get $measured gain] [expr {2 * [c_abs $t]}] 1e-4
+} -result ok
+
+test decks-1.5 {the Miller factor is 1 + |v(X)/v(IN)| at 10 MHz} -body {
+    # v(X)/v(IN) = -(gm1 + g2 A)/(gm2 + g2 + g1), with v(OUT) = -A v(IN)
+    set top [c_add [c $gm1] [c_mul [c $g2] [loop_gain 10e6]]]
+    near [dict get $measured miller] [expr {1 + [c_abs [c_div $top [c [expr {$gm2 + $g2 + $g1}]]]]}] 1e-4
+} -result ok
+
+test decks-1.6 {edge of T and output pole: one pole D0/(2 pi C Gi) without Cin} -body {
+    set gi [expr {$gs + $gx + $gf}]
+    set d0 [expr {$gi * ($go + $gf) + $gf * ($gm_cascode - $gf)}]
+    set expected [expr {[edge_of [expr {$d0 / ($two_pi * $cload * $gi)}]] / 1e6}]
+    list [near [dict get $measured f3db_mhz] $expected 2e-3] [near [dict get $measured out_pole_mhz] $expected 2e-3]
+} -result {ok ok}
+
+test decks-1.7 {a netlist without the cascode is an error} -body {
+    set netlist [file join $runs no_cascode.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt ifamp IN OUT VDD VSS\nXM1 X IN VSS VSS linear_fet\n.ends"
+    close $channel
+    ::bhaws::compare::cascode_copies $netlist
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {netlist */no_cascode.spice has no instance XM2}
+
+test decks-1.8 {a cascode on a net the copy does not know is an error} -body {
+    set netlist [file join $runs odd_net.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt ifamp IN OUT VDD VSS\nXM1 X IN VSS VSS linear_fet\nXM2 OUT VCAS Y VSS linear_fet\n.ends"
+    close $channel
+    ::bhaws::compare::cascode_copies $netlist
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {instance XM2 of */odd_net.spice is on net Y, which the cascode copy does not know}
+
+# ------------------------------------------------------------------------------
+# failed runs
+# ------------------------------------------------------------------------------
+
+proc stand_in {name script} {
+    set ::bhaws::ngspice::program [file join $::cases $script]
+    try {
+        ::bhaws::compare::simulate $::texts [file join $::runs $name] 2
+    } on error {message options} {
+        return [list [dict get $options -errorcode] $message]
+    } finally {
+        set ::bhaws::ngspice::program ngspice
+    }
+    return "simulated"
+}
+
+test runs-1.1 {a line that cannot be parsed fails} -body {
+    stand_in garbled ngspice_compare_garbled.sh
+} -match glob -result {{BHAWS COMPARE} {ngspice run in */garbled/op printed 'gain = 12.0.1', which is not a finite number}}
+
+test runs-1.2 {a figure missing from the runs fails} -body {
+    stand_in short ngspice_compare_short.sh
+} -match glob -result {{BHAWS COMPARE} {ngspice run in */short/cascode printed no rout_cascode_kohm}}
+
+test runs-1.3 {an ngspice run that fails} -body {
+    stand_in exit ngspice_exit.sh
+} -match glob -result {{BHAWS COMPARE} {ngspice exited with status 3 in *: Error: stand-in run failed}}
+
+test runs-1.4 {no netlist of the schematic} -setup {
+    set folder [file join $runs no_build]
+    file mkdir [file join $folder specs] [file join $folder design ifamp] [file join $folder signoff]
+    file copy -force specs/ifamp.tcl [file join $folder specs ifamp.tcl]
+    file copy -force signoff/ifamp.limits.toml [file join $folder signoff ifamp.limits.toml]
+    file copy -force design/ifamp/ifamp_params.tcl [file join $folder design ifamp ifamp_params.tcl]
+    cd $folder
+} -body {
+    ::bhaws::compare::command ifamp
+} -cleanup {
+    cd $root
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {no netlist */no_build/build/ifamp/ifamp.spice of the schematic; run make first}
+
+cleanupTests

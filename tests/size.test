@@ -1,0 +1,267 @@
+# ==============================================================================
+# size.test    spec reader, hand equations and the sizer's errors
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set runs  [file join $root runs tests size]
+lappend auto_path [file join $root lib]
+package require bhaws
+file delete -force $runs
+file mkdir $runs
+cd $root
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+proc read_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+# The spec of ifamp with one exact piece of text replaced.
+proc spec_variant {name from to} {
+    set text [read_text specs/ifamp.tcl]
+    if {[string first $from $text] < 0} {
+        error "the spec has no '$from'"
+    }
+    return [write_text [file join $::runs specs $name.tcl] [string map [list $from $to] $text]]
+}
+
+proc spec_error {file} {
+    try {
+        ::bhaws::spec::read $file
+    } on error {message options} {
+        return [list [dict get $options -errorcode] $message]
+    }
+    return "read"
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "[format %.6g $value], expected [format %.6g $expected]"
+}
+
+# A network of the hand equations from its conductances and capacitances.
+proc network {args} {
+    set net [dict create gs 0.02 gx 0.0 gf 0.0 go 0.01 gm_cascode 0.0 cin 0.0 cout 0.0 cx 0.0 rx_node 0.0]
+    return [dict merge $net $args]
+}
+
+# ------------------------------------------------------------------------------
+# spec reader
+# ------------------------------------------------------------------------------
+
+test spec-1.1 {the spec of ifamp reads, with targets from the limits file} -body {
+    set spec [::bhaws::spec::read specs/ifamp.tcl]
+    set found {}
+    dict for {row target} [dict get $spec targets] {
+        lappend found $row [dict get $target sense] [dict get $target target]
+    }
+    list $found [dict keys [dict get $spec corners]]
+} -result {{gain min 20.0 f3db min 800 peaking max 0.5 s11 max -12.5 nf max 4.7 idd max 5.5} {tt ss_hot ff_cold}}
+
+test spec-1.2 {a spec file that is not Tcl} -body {
+    spec_error [spec_variant garbled "dict set spec supply 1.8" "dict set spec supply \{1.8"]
+} -match glob -result {{BHAWS SPEC} {spec file */garbled.tcl: *}}
+
+test spec-1.3 {a spec file without an entry} -body {
+    spec_error [spec_variant no_source "dict set spec source" "dict set spec generator"]
+} -match glob -result {{BHAWS SPEC} {spec file */no_source.tcl: spec has no entry 'source resistance'}}
+
+test spec-1.4 {an entry of the wrong kind} -body {
+    spec_error [spec_variant supply_word "dict set spec supply 1.8" "dict set spec supply high"]
+} -match glob -result {{BHAWS SPEC} {spec file */supply_word.tcl: spec entry 'supply': 'high' is not a positive number}}
+
+test spec-1.5 {a row without a margin} -body {
+    spec_error [spec_variant no_margin "                     nf       0.3\n" ""]
+} -match glob -result {{BHAWS SPEC} {spec file */no_margin.tcl: no margin for row nf}}
+
+test spec-1.6 {a margin of no row} -body {
+    spec_error [spec_variant extra_margin "                     idd      0.5\n" "                     idd      0.5\n                     offset   1\n"]
+} -match glob -result {{BHAWS SPEC} {spec file */extra_margin.tcl: margin for 'offset', which is no row*}}
+
+test spec-1.7 {a negative margin} -body {
+    spec_error [spec_variant negative_margin "                     nf       0.3" "                     nf       -0.3"]
+} -match glob -result {{BHAWS SPEC} {spec file */negative_margin.tcl: margin '-0.3' of row nf is not a number of zero or more}}
+
+test spec-1.8 {a missing limits file} -body {
+    spec_error [spec_variant no_limits "signoff/ifamp.limits.toml" "signoff/nokit.limits.toml"]
+} -match glob -result {{BHAWS SPEC} {spec file */no_limits.tcl: spec entry 'limits': file 'signoff/nokit.limits.toml' cannot be read}}
+
+test spec-1.9 {a spec file that sets no spec} -body {
+    spec_error [write_text [file join $runs specs empty.tcl] "set other 1\n"]
+} -match glob -result {{BHAWS SPEC} {spec file */empty.tcl sets no dict spec}}
+
+test spec-1.10 {no spec file} -body {
+    spec_error [file join $runs specs missing.tcl]
+} -match glob -result {{BHAWS SPEC} {no spec file */missing.tcl}}
+
+# ------------------------------------------------------------------------------
+# hand equations against closed forms
+# ------------------------------------------------------------------------------
+
+test equations-1.1 {Zin without capacitance is Rx || Rfb/(1 + A0)} -body {
+    # gm 50 mS, Gf 2 mS, Go 3 mS: A0 = 0.048/0.005 = 9.6
+    set net [network gx 0.001 gf 0.002 go 0.003 gm_cascode 0.05]
+    near [lindex [::bhaws::fbcascode::input_impedance $net 1e6] 0] [expr {1.0 / (0.001 + 0.002 * 10.6)}] 1e-9
+} -result ok
+
+test equations-1.2 {a matched 75 ohm input reflects -13.98 dB} -body {
+    set net [network gx [expr {1.0 / 75}]]
+    near [::bhaws::fbcascode::worst_reflection_db $net] [expr {20 * log10(25.0 / 125)}] 1e-9
+} -result ok
+
+test equations-1.3 {the worst reflection is the largest over the band, at either end} -body {
+    # Cin alone over Rx 50 ohm reflects more as frequency rises: worst at 500 MHz
+    set rising [network gx 0.02 cin 1e-12]
+    set expected [::bhaws::fbcascode::reflection_db $rising 500e6]
+    list [near [::bhaws::fbcascode::worst_reflection_db $rising] $expected 1e-9] \
+        [expr {[::bhaws::fbcascode::reflection_db $rising 1e6] < $expected}]
+} -result {ok 1}
+
+test equations-1.4 {the edge of one pole is near 1/(2 pi b1)} -body {
+    # 3 dB below the 10 MHz value: (w b1)^2 = 1 + 2 (w10 b1)^2
+    set taus [dict create b1 1e-10 b2 0.0 b3 0.0]
+    near [::bhaws::fbcascode::edge $taus] [expr {sqrt(1 + 2 * pow(2 * acos(-1) * 10e6 * 1e-10, 2)) / (2 * acos(-1) * 1e-10)}] 1e-6
+} -result ok
+
+test equations-1.5 {two equal poles: the edge is 0.6436 of the pole} -body {
+    # (1 + s tau)^2: b1 = 2 tau, b2 = tau^2; |H| = 1/sqrt(2) at w tau = sqrt(sqrt(2) - 1)
+    set tau 1e-10
+    set taus [dict create b1 [expr {2 * $tau}] b2 [expr {$tau * $tau}] b3 0.0]
+    set at_10mhz [expr {1 + pow(2 * acos(-1) * 10e6 * $tau, 2)}]
+    near [::bhaws::fbcascode::edge $taus] [expr {sqrt(sqrt(2) * $at_10mhz - 1) / (2 * acos(-1) * $tau)}] 1e-6
+} -result ok
+
+test equations-1.6 {peaking of two poles with Q 1 is 1.249 dB, of one pole none} -body {
+    # w0 = 1/tau, Q = 1: b1 = tau, b2 = tau^2; peak Q/sqrt(1 - 1/(4 Q^2))
+    set tau 1e-10
+    set peaked [dict create b1 $tau b2 [expr {$tau * $tau}] b3 0.0]
+    set flat   [dict create b1 $tau b2 0.0 b3 0.0]
+    list [near [::bhaws::fbcascode::peaking_db $peaked] [expr {20 * log10(1 / sqrt(0.75))}] 1e-3] \
+        [::bhaws::fbcascode::peaking_db $flat]
+} -result {ok 0.0}
+
+test equations-1.7 {an edge beyond 5 GHz is an error} -body {
+    ::bhaws::fbcascode::edge [dict create b1 1e-12 b2 0.0 b3 0.0]
+} -returnCodes error -errorCode {BHAWS SIZE} -result {the 3 dB edge of pole_response is above 5e+09 Hz}
+
+test equations-1.8 {Miller factor with the cascode gate at AC ground} -body {
+    # a gate capacitor of 1 F holds VCAS: 1 + (gm1 + gds2 A)/(gm2 + gmb2 + gds2 + gds1)
+    set gate [dict create r 1e4 c 1.0 cgs 1e-12 cgd 1e-13]
+    near [::bhaws::fbcascode::miller_factor 0.05 0.002 0.06 0.008 0.003 10 $gate] \
+        [expr {1 + (0.05 + 0.003 * 10) / (0.06 + 0.008 + 0.003 + 0.002)}] 1e-6
+} -result ok
+
+test equations-1.9 {Miller factor rises when the cascode gate follows its source} -body {
+    set held  [dict create r 1e4 c 1.0 cgs 1e-12 cgd 0.0]
+    set loose [dict create r 1e4 c 1e-12 cgs 1e-12 cgd 0.0]
+    expr {[::bhaws::fbcascode::miller_factor 0.05 0.002 0.06 0.008 0.003 10 $loose] >
+          [::bhaws::fbcascode::miller_factor 0.05 0.002 0.06 0.008 0.003 10 $held]}
+} -result 1
+
+test equations-1.10 {bisection finds the root of a decreasing function} -body {
+    near [::bhaws::fbcascode::bisect {apply {{x} {expr {0.7 - $x}}}} 0.1 1.8 root] 0.7 1e-12
+} -result ok
+
+test equations-1.11 {bisection without a sign change names what it sought} -body {
+    ::bhaws::fbcascode::bisect {apply {{x} {expr {2.0 - $x}}}} 0.1 1.8 "input level"
+} -returnCodes error -errorCode {BHAWS SIZE} -result {no input level between 0.1 and 1.8}
+
+# ------------------------------------------------------------------------------
+# sizer
+# ------------------------------------------------------------------------------
+
+proc size_error {folder args} {
+    try {
+        ::bhaws::fbcascode::size_command {*}$args -o $folder
+    } on error {message options} {
+        return [list [dict get $options -errorcode] $message [glob -nocomplain -directory $folder *]]
+    }
+    return "sized"
+}
+
+test size-1.1 {gm/ID 12 misses NF and S11 at ss_hot, and nothing is written} -body {
+    size_error [file join $runs gmid12] -spec specs/ifamp.tcl -gmid 12
+} -match glob -result {{BHAWS SIZE} {gm/ID 12 cannot reach every target; nothing is written:
+  row s11 at ss_hot: * dB predicted, target at most -12.5 (limit -10, margin 2.5)
+  row nf at ss_hot: * dB predicted, target at most 4.7 (limit 5, margin 0.3)} {}}
+
+test size-1.2 {missing device tables} -body {
+    size_error [file join $runs no_tables] -spec specs/ifamp.tcl -gmid 16 -lut [file join $runs empty]
+} -match glob -result {{BHAWS SIZE} {device tables: no table */empty/sky130_fd_pr__nfet_01v8/tt.tsv; build it with bhaws lut build} {}}
+
+test size-1.3 {missing resistor table} -setup {
+    set folder [file join $runs devices_only]
+    foreach device {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {
+        file mkdir [file join $folder $device]
+        file copy -force [file join lut $device tt.tsv] [file join $folder $device tt.tsv]
+    }
+} -body {
+    size_error [file join $runs no_resistors] -spec specs/ifamp.tcl -gmid 16 -lut $folder
+} -match glob -result {{BHAWS SIZE} {resistor tables: no resistor table */devices_only/sky130_fd_pr__res_high_po/tt.tsv; run bhaws lut resistors} {}}
+
+test size-1.4 {a garbled spec file} -body {
+    size_error [file join $runs garbled] -spec [spec_variant size_garbled "dict set spec supply 1.8" "dict set spec supply \{1.8"] -gmid 16
+} -match glob -result {{BHAWS SPEC} {spec file */size_garbled.tcl: *} {}}
+
+test size-1.5 {a gm/ID that is not a number} -body {
+    size_error [file join $runs gmid_word] -spec specs/ifamp.tcl -gmid high
+} -result {{BHAWS SIZE} {gm/ID 'high' is not a positive number} {}}
+
+test size-1.6 {a gm/ID beyond the tables names the bound} -body {
+    size_error [file join $runs gmid_40] -spec specs/ifamp.tcl -gmid 40
+} -match glob -result {{BHAWS SIZE} {device tables: gm/ID 40 is above the table's largest * at L 0.25 um, VDS 0.3 V, VSB 0 V} {}}
+
+test size-1.7 {a loop gain that RD and MP cannot give} -body {
+    size_error [file join $runs loop_gain] -spec [spec_variant high_loop_gain "loop_gain     13.0" "loop_gain     200.0"] -gmid 16
+} -match glob -result {{BHAWS SIZE} {a loop gain of 200 needs more output resistance than RD and MP in parallel give at 4.3 mA in M1} {}}
+
+test size-1.8 {a resistor that needs segments beyond the drawing bounds} -body {
+    size_error [file join $runs long_segments] -spec [spec_variant rd_one_segment "rd            {width 2.85  segments 4  joined parallel}" "rd            {width 2.85  segments 60  joined parallel}"] -gmid 16
+} -match glob -result {{BHAWS SIZE} {RD of * ohm needs segments of * um, outside 1 to 100 um; change its segment count or width} {}}
+
+test size-1.9 {no -gmid} -body {
+    size_error [file join $runs no_gmid] -spec specs/ifamp.tcl
+} -result {{BHAWS SIZE} {bhaws size fbcascode needs -gmid} {}}
+
+test size-2.1 {gm/ID 16 writes the parameters, benches, schematic and symbol} -body {
+    set folder [file join $runs gmid16]
+    ::bhaws::fbcascode::size_command -spec specs/ifamp.tcl -gmid 16 -o $folder
+    set params [::bhaws::schematic::read_params [file join $folder ifamp_params.tcl]]
+    list [lsort [lmap file [glob -directory $folder *] {file tail $file}]] \
+        [dict get $params m1 fingers] [dict get $params m1 length]
+} -result {{bench_ac.sp bench_circuit.sp bench_noise.sp bench_op.sp ifamp.sch ifamp.sym ifamp_params.tcl} 187 0.25}
+
+test size-2.2 {the sized design's prediction meets every target at every corner} -body {
+    set spec   [::bhaws::spec::read specs/ifamp.tcl]
+    set params [::bhaws::schematic::read_params [file join $runs gmid16 ifamp_params.tcl]]
+    lindex [::bhaws::fbcascode::check $params $spec] 1
+} -result {}
+
+test size-2.3 {a figure that cannot be predicted is a miss naming the row} -body {
+    set spec   [::bhaws::spec::read specs/ifamp.tcl]
+    set params [::bhaws::schematic::read_params [file join $runs gmid16 ifamp_params.tcl]]
+    dict set params m1 length 0.1
+    lindex [::bhaws::fbcascode::check $params $spec] 1 0
+} -result {row gain at tt: no prediction of gain_db: L 0.1 is below the table's smallest 0.15 um}
+
+cleanupTests
