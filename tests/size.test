@@ -59,9 +59,14 @@ proc near {value expected tolerance} {
     return "[format %.6g $value], expected [format %.6g $expected]"
 }
 
-# A network of the hand equations from its conductances and capacitances.
+# A network of the hand equations from its conductances and capacitances;
+# by default M1 has no gain, no capacitor is drawn and the gate of M2 sits
+# on a 1 F capacitor, an AC ground.
 proc network {args} {
-    set net [dict create gs 0.02 gx 0.0 gf 0.0 go 0.01 gm_cascode 0.0 cin 0.0 cout 0.0 cx 0.0 rx_node 0.0]
+    set net [dict create gs 0.02 gx 0.0 gf 0.0 gd 0.003 gdsp 0.0 \
+        gm1 0.0 gds1 0.0 gm2 0.06 gmb2 0.0 gds2 0.003 \
+        cin_base 0.0 cgd1 0.0 cout 0.0 cx 0.0 \
+        cascode_gate {r 1e4 c 1.0 cgs 0.0 cgd 0.0}]
     return [dict merge $net $args]
 }
 
@@ -119,8 +124,8 @@ test spec-1.10 {no spec file} -body {
 # ------------------------------------------------------------------------------
 
 test equations-1.1 {Zin without capacitance is Rx || Rfb/(1 + A0)} -body {
-    # gm 50 mS, Gf 2 mS, Go 3 mS: A0 = 0.048/0.005 = 9.6
-    set net [network gx 0.001 gf 0.002 go 0.003 gm_cascode 0.05]
+    # gm 50 mS, Gf 2 mS, RD 333 ohm, no gds1: A0 = 0.048/0.005 = 9.6
+    set net [network gx 0.001 gf 0.002 gm1 0.05]
     near [lindex [::bhaws::fbcascode::input_impedance $net 1e6] 0] [expr {1.0 / (0.001 + 0.002 * 10.6)}] 1e-9
 } -result ok
 
@@ -131,7 +136,7 @@ test equations-1.2 {a matched 75 ohm input reflects -13.98 dB} -body {
 
 test equations-1.3 {the worst reflection is the largest over the band, at either end} -body {
     # Cin alone over Rx 50 ohm reflects more as frequency rises: worst at 500 MHz
-    set rising [network gx 0.02 cin 1e-12]
+    set rising [network gx 0.02 cin_base 1e-12]
     set expected [::bhaws::fbcascode::reflection_db $rising 500e6]
     list [near [::bhaws::fbcascode::worst_reflection_db $rising] $expected 1e-9] \
         [expr {[::bhaws::fbcascode::reflection_db $rising 1e6] < $expected}]
@@ -164,25 +169,35 @@ test equations-1.7 {an edge beyond 5 GHz is an error} -body {
     ::bhaws::fbcascode::edge [dict create b1 1e-12 b2 0.0 b3 0.0]
 } -returnCodes error -errorCode {BHAWS SIZE} -result {the 3 dB edge of pole_response is above 5e+09 Hz}
 
-test equations-1.8 {Miller factor with the cascode gate at AC ground} -body {
-    # a gate capacitor of 1 F holds VCAS: 1 + (gm1 + gds2 A)/(gm2 + gmb2 + gds2 + gds1)
-    set gate [dict create r 1e4 c 1.0 cgs 1e-12 cgd 1e-13]
-    near [::bhaws::fbcascode::miller_factor 0.05 0.002 0.06 0.008 0.003 10 $gate] \
-        [expr {1 + (0.05 + 0.003 * 10) / (0.06 + 0.008 + 0.003 + 0.002)}] 1e-6
+# A cascode with the gate of M2 at AC ground and no capacitance: the loop
+# gain is (gm1 eta - Gf)/(Gf + 1/RD + 1/Rcas) and v(X)/v(IN) is
+# -(gm1 + gds2 A)/(gm2 + gmb2 + gds2 + gds1).
+set cascode [network gf 0.002 gd 0.003 gm1 0.05 gds1 0.002 gm2 0.06 gmb2 0.008 gds2 0.003 cgd1 1e-13]
+set into [expr {0.06 + 0.008 + 0.003}]
+set rcas [expr {1 / 0.002 + 1 / 0.003 + 0.068 / (0.002 * 0.003)}]
+set closed_gain [expr {(0.05 * $into / ($into + 0.002) - 0.002) / (0.002 + 0.003 + 1 / $rcas)}]
+
+test equations-1.8 {loop gain of the cascode against its Norton form} -body {
+    set gain [::bhaws::fbcascode::loop_gain $cascode 10e6]
+    list [near [lindex $gain 0] $closed_gain 1e-9] [expr {abs([lindex $gain 1]) < 1e-12}]
+} -result {ok 1}
+
+test equations-1.9 {Miller factor with the cascode gate at AC ground} -body {
+    set factor [::bhaws::fbcascode::miller_factor $cascode 10e6]
+    near [lindex $factor 0] [expr {1 + (0.05 + 0.003 * $closed_gain) / ($into + 0.002)}] 1e-9
 } -result ok
 
-test equations-1.9 {Miller factor rises when the cascode gate follows its source} -body {
-    set held  [dict create r 1e4 c 1.0 cgs 1e-12 cgd 0.0]
-    set loose [dict create r 1e4 c 1e-12 cgs 1e-12 cgd 0.0]
-    expr {[::bhaws::fbcascode::miller_factor 0.05 0.002 0.06 0.008 0.003 10 $loose] >
-          [::bhaws::fbcascode::miller_factor 0.05 0.002 0.06 0.008 0.003 10 $held]}
+test equations-1.10 {Miller factor rises when the cascode gate follows its source} -body {
+    set loose [dict replace $cascode cascode_gate {r 1e4 c 1e-12 cgs 1e-12 cgd 0.0}]
+    expr {[::bhaws::fbcascode::c_abs [::bhaws::fbcascode::miller_factor $loose 10e6]] >
+          [::bhaws::fbcascode::c_abs [::bhaws::fbcascode::miller_factor $cascode 10e6]]}
 } -result 1
 
-test equations-1.10 {bisection finds the root of a decreasing function} -body {
+test equations-1.11 {bisection finds the root of a decreasing function} -body {
     near [::bhaws::fbcascode::bisect {apply {{x} {expr {0.7 - $x}}}} 0.1 1.8 root] 0.7 1e-12
 } -result ok
 
-test equations-1.11 {bisection without a sign change names what it sought} -body {
+test equations-1.12 {bisection without a sign change names what it sought} -body {
     ::bhaws::fbcascode::bisect {apply {{x} {expr {2.0 - $x}}}} 0.1 1.8 "input level"
 } -returnCodes error -errorCode {BHAWS SIZE} -result {no input level between 0.1 and 1.8}
 
@@ -199,9 +214,10 @@ proc size_error {folder args} {
     return "sized"
 }
 
-test size-1.1 {gm/ID 12 misses NF and S11 at ss_hot, and nothing is written} -body {
+test size-1.1 {gm/ID 12 misses S11 and NF, and nothing is written} -body {
     size_error [file join $runs gmid12] -spec specs/ifamp.tcl -gmid 12
 } -match glob -result {{BHAWS SIZE} {gm/ID 12 cannot reach every target; nothing is written:
+  row s11 at tt: * dB predicted, target at most -12.5 (limit -10, margin 2.5)
   row s11 at ss_hot: * dB predicted, target at most -12.5 (limit -10, margin 2.5)
   row nf at ss_hot: * dB predicted, target at most 4.7 (limit 5, margin 0.3)} {}}
 
