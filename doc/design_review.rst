@@ -9,7 +9,7 @@ Design review of ``ifamp``
 1. Scope
 ========
 
-This document holds the findings of the design review of the architecture (R1 to R10) and the cases of the second review of the plan (C1 to C4). For each it gives the failing case, its severity, the fix or the reason for none, and what in this repository covers it: a test file under ``tests/``, a row of ``signoff run signoff/ifamp.toml``, or a row of ``signoff/pending`` where the part is not built yet. A row of the specification is judged by ``signoff`` on the extracted netlist, with wire resistance, at tt, ss_hot and ff_cold. Figures below come from ``signoff run signoff/ifamp.toml`` at commit f4757f3, which ended in SIGNOFF PASS.
+This document holds the findings of the design review of the architecture (R1 to R10) and the cases of the second review of the plan (C1 to C4). For each it gives the failing case, its severity, the fix or the reason for none, and what in this repository covers it: a test file under ``tests/``, a row of ``signoff run signoff/ifamp.toml``, or a row of ``signoff/pending`` where the part is not built yet. A row of the specification is judged by ``signoff`` on the extracted netlist, with wire resistance, at tt, ss_hot and ff_cold. Figures below come from ``signoff run signoff/ifamp.toml`` at commit fc1fcfe, on the design that ``bhaws size fbcascode`` wrote, which ended in SIGNOFF PASS, and from ``bhaws compare ifamp`` at the same commit.
 
 2. Findings of the design review
 ================================
@@ -28,18 +28,18 @@ The findings are listed below, most serious first.
    * - R1
      - S11 was budgeted from the DC input resistance. The loop gain falls at 1/(2π·(Ro ∥ Rfb)·Cout), so Zin turns inductive inside the band and S11 near 500 MHz misses −10 dB at ss_hot.
      - high
-     - S11 is measured on the complex Zin = v(IN)/i(IN) up to 500 MHz, both ends of the range included. The first cut keeps the loop pole well above 500 MHz: the worst S11 was −12.17 dB, at ss_hot near 500 MHz.
-     - row ``s11`` at every corner; reference cases in ``tests/measure.test`` (75 Ω load, worst at 1 MHz and at 500 MHz)
+     - S11 is measured on the complex Zin = v(IN)/i(IN) up to 500 MHz, both ends of the range included. The sizer predicts Zin(jω) with the loop gain solved at each frequency and holds S11 2.5 dB inside the row on the schematic; the loop pole is 1031 MHz at tt. The worst S11 after extraction was −12.02 dB, at ss_hot near 500 MHz.
+     - row ``s11`` at every corner; reference cases in ``tests/measure.test`` (75 Ω load, worst at 1 MHz and at 500 MHz); loop pole in ``bhaws compare``, within 3.6% at the three corners
    * - R2
      - The noise budget had no bias, cascode-bias or gate-resistance terms and an unsquared factor k, so NF came to 6 to 8 dB against the 5 dB row.
      - high
-     - MP's gate is filtered by RFILT and MCF and VCAS is bypassed by MCC, both sized for corners below 5 MHz; M1 is at L 0.25 µm in 5 µm fingers with gates contacted at both ends, and the input route runs on wide met2 and met3, because sign-off extracts wire resistance. The worst NF was 4.46 dB, at ss_hot. The prediction of F − 1 belongs to ``bhaws compare``, which is not built yet.
-     - row ``nf`` at every corner; NF reference cases in ``tests/measure.test``; ``bhaws:compare`` in ``signoff/pending``
+     - MP's gate is filtered by RFILT and MCF and VCAS is bypassed by MCC, both sized for corners below 5 MHz; M1 is at L 0.25 µm in 5 µm fingers with gates contacted at both ends, and the input route runs on wide met2 and met3, because sign-off extracts wire resistance. The worst NF was 4.43 dB, at ss_hot. The sizer sums F − 1 over every term, squared, at the corner's temperature, and ``bhaws compare`` holds it within 2.8% of ngspice at the three corners.
+     - row ``nf`` at every corner; NF reference cases in ``tests/measure.test``; F − 1 in ``bhaws compare``
    * - R3
      - The edge was defined on v(OUT)/v(IN), whose pole is the open-loop one, while the budget predicted the closed-loop edge of the transfer from the source.
      - high
-     - Gain, edge and peaking are measured on T = 2·v(OUT)/v(S) in ``lib/bhaws/measure/ac.sp``, which every bench includes.
-     - rows ``gain``, ``f3db``, ``peaking``; RC and RLC cases in ``tests/measure.test``; ``bhaws:compare`` in ``signoff/pending``
+     - Gain, edge and peaking are measured on T = 2·v(OUT)/v(S) in ``lib/bhaws/measure/ac.sp``, which every bench includes. ``bhaws compare`` predicts the edge of T from the time constants of IN, OUT and the cascode node, and the loop pole of v(OUT)/v(IN) apart from it.
+     - rows ``gain``, ``f3db``, ``peaking``; RC and RLC cases in ``tests/measure.test``; edge of T in ``bhaws compare``, within 3.5% at the three corners; faults ``lut_gm_gds_swapped`` and ``miller_factor_one``
    * - R4
      - Cout left out the drain junctions, so the edge at ss_hot was overestimated.
      - medium
@@ -63,13 +63,13 @@ The findings are listed below, most serious first.
    * - R8
      - With R1 open, the fault "Rfb doubled" could not fail the S11 row, and the gain row can never catch it.
      - medium
-     - The fault is to be planted with the sizer, naming only the S11 row.
+     - The fault is to be planted with spec closure, naming only the S11 row; it is not planted yet.
      - ``bhaws:faults`` in ``signoff/pending``
    * - R9
      - The cascode output resistance left out gmb2·ro2·ro1 + ro1 + ro2.
      - low
-     - Belongs to ``bhaws compare``, which is not built yet.
-     - ``bhaws:compare`` in ``signoff/pending``
+     - ``bhaws compare`` predicts ro1 + ro2 + (gm2 + gmb2)·ro2·ro1, each device at its own VDS and VSB, against a deck of M1 and M2 alone at the bench's levels.
+     - ``bhaws compare``, within 2.1% at the three corners
    * - R10
      - The NF reference pad reads 6.02 dB only at 290 K; at 27 °C it reads 6.13 dB.
      - low
@@ -103,7 +103,7 @@ The cases below were raised by reading the plan; each was checked by the shortes
    * - C3
      - The benches set the source to each corner's own quiescent input, so no row sees a driver offset, although OUT moves by about six times that offset and the headroom of M2 and MP is small.
      - medium
-     - Every bench now takes a driver offset ``{offset}`` from the quiescent input. The rows ``window_gain``, ``window_cascode`` and ``window_load`` hold the gain, VDS of M2 and VSD of MP at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner. Their worst values after extraction were 18.51 dB (ff_cold, driver 50 mV low, 1.71 V), 0.367 V (ss_hot, 50 mV high, 1.89 V) and 0.447 V (ff_cold, 50 mV low, 1.71 V). The supply was 6.29 mA at ff_cold with the driver 50 mV high at 1.8 V, above the 6 mA that the supply row holds at the quiescent input; this is listed. A driver level that follows IN, from a replica's undriven input, is not built yet.
+     - Every bench now takes a driver offset ``{offset}`` from the quiescent input. The rows ``window_gain``, ``window_cascode`` and ``window_load`` hold the gain, VDS of M2 and VSD of MP at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner. Their worst values after extraction were 18.52 dB (ff_cold, driver 50 mV low, 1.71 V), 0.370 V (ss_hot, 50 mV high, 1.89 V) and 0.439 V (ff_cold, 50 mV low, 1.71 V). The supply was 6.28 mA at ff_cold with the driver 50 mV high at 1.8 V (``signoff sim signoff/ifamp.toml op --corner ff_cold --at offset=0.05``), above the 6 mA that the supply row holds at the quiescent input; this is listed. A driver level that follows IN, from a replica's undriven input, is not built yet.
      - rows ``window_*``; ``tests/levels.test``; ``bhaws:driver_replica`` and ``bhaws:window_supply`` in ``signoff/pending``
    * - C4
      - The comparator's noise row takes the noise of the preamplifier alone, because ``.tran`` simulates no device noise and the latch then decides without noise.

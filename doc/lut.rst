@@ -55,7 +55,9 @@ A corner of a limits file carries its process and temperature, so ss_hot is the 
 3. Sweep
 ========
 
-Each device and corner is one ngspice process, which loads ``libs.tech/combined/sky130.lib.spice`` once and sweeps every length, VDS, VSB and VGS from its control block: ``alterparam`` and ``reset`` for each length, ``alter`` of the bias sources for each point. Runs go in parallel, one folder and one thread each. A progress line is printed at the end of each length of each run.
+Each device, corner and length is one ngspice process, which loads ``libs.tech/combined/sky130.lib.spice`` once and sweeps every VDS, VSB and VGS from its control block by ``alter`` of the bias sources. Runs go in parallel, one folder and one thread each, with the kit's HSPICE compatibility (``set ngbehavior=hsa``) in the folder's ``.spiceinit``, as ``signoff`` runs them. A progress line is printed at the end of each run.
+
+The length is written in the instance line as a number, as a netlist writes it, and not taken from a parameter. At the ss and ff corners the kit picks a length bin's corner parameters by the rounding of the length, and with HSPICE compatibility a length from a parameter falls into the bin below the one that the same length written as a number selects. At ff and −40 °C, ``nfet_01v8`` at L 0.25 µm, VGS 0.7 V, VDS 0.6 V and VSB 0.3 V carries 1.256 µA with the length from a parameter and 1.011 µA with the length written; at tt the two agree.
 
 The circuit holds three copies of the device on one bias. Each copy is driven at one terminal by an AC source and sensed at the others by zero-volt sources, as listed below. One AC run at 1 MHz gives the terminal conductances and the capacitances, and one noise run at 1 MHz and 100 MHz gives the drain current noise of the first copy, sensed by a unit transresistance.
 
@@ -153,11 +155,35 @@ A lookup interpolates linearly in length, VDS and VSB between the bracketing gri
 7. Checks
 =========
 
-``tests/lut.test`` reads one point of each device at each of tt, ss_hot and ff_cold from the tables that ``make`` built, and runs that device alone in a separate deck: ID from an op run, gm, gds and gmb from central differences of 1 mV in op runs, the five capacitances from AC runs with the gate, the drain and the source driven in turn, and the drain noise integrated over a band of 2% about 1 MHz and about 100 MHz. Each figure must agree within 1%. The point of the nfet is L 0.5 µm, VDS 0.6 V, VSB 0.3 V and VGS 0.7 V; that of the pfet is L 0.5 µm, VDS 0.7 V, VSB 0.2 V and VGS 1.2 V. gm/gds is above 10 at both, so a table with gm and gds swapped misses by more than ten times. At commit 388c854 the largest error of the 78 figures was 0.049%, on gds of the pfet at ss_hot.
+``tests/lut.test`` reads one point of each device at each of tt, ss_hot and ff_cold from the tables that ``make`` built, and runs that device alone in a separate deck, its length written as a number: ID from an op run, gm, gds and gmb from central differences of 1 mV in op runs, the five capacitances from AC runs with the gate, the drain and the source driven in turn, and the drain noise integrated over a band of 2% about 1 MHz and about 100 MHz. Each figure must agree within 1%. The point of the nfet is L 0.5 µm, VDS 0.6 V, VSB 0.3 V and VGS 0.7 V; that of the pfet is L 0.5 µm, VDS 0.7 V, VSB 0.2 V and VGS 1.2 V. gm/gds is above 10 at both, so a table with gm and gds swapped misses by more than ten times. At commit fc1fcfe the largest error of the 78 figures was 0.17%, on gds of the pfet at ss_hot. Tables swept with the length from a parameter missed this check by 5.3% and 6.9% on gds of the nfet at ss_hot and ff_cold and by 1.7% on ID of the pfet at ff_cold.
 
-``tests/lut_benchmark.tcl`` (``make benchmark``) runs ``bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}``. At commit 388c854 it wrote three tables of 17,388 points each from three ngspice processes in 31.8 s on 8 cores.
+``tests/lut_benchmark.tcl`` (``make benchmark``) runs ``bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}``. At commit fc1fcfe it wrote three tables of 17,388 points each from nine ngspice processes in 20.8 s on 8 cores.
 
-8. Limits of the tables
+8. Resistor tables
+==================
+
+``bhaws lut resistors`` writes one table of ``sky130_fd_pr__res_high_po`` per corner, ``lut/sky130_fd_pr__res_high_po/CORNER.tsv``, from one ngspice run at the corner's process section with the resistor and capacitor files of its ``res`` and ``cap`` corner and at its temperature. It takes ``-corners``, ``-kit``, ``-limits``, ``-o``, ``-runs`` and ``-j`` as ``bhaws lut build`` does, and ``make`` builds the tables of tt, ss_hot and ff_cold. Each of the five widths of the kit's symbols (0.35, 0.69, 1.41, 2.85 and 5.73 µm) is simulated at lengths of 10 and 20 µm: an op run across the segment gives its resistance, and an AC run at 1 MHz with both ends driven against the substrate gives its capacitance. A row holds the straight lines through both, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Column
+     - Unit
+     - Definition
+   * - ``w``
+     - µm
+     - drawn width
+   * - ``r_fixed``, ``r_length``
+     - Ω, Ω/µm
+     - R(l) = r_fixed + r_length·l of one segment
+   * - ``c_fixed``, ``c_length``
+     - fF, fF/µm
+     - C(l) = c_fixed + c_length·l of one segment to the substrate, both ends together
+
+A table is read as strictly as a device table: a missing header line, a misplaced column, a short row, a field that is not a number or a missing width fails. ``tests/resistor.test`` compares the row of 2.85 µm at tt and the resistance of 0.69 µm at ss_hot with the kit's ``res_high_po`` model worked by hand (head, body with its temperature coefficients, effective width, 0.106 fF/µm² to the substrate), each within 0.2%.
+
+9. Limits of the tables
 =======================
 
 The kit's models have no gate resistance (rgatemod 0), so the tables carry none; the sizer adds its term. The flicker exponent EF of ``nfet_01v8`` is 0.84 in all 48 of its model bins (``pfet_01v8`` has 1), so for the nfet the two-frequency split is exact at 1 MHz and 100 MHz and approximate between and beyond them. The drain noise is that of the whole model, body-resistor and diffusion-resistor noise included. The junctions are those of an inner finger, so the end fingers of a real array, whose outer diffusions are not shared, carry more drain and source junction than the tables count.

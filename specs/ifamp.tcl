@@ -32,8 +32,9 @@ dict set spec estimates {wiring 50e-15  gate_sheet 48.2}
 
 # Margin of each row over its limit, in the row's unit. The limits are read
 # from the limits file; these margins hold the schematic's prediction clear
-# of the losses that extraction adds (at 1f093e0 NF rose 0.18 dB, S11 1.9 dB
-# and the edge fell by 170 MHz at ss_hot).
+# of the losses that extraction adds (on the hand-written first cut at
+# c1ffec4, NF rose 0.18 dB, S11 2.0 dB and the edge fell by 171 MHz at
+# ss_hot).
 #                    row      margin
 dict set spec margins {
                      gain     2.0

@@ -68,12 +68,12 @@ proc ::bhaws::fbcascode::devices {params} {
 # ==============================================================================
 
 namespace eval ::bhaws::fbcascode {
-    variable boltzmann     1.380649e-23
-    variable reference_temperature 290.0
-    variable noise_frequency 100e6
-    variable gain_frequency  10e6
-    variable s11_band        {1e6 500e6}
-    variable edge_band       {10e6 5e9}
+    variable boltzmann              1.380649e-23
+    variable reference_temperature  290.0
+    variable noise_frequency        100e6
+    variable gain_frequency         10e6
+    variable s11_band               {1e6 500e6}
+    variable edge_band              {10e6 5e9}
 }
 
 proc ::bhaws::fbcascode::fail {message} {
@@ -295,8 +295,8 @@ proc ::bhaws::fbcascode::network {op tables params conditions} {
         cgs $cgs2 cgd [dict get $m2 cgd]]
 
     set net [dict create gs $gs gx $gx gf $gf gd $gd go $go gm1 $gm1 gm2 $gm2 gmb2 $gmb2 \
-        gds1 $gds1 gds2 $gds2 gdsp $gdsp gmp $gmp rcas $rcas eta $eta gm_cascode $gm_cascode \
-        gain_open [expr {($gm_cascode - $gf) / ($go + $gf)}] cout $cout cin_base $cin_base cgd1 $cgd1 \
+        gds1 $gds1 gds2 $gds2 gdsp $gdsp gmp $gmp rcas $rcas gm_cascode $gm_cascode \
+        cout $cout cin_base $cin_base cgd1 $cgd1 \
         cx $cx rx_node $rx_node into_source $into_source cascode_gate $cascode_gate]
 
     # Miller factor of Cgd1 at 10 MHz; the time constants take Cin there

@@ -197,7 +197,8 @@ proc ::bhaws::lut::finger_geometry {} {
 # the ss and ff corners the kit picks a length bin's corner parameters by
 # the length's rounding, and with HSPICE compatibility a length from a
 # parameter falls into the bin below a written one (ID of nfet_01v8 at L
-# 0.25 um, ff, -40 C, VGS 0.7 V and VDS 0.6 V: 1.256 against 1.011 uA).
+# 0.25 um, ff, -40 C, VGS 0.7 V, VDS 0.6 V and VSB 0.3 V: 1.256 against
+# 1.011 uA).
 proc ::bhaws::lut::deck {device corner library grid length} {
     variable devices
     variable finger_width

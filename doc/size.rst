@@ -1,0 +1,423 @@
+.. =============================================================================
+.. size.rst    sizer and prediction check of the feedback cascode
+.. =============================================================================
+
+==========================================
+Sizer and prediction check of ``ifamp``
+==========================================
+
+1. Purpose
+==========
+
+``bhaws size fbcascode`` turns the specification of ``ifamp`` into its parameter file, schematic and benches by the hand equations of the resistive-feedback cascode, with every device looked up in the device tables at its own VDS and VSB. ``bhaws compare ifamp`` runs ngspice on the schematic and sets each predicted figure beside the simulated one, so that the equations are proved on the design they sized.
+
+2. Commands
+===========
+
+The commands below are run from the project's root. ``make`` runs the sizer into ``build/size/ifamp``, and ``signoff`` compares its parameter file and benches with the committed ones in ``design/ifamp``; ``make views`` copies them there. ``make check`` runs ``bhaws compare ifamp`` between the tests and sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Command
+     - Reads
+     - Writes
+   * - ``bhaws lut resistors``
+     - the kit's ``res_high_po`` model at each corner
+     - ``lut/sky130_fd_pr__res_high_po/CORNER.tsv``
+   * - ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16 ?-o FOLDER? ?-lut FOLDER?``
+     - spec, limits, device and resistor tables
+     - ``ifamp_params.tcl``, ``bench_circuit.sp``, ``bench_ac.sp``, ``bench_noise.sp``, ``bench_op.sp``, ``ifamp.sch``, ``ifamp.sym`` in ``design/ifamp`` or FOLDER; a printed report
+   * - ``bhaws compare ifamp ?-corner C? ?-lut FOLDER? ?-runs FOLDER? ?-j N?``
+     - spec, parameter file, ``design/ifamp/bench_circuit.sp``, ``build/ifamp/ifamp.spice``, tables
+     - a printed table; runs in ``runs/compare/ifamp/CORNER``; exit status
+
+The sizer writes nothing when any target is missed: it names each missed row with its corner, predicted value, target and limit, and exits non-zero. ``-gmid`` sets the gm/ID of M1; the Makefile sizes with 16. At gm/ID 12 the sizer reports three misses: S11 −12.23 dB at tt and −9.41 dB at ss_hot against the −12.5 dB target, and NF 5.49 dB at ss_hot against 4.7 dB (``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 12`` at commit fc1fcfe). A smaller M1 at the same current has less gm, so the loop gain, the match and the noise factor all lose.
+
+3. Spec file
+============
+
+``specs/ifamp.tcl`` is Tcl that fills the dict ``spec``, read in a child interpreter. A file that is not Tcl, lacks an entry, gives a value of the wrong kind, names a limits file that cannot be read, or gives a margin of no row is an error that names the file and the entry. Its entries are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Entry
+     - Meaning
+   * - ``cell``, ``topology``
+     - ``ifamp`` and ``fbcascode``
+   * - ``limits``
+     - ``signoff/ifamp.limits.toml``; its corners and rows are read from there and never retyped
+   * - ``supply``
+     - VDD of the benches, 1.8 V
+   * - ``source``
+     - 50 Ω, DC-coupled
+   * - ``load``
+     - the 0.4 pF pad and the comparator's 30 fF stand-in
+   * - ``estimates``
+     - what the models lack: 50 fF of wiring at OUT, and the gate poly's 48.2 Ω/sq for the gate resistance of M1
+   * - ``margins``
+     - one margin per row of the limits file in the row's unit, the mismatch row excepted; the target is the limit moved inwards by the margin
+   * - ``choices``
+     - lengths, finger width, M1's current and VDS, gm/ID of M2 and MP, mirror ratio, loop gain, input resistance, output level, gate filter corner, VCAS divider current and segment count, MOS capacitors, and the width, segment count and joining of each resistor
+
+The margins, in the rows' units, are gain 2 dB, edge 300 MHz, peaking 0.5 dB, S11 2.5 dB, NF 0.3 dB and supply current 0.5 mA. They hold the schematic's prediction clear of what extraction costs; for the committed design, extraction moved S11 at ss_hot by 1.95 dB and NF by 0.17 dB (Sections 6.1 and 6.3).
+
+4. Sizing
+=========
+
+The sizer works at the limits file's first corner, tt, in the steps below. Every length is one of the tables' lengths, so no interpolation in length is needed.
+
+1. M1 is looked up at its gm/ID, L 0.25 µm and VDS 0.30 V, which gives VGS, the input level, and the current density; its 4.3 mA then gives the finger count.
+2. M2 is looked up at gm/ID 13.5, L 0.15 µm, VSB equal to the cascode node and VDS to the output level less the node. VCAS is the cascode node plus its VGS.
+3. Rfb follows from the input resistance Rin = Rx ∥ Rfb/(1 + A0) and the output level OUT = IN·(1 + Rfb/Rx): Rfb = Rin·(A0 + OUT/IN) and Rx = Rfb·IN/(OUT − IN). The spec chooses Rin 45 Ω at tt, which centres S11 between ss_hot, where the resistors are 17% high and gm is low, and ff_cold.
+4. The loop gain A0 = (gm·η − Gf)/(Go + Gf), with η the cascode's current efficiency, gives the output conductance Go, and Go less 1/Rcas and MP's gds gives RD. MP carries the rest of the current of M2 and Rfb at gm/ID 6, which gives its finger count; its gds is iterated with RD.
+5. The mirror's reference has a twelfth of MP's fingers. The gate level is the one at which MP carries its current at its own VSD, and Rref sets the reference's current at that level with the diode's VSD equal to its VSG.
+6. The VCAS divider has 8 equal segments; the count below VCAS is the nearest to 8·VCAS/VDD, and the segment length sets 18 µA.
+7. RFILT sets the gate filter's corner to 2.5 MHz with MCF and MP's Cgs.
+8. Each resistor's segment length comes from the resistor table and is rounded to 0.05 µm; a length outside 1 to 100 µm is an error that names the resistor.
+
+The parameter set is then predicted at every corner (Section 5) and checked against every target.
+
+5. Predictions
+==============
+
+5.1 Operating point
+-------------------
+
+With the source at the quiescent input, as the benches set it, no current flows in Rs, OUT = IN·(1 + Rfb/Rx), and the current of Rfb and Rx is IN/Rx. For each IN the cascode node is found where M1 and M2 carry one current, and IN is found where the currents of RD and MP meet those of M2 and Rfb. The mirror's gate level is where the diode's current meets that of Rref. Both searches are bisections of 60 halvings, and each device is looked up at its own VGS, VDS and VSB. The supply current is the sum of the currents of RD, MP, the reference and the divider.
+
+5.2 Small-signal figures
+------------------------
+
+The figures below are computed from the devices at the operating point, the resistor arrays of the resistor table, and the load of the spec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Equation
+   * - gm of M1, M2, MP
+     - gm/ID times ID from the tables, at each device's own bias
+   * - Rcas
+     - ro1 + ro2 + (gm2 + gmb2)·ro2·ro1
+   * - A(jω), K(jω)
+     - solved from the currents at the cascode node X and at OUT, with M2's gate on its bypass capacitor and divider, which couple it to the source through Cgs2 and to the drain through Cgd2, and with the node capacitance Cx; A = −v(OUT)/v(IN) and K = 1 − v(X)/v(IN). At low frequency A = (gm1·η − Gf)/(Go + Gf), Go = 1/RD + gdsMP + 1/Rcas
+   * - Miller factor
+     - 1 + |v(X)/v(IN)| at 10 MHz
+   * - Cin, Cout
+     - Cin = Cgg1 − Cgd1 + K·Cgd1 + half of Rx's and Rfb's capacitance; Cout = pad + comparator + wiring + Cdd of M2 and MP (junctions included) + half of Rfb's and RD's capacitance
+   * - Zin, S11
+     - Zin = Rx ∥ 1/(jω·Cin) ∥ Rfb/(1 + A(jω)); S11 is the worst of 200 points per decade from 1 to 500 MHz, both ends included
+   * - gain
+     - \|T\| = \|2·A·Zin/(Zin + Rs)\| at 10 MHz
+   * - Rin
+     - the real part of Zin at 1 MHz
+   * - loop pole
+     - (Go + Gf)/(2π·Cout), the pole of v(OUT)/v(IN)
+   * - edge of T
+     - the denominator 1 + b1·s + b2·s² + b3·s³ from the open-circuit time constants of IN, OUT and X (b1), their products with OUT seen with IN shorted (b2, b3); Rout = Ro ∥ (Rfb + Rs′)/(1 + gm·Rs′), Rs′ = Rs ∥ Rx. The edge is where the response falls 3 dB below its 10 MHz value. b1 alone reads 20 to 30% low when the input and output poles are close.
+   * - output pole
+     - the −3 dB frequency of Zout = Rout·(1 + s·Cin/(Gs + Gx + Gf))/D(s), OUT driven by a current with the source at rest; the input capacitance shorts the feedback as frequency rises, so the pole sits above 1/(2π·Rout·Cout)
+   * - F − 1
+     - the sum of the terms of Section 5.3
+
+5.3 Noise factor
+----------------
+
+F − 1 at 100 MHz is the sum of the block's noise currents, each weighted by its transfer to OUT relative to that of the source's own noise current, over the source noise 4k·290·Gs. The block's noise is taken at the corner's temperature, which carries the factor T/290. A current at OUT is weighted by k = (Gs + Gx + Gf + jω·Cin)/(gm − Gf), squared in magnitude; the current of Rfb, which leaves IN and enters OUT, by 1 + k. The terms are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Term
+     - Noise current
+   * - ``m1_channel``, ``m1_flicker``
+     - 4kTγ·gm1 and the flicker coefficient times W1/f from the tables, passed to OUT by the cascode's efficiency η
+   * - ``m1_gate``
+     - 4kT·Rg·gm1², with Rg = ρ·Wf/L/(12·nf) for fingers contacted at both ends; the models carry no gate resistance, so ngspice does not simulate this term
+   * - ``m2``, ``vcas``
+     - M2's drain noise and the VCAS divider's noise, filtered by MCC, each reaching OUT through (gds1 + jω·Cx)/(gm2 + gmb2 + gds2 + gds1 + jω·Cx)
+   * - ``mp``
+     - MP's drain noise
+   * - ``mirror``
+     - the noise of Rref and of the reference diode at its gate, and RFILT's own noise, through the filter of RFILT with MCF and MP's Cgs, times gmMP²
+   * - ``rd``, ``rfb``, ``rx``
+     - 4kT/R of each resistor
+
+6. Results
+==========
+
+6.1 Predictions and the schematic
+---------------------------------
+
+The committed design is the one that ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16`` writes at commit fc1fcfe. M1 has 187 fingers of 5 µm at L 0.25 µm, M2 70 at L 0.15 µm, MP 64 and its reference 5 at L 0.5 µm; RD is 316 Ω, Rfb 644 Ω and Rx 1938 Ω at tt. The table below sets its predicted figures beside those that ``signoff sim signoff/ifamp.toml BENCH --schematic --corner C`` printed at the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 12 12 12 12 12 12
+
+   * - Figure
+     - Unit
+     - tt predicted
+     - tt simulated
+     - ss_hot predicted
+     - ss_hot simulated
+     - ff_cold predicted
+     - ff_cold simulated
+   * - gain
+     - dB
+     - 21.72
+     - 21.59
+     - 22.26
+     - 22.13
+     - 21.06
+     - 20.93
+   * - edge of T
+     - MHz
+     - 1691
+     - 1727
+     - 1393
+     - 1442
+     - 2102
+     - 2133
+   * - S11
+     - dB
+     - −21.10
+     - −21.07
+     - −14.02
+     - −13.97
+     - −15.87
+     - −16.22
+   * - NF
+     - dB
+     - 3.48
+     - 3.54
+     - 4.20
+     - 4.26
+     - 2.71
+     - 2.77
+   * - supply current
+     - mA
+     - 4.877
+     - 4.868
+     - 4.489
+     - 4.489
+     - 5.325
+     - 5.302
+   * - IN
+     - V
+     - 0.750
+     - 0.751
+     - 0.734
+     - 0.733
+     - 0.774
+     - 0.776
+
+6.2 Prediction check
+--------------------
+
+``bhaws compare ifamp`` at commit fc1fcfe printed the table below at tt; the columns of ss_hot and ff_cold come from the same command with ``-corner``. The error is (predicted − simulated)/|simulated|, and a figure passes within 25%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 12 10 12 12 10 12 12 10
+
+   * - Figure
+     - Unit
+     - tt predicted
+     - tt simulated
+     - tt error
+     - ss_hot predicted
+     - ss_hot simulated
+     - ss_hot error
+     - ff_cold predicted
+     - ff_cold simulated
+     - ff_cold error
+   * - gm of M1
+     - mS
+     - 68.75
+     - 69.06
+     - −0.4%
+     - 57.26
+     - 57.48
+     - −0.4%
+     - 85.58
+     - 85.85
+     - −0.3%
+   * - gm of M2
+     - mS
+     - 57.96
+     - 58.61
+     - −1.1%
+     - 50.43
+     - 50.88
+     - −0.9%
+     - 75.03
+     - 75.61
+     - −0.8%
+   * - gm of MP
+     - mS
+     - 12.91
+     - 13.02
+     - −0.9%
+     - 11.52
+     - 11.61
+     - −0.8%
+     - 14.89
+     - 15.03
+     - −0.9%
+   * - Rcas
+     - kΩ
+     - 9.985
+     - 10.034
+     - −0.5%
+     - 16.18
+     - 16.41
+     - −1.4%
+     - 6.781
+     - 6.927
+     - −2.1%
+   * - Miller factor
+     - 1
+     - 3.095
+     - 3.070
+     - +0.8%
+     - 2.812
+     - 2.793
+     - +0.7%
+     - 3.315
+     - 3.276
+     - +1.2%
+   * - gain
+     - V/V
+     - 12.19
+     - 12.01
+     - +1.5%
+     - 12.97
+     - 12.77
+     - +1.5%
+     - 11.30
+     - 11.13
+     - +1.5%
+   * - Rin
+     - Ω
+     - 45.01
+     - 45.48
+     - −1.0%
+     - 53.91
+     - 54.42
+     - −0.9%
+     - 36.14
+     - 36.62
+     - −1.3%
+   * - output pole
+     - MHz
+     - 2813
+     - 2872
+     - −2.1%
+     - 2105
+     - 2209
+     - −4.7%
+     - 3915
+     - 3908
+     - +0.2%
+   * - edge of T
+     - MHz
+     - 1691
+     - 1729
+     - −2.2%
+     - 1393
+     - 1444
+     - −3.5%
+     - 2102
+     - 2135
+     - −1.6%
+   * - loop pole
+     - MHz
+     - 1031
+     - 1007
+     - +2.4%
+     - 859
+     - 854
+     - +0.6%
+     - 1272
+     - 1227
+     - +3.6%
+   * - F − 1
+     - 1
+     - 1.230
+     - 1.258
+     - −2.2%
+     - 1.631
+     - 1.668
+     - −2.2%
+     - 0.868
+     - 0.892
+     - −2.8%
+
+The predicted F − 1 holds the gate resistance term (0.011 at tt), which the simulation lacks; without it the prediction reads 3.1% low at tt.
+
+6.3 After extraction
+--------------------
+
+``signoff run signoff/ifamp.toml`` at commit fc1fcfe ended in SIGNOFF PASS. Its worst values over the three corners were a gain of 20.68 dB (ff_cold), an edge of 1276.5 MHz (ss_hot), no peaking, S11 −12.02 dB (ss_hot), NF 4.43 dB (ss_hot) and a supply current of 5.16 mA (ff_cold).
+
+7. Simulated figures
+====================
+
+Each figure is simulated in its own deck, in its own folder and thread, at the corner's models, resistor and capacitor corner and temperature, on ``build/ifamp/ifamp.spice`` inside ``design/ifamp/bench_circuit.sp``, with the source set to the quiescent input by ``lib/bhaws/measure/quiescent.sp``. The decks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Deck
+     - Figures
+   * - ``op``
+     - gm of M1, M2 and MP from the op point of each device
+   * - ``ac``
+     - \|2·v(OUT)/v(S)\| at 10 MHz and its 3 dB edge; 1 + \|v(X)/v(IN)\| at 10 MHz; the real part of v(IN)/i(IN) at 1 MHz; the 3 dB edge of \|v(OUT)/v(IN)\| above 10 MHz, the loop pole
+   * - ``output``
+     - the 3 dB edge of \|v(OUT)\| with OUT driven by a 1 A AC current and the source at rest
+   * - ``noise``
+     - ``lib/bhaws/measure/noise.sp``; F − 1 = 10^(NF/10) − 1
+   * - ``cascode``
+     - copies of M1 and M2 from the netlist on nets of their own, biased at the bench's IN, VCAS and OUT, without load and feedback; Rcas = 1/Re(i) for 1 V AC at the drain
+
+Every run runs with the kit's HSPICE compatibility (``set ngbehavior=hsa``), which ``lib/bhaws/ngspice.tcl`` writes into each run folder; without it a device of several fingers carries more current than its fingers alone.
+
+8. Faults
+=========
+
+Two faults of ``signoff/ifamp.toml`` prove the check. Each is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and each runs ``bin/bhaws compare ifamp`` on a copy of the project, which must pass without the patch and fail with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``lut_gm_gds_swapped``
+     - the table writer takes each point's gds as its gm and its gm as its gds; the build writes the tt tables again
+     - every gm, Rcas, the gain, Rin, the loop pole and F − 1 miss, and the output pole cannot be predicted
+   * - ``miller_factor_one``
+     - the sizer's Miller factor of Cgd1 is 1
+     - the Miller factor, 1.000 against 3.070 at tt
+
+In the run of Section 6.3 both were caught.
+
+9. Checks
+=========
+
+``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end, the edge of one pole and of two equal poles, peaking of two poles with Q 1, the loop gain and Miller factor of a cascode with its gate at AC ground), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds. ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, the decks on a linear stand-in of the cell whose every figure has a closed form, a line that cannot be parsed, a figure that no run prints and a run that fails. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot.
+
+10. Limits
+==========
+
+The hand equations are those of a two-node network with the cascode node folded in; they hold while the cascode node's pole is well above the edge. MOS capacitors are longer than the tables' longest length, so their capacitance is the Cgg per µm at L 1 µm scaled by length. The gate resistance and the 50 fF of wiring are estimates. The sizer predicts the schematic; the losses of extraction are carried only by the margins.

@@ -14,16 +14,22 @@ The project is built and checked with the commands below, run from its root.
 
 | Command | What it does |
 |---|---|
-| `make` | writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/`; builds the device tables of `nfet_01v8` and `pfet_01v8` at tt, ss_hot and ff_cold under `lut/` |
-| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/ifamp.toml` |
+| `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` from `specs/ifamp.tcl` into `build/size/ifamp/`; writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
+| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `signoff run signoff/ifamp.toml` |
 | `make benchmark` | builds three nfet tables in a run folder and prints the wall time and the number of ngspice processes; it judges nothing |
 
-`make views` copies the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
+`make views` copies the sizer's parameter file and benches, the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
 
-The device tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format.
+The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format.
 
     bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}
+    bhaws lut resistors -corners {tt ss_hot ff_cold}
     bhaws lut lookup -device nfet_01v8 -corner tt -L 0.15 -vds 0.6 -vsb 0 -gmid 12 id_w cgg
+
+The amplifier is sized and its hand equations are checked against ngspice as below; `doc/size.rst` gives the spec file, the equations and the results. The sizer writes nothing when a target is missed, and names each missed row.
+
+    bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16
+    bhaws compare ifamp
 
 ## 3. Required tools
 
@@ -48,8 +54,9 @@ The folders are listed below.
 |---|---|
 | `bin/bhaws` | shell entry |
 | `lib/bhaws/` | the package; `measure/` holds the ngspice measurement code that every bench includes |
-| `lut/` | device tables, one file per device and corner, built by `make` and never committed |
-| `design/ifamp/` | parameter file, written schematic and symbol, benches and their shared circuit |
+| `specs/` | spec file of `ifamp`: conditions, margins over the limits, design choices |
+| `lut/` | device and resistor tables, one file per device and corner, built by `make` and never committed |
+| `design/ifamp/` | parameter file and benches written by the sizer, schematic and symbol written from the parameter file |
 | `layout/` | Magic script of the layout |
 | `lef/` | LEF abstract written by the layout script, committed and compared with the built one by `signoff` |
 | `signoff/` | sign-off configuration, copies of the locked limits, open items |
