@@ -434,6 +434,28 @@ proc ::bhaws::lut::option_values {args_list defaults} {
     return $options
 }
 
+# Corners of the limits files and the names asked for by -corners, all of
+# them where it is empty.
+proc ::bhaws::lut::corner_names {options} {
+    set named [::bhaws::limits::corners [dict get $options -limits]]
+    set names [dict get $options -corners]
+    if {$names eq ""} {
+        set names [dict keys $named]
+    }
+    if {[llength $names] == 0} {
+        fail "no corners given and no limits file names any"
+    }
+    return [list $named $names]
+}
+
+# Runs at a time: -j, or the number of cores.
+proc ::bhaws::lut::workers {options} {
+    if {[dict get $options -j] ne ""} {
+        return [dict get $options -j]
+    }
+    return [worker_count]
+}
+
 proc ::bhaws::lut::worker_count {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
         fail "cannot count the cores (nproc: $count)"
@@ -479,14 +501,7 @@ proc ::bhaws::lut::build {args} {
 
     # kit, corners and devices
     set library [library [dict get $options -kit]]
-    set named   [::bhaws::limits::corners [dict get $options -limits]]
-    set corner_names [dict get $options -corners]
-    if {$corner_names eq ""} {
-        set corner_names [dict keys $named]
-    }
-    if {[llength $corner_names] == 0} {
-        fail "no corners given and no limits file names any"
-    }
+    lassign [corner_names $options] named corner_names
     set corners [dict create]
     foreach name $corner_names {
         dict set corners $name [corner $name $named $library]
@@ -498,10 +513,7 @@ proc ::bhaws::lut::build {args} {
     if {[llength $device_names] == 0} {
         fail "no device given"
     }
-    set workers [dict get $options -j]
-    if {$workers eq ""} {
-        set workers [worker_count]
-    }
+    set workers [workers $options]
 
     # one job per device and corner
     set jobs    {}

@@ -233,18 +233,8 @@ proc ::bhaws::resistor::build {args} {
 
     # kit and corners
     set library [::bhaws::lut::library [dict get $options -kit]]
-    set named   [::bhaws::limits::corners [dict get $options -limits]]
-    set names   [dict get $options -corners]
-    if {$names eq ""} {
-        set names [dict keys $named]
-    }
-    if {[llength $names] == 0} {
-        fail "no corners given and no limits file names any"
-    }
-    set workers [dict get $options -j]
-    if {$workers eq ""} {
-        set workers [::bhaws::lut::worker_count]
-    }
+    lassign [::bhaws::lut::corner_names $options] named names
+    set workers [::bhaws::lut::workers $options]
 
     # one run per corner
     set jobs    {}
