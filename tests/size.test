@@ -142,6 +142,15 @@ test equations-1.3 {the worst reflection is the largest over the band, at either
         [expr {[::bhaws::fbcascode::reflection_db $rising 1e6] < $expected}]
 } -result {ok 1}
 
+test equations-1.3b {the worst reflection at the band's start} -body {
+    # the loop holds Zin near 20 ohm at 1 MHz; above its 207 MHz pole
+    # Zin rises towards Rx || Rfb, 50 ohm
+    set falling [network gx 0.01 gf 0.01 gm1 0.05 cout 1e-11]
+    set expected [::bhaws::fbcascode::reflection_db $falling 1e6]
+    list [near [::bhaws::fbcascode::worst_reflection_db $falling] $expected 1e-9] \
+        [expr {[::bhaws::fbcascode::reflection_db $falling 500e6] < $expected}]
+} -result {ok 1}
+
 test equations-1.4 {the edge of one pole is near 1/(2 pi b1)} -body {
     # 3 dB below the 10 MHz value: (w b1)^2 = 1 + 2 (w10 b1)^2
     set taus [dict create b1 1e-10 b2 0.0 b3 0.0]
@@ -279,5 +288,39 @@ test size-2.3 {a figure that cannot be predicted is a miss naming the row} -body
     dict set params m1 length 0.1
     lindex [::bhaws::fbcascode::check $params $spec] 1 0
 } -result {row gain at tt: no prediction of gain_db: L 0.1 is below the table's smallest 0.15 um}
+
+# A target just past the prediction is missed, one just short of it met,
+# for a row with a lower limit and one with an upper limit, on the design
+# that size-2.1 wrote.
+proc target_misses {row offset} {
+    set spec   [::bhaws::spec::read specs/ifamp.tcl]
+    set params [::bhaws::schematic::read_params [file join $::runs gmid16 ifamp_params.tcl]]
+    set figure [lindex [split [dict get $spec targets $row figure] .] end]
+    set worst {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        lappend worst [dict get [::bhaws::fbcascode::predict $params $spec $corner] figures $figure]
+    }
+    set sense [dict get $spec targets $row sense]
+    set value [expr {$sense eq "min" ? [tcl::mathfunc::min {*}$worst] : [tcl::mathfunc::max {*}$worst]}]
+    set target [expr {$sense eq "min" ? $value + $offset : $value - $offset}]
+    dict set spec targets [dict create $row [dict replace [dict get $spec targets $row] target $target]]
+    llength [lindex [::bhaws::fbcascode::check $params $spec] 1]
+}
+
+test size-3.1 {a lower target 0.001 above the worst prediction is missed} -body {
+    target_misses gain 0.001
+} -result 1
+
+test size-3.2 {a lower target 0.001 below the worst prediction is met} -body {
+    target_misses gain -0.001
+} -result 0
+
+test size-3.3 {an upper target 0.001 below the worst prediction is missed} -body {
+    target_misses nf 0.001
+} -result 1
+
+test size-3.4 {an upper target 0.001 above the worst prediction is met} -body {
+    target_misses nf -0.001
+} -result 0
 
 cleanupTests

@@ -117,8 +117,8 @@ proc ::bhaws::compare::device {params name} {
 }
 
 # Every deck runs the bench circuit with the netlist of the schematic, at
-# the typical corner's models and temperature, with the source set to the
-# quiescent input as the benches set it.
+# the corner's models, resistor and capacitor corner and temperature, with
+# the source set to the quiescent input as the benches set it.
 proc ::bhaws::compare::decks {spec params bench_folder netlist library corner} {
     set circuit [::bhaws::ngspice::read_file [file join $bench_folder bench_circuit.sp]]
     set circuit [absolute_includes $circuit $bench_folder]

@@ -16,7 +16,7 @@ namespace eval ::bhaws::spec {
         {load comparator}       positive
         {estimates wiring}      positive
         {estimates gate_sheet}  positive
-        margins                 margins
+        margins                 dict
         choices                 dict
     }
 }
@@ -66,7 +66,7 @@ proc ::bhaws::spec::kind_error {kind value} {
                 return "'$value' is not one of [join [lrange $kind 1 end] {, }]"
             }
         }
-        dict - margins {
+        dict {
             if {[catch {dict size $value}] || [llength $value] == 0} {
                 return "'$value' is not a list of keys and values"
             }
