@@ -8,6 +8,9 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOL     := lib/bhaws/bhaws.tcl lib/bhaws/pkgIndex.tcl $(wildcard lib/bhaws/*.tcl)
 PARAMS   := design/ifamp/ifamp_params.tcl
 
+# Python with the klayout module
+PYTHON_EXE ?= python3
+
 # gm/ID of the input device; gm/ID 12 misses NF and S11 at ss_hot
 IFAMP_GMID := 16
 
@@ -21,7 +24,7 @@ RES_FILES   := $(foreach corner,$(LUT_CORNERS),lut/sky130_fd_pr__res_high_po/$(c
 SIZED_NAMES := ifamp_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
 SIZED       := $(addprefix build/size/ifamp/,$(SIZED_NAMES))
 
-.PHONY: all check test compare signoff views benchmark clean
+.PHONY: all check test compare guard-ring signoff views benchmark clean
 
 all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES)
 
@@ -73,22 +76,26 @@ build/layout/ifamp.gds build/lef/ifamp.lef: layout/ifamp.tcl lib/bhaws/fbcascode
 # committed views
 # ------------------------------------------------------------------------------
 
-views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef
+views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef build/layout/ifamp.gds
 	cp $(SIZED) design/ifamp/
 	cp build/ifamp/ifamp.sch build/ifamp/ifamp.sym design/ifamp/
 	cp build/lef/ifamp.lef lef/
+	$(PYTHON_EXE) layout/render.py build/layout/ifamp.gds doc/ifamp_layout.png
 
 # ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: test compare signoff
+check: test compare guard-ring signoff
 
 test: all
 	tclsh tests/all.tcl
 
 compare: all
 	bin/bhaws compare ifamp
+
+guard-ring: build/layout/ifamp.gds
+	$(PYTHON_EXE) layout/guard_ring.py build/layout/ifamp.gds
 
 signoff: all
 	signoff run signoff/ifamp.toml
