@@ -15,10 +15,11 @@ The project is built and checked with the commands below, run from its root.
 | Command | What it does |
 |---|---|
 | `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` from `specs/ifamp.tcl` into `build/size/ifamp/`; writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
-| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `signoff run signoff/ifamp.toml` |
+| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `make guard-ring`, then `signoff run signoff/ifamp.toml` |
+| `make guard-ring` | runs `layout/guard_ring.py` on the built layout: M1, M2 and every other n-channel device must lie in one closed substrate ring tied to VSS; `doc/layout.rst` describes the check |
 | `make benchmark` | builds three nfet tables in a run folder and prints the wall time and the number of ngspice processes; it judges nothing |
 
-`make views` copies the sizer's parameter file and benches, the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
+`make views` copies the sizer's parameter file and benches, the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
 
 The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format.
 
@@ -43,6 +44,7 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages and 
 | xschem | netlist of the schematic |
 | Magic, with the sky130A kit under `PDK_ROOT` | layout and LEF |
 | netgen, KLayout | used by `signoff` for LVS and DRC |
+| Python 3 with the `klayout` module, as `PYTHON_EXE` or `python3` | the guard ring check, its tests and the layout's picture |
 
 Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, each with its reason; such a block is not signed off.
 
@@ -57,7 +59,7 @@ The folders are listed below.
 | `specs/` | spec file of `ifamp`: conditions, margins over the limits, design choices |
 | `lut/` | device and resistor tables, one file per device and corner, built by `make` and never committed |
 | `design/ifamp/` | parameter file and benches written by the sizer, schematic and symbol written from the parameter file |
-| `layout/` | Magic script of the layout |
+| `layout/` | Magic script of the layout, the guard ring check and the picture's script, both KLayout Python |
 | `lef/` | LEF abstract written by the layout script, committed and compared with the built one by `signoff` |
 | `signoff/` | sign-off configuration, copies of the locked limits, open items |
 | `doc/` | datasheets and the design review table |
