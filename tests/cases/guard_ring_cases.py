@@ -3,7 +3,9 @@
 # ==============================================================================
 
 # Writes one GDS file a case into the folder given, on the sky130 layers
-# that layout/guard_ring.py reads. Lengths are in um.
+# that layout/guard_ring.py reads. Lengths are in um. The layer numbers are
+# written again here, not imported from the check, so that a wrong number
+# in the check is not copied into its cases.
 
 import os
 import sys
