@@ -165,4 +165,4 @@ The worst figure of every row after extraction is listed below, from ``signoff r
 5. Rfb doubled
 ==============
 
-The fault ``rfb_doubled`` writes the parameter file with half of Rfb's two parallel segments after the sizer's check, so that Rfb is twice its sized value, and makes the schematic and layout again. In a copy of commit de9163b with the patch applied, ``signoff run signoff/ifamp.toml --only spec`` gave S11 −5.47 dB at ss_hot, against the −10 dB limit, while the gain rose to 23.54 dB at ff_cold; the window rows failed too, window_gain at 15.07 dB and window_load at 0.184 V. The fault is caught by spec row S11.
+The fault ``rfb_doubled`` writes the parameter file with half of Rfb's two parallel segments after the sizer's check, so that Rfb is twice its sized value, and makes the schematic and layout again. In a copy of commit de9163b with the patch applied, ``signoff run signoff/ifamp.toml --only spec`` gave S11 −5.47 dB at ss_hot, against the −10 dB limit, while the gain rose to 23.54 dB at ff_cold; the window rows failed too, window_gain at 15.07 dB and window_load at 0.184 V. In the sign-off run at commit 6dc45cd the fault entry was caught by spec row S11 with the same figure.
