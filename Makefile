@@ -24,7 +24,7 @@ RES_FILES   := $(foreach corner,$(LUT_CORNERS),lut/sky130_fd_pr__res_high_po/$(c
 SIZED_NAMES := ifamp_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
 SIZED       := $(addprefix build/size/ifamp/,$(SIZED_NAMES))
 
-.PHONY: all check test compare guard-ring signoff views benchmark clean
+.PHONY: all check test compare guard-ring signoff views benchmark sweeps clean
 
 all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES)
 
@@ -100,9 +100,26 @@ guard-ring: build/layout/ifamp.gds
 signoff: all
 	signoff run signoff/ifamp.toml
 
-# wall time and ngspice count of a table build; prints, judges nothing
+# ------------------------------------------------------------------------------
+# characterisation
+# ------------------------------------------------------------------------------
+
+# The thesis's one-parameter studies on the schematic at tt; the divider
+# ratio cannot double, so VCAS takes a narrower span.
+SWEEP_PARAMS := Rfb RD Rx Iload M1 M2 MP Rs Cpad
+
+sweeps: all
+	for parameter in $(SWEEP_PARAMS); do \
+	    bin/bhaws sweep ifamp -param $$parameter -span 0.5:2 -steps 9 || exit 1; \
+	done
+	bin/bhaws sweep ifamp -param VCAS -span 0.8:1.25 -steps 9
+	bin/bhaws sweep ifamp -report doc/ifamp_sensitivity.rst
+
+# wall time and ngspice count of a table build and of a sweep; prints,
+# judges nothing
 benchmark:
 	tclsh tests/lut_benchmark.tcl
+	tclsh tests/sweep_benchmark.tcl
 
 clean:
 	rm -rf build runs lut

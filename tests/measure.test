@@ -285,6 +285,13 @@ proc rc_edge_mhz {values} {
     return [expr {sqrt(1 + 2 * $omega_tau ** 2) / (2 * $::pi * $tau) / 1e6}]
 }
 
+# Buffered pole: r_load at the input, a buffer, r_pole into c_pole.
+proc buffered_pole_transfer {values hertz} {
+    dict with values {}
+    set pole [low_pass $r_pole 0.0 $c_pole $hertz]
+    return [complex_product {2.0 0.0} [source_division [resistor $r_load]] $pole]
+}
+
 # Notch: r_in parallel with the series notch at the input, a buffer, and a pole.
 proc notch_transfer {values hertz} {
     dict with values {}
@@ -419,6 +426,27 @@ test measure-rc_edge_below-peaking {RC: peaking_db zero, never negative, within 
 } -result ok
 
 # ------------------------------------------------------------------------------
+# gain and edge: RC low-pass, edge above 5 GHz
+# ------------------------------------------------------------------------------
+
+# Edges 5.50 and 8.00 GHz, past the 5 GHz end of peaking; the sweep runs
+# on to 50 GHz.
+foreach {name edge} {rc_edge_5500mhz {5.5 GHz} rc_edge_8ghz {8 GHz}} {
+    test measure-$name-gain "RC, edge at $edge: gain_db within 0.01 dB" -body {
+        set values [deck_values $name]
+        compare $name gain_db [decibels [rc_transfer $values 10e6]] 0.01
+    } -result ok
+
+    test measure-$name-edge "RC, edge at $edge: f3db_mhz within 1%" -body {
+        compare $name f3db_mhz [rc_edge_mhz [deck_values $name]] 1%
+    } -result ok
+
+    test measure-$name-peaking "RC, edge at $edge: peaking_db 0 within 0.01 dB" -body {
+        compare $name peaking_db [peaking_db rc_transfer [deck_values $name]] 0.01
+    } -result ok
+}
+
+# ------------------------------------------------------------------------------
 # edge near the start and near the end of the range
 # ------------------------------------------------------------------------------
 
@@ -442,6 +470,8 @@ test measure-peaking_start-peaking {peaks at 13 MHz and, lower, at 3 GHz: peakin
     compare peaking_start peaking_db [peaking_db two_peak_transfer [deck_values peaking_start]] 0.05
 } -result ok
 
+# The sweep reaches the low-pass peak near 5.8 GHz, 10.4 dB; peaking_db
+# must stop at 5 GHz.
 test measure-peaking_end-peaking {peak at 15 MHz, higher at 5 GHz: peaking_db within 0.05 dB} -body {
     compare peaking_end peaking_db [peaking_db two_peak_transfer [deck_values peaking_end]] 0.05
 } -result ok
@@ -472,6 +502,18 @@ test measure-s11_worst_end-s11 {series L dominates: s11_db worst at 500 MHz with
     set values [deck_values s11_worst_end]
     compare s11_worst_end s11_db [largest [list reflection_db $values] 1e6 500e6] 0.02
 } -result ok
+
+# The floor of ac.sp is a reflection of 1e-5.
+test measure-s11_matched-s11 {50 ohm, matched: s11_db at the floor, -100 dB, within 0.01 dB} -body {
+    compare s11_matched s11_db -100.0 0.01
+} -result ok
+
+test measure-s11_matched-figures {50 ohm, matched: gain_db, f3db_mhz and peaking_db still print, as the closed form} -body {
+    set values [deck_values s11_matched]
+    list [compare s11_matched gain_db [decibels [buffered_pole_transfer $values 10e6]] 0.01] \
+         [compare s11_matched f3db_mhz [edge_mhz buffered_pole_transfer $values] 1%] \
+         [compare s11_matched peaking_db [peaking_db buffered_pole_transfer $values] 0.01]
+} -result {ok ok ok}
 
 # ------------------------------------------------------------------------------
 # noise figure

@@ -8,6 +8,8 @@
 .include ../../build/ifamp/ifamp.spice
 .param vdd=1.8
 .param offset=0
+.param rsource=50
+.param cpad=0.40e-12
 
 * ------------------------------------------------------------------------------
 * circuit
@@ -21,9 +23,9 @@ vss     vss    0      0
 * quiescent input is added by {offset}
 vs      base   0      dc 0 ac 1
 voffset src    base   {offset}
-rs      src    sense  50
+rs      src    sense  {rsource}
 vsense  sense  in     0
 
 * load: pad and comparator stand-in
-cpad    out    0      0.40e-12
+cpad    out    0      {cpad}
 ccomp   out    0      30e-15

@@ -34,8 +34,14 @@ proc ::bhaws::bhaws {command args} {
         compare {
             return [::bhaws::compare::command {*}$args]
         }
+        sweep {
+            return [::bhaws::sweep::command {*}$args]
+        }
+        bench {
+            return [::bhaws::bench::command {*}$args]
+        }
         default {
-            error "unknown command '$command'; known: schematic, lut, size, compare"
+            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench"
         }
     }
 }

@@ -931,7 +931,9 @@ proc ::bhaws::fbcascode::bench_texts {spec command} {
         "* it, and the models and corner that each bench loads." \
         ".include ../../build/$cell/$cell.spice" \
         ".param vdd=[dict get $spec supply]" \
-        ".param offset=0" "" \
+        ".param offset=0" \
+        ".param rsource=[dict get $spec source resistance]" \
+        ".param cpad=[dict get $spec load pad]" "" \
         [rule - *] "* circuit" [rule - *] "" \
         "xdut    in     out    vdd    vss    $cell" \
         "vdd     vdd    0      {vdd}" \
@@ -940,10 +942,10 @@ proc ::bhaws::fbcascode::bench_texts {spec command} {
         "* quiescent input is added by {offset}" \
         "vs      base   0      dc 0 ac 1" \
         "voffset src    base   {offset}" \
-        "rs      src    sense  [dict get $spec source resistance]" \
+        "rs      src    sense  {rsource}" \
         "vsense  sense  in     0" "" \
         "* load: pad and comparator stand-in" \
-        "cpad    out    0      [dict get $spec load pad]" \
+        "cpad    out    0      {cpad}" \
         "ccomp   out    0      [dict get $spec load comparator]"] \n]\n
 
     # benches

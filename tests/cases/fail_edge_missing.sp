@@ -1,6 +1,6 @@
 * failure: flat transfer, edge never reached
 * ==============================================================================
-* fail_edge_missing.sp    flat transfer, no edge below 5 GHz
+* fail_edge_missing.sp    flat transfer, no edge below 50 GHz
 * ==============================================================================
 
 * element values

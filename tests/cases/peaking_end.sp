@@ -3,8 +3,9 @@
 * peaking_end.sp    largest rise at the end of the range
 * ==============================================================================
 
-* T rises to 5 GHz, where the low-pass would peak near 5.8 GHz; the
-* notch gives the ac fragment an edge to find below that.
+* T rises to 5 GHz and on to the low-pass peak near 5.8 GHz, inside the
+* sweep but past the end of peaking; the notch gives the ac fragment an
+* edge to find below that.
 
 * element values, read by tests/measure.test for the closed form
 .param r_in=100 c_high=1.759e-10 l_high=1e-6 r_high=90.5

@@ -3,7 +3,9 @@
 * ==============================================================================
 
 * frequency response
-ac dec 100 1e6 5e9
+* The sweep runs a decade past 5 GHz, where peaking ends, so that the
+* edge search covers fast circuits.
+ac dec 100 1e6 50e9
 
 * transfer from the source
 let transfer_db = db(2*v(out)/v(src))
@@ -16,9 +18,8 @@ let f3db_mhz = edge_hz/1e6
 print f3db_mhz
 
 * peaking, never negative
-* The sweep's last point lands a hair above 5 GHz (by 4.6e-5 Hz in
-* ngspice 45), so max with to=5e9 leaves it out; find takes the end, as
-* for S11.
+* The sweep has no grid point at 5 GHz, so the end is interpolated and
+* taken with the largest grid value below it, as for S11.
 let rise_db = transfer_db - gain_db
 meas ac rise_max_db max rise_db from=10e6 to=5e9
 meas ac rise_end_db find rise_db at=5e9
@@ -32,10 +33,20 @@ end
 print peaking_db
 
 * input reflection against 50 ohm
+let input_impedance = v(in)/i(vsense)
+let reflection      = mag((input_impedance - 50)/(input_impedance + 50))
+
+* reflection floor, -100 dB
+* A matched input reflects nothing, and db() of zero is an error. let has
+* no elementwise max, so pos() lifts the values below the floor to it and
+* leaves the others exactly as they were.
+let reflection_floor = 1e-5
+let reflection       = reflection + (reflection_floor - reflection)*pos(reflection_floor - reflection)
+let reflection_db    = db(reflection)
+
+* worst reflection, 1 MHz to 500 MHz
 * The sweep has no grid point at 1 MHz or 500 MHz, so both ends are
 * interpolated and taken with the largest grid value between them.
-let input_impedance = v(in)/i(vsense)
-let reflection_db = db((input_impedance - 50)/(input_impedance + 50))
 meas ac reflection_low_db find reflection_db at=1e6
 meas ac reflection_high_db find reflection_db at=500e6
 meas ac reflection_max_db max reflection_db from=1e6 to=500e6

@@ -1,0 +1,483 @@
+# ==============================================================================
+# bench.tcl    corners and mismatch through the project's own benches
+# ==============================================================================
+
+namespace eval ::bhaws::bench {
+
+    # options: value, or flag for one without a value
+    variable options {
+        -corners    value
+        -mc         value
+        -seed       value
+        -j          value
+        -runs       value
+        -schematic  flag
+    }
+
+    # columns of signoff's values.csv and of the summary
+    variable value_columns   {row where value unit netlist}
+    variable summary_columns {row where unit nominal least greatest mean sd samples}
+
+    # figures of the summary
+    variable figure_format %.5g
+}
+
+# ------------------------------------------------------------------------------
+# errors
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::bench::fail {message} {
+    return -code error -errorcode {BHAWS BENCH} $message
+}
+
+# ------------------------------------------------------------------------------
+# options
+# ------------------------------------------------------------------------------
+
+# Options given, each with its value; a flag given has the value 1.
+proc ::bhaws::bench::option_values {words} {
+    variable options
+    set values [dict create]
+    for {set index 0} {$index < [llength $words]} {incr index} {
+        set option [lindex $words $index]
+        if {![dict exists $options $option]} {
+            fail "unknown option '$option'; known: [join [dict keys $options] {, }]"
+        }
+        if {[dict exists $values $option]} {
+            fail "option $option is given twice"
+        }
+        if {[dict get $options $option] eq "flag"} {
+            dict set values $option 1
+            continue
+        }
+        if {$index + 1 >= [llength $words]} {
+            fail "option $option has no value"
+        }
+        dict set values $option [lindex $words [incr index]]
+    }
+
+    # counts and seed, in decimal digits only
+    if {[dict exists $values -mc] && ![regexp {^[0-9]+$} [dict get $values -mc]]} {
+        fail "-mc '[dict get $values -mc]' is not a whole number of samples, 0 or more"
+    }
+    if {[dict exists $values -seed] && ![regexp {^-?[0-9]+$} [dict get $values -seed]]} {
+        fail "-seed '[dict get $values -seed]' is not an integer"
+    }
+    if {[dict exists $values -j] && (![regexp {^[0-9]+$} [dict get $values -j]] || [dict get $values -j] < 1)} {
+        fail "-j '[dict get $values -j]' is not a positive integer"
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# configuration
+# ------------------------------------------------------------------------------
+
+# Only the [[bench]] names and the included files are read here; signoff
+# reads the rest itself. Every line of a [[bench]] table must read as a
+# limits-file key line, so that a garbled entry is an error and not a
+# bench fewer.
+proc ::bhaws::bench::configuration {file} {
+    set key_pattern    $::bhaws::limits::key_pattern
+    set string_pattern $::bhaws::limits::string_pattern
+    set number_pattern $::bhaws::limits::number_pattern
+    set truth_pattern  $::bhaws::limits::truth_pattern
+    if {[catch {::bhaws::ngspice::read_file $file} text]} {
+        fail "cannot read $file: $text"
+    }
+
+    set benches  {}
+    set includes {}
+    set table    ""
+    set start    0
+    set name     ""
+    set number   0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+
+        # comments and blank lines
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # table headers
+        if {[regexp {^\[\[([A-Za-z_][A-Za-z0-9_.]*)\]\]\s*(#.*)?$} $line -> header]
+                || [regexp {^\[([A-Za-z_][A-Za-z0-9_.]*)\]\s*(#.*)?$} $line -> header]} {
+            if {$table eq "bench"} {
+                add_bench benches $file $start $name
+            }
+            set table $header
+            set start $number
+            set name  ""
+            continue
+        }
+
+        # included files, before any table
+        if {$table eq "" && [regexp "${key_pattern}(.*)\$" $line -> key value] && $key eq "include"} {
+            if {[regexp "^$string_pattern" $value -> path]} {
+                lappend includes $path
+            } elseif {[regexp {^\[((?:\s*"[^"\\]*"\s*,?)*)\]\s*(#.*)?$} $value -> inside]} {
+                foreach {- path} [regexp -all -inline {"([^"\\]*)"} $inside] {
+                    lappend includes $path
+                }
+            } else {
+                fail "$file line $number: cannot read '$line'"
+            }
+            continue
+        }
+
+        # bench key lines
+        if {$table eq "bench"} {
+            if {![regexp $key_pattern$string_pattern $line -> key value]
+                    && ![regexp $key_pattern$number_pattern $line -> key value]
+                    && ![regexp $key_pattern$truth_pattern $line -> key value]} {
+                fail "$file line $number: cannot read '$line'"
+            }
+            if {$key eq "name"} {
+                if {$name ne ""} {
+                    fail "$file line $number: a second name in one \[\[bench\]\]"
+                }
+                set name $value
+            }
+        }
+    }
+    if {$table eq "bench"} {
+        add_bench benches $file $start $name
+    }
+    if {[llength $benches] == 0} {
+        fail "$file has no \[\[bench\]\] entries"
+    }
+    return [dict create benches $benches includes $includes]
+}
+
+proc ::bhaws::bench::add_bench {benches_name file start name} {
+    upvar 1 $benches_name benches
+    if {$name eq ""} {
+        fail "$file line $start: the \[\[bench\]\] has no name"
+    }
+    if {$name in $benches} {
+        fail "$file: bench $name is named twice"
+    }
+    lappend benches $name
+}
+
+# Corner name -> corner, from the limits files that the configuration includes.
+proc ::bhaws::bench::corners {file includes} {
+    try {
+        set corners [::bhaws::limits::corners $includes]
+    } trap {BHAWS LIMITS} message {
+        fail "limits of $file: $message"
+    }
+    if {[dict size $corners] == 0} {
+        fail "$file includes no limits file with corners"
+    }
+    return $corners
+}
+
+proc ::bhaws::bench::check_corners {names corners} {
+    if {[catch {llength $names}]} {
+        fail "-corners '$names' is not a list of names"
+    }
+    if {[llength $names] == 0} {
+        fail "-corners names no corner"
+    }
+    set seen {}
+    foreach name $names {
+        if {![dict exists $corners $name]} {
+            fail "-corners: no corner '$name' in the configuration; known: [join [dict keys $corners] {, }]"
+        }
+        if {$name in $seen} {
+            fail "-corners names $name twice"
+        }
+        lappend seen $name
+    }
+}
+
+# ------------------------------------------------------------------------------
+# run
+# ------------------------------------------------------------------------------
+
+# A --corner given twice keeps only the last one, so the corners go in one
+# call, with commas between them, as signoff sim -h says.
+proc ::bhaws::bench::signoff_command {file benches options workers folder} {
+    set command [list signoff sim $file {*}$benches]
+    foreach {option word} {-corners --corner -mc --samples -seed --seed} {
+        if {[dict exists $options $option]} {
+            lappend command $word [join [dict get $options $option] ,]
+        }
+    }
+    if {[dict exists $options -schematic]} {
+        lappend command --schematic
+    }
+    lappend command -j $workers --out $folder
+    return $command
+}
+
+# signoff's lines, each printed as it comes. signoff sim exits with 1 when
+# a row is missed, which characterisation expects, and also when a run gave
+# no value, which is a failed bench run; any other status is a failure.
+proc ::bhaws::bench::run {command} {
+    if {[catch {open |[list {*}$command 2>@1] r} pipe]} {
+        fail "cannot start signoff: $pipe"
+    }
+    set unmeasured {}
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        if {[regexp {^row \S+, not measured} $line]} {
+            lappend unmeasured $line
+        }
+    }
+    try {
+        close $pipe
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status != 1} {
+            fail "signoff sim exited with status $status; its lines are above"
+        }
+        if {[llength $unmeasured] > 0} {
+            fail "a bench run gave no value: [lindex $unmeasured 0]"
+        }
+    } trap CHILDKILLED {- options} {
+        fail "signoff sim was killed by [lindex [dict get $options -errorcode] 2]"
+    } on error message {
+        fail "signoff sim: $message"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# values
+# ------------------------------------------------------------------------------
+
+# A where of "CORNER sample K" or "CORNER name=value ..."; returns the where
+# without its sample part, and the sample number or "" for the nominal case.
+proc ::bhaws::bench::where_parts {where} {
+    set words [regexp -all -inline {\S+} $where]
+    set index [lsearch -exact $words sample]
+    if {$index < 0} {
+        return [list [join $words " "] ""]
+    }
+    set sample [lindex $words $index+1]
+    if {![string is integer -strict $sample] || [lsearch -exact [lrange $words $index+1 end] sample] >= 0} {
+        fail "where '$where' has no single sample number"
+    }
+    return [list [join [lreplace $words $index $index+1] " "] $sample]
+}
+
+# Records {row where sample value unit} of a values.csv. A missing column,
+# a row with a field more or less, a quoted field or a value that is not a
+# number is an error.
+proc ::bhaws::bench::read_values {file} {
+    variable value_columns
+    if {![file readable $file]} {
+        fail "no values file $file"
+    }
+    set lines [split [::bhaws::ngspice::read_file $file] \n]
+
+    # columns
+    set header [split [lindex $lines 0] ,]
+    set places [dict create]
+    foreach column $value_columns {
+        set place [lsearch -exact $header $column]
+        if {$place < 0} {
+            fail "$file: no column $column in '[lindex $lines 0]'"
+        }
+        dict set places $column $place
+    }
+
+    # rows
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[string first \" $line] >= 0} {
+            fail "$file line $number: a quoted field in '$line'"
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            fail "$file line $number: [llength $fields] fields, not [llength $header], in '$line'"
+        }
+        set field [dict create]
+        dict for {column place} $places {
+            dict set field $column [lindex $fields $place]
+        }
+        set value [dict get $field value]
+        if {![::bhaws::ngspice::finite $value]} {
+            fail "$file line $number: value '$value' of [dict get $field row] is not a number"
+        }
+        if {[dict get $field row] eq "" || [string trim [dict get $field where]] eq ""} {
+            fail "$file line $number: no row or where in '$line'"
+        }
+        try {
+            lassign [where_parts [dict get $field where]] where sample
+        } trap {BHAWS BENCH} message {
+            fail "$file line $number: $message"
+        }
+        lappend records [list [dict get $field row] $where $sample $value [dict get $field unit]]
+    }
+    if {[llength $records] == 0} {
+        fail "$file holds no values"
+    }
+    return $records
+}
+
+# ------------------------------------------------------------------------------
+# summary
+# ------------------------------------------------------------------------------
+
+# Summary rows {row where unit nominal least greatest mean sd samples}, one
+# per row and where, in the order of the records; "-" where there is no
+# value. The standard deviation is the sample one, over n - 1.
+proc ::bhaws::bench::summary {records} {
+    set groups [dict create]
+    foreach record $records {
+        lassign $record row where sample value unit
+        set key [list $row $where]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create unit $unit nominal - samples {}]
+        }
+        if {[dict get $groups $key unit] ne $unit} {
+            fail "row $row at $where has values in [dict get $groups $key unit] and in $unit"
+        }
+        if {$sample eq ""} {
+            if {[dict get $groups $key nominal] ne "-"} {
+                fail "row $row at $where has two nominal values"
+            }
+            dict set groups $key nominal $value
+        } else {
+            dict set groups $key samples [concat [dict get $groups $key samples] [list $value]]
+        }
+    }
+
+    set rows {}
+    dict for {key group} $groups {
+        set values [dict get $group samples]
+        set count  [llength $values]
+        lassign {- - - -} least greatest mean deviation
+        if {$count > 0} {
+            set least    [tcl::mathfunc::min {*}$values]
+            set greatest [tcl::mathfunc::max {*}$values]
+            set mean     [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+        }
+        if {$count > 1} {
+            set squares 0.0
+            foreach value $values {
+                set squares [expr {$squares + ($value - $mean) ** 2}]
+            }
+            set deviation [expr {sqrt($squares / ($count - 1))}]
+        }
+        lappend rows [list {*}$key [dict get $group unit] [dict get $group nominal] \
+            $least $greatest $mean $deviation $count]
+    }
+    return $rows
+}
+
+# Summary rows as text cells; "-" stays as it is.
+proc ::bhaws::bench::cells {rows} {
+    variable figure_format
+    set result {}
+    foreach row $rows {
+        # format in an if: expr would read "2.5000" back as the number 2.5
+        set figures [lmap value [lrange $row 3 7] {
+            if {$value eq "-"} {
+                string cat -
+            } else {
+                format $figure_format $value
+            }
+        }]
+        lappend result [list {*}[lrange $row 0 2] {*}$figures [lindex $row 8]]
+    }
+    return $result
+}
+
+# Aligned lines: the names left, the figures right.
+proc ::bhaws::bench::table {rows} {
+    variable summary_columns
+    set texts [linsert [cells $rows] 0 $summary_columns]
+    set widths [lmap column $summary_columns {string length $column}]
+    foreach text $texts {
+        set index 0
+        foreach cell $text {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set lines {}
+    foreach text $texts {
+        set line {}
+        set index 0
+        foreach cell $text width $widths {
+            lappend line [format [expr {$index < 3 ? "%-*s" : "%*s"}] $width $cell]
+            incr index
+        }
+        lappend lines [string trimright [join $line "  "]]
+    }
+    return $lines
+}
+
+proc ::bhaws::bench::write_summary {file rows} {
+    variable summary_columns
+    set lines [list [join $summary_columns \t]]
+    foreach text [cells $rows] {
+        lappend lines [join $text \t]
+    }
+    ::bhaws::ngspice::write_file $file [join $lines \n]\n
+    return $file
+}
+
+# ------------------------------------------------------------------------------
+# command
+# ------------------------------------------------------------------------------
+
+# bhaws bench NAME ?-corners LIST? ?-mc N? ?-seed S? ?-schematic? ?-j N? ?-runs FOLDER?
+# Without -corners each row keeps its own corners, without -mc its own
+# sample count, and without -seed signoff's own seed. The figures are not
+# judged: a run that completes returns normally whatever signoff says of
+# the rows.
+proc ::bhaws::bench::command {args} {
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
+        fail "usage: bhaws bench NAME ?-corners LIST? ?-mc N? ?-seed S? ?-schematic? ?-j N? ?-runs FOLDER?"
+    }
+    set cell [lindex $args 0]
+    set options [option_values [lrange $args 1 end]]
+
+    # design
+    set file [file join signoff $cell.toml]
+    if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![file isfile $file]} {
+        fail "unknown design '$cell': no $file"
+    }
+    set configuration [configuration $file]
+    if {[dict exists $options -corners]} {
+        check_corners [dict get $options -corners] [corners $file [dict get $configuration includes]]
+    }
+    if {[dict exists $options -j]} {
+        set workers [dict get $options -j]
+    } else {
+        set workers [::bhaws::lut::worker_count]
+    }
+
+    # A run that leaves no values must not read those of an earlier one.
+    set folder [file join runs bench $cell]
+    if {[dict exists $options -runs]} {
+        set folder [dict get $options -runs]
+    }
+    set values_file  [file join $folder spec values.csv]
+    set summary_file [file join $folder summary.tsv]
+    file delete $values_file $summary_file
+
+    run [signoff_command $file [dict get $configuration benches] $options $workers $folder]
+
+    # summary
+    set rows [summary [read_values $values_file]]
+    write_summary $summary_file $rows
+    puts ""
+    puts "bhaws bench $cell: [llength $rows] rows from $values_file"
+    puts ""
+    puts [join [table $rows] \n]
+    flush stdout
+    return [list "" "summary in $summary_file"]
+}

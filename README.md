@@ -17,7 +17,8 @@ The project is built and checked with the commands below, run from its root.
 | `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` from `specs/ifamp.tcl` into `build/size/ifamp/`; writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
 | `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `make guard-ring`, then `signoff run signoff/ifamp.toml` |
 | `make guard-ring` | runs `layout/guard_ring.py` on the built layout: M1, M2 and every other n-channel device must lie in one closed substrate ring tied to VSS; `doc/layout.rst` describes the check |
-| `make benchmark` | builds three nfet tables in a run folder and prints the wall time and the number of ngspice processes; it judges nothing |
+| `make sweeps` | runs the one-parameter studies of `ifamp` with `bhaws sweep` and writes `doc/ifamp_sensitivity.rst` from their tables |
+| `make benchmark` | builds three nfet tables and runs one sweep, each in a run folder, and prints the wall time and the number of ngspice runs; it judges nothing |
 
 `make views` copies the sizer's parameter file and benches, the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
 
@@ -31,6 +32,11 @@ The amplifier is sized and its hand equations are checked against ngspice as bel
 
     bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16
     bhaws compare ifamp
+
+The block is characterised while it is designed as below; `doc/characterisation.rst` describes both commands. Neither gives a verdict: the limits are held by `signoff`, whose lines `bhaws bench` prints as they come.
+
+    bhaws sweep ifamp -param Rfb -span 0.5:2 -steps 9
+    bhaws bench ifamp -corners {tt ss_hot ff_cold} -mc 30 -seed 11
 
 ## 3. Required tools
 
