@@ -24,9 +24,9 @@ RES_FILES   := $(foreach corner,$(LUT_CORNERS),lut/sky130_fd_pr__res_high_po/$(c
 SIZED_NAMES := ifamp_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
 SIZED       := $(addprefix build/size/ifamp/,$(SIZED_NAMES))
 
-.PHONY: all check test compare guard-ring signoff views benchmark sweeps clean
+.PHONY: all check test compare model-check guard-ring signoff views benchmark sweeps clean
 
-all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES)
+all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES) build/model/ifamp.osdi
 
 # ------------------------------------------------------------------------------
 # device tables
@@ -73,6 +73,16 @@ build/layout/ifamp.gds build/lef/ifamp.lef: layout/ifamp.tcl lib/bhaws/fbcascode
 	test -s build/layout/ifamp.gds && test -s build/lef/ifamp.lef
 
 # ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+
+# model/ifamp.va is written by 'bin/bhaws model ifamp' and committed; make
+# compiles it, and an openvaf error stops the build.
+build/model/ifamp.osdi: model/ifamp.va
+	mkdir -p build/model
+	openvaf -o $@ model/ifamp.va
+
+# ------------------------------------------------------------------------------
 # committed views
 # ------------------------------------------------------------------------------
 
@@ -86,7 +96,7 @@ views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef 
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: test compare guard-ring signoff
+check: test compare model-check guard-ring signoff datasheet-check
 
 test: all
 	tclsh tests/all.tcl
@@ -94,11 +104,30 @@ test: all
 compare: all
 	bin/bhaws compare ifamp
 
+# the Verilog-A model against the transistors at tt; writes the table that
+# the datasheet quotes
+model-check: all
+	bin/bhaws model ifamp -check
+
 guard-ring: build/layout/ifamp.gds
 	$(PYTHON_EXE) layout/guard_ring.py build/layout/ifamp.gds
 
 signoff: all
 	signoff run signoff/ifamp.toml
+
+# ------------------------------------------------------------------------------
+# datasheet
+# ------------------------------------------------------------------------------
+
+# doc/ifamp.rst and its plots from the last sign-off run, which neither
+# target starts; the check compares every table that quotes the run.
+.PHONY: datasheet datasheet-check
+
+datasheet: model-check
+	bin/bhaws datasheet ifamp
+
+datasheet-check:
+	bin/bhaws datasheet ifamp -check
 
 # ------------------------------------------------------------------------------
 # characterisation

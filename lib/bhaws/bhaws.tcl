@@ -40,8 +40,14 @@ proc ::bhaws::bhaws {command args} {
         bench {
             return [::bhaws::bench::command {*}$args]
         }
+        model {
+            return [::bhaws::model::command {*}$args]
+        }
+        datasheet {
+            return [::bhaws::datasheet::command {*}$args]
+        }
         default {
-            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench"
+            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench, model, datasheet"
         }
     }
 }

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 package ifneeded bhaws 0.1 [list apply {{folder} {
-    foreach part {fbcascode schematic ngspice limits lut resistor spec compare sweep bench} {
+    foreach part {fbcascode schematic ngspice limits lut resistor spec compare sweep bench model datasheet} {
         source [file join $folder $part.tcl]
     }
     source [file join $folder bhaws.tcl]

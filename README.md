@@ -15,8 +15,9 @@ The project is built and checked with the commands below, run from its root.
 | Command | What it does |
 |---|---|
 | `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` from `specs/ifamp.tcl` into `build/size/ifamp/`; writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
-| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `make guard-ring`, then `signoff run signoff/ifamp.toml` |
+| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `bhaws model ifamp -check`, then `make guard-ring`, then `signoff run signoff/ifamp.toml`, then `make datasheet-check` |
 | `make guard-ring` | runs `layout/guard_ring.py` on the built layout: M1, M2 and every other n-channel device must lie in one closed substrate ring tied to VSS; `doc/layout.rst` describes the check |
+| `make datasheet` | runs the model check, then writes `doc/ifamp.rst` and its plots from the last sign-off run in `build/signoff/ifamp/`, which it does not start; `make check` ends with `make datasheet-check`, which holds every figure that the datasheet quotes to that run |
 | `make sweeps` | runs the one-parameter studies of `ifamp` with `bhaws sweep` and writes `doc/ifamp_sensitivity.rst` from their tables |
 | `make benchmark` | builds three nfet tables and runs one sweep, each in a run folder, and prints the wall time and the number of ngspice runs; it judges nothing |
 
@@ -32,6 +33,11 @@ The amplifier is sized and its hand equations are checked against ngspice as bel
 
     bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16
     bhaws compare ifamp
+
+The Verilog-A model `model/ifamp.va` is fitted to the schematic at tt and written by the first command below, and compared with the transistors through the same benches by the second; `make` compiles it with openvaf into `build/model/ifamp.osdi`. `doc/model.rst` describes the model, its fit and its check; `doc/ifamp.rst` is the datasheet of the block, written by `bhaws datasheet ifamp`.
+
+    bhaws model ifamp
+    bhaws model ifamp -check
 
 The block is characterised while it is designed as below; `doc/characterisation.rst` describes both commands. Neither gives a verdict: the limits are held by `signoff`, whose lines `bhaws bench` prints as they come.
 
@@ -49,6 +55,8 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages and 
 | ngspice | benches and tests |
 | xschem | netlist of the schematic |
 | Magic, with the sky130A kit under `PDK_ROOT` | layout and LEF |
+| openvaf | compiles the Verilog-A model |
+| gnuplot (Debian `gnuplot-nox`, installed by `.ci/run`) | the datasheet's plots |
 | netgen, KLayout | used by `signoff` for LVS and DRC |
 | Python 3 with the `klayout` module, as `PYTHON_EXE` or `python3` | the guard ring check, its tests and the layout's picture |
 
@@ -67,6 +75,7 @@ The folders are listed below.
 | `design/ifamp/` | parameter file and benches written by the sizer, schematic and symbol written from the parameter file |
 | `layout/` | Magic script of the layout, the guard ring check and the picture's script, both KLayout Python |
 | `lef/` | LEF abstract written by the layout script, committed and compared with the built one by `signoff` |
+| `model/` | Verilog-A model written by `bhaws model ifamp` |
 | `signoff/` | sign-off configuration, copies of the locked limits, open items |
 | `doc/` | datasheets and the design review table |
 | `tests/` | tcltest suite; `cases/` holds its own inputs, `faults/` the planted faults that `signoff` applies to a copy; `lut_benchmark.tcl` is the table benchmark |
