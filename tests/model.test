@@ -66,7 +66,7 @@ proc outcome {script} {
 # judge
 # ------------------------------------------------------------------------------
 
-# Tolerances of the brief, each just inside and just outside with the
+# Tolerances of the model check, each just inside and just outside with the
 # model above and below the transistors: figure, transistors, inside
 # above, inside below, outside above, outside below.
 set edges {

@@ -37,24 +37,7 @@ proc ::bhaws::bench::fail {message} {
 # Options given, each with its value; a flag given has the value 1.
 proc ::bhaws::bench::option_values {words} {
     variable options
-    set values [dict create]
-    for {set index 0} {$index < [llength $words]} {incr index} {
-        set option [lindex $words $index]
-        if {![dict exists $options $option]} {
-            fail "unknown option '$option'; known: [join [dict keys $options] {, }]"
-        }
-        if {[dict exists $values $option]} {
-            fail "option $option is given twice"
-        }
-        if {[dict get $options $option] eq "flag"} {
-            dict set values $option 1
-            continue
-        }
-        if {$index + 1 >= [llength $words]} {
-            fail "option $option has no value"
-        }
-        dict set values $option [lindex $words [incr index]]
-    }
+    set values [::bhaws::lut::flag_option_values $options $words ::bhaws::bench::fail]
 
     # counts and seed, in decimal digits only
     if {[dict exists $values -mc] && ![regexp {^[0-9]+$} [dict get $values -mc]]} {

@@ -1268,25 +1268,7 @@ proc ::bhaws::datasheet::cell_count {tables} {
 
 proc ::bhaws::datasheet::option_values {words} {
     variable options
-    set values [dict create]
-    for {set index 0} {$index < [llength $words]} {incr index} {
-        set option [lindex $words $index]
-        if {![dict exists $options $option]} {
-            fail "unknown option '$option'; known: [join [dict keys $options] {, }]"
-        }
-        if {[dict exists $values $option]} {
-            fail "option $option is given twice"
-        }
-        if {[dict get $options $option] eq "flag"} {
-            dict set values $option 1
-            continue
-        }
-        if {$index + 1 >= [llength $words]} {
-            fail "option $option has no value"
-        }
-        dict set values $option [lindex $words [incr index]]
-    }
-    return $values
+    return [::bhaws::lut::flag_option_values $options $words ::bhaws::datasheet::fail]
 }
 
 # bhaws datasheet NAME ?-run FOLDER? ?-doc FILE? ?-model FILE? ?-check?

@@ -434,6 +434,30 @@ proc ::bhaws::lut::option_values {args_list defaults} {
     return $options
 }
 
+# Options of a table {option value|flag}, in any order; a flag given has
+# the value 1. Errors go through fail, so that each command keeps its code.
+proc ::bhaws::lut::flag_option_values {options words fail} {
+    set values [dict create]
+    for {set index 0} {$index < [llength $words]} {incr index} {
+        set option [lindex $words $index]
+        if {![dict exists $options $option]} {
+            {*}$fail "unknown option '$option'; known: [join [dict keys $options] {, }]"
+        }
+        if {[dict exists $values $option]} {
+            {*}$fail "option $option is given twice"
+        }
+        if {[dict get $options $option] eq "flag"} {
+            dict set values $option 1
+            continue
+        }
+        if {$index + 1 >= [llength $words]} {
+            {*}$fail "option $option has no value"
+        }
+        dict set values $option [lindex $words [incr index]]
+    }
+    return $values
+}
+
 # Corners of the limits files and the names asked for by -corners, all of
 # them where it is empty.
 proc ::bhaws::lut::corner_names {options} {
