@@ -203,11 +203,26 @@ test datasheet-2.3 {the datasheet agrees with its run} -body {
     differences [doc_text [fixture_run]]
 } -result {}
 
-test datasheet-2.4 {one figure changed in its last digit fails} -body {
+# One unit of the last decimal is the spread of extraction between runs;
+# two units are a change.
+test datasheet-2.4 {one figure two units off in its last digit fails} -body {
+    set text [doc_text [fixture_run]]
+    set changed [string map [list "     - 4.43 dB" "     - 4.45 dB"] $text]
+    list [expr {$changed ne $text}] [differences $changed]
+} -match glob -result [list 1 [list "datasheet.rst table run-corners (line *), row ``nf``, column Max: the datasheet reads '4.45 dB', the run gives '4.43 dB'"]]
+
+test datasheet-2.4.1 {one figure one unit off in its last digit passes} -body {
     set text [doc_text [fixture_run]]
     set changed [string map [list "     - 4.43 dB" "     - 4.44 dB"] $text]
     list [expr {$changed ne $text}] [differences $changed]
-} -match glob -result [list 1 [list "datasheet.rst table run-corners (line *), row ``nf``, column Max: the datasheet reads '4.44 dB', the run gives '4.43 dB'"]]
+} -result {1 {}}
+
+test datasheet-2.4.2 {cells that agree, and cells that do not} -body {
+    lmap {first second} [list "1514.9 MHz" "1514.8 MHz" "1514.8 MHz" "1514.9 MHz" "4.43 dB" "4.45 dB" \
+            "\u221212.02 dB" "\u221212.01 dB" "\u221212.02 dB" "12.02 dB" 30 31 "0.57 dB" "0.570 dB" "1.0 V" "0.9 mV"] {
+        ::bhaws::datasheet::cells_agree $first $second
+    }
+} -result {1 1 0 1 0 0 0 0}
 
 test datasheet-2.5 {one quoted figure deleted fails} -body {
     set text [doc_text [fixture_run]]

@@ -1133,7 +1133,7 @@ proc ::bhaws::datasheet::document {context} {
 
     # this datasheet
     lappend lines {*}[heading "10. This datasheet" =] \
-        "``bhaws datasheet $cell`` writes this file and its plots from the sign-off run in ``[dict get $run folder]``, after ``signoff run signoff/$cell.toml``, which it never starts. It refuses a run that lacks a row of the configuration or whose committed inputs have changed since. ``bhaws datasheet $cell -check`` reads every table of this file that quotes the run back and compares each cell with the current run at the printed precision; ``make check`` runs it after sign-off, so that a change of the design without a new datasheet fails." ""
+        "``bhaws datasheet $cell`` writes this file and its plots from the sign-off run in ``[dict get $run folder]``, after ``signoff run signoff/$cell.toml``, which it never starts. It refuses a run that lacks a row of the configuration or whose committed inputs have changed since. ``bhaws datasheet $cell -check`` reads every table of this file that quotes the run back and compares each cell with the current run at the printed precision, allowing one unit of the last decimal, since extraction differs slightly between runs of one commit; ``make check`` runs it after sign-off, so that a change of the design without a new datasheet fails." ""
     return [join $lines \n]
 }
 
@@ -1230,7 +1230,7 @@ proc ::bhaws::datasheet::differences {text file tables} {
                 continue
             }
             foreach doc_cell $doc_row cell $row column [dict get $table header] {
-                if {$doc_cell ne $cell} {
+                if {![cells_agree $doc_cell $cell]} {
                     lappend problems "$where, row [join $key {, }], column $column: the datasheet reads '$doc_cell', the run gives '$cell'"
                 }
             }
@@ -1250,6 +1250,29 @@ proc ::bhaws::datasheet::differences {text file tables} {
         }
     }
     return $problems
+}
+
+# Two cells agree when they read the same, or when both are one number
+# with the same decimals and words and differ by at most one unit of the
+# last decimal. Extraction differs between runs of one commit: the edge at
+# tt read 1514.857 MHz in one run and 1514.818 MHz in another, either side
+# of a rounding point. Whole numbers, such as counts, must read the same.
+proc ::bhaws::datasheet::cells_agree {first second} {
+    if {$first eq $second} {
+        return 1
+    }
+    set pattern "^(\u2212|-)?(\\d+)\\.(\\d+)(.*)\$"
+    if {![regexp $pattern $first -> sign_a whole_a fraction_a rest_a]
+            || ![regexp $pattern $second -> sign_b whole_b fraction_b rest_b]} {
+        return 0
+    }
+    if {$rest_a ne $rest_b || [string length $fraction_a] != [string length $fraction_b]} {
+        return 0
+    }
+    set unit [expr {pow(10, -[string length $fraction_a])}]
+    set a [expr {($sign_a eq "" ? 1 : -1) * double("$whole_a.$fraction_a")}]
+    set b [expr {($sign_b eq "" ? 1 : -1) * double("$whole_b.$fraction_b")}]
+    return [expr {abs($a - $b) <= 1.001 * $unit}]
 }
 
 proc ::bhaws::datasheet::cell_count {tables} {
