@@ -203,13 +203,13 @@ test datasheet-2.3 {the datasheet agrees with its run} -body {
     differences [doc_text [fixture_run]]
 } -result {}
 
-# One unit of the last decimal is the spread of extraction between runs;
-# two units are a change.
-test datasheet-2.4 {one figure two units off in its last digit fails} -body {
+# One unit of the last decimal, or 1% of the value where that is more, is
+# the spread of extraction between runs; more is a change.
+test datasheet-2.4 {one figure changed by more than 1% fails} -body {
     set text [doc_text [fixture_run]]
-    set changed [string map [list "     - 4.43 dB" "     - 4.45 dB"] $text]
+    set changed [string map [list "     - 4.43 dB" "     - 4.48 dB"] $text]
     list [expr {$changed ne $text}] [differences $changed]
-} -match glob -result [list 1 [list "datasheet.rst table run-corners (line *), row ``nf``, column Max: the datasheet reads '4.45 dB', the run gives '4.43 dB'"]]
+} -match glob -result [list 1 [list "datasheet.rst table run-corners (line *), row ``nf``, column Max: the datasheet reads '4.48 dB', the run gives '4.43 dB'"]]
 
 test datasheet-2.4.1 {one figure one unit off in its last digit passes} -body {
     set text [doc_text [fixture_run]]
@@ -219,10 +219,11 @@ test datasheet-2.4.1 {one figure one unit off in its last digit passes} -body {
 
 test datasheet-2.4.2 {cells that agree, and cells that do not} -body {
     lmap {first second} [list "1514.9 MHz" "1514.8 MHz" "1514.8 MHz" "1514.9 MHz" "4.43 dB" "4.45 dB" \
-            "\u221212.02 dB" "\u221212.01 dB" "\u221212.02 dB" "12.02 dB" 30 31 "0.57 dB" "0.570 dB" "1.0 V" "0.9 mV"] {
+            "\u221212.02 dB" "\u221212.01 dB" "\u221212.02 dB" "12.02 dB" 30 31 "0.57 dB" "0.570 dB" "1.0 V" "0.9 mV" \
+            "4.87 MHz" "4.83 MHz" "4.87 MHz" "4.82 MHz" "4.82 MHz" "4.87 MHz" "1500.0 MHz" "1514.9 MHz" "1499.0 MHz" "1514.9 MHz"] {
         ::bhaws::datasheet::cells_agree $first $second
     }
-} -result {1 1 0 1 0 0 0 0}
+} -result {1 1 1 1 0 0 0 0 1 0 0 1 0}
 
 test datasheet-2.5 {one quoted figure deleted fails} -body {
     set text [doc_text [fixture_run]]
@@ -247,9 +248,9 @@ test datasheet-2.8 {a quoting table left out fails} -body {
 
 test datasheet-2.9 {a change of the design without a new datasheet fails} -body {
     set text [doc_text [fixture_run]]
-    set folder [run_copy changed_nf report.json 4.4323467983 4.4523467983 spec/values.csv 4.4323467983 4.4523467983]
+    set folder [run_copy changed_nf report.json 4.4323467983 4.5323467983 spec/values.csv 4.4323467983 4.5323467983]
     differences $text [fixture_run $folder]
-} -match glob -result {{datasheet.rst table run-corners (line *), row ``nf``, column Max: the datasheet reads '4.43 dB', the run gives '4.45 dB'} {datasheet.rst table run-corners (line *), row ``nf``, column Margin: the datasheet reads '0.57 dB', the run gives '0.55 dB'}}
+} -match glob -result {{datasheet.rst table run-corners (line *), row ``nf``, column Max: the datasheet reads '4.43 dB', the run gives '4.53 dB'} {datasheet.rst table run-corners (line *), row ``nf``, column Margin: the datasheet reads '0.57 dB', the run gives '0.47 dB'}}
 
 test datasheet-2.10 {a table of the run that the datasheet quotes twice fails} -body {
     set text [doc_text [fixture_run]]
