@@ -46,18 +46,8 @@ proc ::bhaws::compare::judge {predicted simulated} {
     set rows {}
     set failed 0
     foreach {figure unit form} $figures {
-        set values {}
-        foreach {side given} [list predicted $predicted simulated $simulated] {
-            if {![dict exists $given $figure]} {
-                lappend values -
-                continue
-            }
-            set value [dict get $given $figure]
-            if {![::bhaws::ngspice::finite $value]} {
-                fail "the $side value of $figure, '$value', is not a number"
-            }
-            lappend values $value
-        }
+        set values [::bhaws::ngspice::side_values $figure [list predicted $predicted simulated $simulated] \
+            ::bhaws::compare::fail]
         lassign $values p s
         if {"-" in $values} {
             incr failed

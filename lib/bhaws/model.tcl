@@ -78,18 +78,8 @@ proc ::bhaws::model::judge {model transistors} {
     set rows {}
     set failed 0
     foreach {figure unit tolerance kind form} $checks {
-        set values {}
-        foreach {side given} [list model $model transistor $transistors] {
-            if {![dict exists $given $figure]} {
-                lappend values -
-                continue
-            }
-            set value [dict get $given $figure]
-            if {![::bhaws::ngspice::finite $value]} {
-                fail "the $side value of $figure, '$value', is not a number"
-            }
-            lappend values $value
-        }
+        set values [::bhaws::ngspice::side_values $figure [list model $model transistor $transistors] \
+            ::bhaws::model::fail]
         lassign $values m t
         set allowed [tolerance_text $tolerance $kind]
         if {"-" in $values} {

@@ -127,6 +127,24 @@ proc ::bhaws::ngspice::figures {log} {
     return $result
 }
 
+# Value of a figure on each side {name dict ...}, or - where a side lacks
+# it; a value that is not a number goes to fail, with the caller's code.
+proc ::bhaws::ngspice::side_values {figure sides fail} {
+    set values {}
+    foreach {side given} $sides {
+        if {![dict exists $given $figure]} {
+            lappend values -
+            continue
+        }
+        set value [dict get $given $figure]
+        if {![finite $value]} {
+            {*}$fail "the $side value of $figure, '$value', is not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
 # ------------------------------------------------------------------------------
 # parallel runs
 # ------------------------------------------------------------------------------
