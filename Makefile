@@ -20,13 +20,17 @@ LUT_CORNERS := tt ss_hot ff_cold
 LUT_FILES   := $(foreach device,$(LUT_DEVICES),$(foreach corner,$(LUT_CORNERS),lut/$(device)/$(corner).tsv))
 RES_FILES   := $(foreach corner,$(LUT_CORNERS),lut/sky130_fd_pr__res_high_po/$(corner).tsv)
 
-# sizer's files, committed in design/ifamp
+# sizer's files, committed in design/ifamp and design/preamp_latch
 SIZED_NAMES := ifamp_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
 SIZED       := $(addprefix build/size/ifamp/,$(SIZED_NAMES))
+COMPARATOR_NAMES := preamp_latch_params.tcl bench_circuit.sp bench_function.sp bench_static.sp bench_tran_noise.sp
+COMPARATOR       := $(addprefix build/size/preamp_latch/,$(COMPARATOR_NAMES))
+COMPARATOR_PARAMS := design/preamp_latch/preamp_latch_params.tcl
 
-.PHONY: all check test compare model-check guard-ring signoff views benchmark sweeps clean
+.PHONY: all check test compare model-check guard-ring static-check signoff views benchmark sweeps clean
 
-all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES) build/model/ifamp.osdi
+all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES) build/model/ifamp.osdi \
+    $(COMPARATOR) build/preamp_latch/preamp_latch.spice
 
 # ------------------------------------------------------------------------------
 # device tables
@@ -46,6 +50,13 @@ $(RES_FILES) &: lib/bhaws/resistor.tcl lib/bhaws/lut.tcl lib/bhaws/ngspice.tcl l
 $(SIZED) &: specs/ifamp.tcl signoff/ifamp.limits.toml $(TOOL) $(LUT_FILES) $(RES_FILES)
 	bin/bhaws size fbcascode -spec specs/ifamp.tcl -gmid $(IFAMP_GMID) -o build/size/ifamp
 
+# The comparator reads the level and noise of ifamp from its noise bench,
+# run on the netlist of its schematic at tt.
+$(COMPARATOR) &: specs/preamp_latch.tcl signoff/preamp_latch.limits.toml $(TOOL) $(LUT_FILES) $(RES_FILES) \
+    $(wildcard lib/bhaws/measure/*.sp) specs/ifamp.tcl design/ifamp/bench_noise.sp design/ifamp/bench_circuit.sp \
+    build/ifamp/ifamp.spice
+	bin/bhaws size preamp_latch -from ifamp -noise-source .noise -o build/size/preamp_latch
+
 # ------------------------------------------------------------------------------
 # schematic and netlist
 # ------------------------------------------------------------------------------
@@ -61,6 +72,16 @@ build/ifamp/ifamp.spice: build/ifamp/ifamp.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/ifamp -N ifamp.spice build/ifamp/ifamp.sch
 	grep -q '^\.subckt ifamp IN OUT VDD VSS' $@
+
+build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp_latch.sym: $(COMPARATOR_PARAMS) $(TOOL)
+	bin/bhaws schematic $(COMPARATOR_PARAMS) -o build/preamp_latch
+
+build/preamp_latch/preamp_latch.spice: build/preamp_latch/preamp_latch.sch
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/preamp_latch -N preamp_latch.spice build/preamp_latch/preamp_latch.sch
+	grep -q '^\.subckt preamp_latch INP INN CLK OUTP OUTN VDD VSS' $@
 
 # ------------------------------------------------------------------------------
 # layout and abstract
@@ -86,9 +107,12 @@ build/model/ifamp.osdi: model/ifamp.va
 # committed views
 # ------------------------------------------------------------------------------
 
-views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef build/layout/ifamp.gds
+views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef build/layout/ifamp.gds \
+    $(COMPARATOR) build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp_latch.sym
 	cp $(SIZED) design/ifamp/
 	cp build/ifamp/ifamp.sch build/ifamp/ifamp.sym design/ifamp/
+	mkdir -p design/preamp_latch
+	cp $(COMPARATOR) build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp_latch.sym design/preamp_latch/
 	cp build/lef/ifamp.lef lef/
 	$(PYTHON_EXE) layout/render.py build/layout/ifamp.gds doc/ifamp_layout.png
 
@@ -96,7 +120,7 @@ views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef 
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: test compare model-check guard-ring signoff datasheet-check
+check: test compare model-check guard-ring static-check signoff datasheet-check
 
 test: all
 	tclsh tests/all.tcl
@@ -112,8 +136,16 @@ model-check: all
 guard-ring: build/layout/ifamp.gds
 	$(PYTHON_EXE) layout/guard_ring.py build/layout/ifamp.gds
 
+# the comparator's noise source in .tran against .noise, clock held low
+static-check: all
+	bin/bhaws static preamp_latch
+
+# Both runs go ahead when the first fails, so that CI prints both verdicts.
 signoff: all
-	signoff run signoff/ifamp.toml
+	status=0; \
+	signoff run signoff/ifamp.toml || status=1; \
+	signoff run signoff/preamp_latch.toml || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # datasheet

@@ -58,8 +58,8 @@ The findings are listed below, most serious first.
    * - R7
      - ``trnoise`` interpolates linearly, so its density falls as sinc⁴(f·NT) and a coarse NT makes the comparator's noise read low.
      - medium
-     - Belongs to the comparator, which is not built yet.
-     - ``preamp_latch:*`` in ``signoff/pending``
+     - The comparator's noise source steps every NT = 5 ps, which the sizer holds below 1/(20·fp) at every corner and the noise bench's post script holds against the simulated bandwidth; its amplitude is the density over sqrt(2·NT), and ``bhaws static preamp_latch`` compares the preamplifier's ``.tran`` rms with ``.noise`` weighted by sinc⁴(f·NT) within 10% at tt. ngspice's own ``trnoise`` cannot be seeded, so the source is a seeded ``trrandom`` averaged over one step, which has the same density (``doc/preamp_latch.rst``, Section 4).
+     - ``bhaws static preamp_latch`` in ``make check``; fault ``noise_amplitude_slip``; ``tests/noise_source.test`` (rms and density against hand figures); ``bhaws:plan_trnoise`` in ``signoff/pending``
    * - R8
      - With R1 open, the fault "Rfb doubled" could not fail the S11 row, and the gain row can never catch it.
      - medium
@@ -108,5 +108,5 @@ The cases below were raised by reading the plan; each was checked by the shortes
    * - C4
      - The comparator's noise row takes the noise of the preamplifier alone, because ``.tran`` simulates no device noise and the latch then decides without noise.
      - medium
-     - Not built yet. A second ``trnoise`` source is to sit at the latch input, sized from the latch pair's noise in its integration phase; the preamplifier's source and the 1 mV row stay as they are.
-     - ``bhaws:latch_noise`` in ``signoff/pending``
+     - Built. The noise bench measures the drain noise of a copy of the latch pair at the start of integration (gates at the preamplifier's output level, drains at VDD, its clock switch on) with ``.noise``, and a second source carries it as a current between the pair's drains, the nodes P and Q inside the cell, where a series source at the gate would need an element inside the block. Both sources are on in every counted comparison; the 1 mV row is as it was.
+     - row ``noise`` of ``signoff run signoff/preamp_latch.toml`` (stretch); ``doc/preamp_latch.rst``, Section 4

@@ -25,11 +25,17 @@ proc ::bhaws::bhaws {command args} {
             return [::bhaws::lut::command {*}$args]
         }
         size {
-            set topology [lindex $args 0]
-            if {$topology ne "fbcascode"} {
-                error "usage: bhaws size fbcascode -spec FILE -gmid G ?-o FOLDER? ?-lut FOLDER?; known topologies: fbcascode"
+            switch -- [lindex $args 0] {
+                fbcascode {
+                    return [::bhaws::fbcascode::size_command {*}[lrange $args 1 end]]
+                }
+                preamp_latch {
+                    return [::bhaws::preamp_latch::size_command {*}[lrange $args 1 end]]
+                }
             }
-            return [::bhaws::fbcascode::size_command {*}[lrange $args 1 end]]
+            error "usage: bhaws size fbcascode -spec FILE -gmid G ?-o FOLDER? ?-lut FOLDER?,\
+or bhaws size preamp_latch -from CELL -noise-source .noise ?-spec FILE? ?-o FOLDER? ?-lut FOLDER?;\
+known topologies: fbcascode, preamp_latch"
         }
         compare {
             return [::bhaws::compare::command {*}$args]
@@ -46,8 +52,14 @@ proc ::bhaws::bhaws {command args} {
         datasheet {
             return [::bhaws::datasheet::command {*}$args]
         }
+        noise {
+            return [::bhaws::noise::command {*}$args]
+        }
+        static {
+            return [::bhaws::preamp_latch::static_command {*}$args]
+        }
         default {
-            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench, model, datasheet"
+            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench, model, datasheet, noise, static"
         }
     }
 }

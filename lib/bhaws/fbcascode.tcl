@@ -32,11 +32,20 @@ proc ::bhaws::fbcascode::connections {} {
 # devices
 # ------------------------------------------------------------------------------
 
+# Ports of the cell and their directions, in the order of the subcircuit.
+proc ::bhaws::fbcascode::ports {} {
+    return {IN in OUT out VDD inout VSS inout}
+}
+
+proc ::bhaws::fbcascode::devices {params} {
+    return [connected_devices $params [connections]]
+}
+
 # One entry per schematic instance: a resistor array becomes one instance
 # per segment, with inner nets NAME_1, NAME_2 ... between series segments.
-proc ::bhaws::fbcascode::devices {params} {
+proc ::bhaws::fbcascode::connected_devices {params connections} {
     set devices {}
-    dict for {name nets} [connections] {
+    dict for {name nets} $connections {
         if {![dict exists $params $name]} {
             error "the parameters have no entry for $name"
         }

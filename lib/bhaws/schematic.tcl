@@ -6,6 +6,9 @@ namespace eval ::bhaws::schematic {
     variable header "v {xschem version=3.4.5 file_version=1.2}"
     variable pitch  240
     variable columns 8
+
+    # topologies whose namespaces give connections, ports and devices
+    variable topologies {fbcascode preamp_latch}
 }
 
 # ------------------------------------------------------------------------------
@@ -15,6 +18,13 @@ namespace eval ::bhaws::schematic {
 # A parameter file is Tcl that fills the dict params; it runs in a child
 # interpreter so that nothing else it sets leaks into the caller.
 proc ::bhaws::schematic::read_params {file} {
+    return [lindex [read_design $file] 1]
+}
+
+# The topology and the parameters of a parameter file; a file that names
+# no topology is of fbcascode, the amplifier's.
+proc ::bhaws::schematic::read_design {file} {
+    variable topologies
     if {![file readable $file]} {
         error "no parameter file $file"
     }
@@ -24,7 +34,14 @@ proc ::bhaws::schematic::read_params {file} {
         if {![$child eval {info exists params}]} {
             error "$file sets no dict params"
         }
-        return [$child eval {set params}]
+        set topology fbcascode
+        if {[$child eval {info exists topology}]} {
+            set topology [$child eval {set topology}]
+        }
+        if {$topology ni $topologies} {
+            error "topology '$topology' is not one of [join $topologies {, }]"
+        }
+        return [list $topology [$child eval {set params}]]
     } on error message {
         error "parameter file $file: $message"
     } finally {
@@ -134,8 +151,9 @@ proc ::bhaws::schematic::write_sym {file cell ports generator} {
     lappend lines "T {@symname} -40 -10 0 0 0.3 0.3 {}" "T {@name} -40 -90 0 0 0.2 0.2 {}"
     lappend lines "T {written by $generator} -40 70 0 0 0.1 0.1 {}"
 
-    # pins: IN left, OUT right, VDD top, VSS bottom
-    set places {IN {-80 0 -55 0} OUT {80 0 55 0} VDD {0 -80 0 -70} VSS {0 80 0 70}}
+    # pins: inputs left and outputs right, each side centred on the middle,
+    # VDD top, VSS bottom
+    set places [pin_places $ports]
     foreach {port direction} $ports {
         lassign [dict get $places $port] x y tx ty
         lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$direction}"
@@ -143,6 +161,26 @@ proc ::bhaws::schematic::write_sym {file cell ports generator} {
         lappend lines "T {$port} $tx $ty 0 0 0.15 0.15 {}"
     }
     write_file $file [join $lines \n]
+}
+
+# Pin end and label place of each port, 40 units apart along a side.
+proc ::bhaws::schematic::pin_places {ports} {
+    set sides [dict create in {} out {}]
+    foreach {port direction} $ports {
+        if {$port ni {VDD VSS}} {
+            dict lappend sides $direction $port
+        }
+    }
+    set places [dict create VDD {0 -80 0 -70} VSS {0 80 0 70}]
+    foreach {direction x tx} {in -80 -55 out 80 55} {
+        set names [dict get $sides $direction]
+        set count [llength $names]
+        foreach name $names index [lsearch -all $names *] {
+            set y [expr {40 * $index - 20 * ($count - 1)}]
+            dict set places $name [list $x $y $tx $y]
+        }
+    }
+    return $places
 }
 
 proc ::bhaws::schematic::write_file {file text} {
@@ -163,11 +201,11 @@ proc ::bhaws::schematic::write {params_file {folder ""}} {
     }
     file mkdir $folder
     set cell   [regsub {_params\.tcl$} [file tail $params_file] {}]
-    set params [read_params $params_file]
-    set ports  {IN in OUT out VDD inout VSS inout}
+    lassign [read_design $params_file] topology params
+    set ports  [::bhaws::${topology}::ports]
     set generator "bhaws schematic from [file tail $params_file]"
 
-    set devices [::bhaws::fbcascode::devices $params]
+    set devices [::bhaws::${topology}::devices $params]
     write_sch [file join $folder $cell.sch] $cell $devices $ports $generator
     write_sym [file join $folder $cell.sym] $cell $ports $generator
     return [list [file join $folder $cell.sch] [file join $folder $cell.sym]]

@@ -4,20 +4,44 @@
 
 namespace eval ::bhaws::spec {
 
-    # Required entries of a spec file: a key path and what its value must be.
-    variable schema {
-        cell                    name
-        topology                name
-        limits                  file
-        supply                  positive
-        {source resistance}     positive
-        {source coupling}       {word dc}
-        {load pad}              positive
-        {load comparator}       positive
-        {estimates wiring}      positive
-        {estimates gate_sheet}  positive
-        margins                 dict
-        choices                 dict
+    # Required entries of a spec file of each topology: a key path and what
+    # its value must be.
+    variable schemas {
+        fbcascode {
+            cell                    name
+            topology                name
+            limits                  file
+            supply                  positive
+            {source resistance}     positive
+            {source coupling}       {word dc}
+            {load pad}              positive
+            {load comparator}       positive
+            {estimates wiring}      positive
+            {estimates gate_sheet}  positive
+            margins                 dict
+            choices                 dict
+        }
+        preamp_latch {
+            cell                    name
+            topology                name
+            limits                  file
+            supply                  positive
+            clock                   positive
+            {preamp gain}           positive
+            {preamp bandwidth}      positive
+            {noise fraction}        positive
+            {noise frequency}       positive
+            {noise step}            positive
+            {noise offsets}         numbers
+            {noise count}           count
+            {noise latch_frequency} positive
+            {noise static_length}   positive
+            {function step}         positive
+            {function cycles}       count
+            {estimates wiring}      positive
+            margins                 dict
+            choices                 dict
+        }
     }
 }
 
@@ -71,6 +95,21 @@ proc ::bhaws::spec::kind_error {kind value} {
                 return "'$value' is not a list of keys and values"
             }
         }
+        numbers {
+            if {[catch {llength $value} count] || $count == 0} {
+                return "'$value' is not a list of numbers"
+            }
+            foreach number $value {
+                if {![is_number $number]} {
+                    return "'$value' is not a list of numbers"
+                }
+            }
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 1} {
+                return "'$value' is not a whole number of one or more"
+            }
+        }
     }
     return ""
 }
@@ -97,7 +136,7 @@ proc ::bhaws::spec::value {spec path {kind ""}} {
 # A spec file is Tcl that fills the dict spec; it runs in a child
 # interpreter, so that nothing else it sets reaches the caller.
 proc ::bhaws::spec::read {file} {
-    variable schema
+    variable schemas
     if {![file readable $file]} {
         fail "no spec file $file"
     }
@@ -117,8 +156,16 @@ proc ::bhaws::spec::read {file} {
         fail "spec file $file: spec is not a dict"
     }
 
-    # entries
-    foreach {path kind} $schema {
+    # entries of the spec's topology
+    try {
+        set topology [value $spec topology name]
+    } trap {BHAWS SPEC} message {
+        fail "spec file $file: $message"
+    }
+    if {![dict exists $schemas $topology]} {
+        fail "spec file $file: no topology '$topology'; known: [join [dict keys $schemas] {, }]"
+    }
+    foreach {path kind} [dict get $schemas $topology] {
         try {
             value $spec $path $kind
         } trap {BHAWS SPEC} message {

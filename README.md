@@ -6,7 +6,7 @@
 
 ## 1. What it is
 
-bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband front ends on SKY130 from gm/ID tables and hand equations, writes xschem schematics and ngspice benches, and proves its blocks in sign-off. It is used from tclsh, from the xschem console and from Magic. The first block is `ifamp`, an inductorless DC-coupled resistive-feedback cascode amplifier.
+bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband front ends on SKY130 from gm/ID tables and hand equations, writes xschem schematics and ngspice benches, and proves its blocks in sign-off. It is used from tclsh, from the xschem console and from Magic. The first block is `ifamp`, an inductorless DC-coupled resistive-feedback cascode amplifier. The comparator behind it, `preamp_latch`, is sized and held on its schematic; it is laid out in the next release.
 
 ## 2. Commands
 
@@ -14,14 +14,14 @@ The project is built and checked with the commands below, run from its root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` from `specs/ifamp.tcl` into `build/size/ifamp/`; writes the schematic from `design/ifamp/ifamp_params.tcl`, netlists it with xschem, and draws the layout and its LEF with Magic, all under `build/` |
-| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `bhaws model ifamp -check`, then `make guard-ring`, then `signoff run signoff/ifamp.toml`, then `make datasheet-check` |
+| `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` from `specs/ifamp.tcl` into `build/size/ifamp/` and the comparator from `specs/preamp_latch.tcl` into `build/size/preamp_latch/`; writes both schematics from their parameter files under `design/`, netlists them with xschem, and draws the layout of `ifamp` and its LEF with Magic, all under `build/` |
+| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `bhaws model ifamp -check`, then `make guard-ring`, then `bhaws static preamp_latch`, then `signoff run signoff/ifamp.toml` and `signoff run signoff/preamp_latch.toml`, then `make datasheet-check` |
 | `make guard-ring` | runs `layout/guard_ring.py` on the built layout: M1, M2 and every other n-channel device must lie in one closed substrate ring tied to VSS; `doc/layout.rst` describes the check |
 | `make datasheet` | runs the model check, then writes `doc/ifamp.rst` and its plots from the last sign-off run in `build/signoff/ifamp/`, which it does not start; `make check` ends with `make datasheet-check`, which holds every figure that the datasheet quotes to that run |
 | `make sweeps` | runs the one-parameter studies of `ifamp` with `bhaws sweep` and writes `doc/ifamp_sensitivity.rst` from their tables |
 | `make benchmark` | builds three nfet tables and runs one sweep, each in a run folder, and prints the wall time and the number of ngspice runs; it judges nothing |
 
-`make views` copies the sizer's parameter file and benches, the written schematic and symbol into `design/ifamp/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
+`make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
 
 The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format.
 
@@ -38,6 +38,12 @@ The Verilog-A model `model/ifamp.va` is fitted to the schematic at tt and writte
 
     bhaws model ifamp
     bhaws model ifamp -check
+
+The comparator is sized from the amplifier ahead of it as below: the sizer runs the noise bench of `ifamp` on its schematic at tt, reads its output level and output noise density, and sets the preamplifier's noise budget from them. `bhaws static` holds the comparator's transient noise source against `.noise` with the clock held low, and `bhaws noise fit` is the post script that fits the noise bench's counted decisions to a Gaussian. `doc/preamp_latch.rst` describes the sizer, the benches and their results.
+
+    bhaws size preamp_latch -from ifamp -noise-source .noise
+    bhaws static preamp_latch
+    bhaws noise fit -log FILE
 
 The block is characterised while it is designed as below; `doc/characterisation.rst` describes both commands. Neither gives a verdict: the limits are held by `signoff`, whose lines `bhaws bench` prints as they come.
 
@@ -70,9 +76,9 @@ The folders are listed below.
 |---|---|
 | `bin/bhaws` | shell entry |
 | `lib/bhaws/` | the package; `measure/` holds the ngspice measurement code that every bench includes |
-| `specs/` | spec file of `ifamp`: conditions, margins over the limits, design choices |
+| `specs/` | spec files of `ifamp` and `preamp_latch`: conditions, margins over the limits, design choices |
 | `lut/` | device and resistor tables, one file per device and corner, built by `make` and never committed |
-| `design/ifamp/` | parameter file and benches written by the sizer, schematic and symbol written from the parameter file |
+| `design/ifamp/`, `design/preamp_latch/` | parameter files and benches written by the sizers, schematics and symbols written from the parameter files |
 | `layout/` | Magic script of the layout, the guard ring check and the picture's script, both KLayout Python |
 | `lef/` | LEF abstract written by the layout script, committed and compared with the built one by `signoff` |
 | `model/` | Verilog-A model written by `bhaws model ifamp` |
