@@ -855,14 +855,9 @@ proc ::bhaws::fbcascode::check {params spec {folder lut}} {
             if {![dict exists $figures $figure]} {
                 fail "row $row: the hand equations predict no $figure"
             }
-            set value [dict get $figures $figure]
-            set goal  [dict get $target target]
-            if {([dict get $target sense] eq "min" && $value < $goal)
-                || ([dict get $target sense] eq "max" && $value > $goal)} {
-                lappend misses [format "row %s at %s: %.4g %s predicted, target %s %g (limit %g, margin %g)" \
-                    $row $corner $value [dict get $target unit] \
-                    [expr {[dict get $target sense] eq "min" ? "at least" : "at most"}] \
-                    $goal [dict get $target limit] [dict get $target margin]]
+            set miss [::bhaws::spec::miss $row $corner [dict get $figures $figure] $target]
+            if {$miss ne ""} {
+                lappend misses $miss
             }
         }
     }

@@ -94,6 +94,17 @@ proc ::bhaws::preamp_latch::choice {spec path kind} {
     return [::bhaws::fbcascode::choice $spec $path $kind]
 }
 
+# A spec file, its errors as the sizer's.
+proc ::bhaws::preamp_latch::read_spec {file} {
+    try {
+        return [::bhaws::spec::read $file]
+    } trap {BHAWS LIMITS} message {
+        fail "spec file $file: $message"
+    } trap {BHAWS SPEC} message {
+        fail $message
+    }
+}
+
 # ------------------------------------------------------------------------------
 # amplifier ahead
 # ------------------------------------------------------------------------------
@@ -311,7 +322,7 @@ proc ::bhaws::preamp_latch::operating_point {params tables vdd vcm} {
     set half [list apply {{params tables vdd vcm rl tail} {
         set current 0.0
         for {set step 0} {$step < 20} {incr step} {
-            set drain [expr {max(0.05 + $tail, $vdd - $current * $rl)}]
+            set drain [expr {max(0.0501 + $tail, $vdd - $current * $rl)}]
             set current [::bhaws::fbcascode::current $tables [dict get $params m1a] \
                 [expr {$vcm - $tail}] [expr {$drain - $tail}] $tail]
         }
@@ -477,14 +488,9 @@ proc ::bhaws::preamp_latch::check {params spec amplifier {folder lut}} {
             if {![dict exists $figures $figure]} {
                 fail "row $row: the hand equations predict no $figure"
             }
-            set value [dict get $figures $figure]
-            set goal  [dict get $target target]
-            if {([dict get $target sense] eq "min" && $value < $goal)
-                || ([dict get $target sense] eq "max" && $value > $goal)} {
-                lappend misses [format "row %s at %s: %.4g %s predicted, target %s %g (limit %g, margin %g)" \
-                    $row $corner $value [dict get $target unit] \
-                    [expr {[dict get $target sense] eq "min" ? "at least" : "at most"}] \
-                    $goal [dict get $target limit] [dict get $target margin]]
+            set miss [::bhaws::spec::miss $row $corner [dict get $figures $figure] $target]
+            if {$miss ne ""} {
+                lappend misses $miss
             }
         }
 
@@ -790,13 +796,7 @@ proc ::bhaws::preamp_latch::size_command {args} {
         fail "noise source '[dict get $options -noise-source]' is not known; the one source is .noise"
     }
     set spec_file [dict get $options -spec]
-    try {
-        set spec [::bhaws::spec::read $spec_file]
-    } trap {BHAWS LIMITS} message {
-        fail "spec file $spec_file: $message"
-    } trap {BHAWS SPEC} message {
-        fail $message
-    }
+    set spec [read_spec $spec_file]
     if {[dict get $spec topology] ne "preamp_latch"} {
         fail "spec file $spec_file is for the topology [dict get $spec topology], not preamp_latch"
     }
@@ -865,13 +865,7 @@ proc ::bhaws::preamp_latch::static_command {args} {
     set options [::bhaws::lut::option_values [lrange $args 1 end] \
         [dict create -corner "" -runs [file join runs static $cell] -kit sky130A]]
     set spec_file [file join specs $cell.tcl]
-    try {
-        set spec [::bhaws::spec::read $spec_file]
-    } trap {BHAWS LIMITS} message {
-        fail "spec file $spec_file: $message"
-    } trap {BHAWS SPEC} message {
-        fail $message
-    }
+    set spec [read_spec $spec_file]
     set corner_name [dict get $options -corner]
     if {$corner_name eq ""} {
         set corner_name [lindex [dict keys [dict get $spec corners]] 0]

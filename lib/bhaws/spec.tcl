@@ -226,3 +226,17 @@ proc ::bhaws::spec::targets {limits margins} {
     }
     return $targets
 }
+
+# The line that names a missed target, or "" when the predicted value
+# meets it.
+proc ::bhaws::spec::miss {row corner value target} {
+    set goal [dict get $target target]
+    if {([dict get $target sense] eq "min" && $value >= $goal)
+        || ([dict get $target sense] eq "max" && $value <= $goal)} {
+        return ""
+    }
+    return [format "row %s at %s: %.4g %s predicted, target %s %g (limit %g, margin %g)" \
+        $row $corner $value [dict get $target unit] \
+        [expr {[dict get $target sense] eq "min" ? "at least" : "at most"}] \
+        $goal [dict get $target limit] [dict get $target margin]]
+}

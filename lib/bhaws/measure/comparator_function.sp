@@ -34,6 +34,14 @@ print decision_ps
 * decisions against the expected ones
 linearize v(outp)
 let decisions = v(outp) gt $vdd_half
+
+* ngspice clamps an index past a vector's end with no more than a warning,
+* so a short run is named here, and the line voids the run
+let needed_points = 4*function_cycles + 1
+let decision_points = length(decisions)
+if decision_points < needed_points
+  echo "Error: the run holds $&decision_points decision points, fewer than the $&needed_points that the function needs"
+end
 let cycle     = vector(4*function_cycles)
 let block     = floor(cycle/function_cycles)
 let expected  = (block eq 0) + (block eq 2)

@@ -1,0 +1,291 @@
+.. =============================================================================
+.. preamp_latch.rst    the comparator behind ifamp: sizing, benches, results
+.. =============================================================================
+
+==========================================
+Comparator ``preamp_latch``
+==========================================
+
+1. Description
+==============
+
+``preamp_latch`` decides the sign of the difference between INP, driven by OUT of ``ifamp``, and INN, the reference, once per cycle of a 500 MHz clock. A resistively loaded NMOS pair amplifies the difference by about six; a StrongARM latch decides while the clock is high; two inverters buffer its outputs into an SR latch of NOR gates, which holds each decision for a whole period. Every device is a ``nfet_01v8``, ``pfet_01v8`` or ``res_high_po`` drawn by the project; no kit standard cell is used. The tail of the pair is a mirror of a resistor reference into a diode, inside the cell.
+
+The cell has no layout yet; it is laid out in the next release. Until then ``signoff run signoff/preamp_latch.toml`` holds every row on the netlist of its schematic, and the rows stay open. Its offset row, the reference replica ``ifamp_ref`` and the comparator as the load of ``ifamp`` are part 2 of the comparator and are not built.
+
+2. Pins
+=======
+
+The pins are listed below, in the order of the subcircuit.
+
+====== ========= ===========================================================
+Pin    Direction Description
+====== ========= ===========================================================
+INP    input     signal, from OUT of ``ifamp``
+INN    input     reference
+CLK    input     500 MHz, rail to rail; high is the decision, low the reset
+OUTP   output    high when INP was above INN at the last rising clock edge
+OUTN   output    the complement of OUTP
+VDD    supply    1.8 V
+VSS    ground    substrate and ground
+====== ========= ===========================================================
+
+3. Sizing
+=========
+
+3.1 Command
+-----------
+
+The comparator is sized by the command below, from ``specs/preamp_latch.tcl``, the device and resistor tables and the amplifier ahead of it. The sizer writes nothing when a target is missed and names each missed target; ``make`` runs it into ``build/size/preamp_latch/``, and ``[[rebuilt]]`` compares that with the committed ``design/preamp_latch/``.
+
+::
+
+    bhaws size preamp_latch -from ifamp -noise-source .noise
+
+``-from`` names the amplifier. The sizer runs that cell's own noise bench, ``design/ifamp/bench_noise.sp`` with its bench circuit and measurement code, on the netlist of its schematic at tt, and adds two figures to it: the output noise density at the noise frequency of the spec (100 MHz) and the output level with the source at the quiescent input. ``-noise-source`` names where the density comes from; ``.noise`` is the one source. ``-spec``, ``-o``, ``-lut``, ``-runs`` and ``-kit`` name the spec file, the output folder, the tables, the run folder and the kit.
+
+A missing noise bench, a run of it that fails, a garbled spec file, a missed target and a noise step above 1/(20·fp) each end the command with a one-line error and a non-zero exit; ``tests/preamp_latch.test`` holds each of them.
+
+3.2 Equations
+-------------
+
+The equations below are kept as code in ``lib/bhaws/preamp_latch.tcl``. Densities are one-sided, 4kT is taken at the corner's temperature, and each device is looked up at its own VGS, VDS and VSB.
+
+- Budget. The preamplifier's input-referred density may add the fraction 0.5 of the amplifier's output noise power at the noise frequency: en ≤ √0.5 · S_out^½.
+- Pair. Each half carries the drain noise 4kT·γ·gm + K_f·W/f and the noise current 4kT/RL of its load, and the difference carries both halves, so en² = 2·(4kT·γ·gm + K_f·W/f + 4kT/RL)/gm². With RL = A/(gm·(1 − A·gds/gm)) for the gain A and W from the pair's ID/W at its gm/ID, gm follows in closed form. The tail node, where the pair's VGS leaves the common level, and the output level, VDD − ID·RL, are iterated with it.
+- Load and bandwidth. fp = 1/(2π·(RL ∥ ro)·CL), with CL the pair's drain capacitance, its Cgd over the gain, the latch pair's Cgg at the start of integration, half of the load resistor's capacitance and the spec's wiring estimate.
+- Tail and reference. The tail is drawn at its gm/ID and length for both halves' current at the tail node; the diode is the tail divided by the mirror ratio, and the reference resistor sets the diode's current at the tail's gate level. At the other corners the reference, the tail node and the halves' drain levels are solved again.
+- Latch. The latch integrates in two phases: each half's current discharges P until the cross-coupled NMOS turns on, one NMOS threshold below VDD, then P and LON together until the cross-coupled PMOS turns on, one PMOS threshold below VDD. The pair sits with its gate at the preamplifier's output level and its source on the clock switch, which carries both halves. The drain noise S_d = 4kT·γ·gm + K_f·W/f of one half at 1 GHz, integrated over that time T in both halves, gives σ_latch² = S_d/(gm²·T) at the latch input, which the gain divides down to the comparator's input.
+- Noise row. σ² = en²·B + σ_latch²/A², with B = 1/(2T + 2/(π·fp)), the noise bandwidth of the preamplifier's pole followed by the latch's integration.
+- Input capacitance. With INN held, INP sees half of Cgs, Cgb, and Cgd multiplied by one plus half the gain.
+- Noise step. NT must be at most 1/(20·fp) at every corner, with fp taken without the wiring estimate, as the schematic has none.
+
+The StrongARM latch and the SR latch are drawn at the sizes of the spec's choices, and the clock switch at twice the latch pair.
+
+3.3 Sizing report
+-----------------
+
+The amplifier and the budget were read as below by ``bin/bhaws size preamp_latch -from ifamp -noise-source .noise`` at commit ec4f66a.
+
+=============================================  ==============================
+Figure                                         Value
+=============================================  ==============================
+Output level of ``ifamp`` at tt                1.0000 V
+Output noise of ``ifamp`` at 100 MHz, tt       8.125 nV/√Hz
+Preamplifier input noise budget                5.745 nV/√Hz
+=============================================  ==============================
+
+The sizes the sizer wrote are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 30
+
+   * - Devices
+     - Model
+     - Size
+     - Role
+   * - M1A, M1B
+     - nfet_01v8
+     - 13 × 2.0 µm, L 0.15 µm
+     - input pair, gm/ID 16
+   * - MT
+     - nfet_01v8
+     - 79 × 2.0 µm, L 0.50 µm
+     - tail, gm/ID 16
+   * - MB
+     - nfet_01v8
+     - 10 × 2.0 µm, L 0.50 µm
+     - diode of the tail's mirror
+   * - RLA, RLB
+     - res_high_po
+     - 2 × 5.20 µm in series, w 1.41 µm
+     - loads, 2951.0 Ω at tt
+   * - RB
+     - res_high_po
+     - 2 × 23.80 µm in series, w 0.69 µm
+     - reference, 23469.8 Ω at tt
+   * - MS
+     - nfet_01v8
+     - 4 × 2.0 µm, L 0.15 µm
+     - clock switch of the latch
+   * - M2A, M2B
+     - nfet_01v8
+     - 2 × 2.0 µm, L 0.15 µm
+     - latch pair
+   * - M3A, M3B
+     - nfet_01v8
+     - 1 × 2.0 µm, L 0.15 µm
+     - cross-coupled inverters, NMOS
+   * - M4A, M4B
+     - pfet_01v8
+     - 1 × 2.0 µm, L 0.15 µm
+     - cross-coupled inverters, PMOS
+   * - M5A, M5B, M6A, M6B
+     - pfet_01v8
+     - 1 × 1.0 µm, L 0.15 µm
+     - precharge of LON, LOP and of P, Q
+   * - MIA_N, MIB_N
+     - nfet_01v8
+     - 1 × 1.0 µm, L 0.15 µm
+     - buffers, NMOS
+   * - MIA_P, MIB_P
+     - pfet_01v8
+     - 1 × 2.0 µm, L 0.15 µm
+     - buffers, PMOS
+   * - MSA_N1 to MSB_N2
+     - nfet_01v8
+     - 1 × 1.0 µm, L 0.15 µm
+     - NOR gates of the SR latch, NMOS
+   * - MSA_P1 to MSB_P2
+     - pfet_01v8
+     - 1 × 2.0 µm, L 0.15 µm
+     - NOR gates of the SR latch, PMOS
+
+The predicted figures at each corner are given in the table below, from the same run; the row's target is 0.7 mV, the limit of 1 mV less the spec's margin.
+
+=================================  =======  =======  =======
+Figure                             tt       ss_hot   ff_cold
+=================================  =======  =======  =======
+Gain, V/V                          6.02     5.97     7.02
+Bandwidth, MHz                     2408     1876     3160
+Input density at 100 MHz, nV/√Hz   5.708    6.641    4.696
+Input-referred noise, mV rms       0.413    0.411    0.423
+Preamplifier part, mV rms          0.331    0.340    0.314
+Latch part, mV rms                 0.247    0.231    0.284
+Integration time, ps               16.8     21.1     10.9
+Input capacitance, fF              40.1     38.8     44.4
+Output level, V                    1.298    1.285    1.314
+Tail node, V                       0.245    0.235    0.271
+Tail margin to saturation, V       0.150    0.125    0.194
+Largest noise step, ps             13.9     18.1     10.4
+Static current, µA                 387.6    342.3    445.4
+=================================  =======  =======  =======
+
+Part 2 takes the input capacitance in place of the 30 fF that stands in for the comparator on OUT of ``ifamp``.
+
+4. Benches
+==========
+
+4.1 Circuit
+-----------
+
+Every bench includes ``design/preamp_latch/bench_circuit.sp``. It holds the cell between its supplies, the common level at the amplifier's output level, a difference source ``vdifference`` whose halves go either way through two E sources, the two noise sources of Section 4.3, and a copy of the latch pair with its clock switch, which no other element touches. Each bench gives its own clock and difference. The measurement code is in ``lib/bhaws/measure/comparator_*.sp``: with the clock low, an op run sets the levels and biases the copy, an ac run gives the preamplifier's gain at 10 MHz and its -3 dB bandwidth on v(OP) − v(ON), and two noise runs give the input density at the noise frequency and the density of Section 4.3.
+
+The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Bench
+     - What it does
+     - Prints
+   * - ``function``
+     - the difference 2 mV high, 2 mV low, 1 mV high and 1 mV low for four cycles each at 500 MHz, noise sources off
+     - ``wrong_decisions``, ``decision_ps``, each ``decision_K``, the gain, bandwidth and levels
+   * - ``static``
+     - the clock held low and the preamplifier's source on, 400 ns of ``.tran`` read at every step, and ``.noise`` over the same band
+     - ``tran_rms_uv``, ``preamp_noise_rms_uv``
+   * - ``tran_noise``
+     - 64 comparisons at each of seven offsets, both noise sources on
+     - the counts of ones; ``vn_in_mv`` from the post script
+
+The decision time is taken from the rising clock edge at half the supply to OUTP crossing half the supply, at the three changes of the function bench's input, and the largest is printed.
+
+4.2 Rows
+--------
+
+``signoff/preamp_latch.toml`` includes the locked limits and adds two rows of its own, both on the function bench: no wrong decision of the 16, and a decision time of at most 1000 ps, the clock's high phase. The locked noise row reads ``tran_noise.vn_in_mv``; it is a stretch row and gates nothing. The locked offset row has no bench yet.
+
+4.3 Noise sources
+-----------------
+
+``.tran`` has no device noise, so two sources carry it. ngspice's ``trnoise`` was the plan's source, but its white noise draws from a generator that ngspice 45 seeds from the process id: two runs of one deck under ``.option seed=7`` gave an rms of 0.8134 and 0.8177 of its amplitude. A source of ``lib/bhaws/noise_source.tcl`` is therefore a ``trrandom`` Gaussian sequence of step NT, which repeats under the seed, averaged over one step: the samples are integrated, the integral is delayed by one step in a transmission line, and the difference of the two over NT is the linear interpolation of the samples that ``trnoise`` makes, one step late. Its one-sided density is 2·NA²·NT·sinc⁴(f·NT), and its amplitude for a density en is NA = en/√(2·NT). The integrator's leak and the line's termination are noiseless, so that ``.noise`` sees none of the source. The samples start half a step late, because a clock edge on a sample's breakpoint stopped the function bench with "timestep too small".
+
+The preamplifier's source is a voltage in series with INP. Its density is the white density that gives the preamplifier's output the noise that ``.noise`` integrates from 1/(400 ns) to 1/NT, each frequency weighted by the source's sinc⁴(f·NT): en² = ∫S_out·w df / ∫|H|²·w df. In a run of the function bench at tt at ec4f66a's sizes with the spectrum printed, the input-referred density fell from 20.6 nV/√Hz at 2.5 MHz to 4.2 nV/√Hz near 2 GHz, because the pair's flicker noise still counts at 100 MHz; a density read at one frequency would give the ``.tran`` another output noise than the devices give.
+
+The latch's source carries the drain noise of the latch pair at the start of integration. The copy of the pair, with its gates at the preamplifier's output level from the op run, its drains at VDD through current probes and its switch on, gives the density of the difference of its two drain currents in a ``.noise`` run at 1 GHz; the switch's noise moves both drains alike and leaves the difference. The source is a current between P and Q inside the cell, which moves their difference twice, so it carries half that density. A source in series with the latch's gates, where the plan put it, would need an element inside the block.
+
+NT is 5 ps. The post script fails the noise row when NT is above 1/(20·fp) at the simulated bandwidth; in a sign-off run with NT = 10 ps it failed at ff_cold, where the bound is 8.98 ps.
+
+4.4 Count and fit
+-----------------
+
+The offsets are −2, −1, −0.5, 0, 0.5, 1 and 2 times the predicted noise at tt, 0.4127 mV, each held for 64 clock cycles. The SR latch holds the decision of a cycle at its end, where the bench reads OUTP on a grid of one period and counts the ones of each offset. The post script ``bin/bhaws noise fit`` (``lib/bhaws/noise.tcl``) fits the fraction of ones to Φ((x − µ)/σ) by maximum likelihood, prints σ as ``vn_in_mv`` and µ as ``noise_mean_mv``, and prints nothing and exits non-zero when fewer than two offsets have both ones and zeros, when the fit does not settle or when the fraction does not rise with the offset.
+
+5. Results
+==========
+
+5.1 Function
+------------
+
+The function bench ran at the three corners in ``signoff run signoff/preamp_latch.toml`` in a clean clone of ec4f66a by ``.ci/run``. Every one of the 16 decisions followed the input at each corner, the 1 mV steps included. The figures are given in the table below.
+
+==================================  =======  =======  =======
+Figure                              tt       ss_hot   ff_cold
+==================================  =======  =======  =======
+Wrong decisions                     0        0        0
+Decision time, ps                   237.75   282.53   200.06
+Preamplifier gain, V/V              5.714    5.485    6.176
+Preamplifier bandwidth, MHz         4274.1   3374.5   5567.5
+Input density at 100 MHz, nV/√Hz    5.892    6.743    5.240
+Preamplifier output level, V        1.3017   1.2865   1.3229
+Tail node, V                        0.2359   0.2392   0.2300
+Static current, µA                  424.6    380.8    476.9
+==================================  =======  =======  =======
+
+5.2 Static check
+----------------
+
+``bin/bhaws static preamp_latch`` at ec4f66a ran the static bench at tt. The ``.tran`` rms over 80001 points was 1929.572 µV against 1955.565 µV from ``.noise``, a ratio of 0.9867, inside the 10% that the check allows. With the source's 2 of 2·NT dropped (fault ``noise_amplitude_slip``), the ``.tran`` rms read 2728.722 µV, a ratio of 1.3954, and the check failed, as the fault entry requires.
+
+5.3 Noise row
+-------------
+
+The noise row, fitted from 448 comparisons with both sources on, read 0.3610 mV rms at tt, 0.4022 mV at ss_hot and 0.2835 mV at ff_cold in the same sign-off run, against the 1 mV row. The fitted means were 0.0036 mV at tt, −0.0118 mV at ss_hot and −0.0022 mV at ff_cold.
+
+5.4 Predictions against the schematic
+-------------------------------------
+
+The sizer's predictions, made without the wiring estimate because the schematic has none, are compared with the figures of Section 5.1 and 5.3 below; ``tests/preamp_latch.test`` holds the gain, the bandwidth, the density and the input capacitance at tt within 25%.
+
+================================  =========  =========  =========
+Figure, predicted / simulated     tt         ss_hot     ff_cold
+================================  =========  =========  =========
+Gain                              +5.3%      +8.9%      +13.6%
+Bandwidth                         −15.6%     −17.9%     −13.3%
+Input density at 100 MHz          −3.1%      −1.5%      −10.4%
+Noise row                         +28.8%     +15.4%     +66.8%
+================================  =========  =========  =========
+
+The input capacitance at INP, with INN held, was 41.19 fF at tt in the ac deck of ``tests/preamp_latch.test``, against 40.1 fF predicted. The noise row's prediction is high at every corner, most at ff_cold, where the latch's part of the hand model is largest. The bandwidth is predicted low, so the sizer's check of the noise step is the looser one: it allows 10.4 ps at ff_cold, where the bench's check on the simulated bandwidth allows 8.98 ps. The bench's check is the one that holds the row.
+
+6. Checks
+=========
+
+The checks of this block are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - What it holds
+   * - ``tests/preamp_latch.test``
+     - the spec reader, each error of the sizer, the density equations against closed forms, and the predictions of Section 5.4 at tt
+   * - ``tests/noise.test``
+     - the Gaussian fit on synthetic counts of known sigma in three orders, all ones, all zeros and one mixed offset; the static check's tolerance on either side; the step check; the post script on good, missing and garbled logs
+   * - ``tests/noise_source.test``
+     - the source's rms against NA·√(2/3); its density through RC low-passes at 0.01/NT and 0.3/NT against the sinc⁴ integral, and a held source that misses it; the repeat under one seed; two sources uncorrelated; ``.noise`` through the source
+   * - ``tests/comparator_measure.test``
+     - the measurement fragments on stand-in circuits with closed-form answers: planted decisions counted and timed, with the largest delay at the first and at the last change; the preamplifier's gain, bandwidth, spot density and band density against hand integrals; the static check in ngspice on a linear stand-in; the latch copy's density from two resistors; a run that is short of decisions or offsets, or lacks a vector, fails
+   * - ``bhaws static preamp_latch``
+     - ``.tran`` against ``.noise`` at tt within 10%, in ``make check``
+   * - fault ``noise_amplitude_slip``
+     - the source sqrt(2) high fails the static check
+
+7. Open items
+=============
+
+The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row has no bench (``bhaws:offset_search``), the reference at INN is an ideal level in these benches until ``ifamp_ref`` exists (``bhaws:reference_replica``), and ``ifamp`` is still loaded by the 30 fF stand-in (``bhaws:comparator_load``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.

@@ -1,0 +1,39 @@
+* reference: an output that never changes
+* ==============================================================================
+* comparator_function_flat.sp    an output that never changes
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* circuit
+* ------------------------------------------------------------------------------
+
+* levels for comparator_op.sp: a divider from VDD
+.subckt levels_stand_in vdd vss
+rtop     vdd   op    10k
+ron      op    on    1k
+rmiddle  on    tail  10k
+rbottom  tail  vss   10k
+.ends
+
+xdut    vdd    0      levels_stand_in
+vdd     vdd    0      1.8
+
+* gate of the latch copy, which comparator_op.sp sets
+vcopy_gate  copy_gate  0  dc 0
+
+* output held high: the comparator never decides
+voutp   outp   0      dc 1.8
+
+* ------------------------------------------------------------------------------
+* measurement
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+let function_cycles = 4
+let clock_period    = 2e-09
+.include ../../lib/bhaws/measure/comparator_op.sp
+tran 2e-9 3.2e-08 0 5e-12
+.include ../../lib/bhaws/measure/comparator_function.sp
+.endc
+.end

@@ -1,0 +1,70 @@
+* reference: the preamplifier of comparator_preamp.sp driven by its noise source
+* ==============================================================================
+* comparator_static.sp    preamplifier rms in .tran against .noise
+* ==============================================================================
+
+.option seed=21
+
+* element values, read by tests/comparator_measure.test for the closed form
+.param gain=4 r_pole=2000 c_pole=39.7887e-15 r_flat=100 v_offset=0.01
+.param v_supply=1.8 v_common=1.0 r_top=10e3 r_middle=10e3 r_bottom=5e3
+
+* ------------------------------------------------------------------------------
+* circuit
+* ------------------------------------------------------------------------------
+
+* The difference op - on is v_offset plus the input difference times the
+* gain through one pole; r_pole's noise passes the same pole, r_flat's
+* reaches op whole, as op draws no current.
+.subckt preamp_stand_in inp inn vdd vss
+rtop     vdd   on    {r_top}     noisy=0
+rmiddle  on    tail  {r_middle}  noisy=0
+rbottom  tail  vss   {r_bottom}  noisy=0
+eamp     amp   on    inp   inn   {gain}
+rpole    amp   pole  {r_pole}
+cpole    pole  on    {c_pole}
+voffset  shift pole  {v_offset}
+rflat    shift op    {r_flat}
+.ends
+
+xdut    inp    inn    vdd    0    preamp_stand_in
+vdd     vdd    0      {v_supply}
+
+* inputs: the common level with half of the difference either way, and
+* the preamplifier's noise source in series with INP
+vdifference  difference  0       dc 0 ac 1
+vcommon      common      0       {v_common}
+ep           inp_drive   common  difference  0  0.5
+en           common      inn     difference  0  0.5
+
+* lines of ::bhaws::noise::source_lines preamp voltage inp inp_drive 5e-12
+* preamp: seeded noise, trrandom of sigma 1 held 5e-12 s, averaged over one step
+vpreamp_sample   preamp_sample   0 dc 0 trrandom(2 5e-12 2.5e-12 1 0)
+gpreamp_integral 0 preamp_integral preamp_sample 0 1
+cpreamp_integral preamp_integral 0 5e-12
+rpreamp_integral preamp_integral 0 1e12 noisy=0
+epreamp_copy     preamp_copy     0 preamp_integral 0 1
+tpreamp_delay    preamp_copy     0 preamp_delayed 0 z0=50 td=5e-12 abs=1e20
+rpreamp_delay    preamp_delayed  0 50 noisy=0
+epreamp_average  preamp_average  0 preamp_integral preamp_delayed 1
+epreamp_output   inp inp_drive preamp_average 0 1
+
+* gate of the latch copy, which comparator_op.sp sets
+vcopy_gate  copy_gate  0  dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* measurement
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+let noise_step      = 5e-12
+let noise_frequency = 100e6
+let band_low        = 2.5e+06
+.include ../../lib/bhaws/measure/comparator_op.sp
+.include ../../lib/bhaws/measure/comparator_preamp.sp
+.include ../../lib/bhaws/measure/comparator_sources.sp
+tran 5e-12 4e-07 0 5e-12
+.include ../../lib/bhaws/measure/comparator_static.sp
+.endc
+.end
