@@ -201,6 +201,13 @@ test equations-1.3 {flicker falls with frequency, once for each half} -body {
         [near [::bhaws::preamp_latch::input_density 0.0 $pair 1e30 4e8] [expr {sqrt(2 * 4e-15 / 4e8) / 2e-3}] 1e-6]
 } -result {ok ok}
 
+test equations-1.4 {a target just met and just missed, for an upper and a lower limit} -body {
+    set upper [dict create sense max target 0.7 limit 1.0 margin 0.3 unit mV]
+    set lower [dict create sense min target 1000 limit 800 margin 200 unit MHz]
+    list [::bhaws::spec::miss noise tt 0.6999 $upper] [::bhaws::spec::miss noise tt 0.7001 $upper] \
+        [::bhaws::spec::miss band tt 1000.1 $lower] [::bhaws::spec::miss band tt 999.9 $lower]
+} -result {{} {row noise at tt: 0.7001 mV predicted, target at most 0.7 (limit 1, margin 0.3)} {} {row band at tt: 999.9 MHz predicted, target at least 1000 (limit 800, margin 200)}}
+
 # ------------------------------------------------------------------------------
 # predictions against the simulated schematic at tt
 # ------------------------------------------------------------------------------

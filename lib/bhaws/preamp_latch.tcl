@@ -284,8 +284,6 @@ proc ::bhaws::preamp_latch::size {spec amplifier {folder lut}} {
         [expr {($vdd - $bias_v) / $reference}] "the reference"]
 
     # latch and SR latch as drawn; the clock switch at twice the pair
-    set latch_pair [choice $spec latch_pair dict]
-    dict set params ms [dict replace $latch_pair fingers [expr {2 * [dict get $latch_pair fingers]}]]
     dict for {group names} $drawn_groups {
         set sizes [choice $spec $group dict]
         foreach key {model fingers finger_width length} {
@@ -298,6 +296,8 @@ proc ::bhaws::preamp_latch::size {spec amplifier {folder lut}} {
                 [dict get $sizes finger_width] [dict get $sizes length]]
         }
     }
+    set latch_pair [dict get $params m2a]
+    dict set params ms [dict replace $latch_pair fingers [expr {2 * [dict get $latch_pair fingers]}]]
     return $params
 }
 
