@@ -65,7 +65,7 @@ The StrongARM latch and the SR latch are drawn at the sizes of the spec's choice
 3.3 Sizing report
 -----------------
 
-The amplifier and the budget were read as below by ``bin/bhaws size preamp_latch -from ifamp -noise-source .noise`` at commit ec4f66a.
+The amplifier and the budget were read as below by ``bin/bhaws size preamp_latch -from ifamp -noise-source .noise``, run by ``make`` in a clean clone of 0ff47c0 by ``.ci/run``.
 
 =============================================  ==============================
 Figure                                         Value
@@ -201,9 +201,9 @@ The decision time is taken from the rising clock edge at half the supply to OUTP
 4.3 Noise sources
 -----------------
 
-``.tran`` has no device noise, so two sources carry it. ngspice's ``trnoise`` was the plan's source, but its white noise draws from a generator that ngspice 45 seeds from the process id: two runs of one deck under ``.option seed=7`` gave an rms of 0.8134 and 0.8177 of its amplitude. A source of ``lib/bhaws/noise_source.tcl`` is therefore a ``trrandom`` Gaussian sequence of step NT, which repeats under the seed, averaged over one step: the samples are integrated, the integral is delayed by one step in a transmission line, and the difference of the two over NT is the linear interpolation of the samples that ``trnoise`` makes, one step late. Its one-sided density is 2·NA²·NT·sinc⁴(f·NT), and its amplitude for a density en is NA = en/√(2·NT). The integrator's leak and the line's termination are noiseless, so that ``.noise`` sees none of the source. The samples start half a step late, because a clock edge on a sample's breakpoint stopped the function bench with "timestep too small".
+``.tran`` has no device noise, so two sources carry it. ngspice's ``trnoise`` was the plan's source, but its white noise draws from a generator that ngspice 45 seeds from the process id: two runs of one deck under ``.option seed=7`` gave an rms of 0.8134 and 0.8177 of its amplitude. A source of ``lib/bhaws/noise_source.tcl`` is therefore a ``trrandom`` Gaussian sequence of step NT, which repeats under the seed, averaged over one step: the samples are integrated, the integral is delayed by one step in a transmission line, and the difference of the two over NT is the linear interpolation of the samples that ``trnoise`` makes, one step late. Its one-sided density is 2·NA²·NT·sinc⁴(f·NT), and its amplitude for a density en is NA = en/√(2·NT). Run once by hand with the same amplitude and step, ngspice's own ``trnoise`` read an rms of 0.8220·NA into a resistor against the 0.8165·NA of the hand figure, and the seeded source 0.8161·NA in its test; ``tests/noise_source.test`` holds the seeded source, which alone repeats. The integrator's leak and the line's termination are noiseless, so that ``.noise`` sees none of the source. The samples start half a step late, because a clock edge on a sample's breakpoint stopped the function bench with "timestep too small".
 
-The preamplifier's source is a voltage in series with INP. Its density is the white density that gives the preamplifier's output the noise that ``.noise`` integrates from 1/(400 ns) to 1/NT, each frequency weighted by the source's sinc⁴(f·NT): en² = ∫S_out·w df / ∫|H|²·w df. In a run of the function bench at tt at ec4f66a's sizes with the spectrum printed, the input-referred density fell from 20.6 nV/√Hz at 2.5 MHz to 4.2 nV/√Hz near 2 GHz, because the pair's flicker noise still counts at 100 MHz; a density read at one frequency would give the ``.tran`` another output noise than the devices give.
+The preamplifier's source is a voltage in series with INP. Its density is the white density that gives the preamplifier's output the noise that ``.noise`` integrates from 1/(400 ns) to 1/NT, each frequency weighted by the source's sinc⁴(f·NT): en² = ∫S_out·w df / ∫|H|²·w df. In a scratch run of the function bench at tt on these sizes, with the spectrum printed, the input-referred density fell from 20.6 nV/√Hz at 2.5 MHz to 4.2 nV/√Hz near 2 GHz, because the pair's flicker noise still counts at 100 MHz; a density read at one frequency would give the ``.tran`` another output noise than the devices give.
 
 The latch's source carries the drain noise of the latch pair at the start of integration. The copy of the pair, with its gates at the preamplifier's output level from the op run, its drains at VDD through current probes and its switch on, gives the density of the difference of its two drain currents in a ``.noise`` run at 1 GHz; the switch's noise moves both drains alike and leaves the difference. The source is a current between P and Q inside the cell, which moves their difference twice, so it carries half that density. A source in series with the latch's gates, where the plan put it, would need an element inside the block.
 
@@ -220,7 +220,7 @@ The offsets are −2, −1, −0.5, 0, 0.5, 1 and 2 times the predicted noise at
 5.1 Function
 ------------
 
-The function bench ran at the three corners in ``signoff run signoff/preamp_latch.toml`` in a clean clone of ec4f66a by ``.ci/run``. Every one of the 16 decisions followed the input at each corner, the 1 mV steps included. The figures are given in the table below.
+The function bench ran at the three corners in ``signoff run signoff/preamp_latch.toml`` in the same clean clone of 0ff47c0 by ``.ci/run``. Every one of the 16 decisions followed the input at each corner, the 1 mV steps included. The figures are given in the table below.
 
 ==================================  =======  =======  =======
 Figure                              tt       ss_hot   ff_cold
@@ -238,7 +238,7 @@ Static current, µA                  424.6    380.8    476.9
 5.2 Static check
 ----------------
 
-``bin/bhaws static preamp_latch`` at ec4f66a ran the static bench at tt. The ``.tran`` rms over 80001 points was 1929.572 µV against 1955.565 µV from ``.noise``, a ratio of 0.9867, inside the 10% that the check allows. With the source's 2 of 2·NT dropped (fault ``noise_amplitude_slip``), the ``.tran`` rms read 2728.722 µV, a ratio of 1.3954, and the check failed, as the fault entry requires.
+``bin/bhaws static preamp_latch``, in the same run of ``.ci/run``, ran the static bench at tt. The ``.tran`` rms over 80001 points was 1929.572 µV against 1955.565 µV from ``.noise``, a ratio of 0.9867, inside the 10% that the check allows. With the source's 2 of 2·NT dropped (fault ``noise_amplitude_slip``), the ``.tran`` rms read 2728.722 µV, a ratio of 1.3954, and the check failed, as the fault entry requires.
 
 5.3 Noise row
 -------------
