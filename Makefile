@@ -27,7 +27,7 @@ COMPARATOR_NAMES := preamp_latch_params.tcl bench_circuit.sp bench_function.sp b
 COMPARATOR       := $(addprefix build/size/preamp_latch/,$(COMPARATOR_NAMES))
 COMPARATOR_PARAMS := design/preamp_latch/preamp_latch_params.tcl
 
-.PHONY: all check test compare model-check guard-ring static-check signoff views benchmark sweeps clean
+.PHONY: all check test compare model-check guard-ring static-check signoff views benchmark sweeps window clean
 
 all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES) build/model/ifamp.osdi \
     $(COMPARATOR) build/preamp_latch/preamp_latch.spice
@@ -175,6 +175,11 @@ sweeps: all
 	done
 	bin/bhaws sweep ifamp -param VCAS -span 0.8:1.25 -steps 9
 	bin/bhaws sweep ifamp -report doc/ifamp_sensitivity.rst
+
+# The driver window after extraction at every corner and supply; prints,
+# judges nothing.
+window: all
+	bin/bhaws window ifamp
 
 # wall time and ngspice count of a table build and of a sweep; prints,
 # judges nothing

@@ -1,15 +1,15 @@
 .. =============================================================================
-.. characterisation.rst    sweep and bench commands of bhaws
+.. characterisation.rst    sweep, bench and window commands of bhaws
 .. =============================================================================
 
-=====================================
-Characterisation: sweep and bench
-=====================================
+===============================================
+Characterisation: sweep, bench and window
+===============================================
 
 1. Purpose
 ==========
 
-``bhaws sweep`` and ``bhaws bench`` characterise a block while it is designed. ``sweep`` scales one parameter of the design and prints the figures and their sensitivity at the design point; ``bench`` runs the block's benches over corners and mismatch and sums up the figures. Neither gives a verdict: the limits are held by ``signoff``, whose lines ``bench`` prints as they come.
+``bhaws sweep``, ``bhaws bench`` and ``bhaws window`` characterise a block while it is designed. ``sweep`` scales one parameter of the design and prints the figures and their sensitivity at the design point; ``bench`` runs the block's benches over corners and mismatch and sums up the figures; ``window`` measures the driver offsets that the block bears at each corner and supply. None gives a verdict: the limits are held by ``signoff``, whose lines ``bench`` prints as they come and whose row verdicts ``window`` reads.
 
 2. Commands
 ===========
@@ -35,6 +35,12 @@ The commands below are run from the project's root, after ``make``.
    * - ``bhaws bench NAME -corners {..} -mc N -seed S ?-schematic? ?-j N?``
      - ``signoff/NAME.toml`` and its benches
      - signoff's lines and a summary; ``runs/bench/NAME/``, with ``summary.tsv``
+   * - ``bhaws window NAME ?-corners {..}? ?-supplies {..}? ?-span A:B? ?-schematic? ?-j N? ?-runs FOLDER?``
+     - ``signoff/NAME.toml``, its benches and the layout
+     - a line per run and the table of windows; ``runs/window/NAME/``, a folder per corner, supply and offset
+   * - ``make window``
+     - the design
+     - ``bhaws window ifamp`` over every corner and the three supplies
 
 3. Sweep
 ========
@@ -145,7 +151,46 @@ The summary is read from signoff's ``spec/values.csv`` and written also to ``run
 
 ``tests/bench.test`` checks the least and greatest with the extreme value first and last, the mean and standard deviation of a known set against a hand calculation, the nominal value kept apart from the samples, and a missing column and garbled lines of ``values.csv``, which fail. It checks the bad inputs (an unknown design, the corner ``nocorner``, a negative or fractional ``-mc``, a seed that is not an integer, an unknown option, an option without its value) and, through stand-in ``signoff`` scripts under ``tests/cases/``, a run that exits with 4, a run that misses a row and still gives its summary, and a run that gives no value. One real run on the schematic at tt holds the summary's supply current equal to the value that signoff printed.
 
-5. Measurement repairs
+5. Window
+=========
+
+5.1 Search
+----------
+
+IN of ``ifamp`` is DC-coupled, so a driver whose level is off the quiescent input moves M1's current and OUT. ``bhaws window`` finds, at each corner of the configuration and at each supply of ``-supplies`` (1.71, 1.8 and 1.89 V unless given), the driver offsets on each side beyond which a row of the configuration is missed. One point is one call ``signoff sim signoff/NAME.toml B... --corner C --at vdd=V --at offset=X --samples 0 -j 1``, with every bench of the configuration, on the extracted netlist unless ``-schematic`` is given. A point passes when every row that signoff judges there is met; those are all rows without mismatch samples, each at the point's own supply and offset.
+
+The search starts at zero offset. Where a row is missed there, the corner and supply have no window, and the table names that row. Otherwise each side is searched on its own: the span's end is run first, and where every row is met there, the side's edge is printed as beyond the span's end. Else the offset is halved between the last point that passed and the first that failed, on whole millivolts, until they are 1 mV apart; the edge is the last offset at which every row was met, and the rows missed 1 mV further out bound that side, each with its value there. A span of ±200 mV takes eight or nine runs a side after the zero point. Bisection takes each row to fail once and for all as the offset moves outward; a row that is met again further out is not seen.
+
+Points run in parallel, one thread each, as many at a time as ``-j`` or the core count gives; the two sides of a corner and supply start together once their zero point has run, and a line is printed as each run ends.
+
+5.2 Failures
+------------
+
+signoff sim exits with 1 when a row is missed, which the search expects. A run fails when signoff exits otherwise, when a row was not measured, when a line that starts with ``row`` cannot be read, or when no row was judged. The command then exits non-zero with a one-line error that names the first failed run and the count of windows not found; the other corners still run. A corner that is not in the configuration, a supply that is not a positive number, and a span that does not hold zero inside it or whose ends are not whole millivolts fail before any run.
+
+5.3 Checks
+----------
+
+``tests/window.test`` holds the tests listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Tests
+   * - span
+     - a span about zero in millivolts; spans above zero, below zero and ending at zero, a garbled span and an end between millivolts fail
+   * - rows
+     - met and missed rows on either netlist, a row without unit; a row not measured, a garbled row line, a value that is not a number, no row and a row judged twice fail
+   * - one side
+     - a linear S11 that is −10 dB at −40 mV gives the edge −40 mV, bounded at −41 mV, in nine runs with the zero point; an edge 1 mV inside the span's end; a figure at its limit at the span's end, and one just past it, are beyond the span; the row that fails first bounds the side, with two rows in either order on either side; two rows that fail together both bound it; a failed run stops the search
+   * - window
+     - both sides with their own rows; a row missed at zero leaves no window; the table prints beyond and none
+   * - command
+     - through a stand-in ``signoff`` under ``tests/cases/``: a window from signoff's lines, four corners and supplies sharing two workers, a run that exits with 2, a row not measured and a garbled line, each of which fails the command; the corner ``nocorner``, a span without zero, an unknown design and a garbled supply fail; the shell entry prints one line and exits with 1
+
+6. Measurement repairs
 ======================
 
 Two weaknesses of the ac measurement that sweeps meet were mended in ``lib/bhaws/measure/ac.sp``, each with reference cases in ``tests/measure.test``.

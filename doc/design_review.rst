@@ -103,8 +103,8 @@ The cases below were raised by reading the plan; each was checked by the shortes
    * - C3
      - The benches set the source to each corner's own quiescent input, so no row sees a driver offset, although OUT moves by about six times that offset and the headroom of M2 and MP is small.
      - medium
-     - Every bench now takes a driver offset ``{offset}`` from the quiescent input. The rows ``window_gain``, ``window_cascode`` and ``window_load`` hold the gain, VDS of M2 and VSD of MP at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner. Their worst values after extraction were 18.52 dB (ff_cold, driver 50 mV low, 1.71 V), 0.370 V (ss_hot, 50 mV high, 1.89 V) and 0.439 V (ff_cold, 50 mV low, 1.71 V). The supply was 6.28 mA at ff_cold with the driver 50 mV high at 1.8 V (``signoff sim signoff/ifamp.toml op --corner ff_cold --at offset=0.05``), above the 6 mA that the supply row holds at the quiescent input; this is listed. A driver level that follows IN, from a replica's undriven input, is not built yet.
-     - rows ``window_*``; ``tests/levels.test``; ``bhaws:driver_replica`` and ``bhaws:window_supply`` in ``signoff/pending``
+     - Partly mended; listed. Every bench takes a driver offset ``{offset}`` from the quiescent input, and six rows hold the block at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner: ``window_gain``, ``window_cascode`` and ``window_load`` (gain, VDS of M2 and VSD of MP), which are met, and ``window_s11``, ``window_nf`` and ``window_idd`` (S11, NF and supply current), which are not. After extraction S11 reaches −7.59 dB and NF 5.54 dB at ss_hot and 1.71 V with the driver 50 mV low, and the supply 7.00 mA at ff_cold and 1.89 V with the driver 50 mV high. The window that the block holds at every corner and supply, measured by ``bhaws window``, is −11 mV to +7 mV; the attempts to widen it are recorded in *Design iterations of ``ifamp``*, Section 6. A driver level that follows IN, from a replica's undriven input, is not built yet.
+     - rows ``window_*``; ``bhaws window``; ``tests/levels.test``, ``tests/window.test``; ``ifamp:spec:window_s11``, ``ifamp:spec:window_nf``, ``ifamp:spec:window_idd`` and ``bhaws:driver_replica`` in ``signoff/pending``
    * - C4
      - The comparator's noise row takes the noise of the preamplifier alone, because ``.tran`` simulates no device noise and the latch then decides without noise.
      - medium

@@ -166,3 +166,227 @@ The worst figure of every row after extraction is listed below, from ``signoff r
 ==============
 
 The fault ``rfb_doubled`` writes the parameter file with half of Rfb's two parallel segments after the sizer's check, so that Rfb is twice its sized value, and makes the schematic and layout again. In a copy of commit de9163b with the patch applied, ``signoff run signoff/ifamp.toml --only spec`` gave S11 −5.47 dB at ss_hot, against the −10 dB limit, while the gain rose to 23.54 dB at ff_cold; the window rows failed too, window_gain at 15.07 dB and window_load at 0.184 V. In the sign-off run at commit 6dc45cd the fault entry was caught by spec row S11 with the same figure.
+
+6. Driver window
+================
+
+6.1 Rows at the window's ends
+-----------------------------
+
+IN is DC-coupled, so a driver off the quiescent input level moves M1's gate by about 0.47 of its offset, the share that the 50 Ω source leaves across an input of about 45 Ω. M1's current then moves by about gm1 times that share: at gm/ID 16 and 4.3 mA, by hand, about ±1.6 mA at ±50 mV. With the driver low, gm1 and the loop gain fall and Zin rises, so S11 and NF worsen; with the driver high, the supply current rises. The rows ``window_s11``, ``window_nf`` and ``window_idd`` hold S11, NF and the supply current at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner, as ``window_gain``, ``window_cascode`` and ``window_load`` hold the gain and the headroom.
+
+The figures of the committed design at the places where the three rows miss are listed below, from ``signoff run signoff/ifamp.toml`` on a working copy of commit dc4a3a3 with the three rows added; every other row and check of that run passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - Row
+     - Place
+     - Figure
+     - Limit
+   * - ``window_s11``
+     - ss_hot, −50 mV, 1.71 V
+     - −7.59 dB
+     - ≤ −10 dB
+   * - ``window_s11``
+     - ss_hot, −50 mV, 1.8 V
+     - −8.72 dB
+     - ≤ −10 dB
+   * - ``window_s11``
+     - ss_hot, −50 mV, 1.89 V
+     - −9.89 dB
+     - ≤ −10 dB
+   * - ``window_nf``
+     - ss_hot, −50 mV, 1.71 V
+     - 5.54 dB
+     - ≤ 5 dB
+   * - ``window_nf``
+     - ss_hot, −50 mV, 1.8 V
+     - 5.20 dB
+     - ≤ 5 dB
+   * - ``window_idd``
+     - tt, +50 mV, 1.89 V
+     - 6.39 mA
+     - ≤ 6 mA
+   * - ``window_idd``
+     - ff_cold, +50 mV, 1.8 V
+     - 6.28 mA
+     - ≤ 6 mA
+   * - ``window_idd``
+     - ff_cold, +50 mV, 1.89 V
+     - 7.00 mA
+     - ≤ 6 mA
+
+6.2 Measured window
+-------------------
+
+``bhaws window ifamp -j 4`` (*Characterisation: sweep, bench and window*, Section 5) measured the window of the committed design after extraction, on the same working copy, over a span of ±200 mV. Each edge below is the last driver offset, to 1 mV, at which every row holds; the rows named are those missed 1 mV further out, with their figure there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 26 12 28
+
+   * - Corner
+     - Supply
+     - Low edge
+     - Bounded by
+     - High edge
+     - Bounded by
+   * - tt
+     - 1.71 V
+     - −53 mV
+     - S11 −9.957 dB at −54 mV
+     - +84 mV
+     - VDS of M2 0.2999 V at +85 mV
+   * - tt
+     - 1.8 V
+     - −70 mV
+     - S11 −9.951 dB at −71 mV
+     - +60 mV
+     - supply 6.014 mA at +61 mV
+   * - tt
+     - 1.89 V
+     - −85 mV
+     - S11 −9.960 dB at −86 mV
+     - +32 mV
+     - supply 6.018 mA at +33 mV
+   * - ss_hot
+     - 1.71 V
+     - −11 mV
+     - S11 −9.949 dB at −12 mV
+     - +76 mV
+     - VDS of M2 0.2994 V at +77 mV
+   * - ss_hot
+     - 1.8 V
+     - −30 mV
+     - S11 −9.996 dB at −31 mV
+     - +68 mV
+     - VDS of M2 0.2950 V at +69 mV
+   * - ss_hot
+     - 1.89 V
+     - −48 mV
+     - S11 −9.962 dB at −49 mV
+     - +56 mV
+     - supply 6.015 mA at +57 mV
+   * - ff_cold
+     - 1.71 V
+     - −60 mV
+     - gain 17.945 dB at −61 mV
+     - +69 mV
+     - supply 6.021 mA at +70 mV
+   * - ff_cold
+     - 1.8 V
+     - −76 mV
+     - gain 17.999 dB at −77 mV
+     - +37 mV
+     - supply 6.008 mA at +38 mV
+   * - ff_cold
+     - 1.89 V
+     - −92 mV
+     - gain 17.938 dB at −93 mV
+     - +7 mV
+     - supply 6.013 mA at +8 mV
+
+Over the three corners and supplies, the window that the committed design holds is therefore −11 mV to +7 mV: S11 at ss_hot and 1.71 V bounds its low side and the supply current at ff_cold and 1.89 V its high side. The low side is bounded by S11 at tt and ss_hot and by the gain at ff_cold; the high side by the supply current, except at tt and 1.71 V, ss_hot and 1.71 V, and ss_hot and 1.8 V, where VDS of the cascode M2 falls below 0.3 V first. NF is never the first row to fail, although it misses 5 dB at −50 mV at ss_hot.
+
+6.3 Check against the benches
+-----------------------------
+
+The search was checked once against the benches, at four found edges: the deck that signoff wrote for the edge point was run again by ngspice alone, with only the driver offset changed to 2 mV inside and 2 mV outside the edge, and the bounding figure read from its log. Each figure lies on either side of its limit, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Edge
+     - Figure
+     - 2 mV inside
+     - 2 mV outside
+     - Limit
+   * - ss_hot, 1.8 V, low side, −30 mV
+     - S11 (ac)
+     - −10.160 dB
+     - −9.892 dB
+     - ≤ −10 dB
+   * - ff_cold, 1.8 V, high side, +37 mV
+     - supply (op)
+     - 5.963 mA
+     - 6.053 mA
+     - ≤ 6 mA
+   * - ss_hot, 1.8 V, high side, +68 mV
+     - VDS of M2 (op)
+     - 0.3201 V
+     - 0.2954 V
+     - ≥ 0.3 V
+   * - ff_cold, 1.71 V, low side, −60 mV
+     - gain (ac)
+     - 18.130 dB
+     - 17.911 dB
+     - ≥ 18 dB
+
+6.4 Mend attempts
+-----------------
+
+Three mends of the circuit were tried, each by a change of the design choices in the spec file, sized by the sizer, laid out and extracted in a copy of commit dc4a3a3, and a fourth that combines them. Each was screened on the schematic at the 18 places of the window rows and at the quiescent input, with ``signoff sim signoff/ifamp.toml ac noise op --schematic``, and then run after extraction with the same command without ``--schematic``, at 1.71 and 1.89 V on both sides of the window and at the quiescent input at every corner. The extracted runs left out 1.8 V, where no schematic screen found a worst place, and the mismatch samples; no attempt met every row, so none was given a full sign-off run. Each attempt's record, with its change, the sizer's line and the rows that signoff printed, is in ``doc/window_attempts/``, and the three rows name those records as out of reach. The changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - Change
+     - Aim
+   * - A1
+     - ``m1`` VDS 0.30 → 0.25 V, ``mp`` gm/ID 6.0 → 4.0, ``out_level`` 1.0 → 0.90 V, divider 8 → 16 segments
+     - a larger share of the load current in RD (2.83 mA against 2.53 mA), MP's 1.71 mA against 2.15 mA, so that the loop gain leans less on gm1
+   * - A2
+     - ``m1`` length 0.25 → 0.15 µm and current 4.3 → 3.8 mA, ``-gmid`` 18.5; M1 333 fingers against 187
+     - more gm1 per current, so that the low end keeps its match and noise with less current at the high end
+   * - A3
+     - ``match`` resistance 45 → 40 Ω, which scales Rfb and Rx down
+     - a lower input resistance at the quiescent input, so that Zin has room to rise before S11 misses
+   * - A4
+     - A1 to A3 together, found by a pattern search on the schematic screen: ``m1`` 0.15 µm, 3.91 mA, VDS 0.14 V; ``m2`` gm/ID 10.7; ``mp`` gm/ID 3.8; ``loop_gain`` 14.2; ``match`` 35 Ω; ``out_level`` 0.83 V; divider 16 segments; ``-gmid`` 18.8; the sizer's gain margin 2.0 → 1.5 dB, without which it refused the sizing
+     - every window row met on the schematic
+
+The sizer also refused M1 at gm/ID 12 and 14, at 4.3 mA and at more current: at gm/ID 12 and 4.3 mA it predicted S11 −9.41 dB and NF 5.49 dB at ss_hot, at 5.5 mA a supply of 6.61 mA at ff_cold; at gm/ID 14 and 4.3 mA S11 −11.58 dB and NF 4.775 dB at ss_hot, at 4.8 mA a supply of 5.87 mA at ff_cold against the sizer's 5.5 mA target. Match resistances of 36 to 39 Ω with a loop gain of 14 to 14.5 were refused for S11 at ff_cold.
+
+The worst figures of the three rows after extraction are listed below against those of the committed design; each is at ss_hot and 1.71 V with the driver 50 mV low for S11 and NF, and at ff_cold and 1.89 V with the driver 50 mV high for the supply, unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 18 32
+
+   * - Design
+     - ``window_s11``
+     - ``window_nf``
+     - ``window_idd``
+     - Other rows after extraction
+   * - committed
+     - −7.59 dB
+     - 5.54 dB
+     - 7.00 mA
+     - all met
+   * - A1
+     - −7.69 dB
+     - 5.30 dB
+     - 6.71 mA
+     - S11 −8.61 dB at ss_hot, 1.71 V, driver 50 mV high, where M1's VDS is 0.127 V on the schematic; the comparator's sizer refuses the new output level
+   * - A2
+     - −6.62 dB
+     - 5.38 dB
+     - 6.48 mA
+     - all met; quiescent NF 3.95 dB and S11 −12.04 dB at ss_hot
+   * - A3
+     - −8.67 dB
+     - 5.65 dB
+     - 6.93 mA
+     - all met; quiescent S11 −13.54 dB and NF 4.55 dB at ss_hot
+   * - A4
+     - −9.36 dB
+     - 5.06 dB
+     - 5.67 mA
+     - with the driver 50 mV high at ss_hot and 1.71 V, S11 −6.96 dB, NF 7.45 dB and gain 17.05 dB, since M1 is in triode there (VDS 0.06 to 0.08 V on the schematic); window gain 17.91 dB at ff_cold, 1.71 V, driver low; the comparator's sizer refuses it
+
+No attempt meets the three rows, and each trades one of them for another: A2's wider M1 lowers NF and the supply at the window's ends but its gate capacitance costs S11 near 500 MHz; A3 gains 1.08 dB of S11 and loses 0.11 dB of NF; A4 holds the supply only by letting M1 leave saturation. The committed design is kept. On the baseline's schematic, M1 runs from 2.29 mA and 37 mS (ss_hot, 1.71 V, driver 50 mV low) to 7.11 mA and 115 mS (ff_cold, 1.89 V, driver 50 mV high); about half of that spread comes from the supply, since MP's current goes from 1.91 to 2.61 mA between 1.71 and 1.89 V with about 0.5 V across its reference resistor. The match and noise at the low end need gm1 there, and the supply at the high end grows with gm1 times the input's move, so in this topology the ±50 mV window over the three supplies is out of reach of the sizer's choices: the three rows stay listed with their best figures, and the window that the project states is the measured one of Section 6.2. A replica that sets the driver's level from the block's own undriven input (``bhaws:driver_replica``) would remove the offset at its source.

@@ -56,6 +56,19 @@ proc last_line {text} {
     return [lindex [split [string trim $text] \n] end]
 }
 
+# signoff sim into a log; it exits with 1 when a row is missed, as the
+# window rows are at tt and 1.89 V, and its figures still stand.
+proc signoff_sim {log args} {
+    try {
+        exec signoff sim {*}$args > $log 2>@1
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status != 1 || [regexp -line {^row \S+, not measured} [read_text $log]]} {
+            error "signoff sim exited with $status; see $log"
+        }
+    }
+}
+
 proc sweep_error {args} {
     try {
         {*}$args
@@ -289,8 +302,8 @@ test sweep-6.2 {the middle step against signoff on the design's own netlist} -bo
     lassign [::bhaws::sweep::read_table [file join $runs ifamp-Rfb table.tsv]] header rows
     set found [lindex $rows 4 4]
     file delete -force [file join $runs design]
-    exec signoff sim signoff/ifamp.toml ac noise op --schematic --corner tt --samples 0 -j 4 \
-        --out [file join $runs design] > [file join $runs design.log] 2>@1
+    signoff_sim [file join $runs design.log] signoff/ifamp.toml ac noise op --schematic --corner tt --samples 0 -j 4 \
+        --out [file join $runs design]
     set design [::bhaws::sweep::step_figures [file join $runs design spec values.csv] tt ""]
     lmap figure {gain_db f3db_mhz s11_db nf_db idd_ma} {near [dict get $found $figure] [dict get $design $figure] 1e-6}
 } -result {ok ok ok ok ok}
@@ -308,8 +321,8 @@ test sweep-6.3 {the gain sensitivity to Rfb against two runs at Rfb +-1%} -body 
         set new_length [format %.4f [expr {($segment * $scale - $r_fixed) / $r_length}]]
         set text [regsub -all -line {^(XRFB\d .* L=)\S+} [read_text build/ifamp/ifamp.spice] "\\1$new_length"]
         set netlist [write_text [file join $runs rfb_$side ifamp.spice] $text]
-        exec signoff sim signoff/ifamp.toml ac noise op --schematic --corner tt --samples 0 -j 4 \
-            -D netlist=[file normalize $netlist] --out [file join $runs rfb_$side sim] > [file join $runs rfb_$side.log] 2>@1
+        signoff_sim [file join $runs rfb_$side.log] signoff/ifamp.toml ac noise op --schematic --corner tt --samples 0 -j 4 \
+            -D netlist=[file normalize $netlist] --out [file join $runs rfb_$side sim]
         lappend gains [dict get [::bhaws::sweep::step_figures [file join $runs rfb_$side sim spec values.csv] tt ""] gain_db]
     }
     set local [expr {([lindex $gains 1] - [lindex $gains 0]) / (log(1.01 / 0.99) / log(2))}]

@@ -58,8 +58,11 @@ known topologies: fbcascode, preamp_latch"
         static {
             return [::bhaws::preamp_latch::static_command {*}$args]
         }
+        window {
+            return [::bhaws::window::command {*}$args]
+        }
         default {
-            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench, model, datasheet, noise, static"
+            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench, model, datasheet, noise, static, window"
         }
     }
 }

@@ -726,14 +726,18 @@ proc ::bhaws::datasheet::run_tables {cell run} {
             widths [lrepeat [llength $header] 10] header $header rows $body]
 
         set body {}
+        set missed {}
         foreach name $window {
             set row [dict get $rows $name]
             set where [lmap item [worst_places $row] {join [window_words $item] {, }}]
             lappend body [list "``$name``" [plain [dict get $row about]] [limit_text $row] \
                 [join $where {; }] [quantity [margin $row] [dict get $row unit]]]
+            if {[margin $row] < 0} {
+                lappend missed "``$name``"
+            }
         }
         lappend tables [dict create name run-window-limits keys 1 widths {16 40 10 22 12} \
-            header {Row Figure Limit {Worst at} Margin} rows $body]
+            header {Row Figure Limit {Worst at} Margin} rows $body missed $missed]
     }
 
     # layout
@@ -1076,8 +1080,15 @@ proc ::bhaws::datasheet::document {context} {
         "The table below gives the quiescent levels of IN and OUT and the shift of OUT per unit of driver offset at each corner. The shift is taken from two op runs, 5 mV either side of the quiescent input." ""
     lappend lines {*}[table_lines [dict get $by_name run-levels]]
     if {[dict exists $by_name run-window]} {
+        set missed [dict get $by_name run-window-limits missed]
+        if {[llength $missed] == 0} {
+            set stated "The driver window that this datasheet states is the span of driver offsets in the table, over its supplies, since every window row holds at each of its places."
+        } else {
+            set words [expr {[llength $missed] == 1 ? "[lindex $missed 0] misses its limit" : "[join [lrange $missed 0 end-1] {, }] and [lindex $missed end] miss their limits"}]
+            set stated "$words at some of these places, as the margins below show. The driver window that this datasheet states is therefore the one measured by ``bhaws window`` at each corner and supply, which *Design iterations of ``$cell``* records with its run."
+        }
         lappend lines {*}[heading "5.2 Window" -] \
-            "The window rows hold the gain and the headroom of the cascode M2 and the load MP with the driver held off the quiescent input, at each corner and supply of the table below. The driver window that this datasheet states is the span of driver offsets in the table, over its supplies, since every window row holds at each of its places." ""
+            "The window rows hold the gain, the match, the noise figure, the supply current and the headroom of the cascode M2 and the load MP with the driver held off the quiescent input, at each corner and supply of the table below. $stated" ""
         lappend lines {*}[table_lines [dict get $by_name run-window]]
         lappend lines "The limit of each window row, the place where it is worst and the margin there are listed below." ""
         lappend lines {*}[table_lines [dict get $by_name run-window-limits]]

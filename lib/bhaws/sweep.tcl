@@ -284,6 +284,23 @@ proc ::bhaws::sweep::run_jobs {jobs workers on_done} {
     }
 }
 
+# Exit status of a finished pipe's program: a number, or the signal that
+# ended it. The pipe is closed.
+proc ::bhaws::sweep::pipe_status {pipe} {
+    fileevent $pipe readable {}
+    fconfigure $pipe -blocking 1
+    try {
+        close $pipe
+    } trap CHILDSTATUS {- options} {
+        return [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {- options} {
+        return "killed ([lindex [dict get $options -errorcode] 2])"
+    } on error message {
+        return "unknown: $message"
+    }
+    return 0
+}
+
 proc ::bhaws::sweep::job_event {key pipe on_done} {
     variable pool
     variable output
@@ -291,16 +308,7 @@ proc ::bhaws::sweep::job_event {key pipe on_done} {
     if {![eof $pipe]} {
         return
     }
-    fileevent $pipe readable {}
-    fconfigure $pipe -blocking 1
-    set status 0
-    try {
-        close $pipe
-    } trap CHILDSTATUS {- options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } trap CHILDKILLED {- options} {
-        set status "killed ([lindex [dict get $options -errorcode] 2])"
-    }
+    set status [pipe_status $pipe]
     try {
         {*}$on_done $key $status $output($key)
     } on error message {

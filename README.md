@@ -19,6 +19,7 @@ The project is built and checked with the commands below, run from its root.
 | `make guard-ring` | runs `layout/guard_ring.py` on the built layout: M1, M2 and every other n-channel device must lie in one closed substrate ring tied to VSS; `doc/layout.rst` describes the check |
 | `make datasheet` | runs the model check, then writes `doc/ifamp.rst` and its plots from the last sign-off run in `build/signoff/ifamp/`, which it does not start; `make check` ends with `make datasheet-check`, which holds every figure that the datasheet quotes to that run |
 | `make sweeps` | runs the one-parameter studies of `ifamp` with `bhaws sweep` and writes `doc/ifamp_sensitivity.rst` from their tables |
+| `make window` | runs `bhaws window ifamp`, which measures the driver window after extraction at every corner and at 1.71, 1.8 and 1.89 V; it judges nothing |
 | `make benchmark` | builds three nfet tables and runs one sweep, each in a run folder, and prints the wall time and the number of ngspice runs; it judges nothing |
 
 `make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
@@ -45,10 +46,11 @@ The comparator is sized from the amplifier ahead of it as below: the sizer runs 
     bhaws static preamp_latch
     bhaws noise fit -log FILE
 
-The block is characterised while it is designed as below; `doc/characterisation.rst` describes both commands. Neither gives a verdict: the limits are held by `signoff`, whose lines `bhaws bench` prints as they come.
+The block is characterised while it is designed as below; `doc/characterisation.rst` describes the three commands. None gives a verdict: the limits are held by `signoff`, whose lines `bhaws bench` prints as they come and whose row verdicts `bhaws window` reads at each driver offset that its bisection tries.
 
     bhaws sweep ifamp -param Rfb -span 0.5:2 -steps 9
     bhaws bench ifamp -corners {tt ss_hot ff_cold} -mc 30 -seed 11
+    bhaws window ifamp -span -0.2:0.2
 
 ## 3. Required tools
 
