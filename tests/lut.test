@@ -591,8 +591,12 @@ test lut-8.3 {bin/bhaws fails in one line on an unknown device} -body {
 } -match glob -result {1 {bhaws: unknown device 'nfet_99v9'; known: *}}
 
 test lut-8.4 {bin/bhaws fails on a table not built} -body {
-    shell lut lookup -device nfet_01v8 -corner ss -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
-} -match glob -result {1 {bhaws: no table *ss.tsv; build it with bhaws lut build}}
+    shell lut lookup -device nfet_01v8 -corner ss_hot -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
+} -match glob -result {1 {bhaws: no table *ss_hot.tsv; build it with bhaws lut build -corners ss_hot; corners with tables: *tt}}
+
+test lut-8.5 {bin/bhaws names an unknown corner, with the corners that have tables} -body {
+    shell lut lookup -device nfet_01v8 -corner nokit -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
+} -match glob -result {1 {bhaws: unknown corner 'nokit'; corners with tables: *tt}}
 
 test lut-8.5 {bin/bhaws fails on an unknown lookup option} -body {
     shell lut lookup -device nfet_01v8 -corner tt -L 0.3 -vds 0.5 -vsb 0.1 -gm 13 -dir [file join $runs small] id_w

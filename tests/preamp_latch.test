@@ -107,7 +107,7 @@ test spec-1.1 {the comparator's spec reads, with the noise row's target} -body {
 
 test spec-1.2 {a spec file that is not Tcl} -body {
     spec_error [spec_variant garbled "dict set spec clock  500e6" "dict set spec clock  \{500e6"]
-} -match glob -result {{BHAWS SPEC} {spec file */garbled.tcl: *}}
+} -match glob -result {{BHAWS SPEC} {spec file */garbled.tcl line *: *}}
 
 test spec-1.3 {a spec without the noise step} -body {
     spec_error [spec_variant no_step "    step             5e-12\n" ""]
@@ -156,7 +156,7 @@ test size-1.5 {a run of the noise bench that fails} -body {
 test size-1.6 {a garbled spec file} -body {
     set file [spec_variant size_garbled "dict set spec supply 1.8" "dict set spec supply \{1.8"]
     shell $root {*}$size_words -spec $file -o [file join $runs garbled]
-} -match glob -result {1 {bhaws: spec file */size_garbled.tcl: *}}
+} -match glob -result {1 {bhaws: spec file */size_garbled.tcl line *: *}}
 
 test size-1.7 {a noise row the comparator cannot reach is named} -body {
     set file [spec_variant tight_noise "                     noise   0.3" "                     noise   0.95"]

@@ -85,7 +85,7 @@ test spec-1.1 {the spec of ifamp reads, with targets from the limits file} -body
 
 test spec-1.2 {a spec file that is not Tcl} -body {
     spec_error [spec_variant garbled "dict set spec supply 1.8" "dict set spec supply \{1.8"]
-} -match glob -result {{BHAWS SPEC} {spec file */garbled.tcl: *}}
+} -match glob -result {{BHAWS SPEC} {spec file */garbled.tcl line *: *}}
 
 test spec-1.3 {a spec file without an entry} -body {
     spec_error [spec_variant no_source "dict set spec source" "dict set spec generator"]
@@ -232,7 +232,7 @@ test size-1.1 {gm/ID 12 misses S11 and NF, and nothing is written} -body {
 
 test size-1.2 {missing device tables} -body {
     size_error [file join $runs no_tables] -spec specs/ifamp.tcl -gmid 16 -lut [file join $runs empty]
-} -match glob -result {{BHAWS SIZE} {device tables: no table */empty/sky130_fd_pr__nfet_01v8/tt.tsv; build it with bhaws lut build} {}}
+} -match glob -result {{BHAWS SIZE} {device tables: no table */empty/sky130_fd_pr__nfet_01v8/tt.tsv; build it with bhaws lut build -corners tt; no corner has a table} {}}
 
 test size-1.3 {missing resistor table} -setup {
     set folder [file join $runs devices_only]
@@ -246,7 +246,7 @@ test size-1.3 {missing resistor table} -setup {
 
 test size-1.4 {a garbled spec file} -body {
     size_error [file join $runs garbled] -spec [spec_variant size_garbled "dict set spec supply 1.8" "dict set spec supply \{1.8"] -gmid 16
-} -match glob -result {{BHAWS SPEC} {spec file */size_garbled.tcl: *} {}}
+} -match glob -result {{BHAWS SPEC} {spec file */size_garbled.tcl line *: *} {}}
 
 test size-1.5 {a gm/ID that is not a number} -body {
     size_error [file join $runs gmid_word] -spec specs/ifamp.tcl -gmid high

@@ -200,18 +200,38 @@ proc ::bhaws::bench::signoff_command {file benches options workers folder} {
 # signoff's lines, each printed as it comes. signoff sim exits with 1 when
 # a row is missed, which characterisation expects, and also when a run gave
 # no value, which is a failed bench run; any other status is a failure.
-proc ::bhaws::bench::run {command} {
+proc ::bhaws::bench::run {command {folder ""} {total 0}} {
+    variable watch
     if {[catch {open |[list {*}$command 2>@1] r} pipe]} {
         fail "cannot start signoff: $pipe"
     }
     set unmeasured {}
-    while {[gets $pipe line] >= 0} {
+
+    # signoff prints when every run has ended, so the run folders are
+    # watched meanwhile, and a line is printed as each one ends.
+    set watch [dict create done {} text "" total $total folder $folder]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::bhaws::bench::pipe_event $pipe]
+    while {![dict exists $watch ended]} {
+        set tick [after 500 {dict set ::bhaws::bench::watch tick 1}]
+        vwait ::bhaws::bench::watch
+        after cancel $tick
+        if {$folder ne ""} {
+            progress
+        }
+    }
+    fileevent $pipe readable {}
+    fconfigure $pipe -blocking 1
+    if {$folder ne ""} {
+        progress
+    }
+    foreach line [split [string trimright [dict get $watch text] \n] \n] {
         puts $line
-        flush stdout
         if {[regexp {^row \S+, not measured} $line]} {
             lappend unmeasured $line
         }
     }
+    flush stdout
     try {
         close $pipe
     } trap CHILDSTATUS {- options} {
@@ -227,6 +247,161 @@ proc ::bhaws::bench::run {command} {
     } on error message {
         fail "signoff sim: $message"
     }
+}
+
+proc ::bhaws::bench::pipe_event {pipe} {
+    variable watch
+    dict append watch text [read $pipe]
+    if {[eof $pipe]} {
+        dict set watch ended 1
+    }
+}
+
+# ------------------------------------------------------------------------------
+# progress
+# ------------------------------------------------------------------------------
+
+# Run folders of signoff: spec/BENCH/PLACE, each with its run.log.
+proc ::bhaws::bench::run_folders {folder} {
+    return [lsort [lmap log [glob -nocomplain -directory [file join $folder spec] */*/run.log] {file dirname $log}]]
+}
+
+# Working folders of the running processes. A process that has ended
+# between the listing and the reading is left out.
+proc ::bhaws::bench::busy_folders {} {
+    set busy {}
+    foreach entry [glob -nocomplain -directory /proc {[0-9]*}] {
+        if {![catch {file readlink [file join $entry cwd]} cwd]} {
+            lappend busy $cwd
+        }
+    }
+    return $busy
+}
+
+# A run has ended when its log holds output and no process works in its
+# folder: signoff opens the log just before it starts the simulator, so
+# an empty log is a run about to start.
+proc ::bhaws::bench::progress {} {
+    variable watch
+    set busy [busy_folders]
+    foreach run [run_folders [dict get $watch folder]] {
+        set key [file normalize $run]
+        if {$key in [dict get $watch done] || $key in $busy || [file size [file join $run run.log]] == 0} {
+            continue
+        }
+        dict lappend watch done $key
+        set count [llength [dict get $watch done]]
+        set total [dict get $watch total]
+        set of [expr {$total > 0 ? " of $total" : ""}]
+        puts "run $count$of done: [file tail $run], [file tail [file dirname $run]]"
+        flush stdout
+    }
+}
+
+# Count of the runs that signoff sim makes: for each bench, the distinct
+# places of the rows that read it, each a corner with one combination of
+# the row's conditions or one mismatch sample.
+proc ::bhaws::bench::run_count {file includes benches options all_corners} {
+    set rows {}
+    foreach path [list {*}$includes $file] {
+        lappend rows {*}[spec_rows $path]
+    }
+    set typical [lindex [dict keys $all_corners] 0]
+    dict for {name corner} $all_corners {
+        if {[dict get $corner process] eq "tt"} {
+            set typical $name
+            break
+        }
+    }
+    set places [dict create]
+    foreach row $rows {
+        if {![regexp {^([A-Za-z0-9_]+)\.} [dict get $row figure] -> bench] || $bench ni $benches} {
+            continue
+        }
+        set corners [dict get $row corners]
+        if {[dict exists $options -corners]} {
+            set corners [dict get $options -corners]
+        } elseif {[llength $corners] == 0} {
+            set corners [dict keys $all_corners]
+        }
+        set samples [dict get $row samples]
+        if {$samples > 0} {
+            if {[dict exists $options -mc]} {
+                set samples [dict get $options -mc]
+            }
+            if {![dict exists $options -corners] && [llength [dict get $row corners]] == 0} {
+                set corners [list $typical]
+            }
+            for {set index 1} {$index <= $samples} {incr index} {
+                foreach corner $corners {
+                    dict set places $bench "$corner sample $index" 1
+                }
+            }
+            continue
+        }
+        foreach corner $corners {
+            foreach combination [dict get $row combinations] {
+                dict set places $bench "$corner $combination" 1
+            }
+        }
+    }
+    set count 0
+    dict for {bench keys} $places {
+        incr count [dict size $keys]
+    }
+    return $count
+}
+
+# [[spec]] rows of one file: figure, corners, samples and the combinations
+# of its conditions.
+proc ::bhaws::bench::spec_rows {file} {
+    if {[catch {::bhaws::ngspice::read_file $file} text]} {
+        fail "cannot read $file: $text"
+    }
+    set rows {}
+    set row ""
+    foreach line [concat [split $text \n] {[[end]]}] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?} $line -> table]} {
+            if {$row ne ""} {
+                lappend rows $row
+            }
+            set row [expr {$table eq "spec" ? [dict create figure "" corners {} samples 0 combinations {{}}] : ""}]
+            continue
+        }
+        if {$row eq ""} {
+            continue
+        }
+        if {[regexp {^figure\s*=\s*"([^"]*)"} $line -> figure]} {
+            dict set row figure $figure
+        } elseif {[regexp {^samples\s*=\s*([0-9]+)} $line -> samples]} {
+            dict set row samples $samples
+        } elseif {[regexp {^corners\s*=\s*\[([^\]]*)\]} $line -> inside]} {
+            dict set row corners [regexp -all -inline {[A-Za-z0-9_]+} $inside]
+        } elseif {[regexp {^at\s*=\s*\{(.*)\}\s*(#.*)?$} $line -> inside]} {
+            set combinations {{}}
+            foreach {- key list scalar} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?:\[([^\]]*)\]|([^,\s]+))} $inside] {
+                set values [expr {$list ne "" ? [regexp -all -inline {[^,\s"]+} $list] : [list $scalar]}]
+                set next {}
+                foreach combination $combinations {
+                    foreach value $values {
+                        lappend next [concat $combination [list $key=$value]]
+                    }
+                }
+                set combinations $next
+            }
+            dict set row combinations $combinations
+        } elseif {[regexp {^at\s*=} $line]} {
+            fail "$file: cannot read the conditions '$line'"
+        }
+    }
+    set found {}
+    foreach row $rows {
+        if {[dict get $row figure] ne ""} {
+            lappend found $row
+        }
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------------------
@@ -452,7 +627,9 @@ proc ::bhaws::bench::command {args} {
     set summary_file [file join $folder summary.tsv]
     file delete $values_file $summary_file
 
-    run [signoff_command $file [dict get $configuration benches] $options $workers $folder]
+    set total [run_count $file [dict get $configuration includes] [dict get $configuration benches] $options \
+        [corners $file [dict get $configuration includes]]]
+    run [signoff_command $file [dict get $configuration benches] $options $workers $folder] $folder $total
 
     # summary
     set rows [summary [read_values $values_file]]

@@ -4,13 +4,77 @@
 
 namespace eval ::bhaws {
     namespace export bhaws
+
+    # commands, in the order of the usage line
+    variable commands {schematic lut size compare sweep bench window model datasheet noise static}
+}
+
+# ------------------------------------------------------------------------------
+# project
+# ------------------------------------------------------------------------------
+
+proc ::bhaws::is_project {folder} {
+    return [expr {[file isdirectory [file join $folder signoff]] && [file isdirectory [file join $folder specs]]}]
+}
+
+# The project's root: the folder given, or the first one at or above the
+# working folder that holds signoff/ and specs/.
+proc ::bhaws::project_root {given} {
+    if {$given ne ""} {
+        set folder [file normalize $given]
+        if {![is_project $folder]} {
+            error "-project $given holds no signoff/ and specs/"
+        }
+        return $folder
+    }
+    set start [file normalize [pwd]]
+    set folder $start
+    while {1} {
+        if {[is_project $folder]} {
+            return $folder
+        }
+        set parent [file dirname $folder]
+        if {$parent eq $folder} {
+            error "no bhaws project at or above $start: no folder holds signoff/ and specs/; give -project DIR"
+        }
+        set folder $parent
+    }
+}
+
+proc ::bhaws::usage {} {
+    variable commands
+    return "usage: bhaws ?-project DIR? COMMAND ?WORDS ...?; commands: [join $commands {, }]"
 }
 
 # ------------------------------------------------------------------------------
 # commands
 # ------------------------------------------------------------------------------
 
-proc ::bhaws::bhaws {command args} {
+# Every command runs in the project's root, so that its tables, specs and
+# relative paths are the project's; the caller's folder is restored.
+proc ::bhaws::bhaws {args} {
+    set project ""
+    if {[lindex $args 0] eq "-project"} {
+        if {[llength $args] < 2} {
+            error "-project has no folder; [usage]"
+        }
+        set project [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    if {[llength $args] == 0} {
+        error [usage]
+    }
+    set root [project_root $project]
+    set here [pwd]
+    cd $root
+    try {
+        return [dispatch {*}$args]
+    } finally {
+        cd $here
+    }
+}
+
+proc ::bhaws::dispatch {command args} {
     switch -- $command {
         schematic {
             if {[llength $args] == 1} {
@@ -62,9 +126,12 @@ known topologies: fbcascode, preamp_latch"
             return [::bhaws::window::command {*}$args]
         }
         default {
-            error "unknown command '$command'; known: schematic, lut, size, compare, sweep, bench, model, datasheet, noise, static, window"
+            error "unknown command '$command'; [usage]"
         }
     }
 }
+
+# the command of the global namespace, for tclsh, xschem and Magic
+interp alias {} ::bhaws {} ::bhaws::bhaws
 
 package provide bhaws 0.1

@@ -730,7 +730,14 @@ proc ::bhaws::lut::table {device corner {folder lut}} {
     variable cache
     set file [table_file $folder [device_name $device] $corner]
     if {![file exists $file]} {
-        fail "no table $file; build it with bhaws lut build"
+        set built [lsort [lmap path [glob -nocomplain -directory [file dirname $file] *.tsv] {file rootname [file tail $path]}]]
+        set with [expr {[llength $built] ? "corners with tables: [join $built {, }]" : "no corner has a table"}]
+        set known {}
+        catch {set known [dict keys [::bhaws::limits::corners [glob -nocomplain signoff/*.limits.toml]]]}
+        if {$corner ni $known} {
+            fail "unknown corner '$corner'; $with"
+        }
+        fail "no table $file; build it with bhaws lut build -corners $corner; $with"
     }
     set stamp [list [file mtime $file] [file size $file]]
     if {[dict exists $cache $file] && [dict get $cache $file stamp] eq $stamp} {

@@ -28,25 +28,20 @@ proc ::bhaws::schematic::read_design {file} {
     if {![file readable $file]} {
         error "no parameter file $file"
     }
-    set child [interp create]
-    try {
-        $child eval [list source $file]
-        if {![$child eval {info exists params}]} {
-            error "$file sets no dict params"
-        }
-        set topology fbcascode
-        if {[$child eval {info exists topology}]} {
-            set topology [$child eval {set topology}]
-        }
-        if {$topology ni $topologies} {
-            error "topology '$topology' is not one of [join $topologies {, }]"
-        }
-        return [list $topology [$child eval {set params}]]
-    } on error message {
-        error "parameter file $file: $message"
-    } finally {
-        interp delete $child
+    if {[catch {::bhaws::spec::evaluate $file {params topology}} values]} {
+        error "parameter file $file $values"
     }
+    if {![dict exists $values params]} {
+        error "parameter file $file: $file sets no dict params"
+    }
+    set topology fbcascode
+    if {[dict exists $values topology]} {
+        set topology [dict get $values topology]
+    }
+    if {$topology ni $topologies} {
+        error "parameter file $file: topology '$topology' is not one of [join $topologies {, }]"
+    }
+    return [list $topology [dict get $values params]]
 }
 
 # ------------------------------------------------------------------------------

@@ -135,23 +135,52 @@ proc ::bhaws::spec::value {spec path {kind ""}} {
 
 # A spec file is Tcl that fills the dict spec; it runs in a child
 # interpreter, so that nothing else it sets reaches the caller.
+# Variables of a Tcl data file, run in a safe child interpreter: only
+# the words of data (set, dict, list, expr and the like) exist there, so
+# that exit, exec, file, open or source in the file is an error with its
+# line, and the host keeps running. Returns name -> value of the names
+# that the file sets.
+proc ::bhaws::spec::evaluate {file names} {
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    set child [interp create -safe]
+    try {
+        # The line is read inside the child: across interpreters it is lost.
+        $child eval [list set ::bhaws_text $text]
+        if {[$child eval {catch $::bhaws_text bhaws_message bhaws_options}]} {
+            set message [$child eval {set bhaws_message}]
+            set line [$child eval {dict get $bhaws_options -errorline}]
+            if {[regexp {^invalid command name "([^"]+)"$} $message -> word]
+                    && $word in {exit exec file open source cd glob load socket}} {
+                set message "'$word' is not allowed in a data file"
+            }
+            return -code error "line $line: [lindex [split $message \n] 0]"
+        }
+        set values [dict create]
+        foreach name $names {
+            if {[$child eval [list info exists $name]]} {
+                dict set values $name [$child eval [list set $name]]
+            }
+        }
+        return $values
+    } finally {
+        interp delete $child
+    }
+}
+
 proc ::bhaws::spec::read {file} {
     variable schemas
     if {![file readable $file]} {
         fail "no spec file $file"
     }
-    set child [interp create]
-    try {
-        if {[catch {$child eval [list source $file]} message]} {
-            fail "spec file $file: $message"
-        }
-        if {![$child eval {info exists spec}]} {
-            fail "spec file $file sets no dict spec"
-        }
-        set spec [$child eval {set spec}]
-    } finally {
-        interp delete $child
+    if {[catch {evaluate $file spec} values]} {
+        fail "spec file $file $values"
     }
+    if {![dict exists $values spec]} {
+        fail "spec file $file sets no dict spec"
+    }
+    set spec [dict get $values spec]
     if {[catch {dict size $spec}]} {
         fail "spec file $file: spec is not a dict"
     }

@@ -22,7 +22,15 @@ The project is built and checked with the commands below, run from its root.
 | `make window` | runs `bhaws window ifamp`, which measures the driver window after extraction at every corner and at 1.71, 1.8 and 1.89 V; it judges nothing |
 | `make benchmark` | builds three nfet tables and runs one sweep, each in a run folder, and prints the wall time and the number of ngspice runs; it judges nothing |
 
-`make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`; from the shell, `bin/bhaws` takes the same commands, braced lists included.
+`make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`, which makes `bhaws` a command of the global namespace; from the shell, `bin/bhaws` takes the same commands, braced lists included. Every command finds the project by walking up from the working folder to the first folder that holds `signoff/` and `specs/`, or takes `-project DIR` before its name, and runs in that folder: relative paths in its words are taken from the project's root. `bhaws` alone prints the usage with its commands. Spec and parameter files are read in a safe interpreter, so that `exit`, `exec`, `file`, `open` or `source` in one is a one-line error with its file and line, and the host keeps running. The device tables that `make` builds are in `lut/`. `bhaws size` writes into `design/NAME/` through `make views`, and into the folder of `-o` when it is given.
+
+The package is loaded and called in each host as below, here from outside the project.
+
+| Host | Command line |
+|---|---|
+| tclsh | `echo 'lappend auto_path /path/to/bhaws/lib; package require bhaws; puts [bhaws -project /path/to/bhaws lut lookup -device nfet_01v8 -corner tt -L 0.15 -vds 0.9 -vsb 0 -gmid 12 id_w]' \| tclsh` |
+| xschem | `xschem --no_x -r -q --script session.tcl`, with the same three commands in `session.tcl` |
+| Magic | `magic -dnull -noconsole session.tcl`, with the same three commands in `session.tcl` |
 
 The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format.
 
