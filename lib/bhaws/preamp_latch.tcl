@@ -875,6 +875,8 @@ proc ::bhaws::preamp_latch::static_command {args} {
     }
     set library [::bhaws::lut::library [dict get $options -kit]]
     set deck [bench_deck $cell static [dict get $spec corners $corner_name] $library {}]
+    puts "bhaws static $cell: one ngspice run at $corner_name in [file join [dict get $options -runs] $corner_name]"
+    flush stdout
     try {
         set figures [::bhaws::ngspice::run [file join [dict get $options -runs] $corner_name] $deck \
             {tran_rms_uv preamp_noise_rms_uv static_points preamp_density_nv preamp_bandwidth_mhz}]
