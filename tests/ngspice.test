@@ -225,6 +225,20 @@ test ngspice-parallel-handler {an error in on_line ends the run as failed, not w
         [list apply {{key line} {error "handler broke"}}]
 } -returnCodes error -errorCode {BHAWS NGSPICE EXIT} -match glob -result {*handler broke}
 
+test ngspice-parallel-end {on_end hears each run as it ends, a failed one too} -body {
+    set ::ended {}
+    set jobs [list \
+        [list good [file join $runs ended good] [echo_deck 1]] \
+        [list bad  [file join $runs ended bad]  [divider_deck {{print v(nowhere)}}]]]
+    catch {::bhaws::ngspice::run_all $jobs 1 {} [list apply {{key status} {lappend ::ended $key $status}}]}
+    set ::ended
+} -result {good ok bad LOG}
+
+test ngspice-parallel-end-error {an error in on_end fails the run, once} -body {
+    ::bhaws::ngspice::run_all [list [list one [file join $runs end_error one] [echo_deck 7]]] 1 {} \
+        [list apply {{key status} {error "end broke"}}]
+} -returnCodes error -errorCode {BHAWS NGSPICE EXIT} -match glob -result {*end broke}
+
 test ngspice-parallel-workers {a worker count of 0} -body {
     ::bhaws::ngspice::run_all [list [list one [file join $runs workers one] [echo_deck 7]]] 0
 } -returnCodes error -errorCode {BHAWS NGSPICE DECK} -result {worker count '0' is not a positive integer}

@@ -869,6 +869,13 @@ proc ::bhaws::datasheet::plot_decks {cell bench_circuit netlist library corner_n
     return $decks
 }
 
+proc ::bhaws::datasheet::run_ended {total key status} {
+    variable ended
+    incr ended
+    puts "bhaws datasheet: run $ended of $total done: [join [split $key /] {, }] ([string tolower $status])"
+    flush stdout
+}
+
 # Runs the decks of every corner under folder; returns corner -> printed
 # figures of its ac and noise runs.
 proc ::bhaws::datasheet::plot_runs {cell bench_circuit netlist library corners folder} {
@@ -878,8 +885,10 @@ proc ::bhaws::datasheet::plot_runs {cell bench_circuit netlist library corners f
             lappend jobs [list $name/$deck [file join $folder $name $deck] $text]
         }
     }
+    variable ended 0
     try {
-        set outputs [::bhaws::ngspice::run_all $jobs [::bhaws::lut::worker_count]]
+        set outputs [::bhaws::ngspice::run_all $jobs [::bhaws::lut::worker_count] {} \
+            [list ::bhaws::datasheet::run_ended [llength $jobs]]]
     } trap {BHAWS NGSPICE} message {
         fail $message
     }

@@ -153,9 +153,10 @@ proc ::bhaws::ngspice::side_values {figure sides fail} {
 # time. Standard error goes to a file of its own, because ngspice writes the
 # two streams unsynchronised and a merged log can carry an error message in
 # the middle of a printed line. on_line, where given, is called with the key
-# and each line of standard output as it arrives. Returns key -> standard
-# output; once every run has ended, the first failed job is an error.
-proc ::bhaws::ngspice::run_all {jobs workers {on_line {}}} {
+# and each line of standard output as it arrives, and on_end with the key
+# and the status as each run ends. Returns key -> standard output; once
+# every run has ended, the first failed job is an error.
+proc ::bhaws::ngspice::run_all {jobs workers {on_line {}} {on_end {}}} {
     variable program
     variable pool
 
@@ -179,7 +180,7 @@ proc ::bhaws::ngspice::run_all {jobs workers {on_line {}}} {
     }
 
     # runs
-    set pool [dict create waiting $jobs running 0 results {} command $command on_line $on_line]
+    set pool [dict create waiting $jobs running 0 results {} command $command on_line $on_line on_end $on_end]
     while {[llength [dict get $pool waiting]] > 0 || [dict get $pool running] > 0} {
         while {[dict get $pool running] < $workers && [llength [dict get $pool waiting]] > 0} {
             set job [lindex [dict get $pool waiting] 0]
@@ -311,6 +312,11 @@ proc ::bhaws::ngspice::job_output {key folder pipe log} {
     }
     dict set pool results $key $result
     dict incr pool running -1
+    # An error of on_end fails the run; the count above stands.
+    set on_end [dict get $pool on_end]
+    if {$on_end ne "" && [catch {{*}$on_end $key [dict get $result status]} message]} {
+        dict set pool results $key [dict create status EXIT message "ngspice run in $folder: $message"]
+    }
 }
 
 proc ::bhaws::ngspice::job_errors {folder} {

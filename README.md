@@ -54,7 +54,7 @@ The comparator is sized from the amplifier ahead of it as below: the sizer runs 
     bhaws static preamp_latch
     bhaws noise fit -log FILE
 
-The block is characterised while it is designed as below; `doc/characterisation.rst` describes the three commands. None gives a verdict: the limits are held by `signoff`, whose lines `bhaws bench` prints as they come and whose row verdicts `bhaws window` reads at each driver offset that its bisection tries.
+The block is characterised while it is designed as below; `doc/characterisation.rst` describes the three commands. None gives a verdict: the limits are held by `signoff`. `bhaws bench` prints a line as each of signoff's runs ends and then signoff's own lines, and `bhaws window` reads signoff's row verdicts at each driver offset that its bisection tries.
 
     bhaws sweep ifamp -param Rfb -span 0.5:2 -steps 9
     bhaws bench ifamp -corners {tt ss_hot ff_cold} -mc 30 -seed 11
