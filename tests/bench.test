@@ -310,6 +310,15 @@ test bench-4.12 {the count of runs, from the rows' conditions and samples} -body
         [::bhaws::bench::run_count signoff/ifamp.toml $includes $benches {} $corners]
 } -result {54 21 93}
 
+test bench-4.13 {garbled conditions of a row fail the count} -body {
+    set file [write_text [file join $runs garbled_at.toml] "\[\[spec\]\]\nname = \"gain\"\nfigure = \"ac.gain_db\"\nat = vdd 1.8\n"]
+    ::bhaws::bench::spec_rows $file
+} -returnCodes error -errorCode {BHAWS BENCH} -result "[file join $runs garbled_at.toml]: cannot read the conditions 'at = vdd 1.8'"
+
+test bench-4.14 {a missing configuration fails the count} -body {
+    ::bhaws::bench::spec_rows [file join $runs no_such.toml]
+} -returnCodes error -errorCode {BHAWS BENCH} -match glob -result "cannot read [file join $runs no_such.toml]: *"
+
 # ------------------------------------------------------------------------------
 # one run
 # ------------------------------------------------------------------------------
