@@ -594,9 +594,25 @@ test lut-8.4 {bin/bhaws fails on a table not built} -body {
     shell lut lookup -device nfet_01v8 -corner ss_hot -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
 } -match glob -result {1 {bhaws: no table *ss_hot.tsv; build it with bhaws lut build -corners ss_hot; corners with tables: *tt}}
 
-test lut-8.5 {bin/bhaws names an unknown corner, with the corners that have tables} -body {
+test lut-8.4a {bin/bhaws names an unknown corner, with the corners that have tables} -body {
     shell lut lookup -device nfet_01v8 -corner nokit -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
 } -match glob -result {1 {bhaws: unknown corner 'nokit'; corners with tables: *tt}}
+
+test lut-8.4b {a garbled limits file is an error, not an unknown corner} -body {
+    set project [file join $runs garbled_project]
+    file mkdir [file join $project signoff] [file join $project specs]
+    set channel [open [file join $project signoff bad.limits.toml] w]
+    puts $channel "\[\[corner\]\]\nname = "
+    close $channel
+    set here [pwd]
+    cd $project
+    try {
+        catch {::bhaws::lut::table nfet_01v8 nokit [file join $runs small]} message
+    } finally {
+        cd $here
+    }
+    set message
+} -match glob -result {no table *nokit.tsv, and the project's corners cannot be read: *}
 
 test lut-8.5 {bin/bhaws fails on an unknown lookup option} -body {
     shell lut lookup -device nfet_01v8 -corner tt -L 0.3 -vds 0.5 -vsb 0.1 -gm 13 -dir [file join $runs small] id_w

@@ -732,8 +732,9 @@ proc ::bhaws::lut::table {device corner {folder lut}} {
     if {![file exists $file]} {
         set built [lsort [lmap path [glob -nocomplain -directory [file dirname $file] *.tsv] {file rootname [file tail $path]}]]
         set with [expr {[llength $built] ? "corners with tables: [join $built {, }]" : "no corner has a table"}]
-        set known {}
-        catch {set known [dict keys [::bhaws::limits::corners [glob -nocomplain signoff/*.limits.toml]]]}
+        if {[catch {dict keys [::bhaws::limits::corners [glob -nocomplain signoff/*.limits.toml]]} known]} {
+            fail "no table $file, and the project's corners cannot be read: $known"
+        }
         if {$corner ni $known} {
             fail "unknown corner '$corner'; $with"
         }

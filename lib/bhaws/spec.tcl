@@ -133,8 +133,6 @@ proc ::bhaws::spec::value {spec path {kind ""}} {
 # reading
 # ------------------------------------------------------------------------------
 
-# A spec file is Tcl that fills the dict spec; it runs in a child
-# interpreter, so that nothing else it sets reaches the caller.
 # Variables of a Tcl data file, run in a safe child interpreter: only
 # the words of data (set, dict, list, expr and the like) exist there, so
 # that exit, exec, file, open or source in the file is an error with its
@@ -169,6 +167,8 @@ proc ::bhaws::spec::evaluate {file names} {
     }
 }
 
+# A spec file is Tcl that fills the dict spec; it runs in a child
+# interpreter, so that nothing else it sets reaches the caller.
 proc ::bhaws::spec::read {file} {
     variable schemas
     if {![file readable $file]} {
