@@ -55,11 +55,11 @@ A corner of a limits file carries its process and temperature, so ss_hot is the 
 3. Sweep
 ========
 
-Each device, corner and length is one ngspice process, which loads ``libs.tech/combined/sky130.lib.spice`` once and sweeps every VDS, VSB and VGS from its control block by ``alter`` of the bias sources. Runs go in parallel, one folder and one thread each, with the kit's HSPICE compatibility (``set ngbehavior=hsa``) in the folder's ``.spiceinit``, as ``signoff`` runs them. A progress line is printed at the end of each run.
+Each device and corner is one ngspice process, which loads ``libs.tech/combined/sky130.lib.spice`` once and sweeps every VDS, VSB and VGS from its control block by ``alter`` of the bias sources. Every length of the build is in that one circuit, so each bias point is one AC run and one noise run for all lengths together. Runs go in parallel, one folder and one thread each, with the kit's HSPICE compatibility (``set ngbehavior=hsa``) in the folder's ``.spiceinit``, as ``signoff`` runs them. A progress line is printed as each run ends, naming its device, corner and lengths.
 
 The length is written in the instance line as a number, as a netlist writes it, and not taken from a parameter. At the ss and ff corners the kit picks a length bin's corner parameters by the rounding of the length, and with HSPICE compatibility a length from a parameter falls into the bin below the one that the same length written as a number selects. At ff and −40 °C, ``nfet_01v8`` at L 0.25 µm, VGS 0.7 V, VDS 0.6 V and VSB 0.3 V carries 1.256 µA with the length from a parameter and 1.011 µA with the length written; at tt the two agree.
 
-The circuit holds three copies of the device on one bias. Each copy is driven at one terminal by an AC source and sensed at the others by zero-volt sources, as listed below. One AC run at 1 MHz gives the terminal conductances and the capacitances, and one noise run at 1 MHz and 100 MHz gives the drain current noise of the first copy, sensed by a unit transresistance.
+The circuit holds three copies of the device per length, all on one bias. Each copy is driven at one terminal by an AC source and sensed at the others by zero-volt sources, as listed below. One AC run at 1 MHz gives the terminal conductances and the capacitances of every copy. The drain currents of the copies driven at the gate are sensed by unit transresistances in series, and one noise run at 1 MHz and 100 MHz with a summary at each frequency gives each copy's own part of the noise at that output.
 
 .. list-table::
    :header-rows: 1
@@ -68,13 +68,13 @@ The circuit holds three copies of the device on one bias. Each copy is driven at
    * - Copy
      - Figures
    * - driven at the gate
-     - gm, Cgg, Cdg, drain current noise, ID, VTH and VDSAT
+     - gm, Cgg, Cdg, drain current noise, and the model's ID, VTH and VDSAT
    * - driven at the drain
      - gds, Cgd, Cdd
    * - driven at the source
      - gm + gds + gmb, Cgs
 
-Conductances are those at the terminals, so they include the source and drain resistances of the model. The finger is 5 µm wide with nf 1, and AD, AS, PD and PS are those of a finger inside a multi-finger device whose drain and source are each shared with a neighbour: AD and AS 0.725 µm², PD and PS 5.29 µm, from the 0.29 µm diffusion length of the kit's schematic symbols.
+Conductances are those at the terminals, so they include the source and drain resistances of the model. Each bias point prints the branch currents of its sense sources, real and imaginary parts, and one line with each length's ID, VTH, VDSAT and noise, into ``values.txt`` in the run folder, apart from the analyses' messages in the log; the build computes the columns from them. The finger is 5 µm wide with nf 1, and AD, AS, PD and PS are those of a finger inside a multi-finger device whose drain and source are each shared with a neighbour: AD and AS 0.725 µm², PD and PS 5.29 µm, from the 0.29 µm diffusion length of the kit's schematic symbols.
 
 The default grids are given below. VDS reaches the cascode's own VDS of about 0.65 V between grid points 0.1 V apart, and the nfet VSB grid holds the cascode's VSB of about 0.45 V.
 
@@ -145,21 +145,28 @@ The drain current noise density is S(f) = 4kT·γ·gm + flicker·W/f. γ and the
 
 A table is tab-separated text. Its header lines start with ``#`` and name the kit and model library section, the device, the corner with its process and temperature, the finger geometry, the sign convention, the analyses, the noise model, the command that made it, the four grids and the number of points. One line then names each column with its unit in brackets, such as ``id_w[uA/um]``, and one row follows per grid point: length outermost, then VDS, VSB and VGS.
 
-A table is written beside its target and renamed into place when whole, and a build first deletes the table it replaces, so a failed build leaves no table at all. Reading a table fails on a missing header line, a missing or misplaced column, a field that is not a finite number, a row off its grid point, and a file with fewer or more rows than its grids.
+Reading a table fails on a missing header line, a missing or misplaced column, a field that is not a finite number, a row off its grid point, and a file with fewer or more rows than its grids.
 
-6. Lookup
+A table is never replaced by a part of one. As each run ends, its table is written beside its file as ``CORNER.tsv.partial`` and read back whole; only once every run of the build has ended and been read are the new tables renamed into place. A failed, garbled or interrupted build therefore leaves the tables it would have replaced as they were, byte for byte. An interrupted build can leave a ``.partial`` file beside its table, which the next build deletes before it starts.
+
+6. Lengths merged
+=================
+
+A build adds its lengths to a device's table at a corner; it does not drop the lengths the table already holds. A length that the build sweeps replaces the table's rows of that length. A length that the table holds and the build does not sweep keeps its rows line for line when the table's header matches the build's in kit, library section, device, corner, finger, sign convention, analyses, noise model and the VDS, VSB and VGS grids. When the header differs in any of these, the table's lengths are swept again with the build's, so that a table never mixes two settings. A table that cannot be read has nothing to keep and is replaced. A progress line names the lengths kept or swept again and the key that differed, and the header's command line names the lengths kept.
+
+7. Lookup
 =========
 
-A lookup interpolates linearly in length, VDS and VSB between the bracketing grid lines, and along VGS on each line. By gm/ID, each line is searched from its largest gm/ID towards higher VGS, and the lowest VGS that reaches the gm/ID is taken, so a gm/ID is always read on the side of strong inversion. A value on a grid point is returned exactly. A length, VDS, VSB or VGS outside the grid, or a gm/ID above the largest or below the smallest on any line used, is an error that names the bound; nothing is extrapolated.
+A lookup takes only the lengths of its table. The kit's models are binned in length, so a value between two of the table's lengths would mix bins; a length off the grid is an error that names the table's lengths and the command that adds it, and nothing is interpolated across lengths. A lookup interpolates linearly in VDS and VSB between the bracketing grid lines, and along VGS on each line. By gm/ID, each line is searched from its largest gm/ID towards higher VGS, and the lowest VGS that reaches the gm/ID is taken, so a gm/ID is always read on the side of strong inversion. A value on a grid point is returned exactly. A VDS, VSB or VGS outside the grid, or a gm/ID above the largest or below the smallest on any line used, is an error that names the bound; nothing is extrapolated.
 
-7. Checks
+8. Checks
 =========
 
 ``tests/lut.test`` reads one point of each device at each of tt, ss_hot and ff_cold from the tables that ``make`` built, and runs that device alone in a separate deck, its length written as a number: ID from an op run, gm, gds and gmb from central differences of 1 mV in op runs, the five capacitances from AC runs with the gate, the drain and the source driven in turn, and the drain noise integrated over a band of 2% about 1 MHz and about 100 MHz. Each figure must agree within 1%. The point of the nfet is L 0.5 µm, VDS 0.6 V, VSB 0.3 V and VGS 0.7 V; that of the pfet is L 0.5 µm, VDS 0.7 V, VSB 0.2 V and VGS 1.2 V. gm/gds is above 10 at both, so a table with gm and gds swapped misses by more than ten times. At commit fc1fcfe the largest error of the 78 figures was 0.17%, on gds of the pfet at ss_hot. Tables swept with the length from a parameter missed this check by 5.3% and 6.9% on gds of the nfet at ss_hot and ff_cold and by 1.7% on ID of the pfet at ff_cold.
 
 ``tests/lut_benchmark.tcl`` (``make benchmark``) runs ``bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}``. At commit fc1fcfe it wrote three tables of 17,388 points each from nine ngspice processes in 20.8 s on 8 cores.
 
-8. Resistor tables
+9. Resistor tables
 ==================
 
 ``bhaws lut resistors`` writes one table of ``sky130_fd_pr__res_high_po`` per corner, ``lut/sky130_fd_pr__res_high_po/CORNER.tsv``, from one ngspice run at the corner's process section with the resistor and capacitor files of its ``res`` and ``cap`` corner and at its temperature. It takes ``-corners``, ``-kit``, ``-limits``, ``-o``, ``-runs`` and ``-j`` as ``bhaws lut build`` does, and ``make`` builds the tables of tt, ss_hot and ff_cold. Each of the five widths of the kit's symbols (0.35, 0.69, 1.41, 2.85 and 5.73 µm) is simulated at lengths of 10 and 20 µm: an op run across the segment gives its resistance, and an AC run at 1 MHz with both ends driven against the substrate gives its capacitance. A row holds the straight lines through both, listed below.
@@ -181,9 +188,9 @@ A lookup interpolates linearly in length, VDS and VSB between the bracketing gri
      - fF, fF/µm
      - C(l) = c_fixed + c_length·l of one segment to the substrate, both ends together
 
-A table is read as strictly as a device table: a missing header line, a misplaced column, a short row, a field that is not a number or a missing width fails. ``tests/resistor.test`` compares the row of 2.85 µm at tt and the resistance of 0.69 µm at ss_hot with the kit's ``res_high_po`` model worked by hand (head, body with its temperature coefficients, effective width, 0.106 fF/µm² to the substrate), each within 0.2%.
+A table is read as strictly as a device table: a missing header line, a misplaced column, a short row, a field that is not a number or a missing width fails. A build writes each table beside its file and reads it back, and renames the tables into place only once every one is whole, so a failed build leaves the old tables as they were. ``tests/resistor.test`` compares the row of 2.85 µm at tt and the resistance of 0.69 µm at ss_hot with the kit's ``res_high_po`` model worked by hand (head, body with its temperature coefficients, effective width, 0.106 fF/µm² to the substrate), each within 0.2%.
 
-9. Limits of the tables
-=======================
+10. Limits of the tables
+========================
 
 The kit's models have no gate resistance (rgatemod 0), so the tables carry none; the sizer adds its term. The flicker exponent EF of ``nfet_01v8`` is 0.84 in all 48 of its model bins (``pfet_01v8`` has 1), so for the nfet the two-frequency split is exact at 1 MHz and 100 MHz and approximate between and beyond them. The drain noise is that of the whole model, body-resistor and diffusion-resistor noise included. The junctions are those of an inner finger, so the end fingers of a real array, whose outer diffusions are not shared, carry more drain and source junction than the tables count.

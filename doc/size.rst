@@ -68,7 +68,7 @@ The margins, in the rows' units, are gain 2 dB, edge 300 MHz, peaking 0.5 dB, S1
 4. Sizing
 =========
 
-The sizer works at the limits file's first corner, tt, in the steps below. Every length is one of the tables' lengths, so no interpolation in length is needed.
+The sizer works at the limits file's first corner, tt, in the steps below. Every length must be one of the tables' lengths: a lookup refuses any other and names the table's lengths, because the kit's models are binned in length and a value between two lengths would mix bins.
 
 1. M1 is looked up at its gm/ID, L 0.25 µm and VDS 0.30 V, which gives VGS, the input level, and the current density; its 4.3 mA then gives the finger count.
 2. M2 is looked up at gm/ID 13.5, L 0.15 µm, VSB equal to the cascode node and VDS to the output level less the node. VCAS is the cascode node plus its VGS.

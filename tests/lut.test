@@ -16,6 +16,7 @@ file mkdir $runs
 cd $root
 
 set ::bhaws::lut::progress ""
+package require sha256
 
 # ------------------------------------------------------------------------------
 # helpers
@@ -314,27 +315,42 @@ proc small_build {name args} {
     return [::bhaws::lut::build {*}$::build_grid -o $output -runs $folder {*}$args]
 }
 
-test lut-2.1 {one table per corner, one ngspice run and one progress line per corner and length} -setup {
+test lut-2.1 {one table and one ngspice run per corner, with every length, and a progress line as each ends} -setup {
     set progress_file [file join $runs build_progress.txt]
     set ::bhaws::lut::progress [open $progress_file w]
 } -body {
     set written [small_build build -device sky130_fd_pr__nfet_01v8 -corners {tt ss ff}]
     close $::bhaws::lut::progress
-    set decks [glob -directory [file join $runs build runs sky130_fd_pr__nfet_01v8] */*/deck.sp]
+    set decks [glob -directory [file join $runs build runs sky130_fd_pr__nfet_01v8] */deck.sp]
     set lines [split [string trim [read_text $progress_file]] \n]
     list [lmap file $written {file tail $file}] [llength $decks] [llength $lines] \
-        [lsort [lmap line $lines {lindex [split $line ,] 0}]]
+        [lsort [lmap line $lines {regsub { \(\d of 3\)$} $line {}}]] [lsort [lmap line $lines {lindex [regexp -inline {\(\d of 3\)$} $line] 0}]]
 } -cleanup {
     set ::bhaws::lut::progress ""
-} -result {{tt.tsv ss.tsv ff.tsv} 6 6 {{lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ff} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at ss} {lut: sky130_fd_pr__nfet_01v8 at tt} {lut: sky130_fd_pr__nfet_01v8 at tt}}}
+} -result {{tt.tsv ss.tsv ff.tsv} 3 3 {{lut: sky130_fd_pr__nfet_01v8 at ff, L 0.15 0.5 um done} {lut: sky130_fd_pr__nfet_01v8 at ss, L 0.15 0.5 um done} {lut: sky130_fd_pr__nfet_01v8 at tt, L 0.15 0.5 um done}} {{(1 of 3)} {(2 of 3)} {(3 of 3)}}}
 
 # A length from a parameter selects another of the kit's corner bins than
 # the same length written as a number, as netlists write it.
-test lut-2.2 {each sweep loads the models once, its length written as a number} -body {
-    set deck [read_text [file join $runs build runs sky130_fd_pr__nfet_01v8 tt L0.5 deck.sp]]
+test lut-2.2 {each sweep loads the models once, each length's copies written with it as a number} -body {
+    set deck [read_text [file join $runs build runs sky130_fd_pr__nfet_01v8 tt deck.sp]]
     list [regexp -all -line {^\.lib } $deck] [regexp -all -line {^\s*(reset|alterparam)\M} $deck] \
-        [regexp -all -line {^x[gds] .* l=0\.5 w=5\.0 } $deck] [regexp -all -line {^set num_threads=1$} $deck]
-} -result {1 0 3 1}
+        [regexp -all -line {^x[gds]\d+ .* l=0\.15 w=5\.0 } $deck] [regexp -all -line {^x[gds]\d+ .* l=0\.5 w=5\.0 } $deck] \
+        [regexp -all -line {^\s*(ac|noise) } $deck] [regexp -all -line {^set num_threads=1$} $deck]
+} -result {1 0 3 3 2 1}
+
+# The wrapper is the benchmark's: it counts the processes the build starts.
+test lut-2.2a {one ngspice process per device and corner} -setup {
+    set folder  [file join $runs count]
+    set counted [file join $folder started.txt]
+    set wrapper [write_text [file join $folder ngspice] "#!/bin/sh\necho started >> '$counted'\nexec ngspice \"\$@\"\n"]
+    file attributes $wrapper -permissions 0755
+    set ::bhaws::ngspice::program $wrapper
+} -body {
+    small_build count -device {nfet_01v8 pfet_01v8} -corners {tt ss} -L {0.15 0.5} -vds 0.6 -vsb 0 -vgs {0.7 1.0}
+    llength [split [string trim [read_text $counted]] \n]
+} -cleanup {
+    set ::bhaws::ngspice::program ngspice
+} -result 4
 
 test lut-2.3 {header names kit, corner, finger, command and grid; the table reads back} -body {
     set table [::bhaws::lut::read [file join $runs build tables sky130_fd_pr__nfet_01v8 ss.tsv]]
@@ -347,7 +363,7 @@ test lut-2.3 {header names kit, corner, finger, command and grid; the table read
 test lut-2.4 {a corner of a limits file carries its temperature} -body {
     small_build limits_corner -device nfet_01v8 -corners ss_hot
     set table [::bhaws::lut::read [file join $runs limits_corner tables sky130_fd_pr__nfet_01v8 ss_hot.tsv]]
-    list [dict get $table header corner] [regexp -line {^\.temp 85$} [read_text [file join $runs limits_corner runs sky130_fd_pr__nfet_01v8 ss_hot L0.15 deck.sp]]]
+    list [dict get $table header corner] [regexp -line {^\.temp 85$} [read_text [file join $runs limits_corner runs sky130_fd_pr__nfet_01v8 ss_hot deck.sp]]]
 } -result {{ss_hot: process ss, 85 C} 1}
 
 test lut-2.5 {pfet values are magnitudes; an nfet and a pfet in one call} -body {
@@ -404,43 +420,216 @@ test lut-3.15 {a worker count of 0} -body {
     small_build no_workers -device nfet_01v8 -corners tt -j 0
 } -returnCodes error -errorCode {BHAWS LUT} -result {worker count '0' is not a positive integer}
 
-# A failed run leaves no table, not even the one an earlier build wrote.
-proc failed_build {name program} {
-    set target [write_text [file join $::runs $name tables sky130_fd_pr__nfet_01v8 tt.tsv] "earlier table\n"]
-    set ::bhaws::ngspice::program [file join $::cases $program]
+# An earlier table of the build's grid, copied from lut-2.1's build, and
+# whether its checksum is the same after a build that fails.
+proc failed_build {name program args} {
+    set target [file join $::runs $name tables sky130_fd_pr__nfet_01v8 tt.tsv]
+    file mkdir [file dirname $target]
+    file copy -force [file join $::runs build tables sky130_fd_pr__nfet_01v8 tt.tsv] $target
+    set before [::sha2::sha256 -hex -filename $target]
+    set ::bhaws::ngspice::program $program
     try {
-        small_build $name -device nfet_01v8 -corners tt
+        small_build $name -device nfet_01v8 -corners tt {*}$args
     } on error {message options} {
-        return [list [dict get $options -errorcode] $message [file exists $target] [file exists $target.partial]]
+        return [list [dict get $options -errorcode] $message \
+            [expr {[::sha2::sha256 -hex -filename $target] eq $before}] [file exists $target.partial]]
     } finally {
         set ::bhaws::ngspice::program ngspice
     }
     return "built"
 }
 
-test lut-3.7 {an ngspice run that fails} -body {
-    failed_build exit ngspice_exit.sh
-} -match glob -result {{BHAWS LUT} {ngspice exited with status 3 in *: Error: stand-in run failed} 0 0}
+test lut-3.7 {an ngspice run that fails leaves the old table} -body {
+    failed_build exit [file join $cases ngspice_exit.sh]
+} -match glob -result {{BHAWS LUT} {ngspice exited with status 3 in *: Error: stand-in run failed} 1 0}
 
-test lut-3.8 {an ngspice run that stops short} -body {
-    failed_build short ngspice_short.sh
-} -match glob -result {{BHAWS LUT} {ngspice run in */L0.15: printed 2 of 12 points} 0 0}
+test lut-3.8 {an ngspice run that stops short leaves the old table} -body {
+    failed_build short [file join $cases ngspice_short.sh]
+} -match glob -result {{BHAWS LUT} {ngspice run in */tt: printed 4 of 24 points} 1 0}
 
-test lut-3.9 {an ngspice run that prints a broken point} -body {
-    failed_build garbled ngspice_garbled.sh
-} -match glob -result {{BHAWS LUT} {ngspice run in *: point '0.15 0.3 0 0.4' has gds 'nan', not a number} 0 0}
+test lut-3.9 {an ngspice run that prints a broken point leaves the old table} -body {
+    failed_build garbled [file join $cases ngspice_garbled.sh]
+} -match glob -result {{BHAWS LUT} {ngspice run in */tt: point '0.3 0 0.4': vdd1#branch is 'nan', not a number} 1 0}
+
+test lut-3.16 {a length that ngspice rejects leaves the old table} -body {
+    failed_build rejected ngspice -L 0.05
+} -match glob -result {{BHAWS LUT} {ngspice exited with status 1 in */tt: Error on line *} 1 0}
+
+test lut-3.17 {a real run whose figures are cut short leaves the old table} -body {
+    failed_build cut [file join $cases ngspice_cut.sh]
+} -match glob -result {{BHAWS LUT} {ngspice run in */tt: printed 12 of 24 points} 1 0}
+
+# The build runs in a tclsh of its own, which the stand-in interrupts
+# after the run at tt has ended and its table has been written beside the
+# old one.
+test lut-3.18 {a build stopped by SIGINT leaves every old table} -setup {
+    set folder [file join $runs interrupted]
+    set tables [file join $folder tables]
+    set sums {}
+    foreach corner {tt ss} {
+        set target [file join $tables sky130_fd_pr__nfet_01v8 $corner.tsv]
+        file mkdir [file dirname $target]
+        file copy -force [file join $runs build tables sky130_fd_pr__nfet_01v8 $corner.tsv] $target
+        lappend sums [::sha2::sha256 -hex -filename $target]
+    }
+    set script [write_text [file join $folder build.tcl] [join [list \
+        [list lappend auto_path [file join $root lib]] \
+        "package require bhaws" \
+        [list set ::bhaws::ngspice::program [file join $cases ngspice_interrupt.sh]] \
+        [list set ::bhaws::lut::progress ""] \
+        [list ::bhaws::lut::build {*}$build_grid -device nfet_01v8 -corners {tt ss} -j 1 \
+            -o $tables -runs [file join $folder runs]]] \n]\n]
+} -body {
+    set status [catch {exec [info nameofexecutable] $script} message options]
+    set code [dict get $options -errorcode]
+    list $status [lindex $code 0] [lindex $code 2] \
+        [lmap corner {tt ss} sum $sums {expr {[::sha2::sha256 -hex -filename [file join $tables sky130_fd_pr__nfet_01v8 $corner.tsv]] eq $sum}}] \
+        [file exists [file join $tables sky130_fd_pr__nfet_01v8 tt.tsv.partial]]
+} -result {1 CHILDKILLED SIGINT {1 1} 1}
+
+# Printed currents of one length at one point, for the tests of points.
+proc printed_point {} {
+    join [lmap source {vgd vgg vdd vdg vsd vsg} {string cat $source "1#branch = -1e-05,2e-09"}] \n
+}
 
 test lut-3.10 {a point out of sweep order} -body {
-    ::bhaws::lut::points "lut_point 0.15 0.6 0 0.7 1 1 1 1 1 1 1 1 1 1 1 1 1" {l 0.15 vds 0.6 vsb 0 vgs {0.5 0.7}}
-} -returnCodes error -result {point '0.15 0.6 0 0.7' is out of sweep order; expected '0.15 0.6 0 0.5'}
+    ::bhaws::lut::points "[printed_point]\nlut_point 0.6 0 0.7 1e-6 0.5 0.05 1e-12 1e-13" \
+        {l 0.15 vds 0.6 vsb 0 vgs {0.5 0.7}}
+} -returnCodes error -result {point '0.6 0 0.7' is out of sweep order; expected '0.6 0 0.5'}
 
 test lut-3.11 {a lut line that cannot be read} -body {
-    ::bhaws::lut::points "lut_point 0.15 0.6 0 0.5 1 1" {l 0.15 vds 0.6 vsb 0 vgs 0.5}
-} -returnCodes error -result {cannot read the line 'lut_point 0.15 0.6 0 0.5 1 1'}
+    ::bhaws::lut::points "[printed_point]\nlut_point 0.6 0 0.5 1e-6 0.5" {l 0.15 vds 0.6 vsb 0 vgs 0.5}
+} -returnCodes error -result {cannot read the line 'lut_point 0.6 0 0.5 1e-6 0.5'}
 
 test lut-3.12 {a lut line with a stray brace} -body {
-    ::bhaws::lut::points "lut_point 0.15 0.6 0 \{0.5" {l 0.15 vds 0.6 vsb 0 vgs 0.5}
-} -returnCodes error -result "cannot read the line 'lut_point 0.15 0.6 0 \{0.5'"
+    ::bhaws::lut::points "lut_point 0.6 0 \{0.5" {l 0.15 vds 0.6 vsb 0 vgs 0.5}
+} -returnCodes error -result "cannot read the line 'lut_point 0.6 0 \{0.5'"
+
+test lut-3.19 {a point without one of its currents} -body {
+    ::bhaws::lut::points "[regsub -line {^vsd1.*$} [printed_point] {}]\nlut_point 0.6 0 0.5 1e-6 0.5 0.05 1e-12 1e-13" \
+        {l 0.15 vds 0.6 vsb 0 vgs 0.5}
+} -returnCodes error -result {point '0.6 0 0.5' printed no vsd1#branch}
+
+test lut-3.20 {a current printed without its imaginary part} -body {
+    ::bhaws::lut::points "[regsub -line {^(vsg1#branch = \S+),\S+$} [printed_point] {\1}]\nlut_point 0.6 0 0.5 1e-6 0.5 0.05 1e-12 1e-13" \
+        {l 0.15 vds 0.6 vsb 0 vgs 0.5}
+} -returnCodes error -result {point '0.6 0 0.5' has vsg1#branch '-1e-05', not a complex number}
+
+test lut-3.21 {a noise that is infinite} -body {
+    ::bhaws::lut::points "[printed_point]\nlut_point 0.6 0 0.5 1e-6 0.5 0.05 inf 1e-13" \
+        {l 0.15 vds 0.6 vsb 0 vgs 0.5}
+} -returnCodes error -result {point '0.6 0 0.5': noise_low is 'inf', not a number}
+
+# The signs and the scale of each figure, against a hand calculation from
+# made-up currents at 1 MHz: gm is -Re I(vgd), gds -Re I(vdd), gm + gds +
+# gmb Re I(vsd), and each capacitance Im I / (2 pi 1 MHz) with the sign of
+# the current that flows into its terminal.
+test lut-3.22 {each figure from its printed current} -body {
+    set text [join {
+        "vgd1#branch = -1e-04,6.283185307e-09"
+        "vgg1#branch = 0,-1.256637061e-08"
+        "vdd1#branch = -2e-06,-3.141592654e-09"
+        "vdg1#branch = 0,1.884955592e-09"
+        "vsd1#branch = 1.3e-04,0"
+        "vsg1#branch = 0,2.513274123e-08"
+        "lut_point 0.6 0 0.5 1e-6 0.5 0.05 2e-12 1e-12"
+    } \n]
+    set point [lindex [::bhaws::lut::points $text {l 0.15 vds 0.6 vsb 0 vgs 0.5}] 0]
+    lmap value $point {format %.4g $value}
+} -result {0.15 0.6 0 0.5 1e-06 0.0001 2e-06 0.00013 2e-15 4e-15 3e-16 1e-15 5e-16 0.5 0.05 2e-12 1e-12}
+
+# ------------------------------------------------------------------------------
+# lengths merged
+# ------------------------------------------------------------------------------
+
+# A copy of lut-2.1's table at tt, L 0.15 and 0.5 um, as the earlier table
+# of a build into name; returns its data lines.
+proc earlier_table {name} {
+    set target [file join $::runs $name tables sky130_fd_pr__nfet_01v8 tt.tsv]
+    file mkdir [file dirname $target]
+    file copy -force [file join $::runs build tables sky130_fd_pr__nfet_01v8 tt.tsv] $target
+    return [lsearch -all -inline -regexp [split [read_text $target] \n] {^[0-9]}]
+}
+
+# A build into name with its progress lines, and the table it leaves.
+proc merged_build {name args} {
+    set progress_file [file join $::runs $name progress.txt]
+    set ::bhaws::lut::progress [open $progress_file w]
+    try {
+        small_build $name -device nfet_01v8 -corners tt {*}$args
+    } finally {
+        close $::bhaws::lut::progress
+        set ::bhaws::lut::progress ""
+    }
+    set file [file join $::runs $name tables sky130_fd_pr__nfet_01v8 tt.tsv]
+    return [dict create table [::bhaws::lut::read $file] lines [split [read_text $file] \n] \
+        progress [split [string trim [read_text $progress_file]] \n] \
+        deck [read_text [file join $::runs $name runs sky130_fd_pr__nfet_01v8 tt deck.sp]]]
+}
+
+test lut-9.1 {a length the table lacks is added; the lengths it holds keep their lines} -body {
+    set earlier [earlier_table merge]
+    set result  [merged_build merge -L 0.3]
+    set table   [dict get $result table]
+    set kept 0
+    foreach line $earlier {
+        incr kept [expr {$line in [dict get $result lines]}]
+    }
+    list [dict get $table grid l] [llength [dict get $table rows]] $kept [llength $earlier] \
+        [regexp -all -line {^x[gds]\d+ } [dict get $result deck]] \
+        [string match "*; L 0.15 0.5 um kept from the table before" [dict get $table header command]] \
+        [string match "lut: L 0.15 0.5 um kept from */tt.tsv" [lindex [dict get $result progress] 0]]
+} -result {{0.15 0.3 0.5} 36 24 24 3 1 1}
+
+test lut-9.2 {a length the table holds is swept again, and not twice in the table} -body {
+    earlier_table again
+    set table [dict get [merged_build again -L {0.15 0.3}] table]
+    list [dict get $table grid l] [llength [dict get $table rows]] \
+        [string match "*; L 0.5 um kept from the table before" [dict get $table header command]]
+} -result {{0.15 0.3 0.5} 36 1}
+
+test lut-9.3 {a table of another VGS grid has its lengths swept again on the build's grid} -body {
+    earlier_table regrid
+    set result [merged_build regrid -L 0.3 -vgs {0.4 0.7}]
+    set table  [dict get $result table]
+    list [dict get $table grid] [regexp -all -line {^x[gds]\d+ } [dict get $result deck]] \
+        [string match "* kept from *" [dict get $table header command]] \
+        [string match "lut: L 0.15 0.5 um of */tt.tsv swept again: its grid_vgs differs from the build's" [lindex [dict get $result progress] 0]]
+} -result {{l {0.15 0.3 0.5} vds {0.3 0.6} vsb {0 0.45} vgs {0.4 0.7}} 9 0 1}
+
+test lut-9.4 {a table of another corner temperature has its lengths swept again} -body {
+    earlier_table warm
+    set file [file join $runs warm tables sky130_fd_pr__nfet_01v8 tt.tsv]
+    write_text $file [string map {"tt: process tt, 27 C" "tt: process tt, 85 C"} [read_text $file]]
+    set result [merged_build warm -L 0.3]
+    list [dict get $result table grid l] [dict get $result table header corner] \
+        [string match "lut: L 0.15 0.5 um of */tt.tsv swept again: its corner differs from the build's" [lindex [dict get $result progress] 0]]
+} -result {{0.15 0.3 0.5} {tt: process tt, 27 C} 1}
+
+test lut-9.5 {a table that cannot be read is replaced, and says so} -body {
+    write_text [file join $runs unreadable tables sky130_fd_pr__nfet_01v8 tt.tsv] "earlier table\n"
+    set result [merged_build unreadable -L 0.3]
+    list [dict get $result table grid l] \
+        [string match "lut: */tt.tsv cannot be read and is replaced (*: the header has no kit line)" [lindex [dict get $result progress] 0]]
+} -result {0.3 1}
+
+# The README's own call, in a copy of the project with the tables that
+# make built, and the sizer after it with make's gm/ID: the lengths of the
+# call join the tables, and the sizes stay those committed.
+test lut-10.1 {the README's table call after make leaves the sizer's parameter file as committed} -setup {
+    set project [file join $runs readme]
+    file mkdir $project
+    foreach folder {signoff specs lut} {
+        file copy -force $folder [file join $project $folder]
+    }
+    regexp -line {^\s+bhaws (lut build .*)$} [read_text README.md] -> call
+    regexp -line {^IFAMP_GMID\s*:=\s*(\S+)$} [read_text Makefile] -> gmid
+} -body {
+    exec [file join $root bin bhaws] -project $project {*}[regexp -all -inline {\S+} $call] 2>@1
+    exec [file join $root bin bhaws] -project $project size fbcascode -spec specs/ifamp.tcl -gmid $gmid -o build/size/ifamp 2>@1
+    list [dict get [::bhaws::lut::read [file join $project lut sky130_fd_pr__nfet_01v8 tt.tsv]] grid l] \
+        [expr {[read_text [file join $project build size ifamp ifamp_params.tcl]] eq [read_text design/ifamp/ifamp_params.tcl]}]
+} -result {{0.15 0.25 0.3 0.5 1.0} 1}
 
 # ------------------------------------------------------------------------------
 # reading
@@ -498,14 +687,19 @@ test lut-5.2 {exact at a grid point by gm/ID} -body {
     expr {$value == [lindex [dict get $small rows] 7 4]}
 } -result 1
 
-test lut-5.3 {between grid points in every axis, by VGS} -body {
-    near [::bhaws::lut::lookup $small id_w -l 0.3 -vds 0.5 -vsb 0.1 -vgs 0.7] [small_value id_w 0.3 0.5 0.1 0.7]
+test lut-5.3 {between grid points in VDS, VSB and VGS, by VGS} -body {
+    near [::bhaws::lut::lookup $small id_w -l 0.5 -vds 0.5 -vsb 0.1 -vgs 0.7] [small_value id_w 0.5 0.5 0.1 0.7]
 } -result ok
 
-test lut-5.4 {between grid points in every axis, by gm/ID} -body {
-    list [near [::bhaws::lut::lookup $small vgs -l 0.3 -vds 0.5 -vsb 0.1 -gmid 13] 0.7] \
-        [near [::bhaws::lut::lookup $small cgd -l 0.3 -vds 0.5 -vsb 0.1 -gmid 13] [small_value cgd 0.3 0.5 0.1 0.7]]
+test lut-5.4 {between grid points in VDS and VSB, by gm/ID} -body {
+    list [near [::bhaws::lut::lookup $small vgs -l 0.5 -vds 0.5 -vsb 0.1 -gmid 13] 0.7] \
+        [near [::bhaws::lut::lookup $small cgd -l 0.5 -vds 0.5 -vsb 0.1 -gmid 13] [small_value cgd 0.5 0.5 0.1 0.7]]
 } -result {ok ok}
+
+# The kit's models are binned in length; no value between two lengths.
+test lut-5.10 {a length between the table's lengths is refused, naming them} -body {
+    ::bhaws::lut::lookup $small id_w -l 0.3 -vds 0.6 -vsb 0 -vgs 0.6
+} -returnCodes error -errorCode {BHAWS LUT} -match glob -result {L 0.3 um is not on the length grid 0.15 0.5 um of */small/*/tt.tsv; add it with bhaws lut build -L 0.3}
 
 # gm/ID rises to 16 then falls on the L 0.15 lines, and falls from 17 on
 # the L 0.5 lines: the side above the peak is taken in both.
@@ -530,14 +724,13 @@ test lut-5.9 {gm/ID just inside and just outside its smallest} -body {
         [catch {::bhaws::lut::lookup $small vgs -l 0.15 -vds 0.2 -vsb 0 -gmid 9.999} message] $message
 } -result {ok 1 {gm/ID 9.999 is below the table's smallest 10 at L 0.15 um, VDS 0.2 V, VSB 0 V}}
 
-# each bound of L, VDS, VSB and VGS, a hair inside and a hair outside
+# each bound of VDS, VSB and VGS, a hair inside and a hair outside
 set bounds {
-    -l   0.15 0.5  L   um
     -vds 0.2  0.6  VDS V
     -vsb 0    0.4  VSB V
     -vgs 0.2  1.0  VGS V
 }
-set at {-l 0.3 -vds 0.4 -vsb 0.2 -vgs 0.6}
+set at {-l 0.5 -vds 0.4 -vsb 0.2 -vgs 0.6}
 set number 0
 foreach {option low high name unit} $bounds {
     foreach {edge hair} [list $low 1e-6 $high -1e-6] {
@@ -548,6 +741,17 @@ foreach {option low high name unit} $bounds {
             list [catch {::bhaws::lut::lookup $small id_w {*}$inside}] \
                 [catch {::bhaws::lut::lookup $small id_w {*}$outside} message] $message
         } -result [list 0 1 "$name [expr {$edge - $hair}] is $side $edge $unit"]
+    }
+}
+
+# each length of the table, and a hair either side of it
+foreach length {0.15 0.5} {
+    foreach hair {-1e-6 1e-6} {
+        test lut-6.[incr number] "L a hair [expr {$hair > 0 ? "above" : "below"}] $length um is off the grid" -body {
+            list [catch {::bhaws::lut::lookup $small id_w {*}[dict replace $at -l $length]}] \
+                [catch {::bhaws::lut::lookup $small id_w {*}[dict replace $at -l [expr {$length + $hair}]]} message] \
+                [string match "L * um is not on the length grid 0.15 0.5 um of *" $message]
+        } -result {0 1 1}
     }
 }
 
@@ -577,8 +781,8 @@ proc shell {args} {
 }
 
 test lut-8.1 {bin/bhaws lut lookup prints each column} -body {
-    shell lut lookup -device nfet_01v8 -corner tt -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] vgs id_w
-} -result [list 0 "vgs = 0.7\nid_w = [format %.6g [small_value id_w 0.3 0.5 0.1 0.7]]"]
+    shell lut lookup -device nfet_01v8 -corner tt -L 0.5 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] vgs id_w
+} -result [list 0 "vgs = 0.7\nid_w = [format %.6g [small_value id_w 0.5 0.5 0.1 0.7]]"]
 
 # The words as a shell passes them: {tt and ss} apart.
 test lut-8.2 {bin/bhaws takes braced lists as the Tcl console does} -body {

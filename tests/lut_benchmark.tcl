@@ -1,49 +1,173 @@
 # ==============================================================================
-# lut_benchmark.tcl    wall time and ngspice count of a table build
+# lut_benchmark.tcl    table build against the per-length build, timed
 # ==============================================================================
 
-# Not a test: it prints figures and judges nothing. The call is the one of
-# the device-table issue, into a run folder of its own.
+# Not a test: it prints figures and the two speed targets of the
+# device-table issue, and fails only when a build cannot run. The per-length
+# build is the tool at ede581a, taken from git into a run folder. Each build
+# runs in a tclsh of its own, once on all cores and once pinned to two, and
+# a wrapper counts the ngspice processes it starts.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root runs benchmark lut]
-lappend auto_path [file join $root lib]
-package require bhaws
 cd $root
-file delete -force $runs
-file mkdir $runs
 
-# A wrapper counts the ngspice processes that the build starts.
-set count_file [file join $runs started.txt]
-set wrapper    [file join $runs ngspice]
-set ngspice    [auto_execok ngspice]
-if {$ngspice eq ""} {
-    puts stderr "lut_benchmark: ngspice not found on PATH"
+# ------------------------------------------------------------------------------
+# settings
+# ------------------------------------------------------------------------------
+
+set reference  ede581a
+set call       {-device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}}
+set pinned     {0 1}
+set two_core_limit 0.667
+set all_core_limit 1.0
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+proc stop {message} {
+    puts stderr "lut_benchmark: $message"
     exit 1
 }
-set channel [open $wrapper w]
-puts $channel "#!/bin/sh\necho started >> '$count_file'\nexec '$ngspice' \"\$@\""
-close $channel
-file attributes $wrapper -permissions 0755
-set ::bhaws::ngspice::program $wrapper
 
-# the build
-set call {-device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}}
-set start [clock milliseconds]
-set written [::bhaws::lut::build {*}$call -o [file join $runs tables] -runs [file join $runs runs]]
-set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
-# figures
-set channel [open $count_file r]
-set started [llength [split [string trim [read $channel]] \n]]
-close $channel
-set points 0
-foreach file $written {
-    incr points [llength [dict get [::bhaws::lut::read $file] rows]]
+proc write_text {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
 }
+
+proc read_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# run folder, reference tool and wrapper
+# ------------------------------------------------------------------------------
+
+file delete -force $runs
+file mkdir $runs
+set ngspice [auto_execok ngspice]
+set taskset [auto_execok taskset]
+foreach {name path} [list ngspice $ngspice taskset $taskset] {
+    if {$path eq ""} {
+        stop "$name not found on PATH"
+    }
+}
+set cores [exec nproc]
+if {$cores < [llength $pinned]} {
+    stop "$cores cores, fewer than the [llength $pinned] to pin to"
+}
+
+# the per-length build, with the limits files that name its corners
+set old_root [file join $runs $reference]
+file mkdir $old_root
+if {[catch {exec git -C $root archive $reference lib signoff | tar -x -C $old_root} message]} {
+    stop "cannot take lib and signoff of $reference from git: $message"
+}
+
+# Each build is one tclsh, so that its CPU time is its own and that of the
+# ngspice runs it waited for.
+set driver [file join $runs driver.tcl]
+write_text $driver [join {
+    {lassign $argv library program output folder}
+    {lappend auto_path $library}
+    {package require bhaws}
+    {set ::bhaws::ngspice::program $program}
+    {set ::bhaws::lut::progress ""}
+    {::bhaws::lut::build {*}[lrange $argv 4 end] -o $output -runs $folder}
+    {set channel [open /proc/self/stat r]}
+    {set stat [split [string trim [read $channel]]]}
+    {close $channel}
+    {puts "cpu_ticks [expr {[lindex $stat 13] + [lindex $stat 14] + [lindex $stat 15] + [lindex $stat 16]}]"}
+} \n]\n
+
+# ------------------------------------------------------------------------------
+# builds
+# ------------------------------------------------------------------------------
+
+set ticks [exec getconf CLK_TCK]
+set results [dict create]
+foreach {build project} [list $reference $old_root this $root] {
+    foreach cores_used [list all 2] {
+        set name    $build-$cores_used
+        set folder  [file join $runs $name]
+        set counted [file join $folder started.txt]
+        set wrapper [file join $folder ngspice]
+        file mkdir $folder
+        write_text $wrapper "#!/bin/sh\necho started >> '$counted'\nexec '$ngspice' \"\$@\"\n"
+        file attributes $wrapper -permissions 0755
+        set command [list [info nameofexecutable] $driver [file join $project lib] $wrapper \
+            [file join $folder tables] [file join $folder runs] {*}$call]
+        if {$cores_used ne "all"} {
+            set command [list $taskset -c [join $pinned ,] {*}$command]
+        }
+
+        # the call, from the build's own project folder
+        set start [clock milliseconds]
+        cd $project
+        set failed [catch {exec {*}$command 2>@1} output]
+        cd $root
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        if {$failed || ![regexp -line {^cpu_ticks (\d+)$} $output -> used]} {
+            stop "the build of $name failed:\n$output"
+        }
+        set started [llength [split [string trim [read_text $counted]] \n]]
+        dict set results $name [dict create wall $seconds cpu [expr {double($used) / $ticks}] \
+            runs $started tables [glob -directory [file join $folder tables] */*.tsv]]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# agreement of the two builds' tables
+# ------------------------------------------------------------------------------
+
+lappend auto_path [file join $root lib]
+package require bhaws
+set largest 0.0
+set where   ""
+foreach file [dict get $results this-all tables] {
+    set name [file join [file tail [file dirname $file]] [file tail $file]]
+    set new [::bhaws::lut::read $file]
+    set old [::bhaws::lut::read [file join $runs $reference-all tables $name]]
+    foreach new_row [dict get $new rows] old_row [dict get $old rows] {
+        foreach column [lrange [dict get $new columns] 4 end] a [lrange $new_row 4 end] b [lrange $old_row 4 end] {
+            if {$column eq "gmb_gm" || max(abs($a), abs($b)) == 0} {
+                continue
+            }
+            set difference [expr {abs($a - $b) / max(abs($a), abs($b))}]
+            if {$difference > $largest} {
+                set largest $difference
+                set where "$column in $name at [lrange $new_row 0 3]"
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# report
+# ------------------------------------------------------------------------------
+
 puts "call           bhaws lut build $call"
-puts "tables         [llength $written]"
-puts "points         $points"
-puts "ngspice runs   $started"
-puts "cores          [::bhaws::lut::worker_count]"
-puts "wall time      [format %.1f $seconds] s"
+puts "cores          $cores; pinned runs use cores [join $pinned ,]"
+puts ""
+puts [format "%-10s %-6s %9s %9s %14s %7s" build cores "wall s" "CPU s" "ngspice runs" tables]
+foreach cores_used [list all 2] {
+    foreach build [list $reference this] {
+        set result [dict get $results $build-$cores_used]
+        puts [format "%-10s %-6s %9.1f %9.1f %14d %7d" $build $cores_used \
+            [dict get $result wall] [dict get $result cpu] [dict get $result runs] [llength [dict get $result tables]]]
+    }
+}
+puts ""
+puts [format "%-44s %9s %7s  %s" target measured limit verdict]
+foreach {cores_used limit} [list 2 $two_core_limit all $all_core_limit] {
+    set ratio [expr {[dict get $results this-$cores_used wall] / [dict get $results $reference-$cores_used wall]}]
+    puts [format "%-44s %9.3f %7.3f  %s" "wall on $cores_used cores, this build / $reference" $ratio $limit \
+        [expr {$ratio <= $limit ? "met" : "missed"}]]
+}
+puts ""
+puts [format "largest difference between the builds' tables: %.2g of the value, %s (gmb_gm, a difference of three conductances, left out)" $largest $where]

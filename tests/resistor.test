@@ -11,6 +11,7 @@ set cases [file join $root tests cases]
 set runs  [file join $root runs tests resistor]
 lappend auto_path [file join $root lib]
 package require bhaws
+package require sha256
 file delete -force $runs
 file mkdir $runs
 cd $root
@@ -164,15 +165,18 @@ test resistor-3.2 {a value that is not a positive number} -body {
     ::bhaws::resistor::rows "res_dc 0.35 10 -5"
 } -returnCodes error -errorCode {BHAWS RESISTOR} -result {'res_dc 0.35 10 -5' holds no positive number}
 
-test resistor-3.3 {an ngspice run that fails leaves no table} -setup {
-    set target [write_text [file join $runs failed tables sky130_fd_pr__res_high_po tt.tsv] "earlier table\n"]
+test resistor-3.3 {an ngspice run that fails leaves the old table as it was} -setup {
+    set target [file join $runs failed tables sky130_fd_pr__res_high_po tt.tsv]
+    file mkdir [file dirname $target]
+    file copy -force [file join lut sky130_fd_pr__res_high_po tt.tsv] $target
+    set before [::sha2::sha256 -hex -filename $target]
     set ::bhaws::ngspice::program [file join $cases ngspice_exit.sh]
 } -body {
     catch {::bhaws::resistor::build -corners tt -o [file join $runs failed tables] -runs [file join $runs failed runs]} message
-    list $message [file exists $target]
+    list $message [expr {[::sha2::sha256 -hex -filename $target] eq $before}] [file exists $target.partial]
 } -cleanup {
     set ::bhaws::ngspice::program ngspice
-} -match glob -result {{ngspice exited with status 3 in *: Error: stand-in run failed} 0}
+} -match glob -result {{ngspice exited with status 3 in *: Error: stand-in run failed} 1 0}
 
 test resistor-3.4 {a corner whose resistors are neither nominal, high nor low} -body {
     set file [write_text [file join $runs odd.limits.toml] "\[\[corner\]\]\nname = \"odd\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\nres = \"medium\"\n"]

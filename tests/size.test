@@ -264,6 +264,10 @@ test size-1.8 {a resistor that needs segments beyond the drawing bounds} -body {
     size_error [file join $runs long_segments] -spec [spec_variant rd_one_segment "rd            {width 2.85  segments 4  joined parallel}" "rd            {width 2.85  segments 60  joined parallel}"] -gmid 16
 } -match glob -result {{BHAWS SIZE} {RD of * ohm needs segments of * um, outside 1 to 100 um; change its segment count or width} {}}
 
+test size-1.10 {a length off the tables' grid names the grid} -body {
+    size_error [file join $runs off_grid] -spec [spec_variant off_grid "length 0.25  current" "length 0.30  current"] -gmid 16
+} -match glob -result {{BHAWS SIZE} {device tables: L 0.30 um is not on the length grid 0.15 0.25 0.5 1.0 um of lut/sky130_fd_pr__nfet_01v8/tt.tsv; add it with bhaws lut build -L 0.30} {}}
+
 test size-1.9 {no -gmid} -body {
     size_error [file join $runs no_gmid] -spec specs/ifamp.tcl
 } -result {{BHAWS SIZE} {bhaws size fbcascode needs -gmid} {}}
@@ -287,7 +291,7 @@ test size-2.3 {a figure that cannot be predicted is a miss naming the row} -body
     set params [::bhaws::schematic::read_params [file join $runs gmid16 ifamp_params.tcl]]
     dict set params m1 length 0.1
     lindex [::bhaws::fbcascode::check $params $spec] 1 0
-} -result {row gain at tt: no prediction of gain_db: L 0.1 is below the table's smallest 0.15 um}
+} -match glob -result {row gain at tt: no prediction of gain_db: L 0.1 um is not on the length grid 0.15 0.25 0.5 1.0 um of lut/*/tt.tsv; add it with bhaws lut build -L 0.1}
 
 # A target just past the prediction is missed, one just short of it met,
 # for a row with a lower limit and one with an upper limit, on the design

@@ -61,14 +61,19 @@ namespace eval ::bhaws::lut {
         flicker  A2/um
     }
 
-    # figures each swept point prints, after lut_point
+    # fields of a raw point, in the order that points returns them
     variable point_fields {l vds vsb vgs id gm gds gsum cgg cgs cgd cdg cdd vth vdsat noise_low noise_high}
 
     # header keys of a table file
     variable header_keys {kit library device corner finger signs analyses noise command grid_l grid_vds grid_vsb grid_vgs points}
 
+    # file of a run's printed figures, in its run folder
+    variable values_file values.txt
+
     variable cache [dict create]
     variable progress stdout
+    variable finished 0
+    variable made     [dict create]
 }
 
 # ------------------------------------------------------------------------------
@@ -189,17 +194,19 @@ proc ::bhaws::lut::finger_geometry {} {
         [format %.6g [expr {$finger_width + $diffusion_length}]]]
 }
 
-# Three copies of the device share one bias. Each is driven at one terminal
-# by an AC source and sensed at the others by zero-volt sources, so that one
-# AC run gives the terminal conductances and the capacitances; the copy
-# driven at the gate also carries the drain noise, sensed by a unit
-# transresistance. The length is written as a number, as in a netlist: at
-# the ss and ff corners the kit picks a length bin's corner parameters by
-# the length's rounding, and with HSPICE compatibility a length from a
-# parameter falls into the bin below a written one (ID of nfet_01v8 at L
-# 0.25 um, ff, -40 C, VGS 0.7 V, VDS 0.6 V and VSB 0.3 V: 1.256 against
-# 1.011 uA).
-proc ::bhaws::lut::deck {device corner library grid length} {
+# Each length has three copies of the device on the shared bias. Each copy
+# is driven at one terminal by an AC source and sensed at the others by
+# zero-volt sources, so that one AC run gives the terminal conductances and
+# the capacitances of every length; the copies driven at the gate carry the
+# drain noise, sensed by unit transresistances in series, and the noise
+# analysis gives each copy's part of it. The length is written as a number,
+# as in a netlist: at the ss and ff corners the kit picks a length bin's
+# corner parameters by the length's rounding, and with HSPICE compatibility
+# a length from a parameter falls into the bin below a written one (ID of
+# nfet_01v8 at L 0.25 um, ff, -40 C, VGS 0.7 V, VDS 0.6 V and VSB 0.3 V:
+# 1.256 against 1.011 uA).
+proc ::bhaws::lut::deck {device corner library grid} {
+    variable values_file
     variable devices
     variable finger_width
     variable ac_frequency
@@ -209,41 +216,66 @@ proc ::bhaws::lut::deck {device corner library grid length} {
     set bulk     [expr {$polarity eq "n" ? "-" : ""}]
     set process  [dict get $corner process]
     set temp     [dict get $corner temp]
+    set model    [model_name $device]
     lassign [finger_geometry] area perimeter
-    set geometry "l=$length w=$finger_width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
-    set instance "msky130_fd_pr__[regsub {^sky130_fd_pr__} $device {}]"
     lassign $noise_frequencies low high
+    set lengths  [dict get $grid l]
+    set count    [llength $lengths]
 
     set lines [list \
-        "* bhaws lut: $device, process $process, $temp C" \
+        "* bhaws lut: $device, process $process, $temp C, L [join $lengths { }] um" \
         ".lib $library $process" \
         ".temp $temp" \
         "" \
-        "* bias shared by the three copies" \
+        "* bias shared by every copy" \
         "vgate   g      0      dc 0" \
         "vdrain  d      0      dc 0" \
-        "vbulk   b      0      dc 0" \
-        "" \
-        "* driven at the gate: gm, Cgg, Cdg and drain noise" \
-        "vgg     gg     g      dc 0 ac 1" \
-        "vgd     dg     d      dc 0" \
-        "xg      dg     gg     0      b      $device $geometry" \
-        "hnoise  noise  0      vgd    1" \
-        "" \
-        "* driven at the drain: gds, Cgd and Cdd" \
-        "vdg     gd     g      dc 0" \
-        "vdd     dd     d      dc 0 ac 1" \
-        "xd      dd     gd     0      b      $device $geometry" \
-        "" \
-        "* driven at the source: gm + gds + gmb and Cgs" \
-        "vsg     gs     g      dc 0" \
-        "vsd     sd     d      dc 0" \
-        "vss     ss     0      dc 0 ac 1" \
-        "xs      sd     gs     ss     b      $device $geometry" \
+        "vbulk   b      0      dc 0"]
+    set index 0
+    foreach length $lengths {
+        incr index
+        set geometry "l=$length w=$finger_width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+        set noise_from [expr {$index == 1 ? "0" : "noise[expr {$index - 1}]"}]
+        set noise_to   [expr {$index == $count ? "noise" : "noise$index"}]
+        lappend lines \
+            "" \
+            "* L $length um driven at the gate: gm, Cgg, Cdg and drain noise" \
+            "vgg$index   gg$index   g      dc 0 ac 1" \
+            "vgd$index   dg$index   d      dc 0" \
+            "xg$index    dg$index   gg$index   0      b      $device $geometry" \
+            "hnoise$index [format %-6s $noise_to] [format %-6s $noise_from] vgd$index 1" \
+            "" \
+            "* L $length um driven at the drain: gds, Cgd and Cdd" \
+            "vdg$index   gd$index   g      dc 0" \
+            "vdd$index   dd$index   d      dc 0 ac 1" \
+            "xd$index    dd$index   gd$index   0      b      $device $geometry" \
+            "" \
+            "* L $length um driven at the source: gm + gds + gmb and Cgs" \
+            "vsg$index   gs$index   g      dc 0" \
+            "vsd$index   sd$index   d      dc 0" \
+            "vss$index   ss$index   0      dc 0 ac 1" \
+            "xs$index    sd$index   gs$index   ss$index   b      $device $geometry"
+    }
+
+    # One print per point gives every length's branch currents, real and
+    # imaginary; a let per figure would take twice the time. The model's
+    # values and the noise of each length follow on the point's line. Both
+    # go to a file in the run folder, apart from the analyses' messages.
+    set printed {}
+    set echoed  {}
+    for {set index 1} {$index <= $count} {incr index} {
+        foreach source {vgd vgg vdd vdg vsd vsg} {
+            lappend printed $source$index#branch
+        }
+        foreach value {id vth vdsat} {
+            lappend echoed "\$&@m.xg$index.$model\[$value\]"
+        }
+        lappend echoed "\$&onoise.m.xg$index.$model"
+    }
+    lappend lines \
         "" \
         ".control" \
         "set num_threads=1" \
-        "let omega = 2*pi*$ac_frequency" \
         "" \
         "foreach vds [dict get $grid vds]" \
         "  alter vdrain dc = $sign\$vds" \
@@ -253,28 +285,17 @@ proc ::bhaws::lut::deck {device corner library grid length} {
         "      alter vgate dc = $sign\$vgs" \
         "" \
         "      ac lin 1 $ac_frequency $ac_frequency" \
-        "      let gm   = real(-i(vgd))" \
-        "      let cgg  = imag(-i(vgg))/omega" \
-        "      let cdg  = imag(i(vgd))/omega" \
-        "      let gds  = real(-i(vdd))" \
-        "      let cdd  = imag(-i(vdd))/omega" \
-        "      let cgd  = imag(i(vdg))/omega" \
-        "      let gsum = real(i(vsd))" \
-        "      let cgs  = imag(i(vsg))/omega" \
-        "      set small = \"\$&@m.xg.$instance\[id\] \$&gm \$&gds \$&gsum \$&cgg \$&cgs \$&cgd \$&cdg \$&cdd \$&@m.xg.$instance\[vth\] \$&@m.xg.$instance\[vdsat\]\"" \
+        "      print [join $printed { }] >> $values_file" \
         "" \
-        "      noise v(noise) vgg lin 2 $low $high" \
+        "      noise v(noise) vgg1 lin 2 $low $high 1" \
         "      setplot previous" \
-        "      let noise_low  = onoise_spectrum\[0\]" \
-        "      let noise_high = onoise_spectrum\[1\]" \
-        "      echo \"lut_point $length \$vds \$vsb \$vgs \$small \$&noise_low \$&noise_high\"" \
+        "      echo lut_point \$vds \$vsb \$vgs [join $echoed { }] >> $values_file" \
         "      destroy all" \
         "    end" \
         "  end" \
         "end" \
-        "echo \"lut_length $length\"" \
         ".endc" \
-        ".end"]
+        ".end"
     return [join $lines \n]\n
 }
 
@@ -282,53 +303,99 @@ proc ::bhaws::lut::deck {device corner library grid length} {
 # points
 # ------------------------------------------------------------------------------
 
-# Raw points of one run's output, checked against the grid in sweep order.
+# A field ngspice printed, as a finite double, or an error naming it.
+proc ::bhaws::lut::number {value what} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) <= 1.7976931348623157e308}} finite] || !$finite} {
+        fail "$what is '$value', not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Raw points of one run's output, in the table's order: each bias point
+# of the grid in sweep order, its printed values before its lut_point line.
+# The loop is written for speed: a whole table is some 10 MB of output.
 proc ::bhaws::lut::points {output grid} {
-    variable point_fields
+    variable ac_frequency
+    set lengths [dict get $grid l]
+    set count   [llength $lengths]
+    set omega   [expr {2 * acos(-1) * $ac_frequency}]
     set expected {}
-    foreach l [dict get $grid l] {
-        foreach vds [dict get $grid vds] {
-            foreach vsb [dict get $grid vsb] {
-                foreach vgs [dict get $grid vgs] {
-                    lappend expected [list $l $vds $vsb $vgs]
-                }
+    foreach vds [dict get $grid vds] {
+        foreach vsb [dict get $grid vsb] {
+            foreach vgs [dict get $grid vgs] {
+                lappend expected [list $vds $vsb $vgs]
             }
         }
     }
 
-    set points {}
+    # printed currents of each length
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names [list vgd$index#branch vgg$index#branch vdd$index#branch \
+            vdg$index#branch vsd$index#branch vsg$index#branch]
+    }
+
+    set by_length [lrepeat $count {}]
+    set printed [dict create]
+    set done 0
     foreach line [split $output \n] {
+        set at [string first " = " $line]
+        if {$at > 0} {
+            dict set printed [string range $line 0 $at-1] [string range $line $at+3 end]
+            continue
+        }
         if {![string match lut_* $line]} {
             continue
         }
-        if {[regexp {^lut_length \S+$} $line]} {
-            continue
-        }
-        set words  [regexp -all -inline {\S+} $line]
-        set fields [lrange $words 1 end]
-        if {[lindex $words 0] ne "lut_point" || [llength $fields] != [llength $point_fields]} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "lut_point" || [llength $words] != 4 + 5 * $count} {
             fail "cannot read the line '$line'"
         }
-        foreach field $fields name $point_fields {
-            if {![::bhaws::ngspice::finite $field]} {
-                fail "point '[lrange $fields 0 3]' has $name '$field', not a number"
-            }
-        }
-        set where [lindex $expected [llength $points]]
-        if {$where eq ""} {
+        set where [lrange $words 1 3]
+        set want  [lindex $expected $done]
+        if {$want eq ""} {
             fail "more points than the grid has"
         }
-        foreach value [lrange $fields 0 3] want $where {
-            if {abs($value - $want) > 1e-9} {
-                fail "point '[lrange $fields 0 3]' is out of sweep order; expected '$where'"
+        foreach value $where grid_value $want {
+            if {abs([number $value "point '$where': grid value"] - $grid_value) > 1e-9} {
+                fail "point '$where' is out of sweep order; expected '$want'"
             }
         }
-        lappend points $fields
+
+        # one raw point per length
+        for {set index 0} {$index < $count} {incr index} {
+            set values {}
+            foreach name [lindex $names $index] {
+                if {![dict exists $printed $name]} {
+                    fail "point '$where' printed no $name"
+                }
+                set value [split [dict get $printed $name] ,]
+                if {[llength $value] != 2} {
+                    fail "point '$where' has $name '[join $value ,]', not a complex number"
+                }
+                foreach part $value {
+                    lappend values [number $part "point '$where': $name"]
+                }
+            }
+            set first [expr {4 + 5 * $index}]
+            foreach name {id vth vdsat noise_low noise_high} word [lrange $words $first [expr {$first + 4}]] {
+                lappend values [number $word "point '$where': $name"]
+            }
+            lassign $values gd_re gd_im gg_re gg_im dd_re dd_im dg_re dg_im sd_re sd_im sg_re sg_im \
+                id vth vdsat noise_low noise_high
+            lset by_length $index end+1 [list [lindex $lengths $index] {*}$where $id \
+                [expr {-$gd_re}] [expr {-$dd_re}] $sd_re \
+                [expr {-$gg_im / $omega}] [expr {$sg_im / $omega}] [expr {$dg_im / $omega}] \
+                [expr {$gd_im / $omega}] [expr {-$dd_im / $omega}] \
+                $vth $vdsat $noise_low $noise_high]
+        }
+        set printed [dict create]
+        incr done
     }
-    if {[llength $points] != [llength $expected]} {
-        fail "printed [llength $points] of [llength $expected] points"
+    if {$done != [llength $expected]} {
+        fail "printed [expr {$done * $count}] of [expr {[llength $expected] * $count}] points"
     }
-    return $points
+    return [concat {*}$by_length]
 }
 
 # Table row of a raw point: magnitudes, per um of width, noise split into
@@ -388,9 +455,11 @@ proc ::bhaws::lut::header_line {key value} {
     return [format "# %-10s %s" $key $value]
 }
 
-# Written beside the target and renamed into place, so that a run that
-# stops half-way never leaves a short table where a whole one is expected.
-proc ::bhaws::lut::write_table {file header rows} {
+# A table is written beside its file and read back whole; the build
+# renames it into place only once every table of the build has been, so
+# that a failed, garbled or stopped build leaves the old tables as they
+# were. Rows are lists of fields or tab-joined lines.
+proc ::bhaws::lut::write_partial {file header rows} {
     variable columns
     set lines [list \
         "# [string repeat = 78]" \
@@ -412,8 +481,16 @@ proc ::bhaws::lut::write_table {file header rows} {
     set channel [open $partial w]
     puts $channel [join $lines \n]
     close $channel
-    file rename -force $partial $file
-    return $file
+    try {
+        set table [read $partial]
+        if {[llength [dict get $table rows]] != [llength $rows]} {
+            fail "$partial reads back [llength [dict get $table rows]] of [llength $rows] rows"
+        }
+    } on error message {
+        file delete $partial
+        fail "$file is left as it was: $message"
+    }
+    return $partial
 }
 
 # ------------------------------------------------------------------------------
@@ -495,21 +572,167 @@ proc ::bhaws::lut::report {line} {
     }
 }
 
-# Progress line at the end of each run, one length of a device and corner.
-proc ::bhaws::lut::progress_line {lengths key line} {
-    if {[regexp {^lut_length (\S+)$} $line -> length]} {
-        lassign [split $key /] device name
-        set index [expr {[lsearch -real [dict get $lengths $device/$name] $length] + 1}]
-        report "lut: $device at $name, L $length um done ($index of [llength [dict get $lengths $device/$name]])"
+# As each run ends, its rows are made while the other runs go on, and a
+# progress line is printed; an error here fails the run.
+proc ::bhaws::lut::run_end {plans total key status} {
+    variable values_file
+    variable finished
+    variable made
+    incr finished
+    set plan [dict get $plans $key]
+    set line "lut: [dict get $plan device] at [dict get $plan name], L [join [dict get $plan grid l] { }] um"
+    if {$status ne "ok"} {
+        report "$line failed ($finished of $total)"
+        return
     }
+    try {
+        set grid   [dict get $plan grid]
+        set output [::bhaws::ngspice::read_file [file join [dict get $plan folder] $values_file]]
+        set points [points $output $grid]
+        set block  [expr {[llength $points] / [llength [dict get $grid l]]}]
+        set blocks [dict create]
+        set index  0
+        foreach length [dict get $grid l] {
+            set rows {}
+            foreach point [lrange $points [expr {$index * $block}] [expr {($index + 1) * $block - 1}]] {
+                lappend rows [row $point [dict get $plan temp]]
+            }
+            dict set blocks $length $rows
+            incr index
+        }
+        dict set made $key [write_partial [dict get $plan file] {*}[table_of $plan $blocks]]
+    } on error message {
+        report "$line failed ($finished of $total)"
+        return -code error $message
+    }
+    report "$line done ($finished of $total)"
+}
+
+# Instance model of a device, as the kit's subcircuit names it.
+proc ::bhaws::lut::model_name {device} {
+    return "msky130_fd_pr__[regsub {^sky130_fd_pr__} $device {}]"
+}
+
+# Index of a value in a list of numbers, or -1.
+proc ::bhaws::lut::grid_index {values value} {
+    set index 0
+    foreach at $values {
+        if {abs($at - $value) <= 1e-9} {
+            return $index
+        }
+        incr index
+    }
+    return -1
+}
+
+proc ::bhaws::lut::same_grid {one other} {
+    if {[llength $one] != [llength $other]} {
+        return 0
+    }
+    foreach a $one b $other {
+        if {![::bhaws::ngspice::finite $a] || abs($a - $b) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Header of a table of a build, without its command, lengths and count.
+proc ::bhaws::lut::fixed_header {kit device name corner library grid} {
+    variable devices
+    variable finger_width
+    variable ac_frequency
+    variable noise_frequencies
+    lassign [finger_geometry] area perimeter
+    set polarity [dict get $devices $device polarity]
+    return [list \
+        kit      $kit \
+        library  "$library section [dict get $corner process]" \
+        device   $device \
+        corner   "$name: process [dict get $corner process], [dict get $corner temp] C" \
+        finger   "w $finger_width um, nf 1, ad as $area um2, pd ps $perimeter um (diffusions shared with neighbours)" \
+        signs    [expr {$polarity eq "n" ? "as simulated" : "magnitudes: vgs, vds and vsb are -VGS, -VDS and VBS; id_w, vth and vdsat are magnitudes"}] \
+        analyses "ac at $ac_frequency Hz for conductances and capacitances; noise at [join $noise_frequencies { and }] Hz" \
+        noise    "drain current noise S(f) = 4 k T gamma gm + flicker w / f, fitted at both noise frequencies" \
+        grid_vds [dict get $grid vds] \
+        grid_vsb [dict get $grid vsb] \
+        grid_vgs [dict get $grid vgs]]
+}
+
+# What the table a build replaces gives it: the lengths it holds that the
+# build does not sweep, kept as their lines where its header matches the
+# build's and swept again where it does not. A table that cannot be read
+# holds nothing to keep.
+proc ::bhaws::lut::previous {file fixed lengths} {
+    set nothing [dict create kept {} sweep {} note ""]
+    if {![file exists $file]} {
+        return $nothing
+    }
+    try {
+        set table [read $file]
+    } trap {BHAWS LUT} message {
+        return [dict replace $nothing note "$file cannot be read and is replaced ($message)"]
+    }
+    set others {}
+    foreach length [dict get $table grid l] {
+        if {[grid_index $lengths $length] < 0} {
+            lappend others $length
+        }
+    }
+    if {[llength $others] == 0} {
+        return $nothing
+    }
+    set header [dict get $table header]
+    foreach {key value} $fixed {
+        set same [expr {[string match grid_* $key] ? [same_grid [dict get $header $key] $value]
+                                                    : [dict get $header $key] eq $value}]
+        if {!$same} {
+            return [dict replace $nothing sweep $others \
+                note "L [join $others { }] um of $file swept again: its $key differs from the build's"]
+        }
+    }
+
+    # the kept lengths' lines, in blocks of one length
+    set lines [split [string trimright [::bhaws::ngspice::read_file $file] \n] \n]
+    set first [lsearch -not -glob $lines #*]
+    set data  [lrange $lines [expr {$first + 1}] end]
+    set grid  [dict get $table grid]
+    set block [expr {[llength [dict get $grid vds]] * [llength [dict get $grid vsb]] * [llength [dict get $grid vgs]]}]
+    set kept  [dict create]
+    set index 0
+    foreach length [dict get $grid l] {
+        if {$length in $others} {
+            dict set kept $length [lrange $data [expr {$index * $block}] [expr {($index + 1) * $block - 1}]]
+        }
+        incr index
+    }
+    return [dict replace $nothing kept $kept note "L [join $others { }] um kept from $file"]
+}
+
+# Header and rows of a table from a run's blocks of rows by length and
+# the blocks kept from the table it replaces.
+proc ::bhaws::lut::table_of {plan blocks} {
+    variable header_keys
+    set blocks  [dict merge [dict get $plan kept] $blocks]
+    set lengths [lsort -real [dict keys $blocks]]
+    set rows {}
+    foreach length $lengths {
+        lappend rows {*}[dict get $blocks $length]
+    }
+    set command [dict get $plan command]
+    if {[dict size [dict get $plan kept]] > 0} {
+        append command "; L [join [lsort -real [dict keys [dict get $plan kept]]] { }] um kept from the table before"
+    }
+    set header [dict merge [dict get $plan fixed] [dict create command $command grid_l $lengths points [llength $rows]]]
+    return [list [concat {*}[lmap key $header_keys {list $key [dict get $header $key]}]] $rows]
 }
 
 proc ::bhaws::lut::build {args} {
     variable devices
     variable vds_grid
-    variable finger_width
-    variable ac_frequency
-    variable noise_frequencies
+    variable finished
+    variable made
+    variable values_file
     set options [option_values $args [dict create \
         -device  [dict keys $devices] \
         -L       "" \
@@ -539,10 +762,9 @@ proc ::bhaws::lut::build {args} {
     }
     set workers [workers $options]
 
-    # one job per device and corner
-    set jobs    {}
-    set grids   [dict create]
-    set lengths [dict create]
+    # one run per device and corner, with every length
+    set jobs  {}
+    set plans [dict create]
     foreach device $device_names {
         set grid [dict create \
             l   [dict get $options -L] \
@@ -559,62 +781,39 @@ proc ::bhaws::lut::build {args} {
         check_grid VSB [dict get $grid vsb] 0 1
         check_grid VGS [dict get $grid vgs] 0 1
         foreach name $corner_names {
-            set key $device/$name
-            set file [table_file [dict get $options -o] $device $name]
-            file delete $file $file.partial
-            dict set grids   $key $grid
-            dict set lengths $key [dict get $grid l]
-            foreach length [dict get $grid l] {
-                lappend jobs [list $key/$length [file join [dict get $options -runs] $device $name L$length] \
-                    [deck $device [dict get $corners $name] $library $grid $length]]
+            set key    $device/$name
+            set corner [dict get $corners $name]
+            set file   [table_file [dict get $options -o] $device $name]
+            set folder [file join [dict get $options -runs] $device $name]
+            file delete $file.partial [file join $folder $values_file]
+            set fixed  [fixed_header [dict get $options -kit] $device $name $corner $library $grid]
+            set old    [previous $file $fixed [dict get $grid l]]
+            if {[dict get $old note] ne ""} {
+                report "lut: [dict get $old note]"
             }
+            set swept [dict replace $grid l [lsort -real [concat [dict get $grid l] [dict get $old sweep]]]]
+            dict set plans $key [dict create device $device name $name file $file folder $folder \
+                temp [dict get $corner temp] fixed $fixed grid $swept kept [dict get $old kept] \
+                command "bhaws lut build $args"]
+            lappend jobs [list $key $folder [deck $device $corner $library $swept]]
         }
     }
 
-    # runs
+    # runs, each table written beside its file as its run ends
+    set finished 0
+    set made [dict create]
     try {
-        set outputs [::bhaws::ngspice::run_all $jobs $workers \
-            [list ::bhaws::lut::progress_line $lengths]]
+        ::bhaws::ngspice::run_all $jobs $workers {} [list ::bhaws::lut::run_end $plans [llength $jobs]]
     } trap {BHAWS NGSPICE} message {
+        foreach partial [dict values $made] {
+            file delete $partial
+        }
         fail $message
     }
-
-    # tables
-    lassign [finger_geometry] area perimeter
     set written {}
-    dict for {key grid} $grids {
-        lassign [split $key /] device name
-        set corner [dict get $corners $name]
-        set points {}
-        foreach length [dict get $grid l] {
-            set folder [file join [dict get $options -runs] $device $name L$length]
-            try {
-                lappend points {*}[points [dict get $outputs $key/$length] [dict replace $grid l [list $length]]]
-            } trap {BHAWS LUT} message {
-                fail "ngspice run in [file normalize $folder]: $message"
-            }
-        }
-        set rows {}
-        foreach point $points {
-            lappend rows [row $point [dict get $corner temp]]
-        }
-        set polarity [dict get $devices $device polarity]
-        set header [list \
-            kit      [dict get $options -kit] \
-            library  "$library section [dict get $corner process]" \
-            device   $device \
-            corner   "$name: process [dict get $corner process], [dict get $corner temp] C" \
-            finger   "w $finger_width um, nf 1, ad as $area um2, pd ps $perimeter um (diffusions shared with neighbours)" \
-            signs    [expr {$polarity eq "n" ? "as simulated" : "magnitudes: vgs, vds and vsb are -VGS, -VDS and VBS; id_w, vth and vdsat are magnitudes"}] \
-            analyses "ac at $ac_frequency Hz for conductances and capacitances; noise at [join $noise_frequencies { and }] Hz" \
-            noise    "drain current noise S(f) = 4 k T gamma gm + flicker w / f, fitted at both noise frequencies" \
-            command  "bhaws lut build $args" \
-            grid_l   [dict get $grid l] \
-            grid_vds [dict get $grid vds] \
-            grid_vsb [dict get $grid vsb] \
-            grid_vgs [dict get $grid vgs] \
-            points   [llength $rows]]
-        lappend written [write_table [table_file [dict get $options -o] $device $name] $header $rows]
+    dict for {key plan} $plans {
+        file rename -force [dict get $made $key] [dict get $plan file]
+        lappend written [dict get $plan file]
     }
     return $written
 }
@@ -700,10 +899,7 @@ proc ::bhaws::lut::read {file} {
                     }
                     set row {}
                     foreach field $fields column $expected {
-                        if {![::bhaws::ngspice::finite $field]} {
-                            fail "$file line $number: $column is '$field', not a number"
-                        }
-                        lappend row [expr {double($field)}]
+                        lappend row [number $field "$file line $number: $column"]
                     }
                     foreach value [lrange $row 0 3] want [list $l $vds $vsb $vgs] {
                         if {abs($value - $want) > 1e-9} {
@@ -828,7 +1024,8 @@ proc ::bhaws::lut::line_value {table column_index line by value} {
     fail "gm/ID $value is below the table's smallest [format %.6g $smallest] $where"
 }
 
-# Any column at L, VDS and VSB and at one of gm/ID or VGS:
+# Any column at a length of the table, at VDS and VSB and at one of gm/ID
+# or VGS:
 #   lookup $table id_w -l 0.15 -vds 0.6 -vsb 0 -gmid 12
 proc ::bhaws::lut::lookup {table column args} {
     variable columns
@@ -853,8 +1050,14 @@ proc ::bhaws::lut::lookup {table column args} {
         fail "no column '$column'; columns: [join [dict get $table columns] {, }]"
     }
 
-    # bracketing lines of L, VDS and VSB
+    # The kit's models are binned in length, so a value between two of the
+    # table's lengths would mix bins: only its own lengths are looked up.
     set grid [dict get $table grid]
+    if {[grid_index [dict get $grid l] [dict get $options -l]] < 0} {
+        fail "L [dict get $options -l] um is not on the length grid [join [dict get $grid l] { }] um of [dict get $table file]; add it with bhaws lut build -L [dict get $options -l]"
+    }
+
+    # bracketing lines of L, VDS and VSB
     set brackets {}
     foreach axis {l vds vsb} name {L VDS VSB} unit {um V V} {
         lappend brackets [bracket [dict get $grid $axis] [dict get $options -$axis] $name $unit]

@@ -193,7 +193,10 @@ proc ::bhaws::resistor::table_file {folder corner} {
     return [file join $folder $device $corner.tsv]
 }
 
-proc ::bhaws::resistor::write_table {file header rows} {
+# A table is written beside its file and read back whole; the build
+# renames every table into place only once all of them have been, so that
+# a failed, garbled or stopped build leaves the old tables as they were.
+proc ::bhaws::resistor::write_partial {file header rows} {
     variable columns
     set lines [list \
         "# [string repeat = 78]" \
@@ -211,11 +214,17 @@ proc ::bhaws::resistor::write_table {file header rows} {
         lappend lines [join [lmap value $row {format %.6g $value}] \t]
     }
     file mkdir [file dirname $file]
-    set channel [open $file.partial w]
+    set partial $file.partial
+    set channel [open $partial w]
     puts $channel [join $lines \n]
     close $channel
-    file rename -force $file.partial $file
-    return $file
+    try {
+        read $partial
+    } on error message {
+        file delete $partial
+        fail "$file is left as it was: $message"
+    }
+    return $partial
 }
 
 # ------------------------------------------------------------------------------
@@ -241,7 +250,7 @@ proc ::bhaws::resistor::build {args} {
     set corners [dict create]
     foreach name $names {
         dict set corners $name [corner $name $named $library]
-        file delete [table_file [dict get $options -o] $name]
+        file delete [table_file [dict get $options -o] $name].partial
         lappend jobs [list $name [file join [dict get $options -runs] res_high_po $name] \
             [deck [dict get $corners $name] $library]]
     }
@@ -251,25 +260,38 @@ proc ::bhaws::resistor::build {args} {
         fail $message
     }
 
-    # tables
-    set written {}
-    foreach job $jobs {
-        lassign $job name folder
-        set corner [dict get $corners $name]
-        try {
-            set rows [rows [dict get $outputs $name]]
-        } trap {BHAWS RESISTOR} message {
-            fail "ngspice run in [file normalize $folder]: $message"
+    # tables, renamed into place once every one is written
+    set partials {}
+    set written  {}
+    try {
+        foreach job $jobs {
+            lassign $job name folder
+            set corner [dict get $corners $name]
+            try {
+                set rows [rows [dict get $outputs $name]]
+            } trap {BHAWS RESISTOR} message {
+                fail "ngspice run in [file normalize $folder]: $message"
+            }
+            set header [list \
+                kit     [dict get $options -kit] \
+                library "$library section [dict get $corner process], res [dict get $corner res], cap [dict get $corner cap]" \
+                device  "sky130_fd_pr__res_high_po_W, one segment" \
+                corner  "$name: [dict get $corner temp] C" \
+                model   "R(l) = r_fixed + r_length l from an op run; C(l) = c_fixed + c_length l, both ends to the substrate, from an ac run at 1 MHz; at l 10 and 20 um" \
+                command "bhaws lut resistors $args" \
+                points  [llength $rows]]
+            lappend partials [write_partial [table_file [dict get $options -o] $name] $header $rows]
         }
-        set header [list \
-            kit     [dict get $options -kit] \
-            library "$library section [dict get $corner process], res [dict get $corner res], cap [dict get $corner cap]" \
-            device  "sky130_fd_pr__res_high_po_W, one segment" \
-            corner  "$name: [dict get $corner temp] C" \
-            model   "R(l) = r_fixed + r_length l from an op run; C(l) = c_fixed + c_length l, both ends to the substrate, from an ac run at 1 MHz; at l 10 and 20 um" \
-            command "bhaws lut resistors $args" \
-            points  [llength $rows]]
-        lappend written [write_table [table_file [dict get $options -o] $name] $header $rows]
+    } on error {message options} {
+        foreach partial $partials {
+            file delete $partial
+        }
+        return -options $options $message
+    }
+    foreach partial $partials {
+        set file [file rootname $partial]
+        file rename -force $partial $file
+        lappend written $file
     }
     return $written
 }

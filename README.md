@@ -20,7 +20,7 @@ The project is built and checked with the commands below, run from its root.
 | `make datasheet` | runs the model check, then writes `doc/ifamp.rst` and its plots from the last sign-off run in `build/signoff/ifamp/`, which it does not start; `make check` ends with `make datasheet-check`, which holds every figure that the datasheet quotes to that run |
 | `make sweeps` | runs the one-parameter studies of `ifamp` with `bhaws sweep` and writes `doc/ifamp_sensitivity.rst` from their tables |
 | `make window` | runs `bhaws window ifamp`, which measures the driver window after extraction at every corner and at 1.71, 1.8 and 1.89 V; it judges nothing |
-| `make benchmark` | builds three nfet tables and runs one sweep, each in a run folder, and prints the wall time and the number of ngspice runs; it judges nothing |
+| `make benchmark` | runs the table call below with this tool and with the per-length build of ede581a, taken from git into a run folder, once on all cores and once pinned to two; prints each one's wall and CPU seconds and ngspice processes and the two speed targets of the table build; then runs one sweep and prints its wall time and ngspice runs |
 
 `make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`, which makes `bhaws` a command of the global namespace; from the shell, `bin/bhaws` takes the same commands, braced lists included. Every command finds the project by walking up from the working folder to the first folder that holds `signoff/` and `specs/`, or takes `-project DIR` before its name, and runs in that folder: relative paths in its words are taken from the project's root. `bhaws` alone prints the usage with its commands. Spec and parameter files are read in a safe interpreter, so that `exit`, `exec`, `file`, `open` or `source` in one is a one-line error with its file and line, and the host keeps running. The device tables that `make` builds are in `lut/`. `bhaws size` writes into `design/NAME/` through `make views`, and into the folder of `-o` when it is given.
 
@@ -32,7 +32,7 @@ The package is loaded and called in each host as below, here from outside the pr
 | xschem | `xschem --no_x -r -q --script session.tcl`, with the same three commands in `session.tcl` |
 | Magic | `magic -dnull -noconsole session.tcl`, with the same three commands in `session.tcl` |
 
-The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format.
+The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format. One ngspice process sweeps every length of a device at a corner. A build adds its lengths to the table it finds and keeps the table's other lengths, and replaces a table only with a whole one that reads back, so a failed or interrupted build leaves the old tables as they were. A lookup takes only a length of its table, and names the table's lengths when given another.
 
     bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}
     bhaws lut resistors -corners {tt ss_hot ff_cold}
