@@ -5,8 +5,10 @@
 # Not a test: it prints figures and the two speed targets of the
 # device-table issue, and fails only when a build cannot run. The per-length
 # build is the tool at ede581a, taken from git into a run folder. Each build
-# runs in a tclsh of its own, once on all cores and once pinned to two, and
-# a wrapper counts the ngspice processes it starts.
+# runs in a tclsh of its own, on all cores and pinned to two, and a wrapper
+# counts the ngspice processes it starts. The builds take turns, three
+# times over, and the medians are compared: single runs on this machine
+# vary by a fifth.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root runs benchmark lut]
@@ -19,6 +21,7 @@ cd $root
 set reference  ede581a
 set call       {-device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}}
 set pinned     {0 1}
+set repeats    3
 set two_core_limit 0.667
 set all_core_limit 1.0
 
@@ -35,6 +38,12 @@ proc write_text {file text} {
     set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# median of a figure over the turns
+proc median {runs key} {
+    set values [lsort -real [lmap run $runs {dict get $run $key}]]
+    return [lindex $values [expr {[llength $values] / 2}]]
 }
 
 proc read_text {file} {
@@ -91,33 +100,35 @@ write_text $driver [join {
 
 set ticks [exec getconf CLK_TCK]
 set results [dict create]
-foreach {build project} [list $reference $old_root this $root] {
+for {set turn 1} {$turn <= $repeats} {incr turn} {
     foreach cores_used [list all 2] {
-        set name    $build-$cores_used
-        set folder  [file join $runs $name]
-        set counted [file join $folder started.txt]
-        set wrapper [file join $folder ngspice]
-        file mkdir $folder
-        write_text $wrapper "#!/bin/sh\necho started >> '$counted'\nexec '$ngspice' \"\$@\"\n"
-        file attributes $wrapper -permissions 0755
-        set command [list [info nameofexecutable] $driver [file join $project lib] $wrapper \
-            [file join $folder tables] [file join $folder runs] {*}$call]
-        if {$cores_used ne "all"} {
-            set command [list $taskset -c [join $pinned ,] {*}$command]
-        }
+        foreach {build project} [list $reference $old_root this $root] {
+            set name    $build-$cores_used
+            set folder  [file join $runs $name-$turn]
+            set counted [file join $folder started.txt]
+            set wrapper [file join $folder ngspice]
+            file mkdir $folder
+            write_text $wrapper "#!/bin/sh\necho started >> '$counted'\nexec '$ngspice' \"\$@\"\n"
+            file attributes $wrapper -permissions 0755
+            set command [list [info nameofexecutable] $driver [file join $project lib] $wrapper \
+                [file join $folder tables] [file join $folder runs] {*}$call]
+            if {$cores_used ne "all"} {
+                set command [list $taskset -c [join $pinned ,] {*}$command]
+            }
 
-        # the call, from the build's own project folder
-        set start [clock milliseconds]
-        cd $project
-        set failed [catch {exec {*}$command 2>@1} output]
-        cd $root
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        if {$failed || ![regexp -line {^cpu_ticks (\d+)$} $output -> used]} {
-            stop "the build of $name failed:\n$output"
+            # the call, from the build's own project folder
+            set start [clock milliseconds]
+            cd $project
+            set failed [catch {exec {*}$command 2>@1} output]
+            cd $root
+            set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+            if {$failed || ![regexp -line {^cpu_ticks (\d+)$} $output -> used]} {
+                stop "the build of $name failed:\n$output"
+            }
+            dict lappend results $name [dict create wall $seconds cpu [expr {double($used) / $ticks}] \
+                runs [llength [split [string trim [read_text $counted]] \n]] \
+                tables [glob -directory [file join $folder tables] */*.tsv]]
         }
-        set started [llength [split [string trim [read_text $counted]] \n]]
-        dict set results $name [dict create wall $seconds cpu [expr {double($used) / $ticks}] \
-            runs $started tables [glob -directory [file join $folder tables] */*.tsv]]
     }
 }
 
@@ -129,10 +140,10 @@ lappend auto_path [file join $root lib]
 package require bhaws
 set largest 0.0
 set where   ""
-foreach file [dict get $results this-all tables] {
+foreach file [dict get [lindex [dict get $results this-all] 0] tables] {
     set name [file join [file tail [file dirname $file]] [file tail $file]]
     set new [::bhaws::lut::read $file]
-    set old [::bhaws::lut::read [file join $runs $reference-all tables $name]]
+    set old [::bhaws::lut::read [file join $runs $reference-all-1 tables $name]]
     foreach new_row [dict get $new rows] old_row [dict get $old rows] {
         foreach column [lrange [dict get $new columns] 4 end] a [lrange $new_row 4 end] b [lrange $old_row 4 end] {
             if {$column eq "gmb_gm" || max(abs($a), abs($b)) == 0} {
@@ -153,20 +164,24 @@ foreach file [dict get $results this-all tables] {
 
 puts "call           bhaws lut build $call"
 puts "cores          $cores; pinned runs use cores [join $pinned ,]"
+puts "turns          $repeats; the medians are given, the wall times' range in brackets"
 puts ""
-puts [format "%-10s %-6s %9s %9s %14s %7s" build cores "wall s" "CPU s" "ngspice runs" tables]
+puts [format "%-10s %-6s %9s %15s %9s %14s %7s" build cores "wall s" "range s" "CPU s" "ngspice runs" tables]
 foreach cores_used [list all 2] {
     foreach build [list $reference this] {
-        set result [dict get $results $build-$cores_used]
-        puts [format "%-10s %-6s %9.1f %9.1f %14d %7d" $build $cores_used \
-            [dict get $result wall] [dict get $result cpu] [dict get $result runs] [llength [dict get $result tables]]]
+        set runs_of [dict get $results $build-$cores_used]
+        set walls   [lsort -real [lmap run $runs_of {dict get $run wall}]]
+        set counts  [lsort -unique [lmap run $runs_of {dict get $run runs}]]
+        puts [format "%-10s %-6s %9.1f %15s %9.1f %14s %7d" $build $cores_used \
+            [median $runs_of wall] [format "(%.1f to %.1f)" [lindex $walls 0] [lindex $walls end]] \
+            [median $runs_of cpu] [join $counts ,] [llength [dict get [lindex $runs_of 0] tables]]]
     }
 }
 puts ""
 puts [format "%-44s %9s %7s  %s" target measured limit verdict]
 foreach {cores_used limit} [list 2 $two_core_limit all $all_core_limit] {
-    set ratio [expr {[dict get $results this-$cores_used wall] / [dict get $results $reference-$cores_used wall]}]
-    puts [format "%-44s %9.3f %7.3f  %s" "wall on $cores_used cores, this build / $reference" $ratio $limit \
+    set ratio [expr {[median [dict get $results this-$cores_used] wall] / [median [dict get $results $reference-$cores_used] wall]}]
+    puts [format "%-44s %9.3f %7.3f  %s" "median wall on $cores_used cores, this / $reference" $ratio $limit \
         [expr {$ratio <= $limit ? "met" : "missed"}]]
 }
 puts ""
