@@ -365,6 +365,7 @@ proc ::bhaws::lut::points {output grid} {
         # one raw point per length
         for {set index 0} {$index < $count} {incr index} {
             set values {}
+            set fields {}
             foreach name [lindex $names $index] {
                 if {![dict exists $printed $name]} {
                     fail "point '$where' printed no $name"
@@ -373,15 +374,21 @@ proc ::bhaws::lut::points {output grid} {
                 if {[llength $value] != 2} {
                     fail "point '$where' has $name '[join $value ,]', not a complex number"
                 }
-                foreach part $value {
-                    lappend values [number $part "point '$where': $name"]
-                }
+                lappend values {*}$value
+                lappend fields $name $name
             }
             set first [expr {4 + 5 * $index}]
-            foreach name {id vth vdsat noise_low noise_high} word [lrange $words $first [expr {$first + 4}]] {
-                lappend values [number $word "point '$where': $name"]
+            lappend values {*}[lrange $words $first [expr {$first + 4}]]
+            lappend fields id vth vdsat noise_low noise_high
+
+            # all fields at once, and one by one only to name a bad one
+            if {[catch {lmap value $values {expr {abs($value) <= 1.7976931348623157e308 ? double($value) : "-"}}} numbers]
+                    || "-" in $numbers} {
+                foreach value $values name $fields {
+                    number $value "point '$where': $name"
+                }
             }
-            lassign $values gd_re gd_im gg_re gg_im dd_re dd_im dg_re dg_im sd_re sd_im sg_re sg_im \
+            lassign $numbers gd_re gd_im gg_re gg_im dd_re dd_im dg_re dg_im sd_re sd_im sg_re sg_im \
                 id vth vdsat noise_low noise_high
             lset by_length $index end+1 [list [lindex $lengths $index] {*}$where $id \
                 [expr {-$gd_re}] [expr {-$dd_re}] $sd_re \
@@ -897,9 +904,11 @@ proc ::bhaws::lut::read {file} {
                     if {[llength $fields] != [llength $expected]} {
                         fail "$file line $number: [llength $fields] fields, not [llength $expected]"
                     }
-                    set row {}
-                    foreach field $fields column $expected {
-                        lappend row [number $field "$file line $number: $column"]
+                    if {[catch {lmap field $fields {expr {abs($field) <= 1.7976931348623157e308 ? double($field) : "-"}}} row]
+                            || "-" in $row} {
+                        foreach field $fields column $expected {
+                            number $field "$file line $number: $column"
+                        }
                     }
                     foreach value [lrange $row 0 3] want [list $l $vds $vsb $vgs] {
                         if {abs($value - $want) > 1e-9} {
