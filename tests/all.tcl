@@ -3,19 +3,40 @@
 # ==============================================================================
 
 # Each file runs in its own tclsh, so that one file's state or a crash
-# cannot reach the others; arguments are passed on to tcltest in each.
+# cannot reach the others. -file picks the files by a glob pattern, as the
+# tcltest option of that name does; the other options go to tcltest in
+# each file.
 set folder [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 
-foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
+set pattern *.test
+set options {}
+if {[llength $argv] % 2} {
+    puts "all.tcl: options come in pairs; got '$argv'"
+    exit 1
+}
+foreach {option value} $argv {
+    if {$option eq "-file"} {
+        set pattern $value
+    } else {
+        lappend options $option $value
+    }
+}
+set files [lsort [glob -nocomplain -directory $folder $pattern]]
+if {[llength $files] == 0} {
+    puts "all.tcl: no test file matches '$pattern'"
+    exit 1
+}
+
+foreach file $files {
     set name [file tail $file]
     puts $name
     flush stdout
 
     # output, with the totals line of tcltest
     set totals {}
-    set pipe [open |[list [info nameofexecutable] $file {*}$argv 2>@1] r]
+    set pipe [open |[list [info nameofexecutable] $file {*}$options 2>@1] r]
     while {[gets $pipe line] >= 0} {
         if {[regexp {^\S+:\tTotal\t\d+\tPassed\t(\d+)\tSkipped\t\d+\tFailed\t(\d+)} $line -> pass fail]} {
             set totals [list $pass $fail]

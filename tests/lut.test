@@ -222,11 +222,26 @@ proc check_deck {device point header} {
 }
 
 # the separate runs, all at once
+# Besides the tables that make built, a table of each device at tt with a
+# few points about its check point is built now with the code under test,
+# so that a change to the writer fails here without a rebuild.
+set fresh [file join $runs fresh]
+foreach {device point} $check_points {
+    dict with point {}
+    ::bhaws::lut::build -device $device -corners tt -L $l -vds $vds -vsb $vsb \
+        -vgs [list [expr {$vgs - 0.05}] $vgs [expr {$vgs + 0.05}]] \
+        -o [file join $fresh tables] -runs [file join $fresh runs]
+}
+
 set check_jobs {}
 set check_rows [dict create]
 foreach {device point} $check_points {
-    foreach corner $check_corners {
-        set table [::bhaws::lut::table $device $corner]
+    foreach corner [list {*}$check_corners fresh] {
+        if {$corner eq "fresh"} {
+            set table [::bhaws::lut::table $device tt [file join $fresh tables]]
+        } else {
+            set table [::bhaws::lut::table $device $corner]
+        }
         set row {}
         foreach column [dict get $table columns] {
             if {$column in {l vds vsb vgs}} {
@@ -267,9 +282,13 @@ proc check {device corner} {
     set white [expr {4 * 1.380649e-23 * ($temp + 273.15) * [dict get $row gamma] * $gm}]
     set low   [expr {$white + [dict get $row flicker] * 5 / 1e6}]
     set high  [expr {$white + [dict get $row flicker] * 5 / 1e8}]
+    set cgg   [expr {[dict get $row cgg] * 5 * 1e-15}]
+    set ft    [expr {[dict get $row ft] * 1e9}]
     set pairs [list id $id $id_at gm $gm $gm_run gds $gds $gds_run gmb $gmb $gmb_run \
         vth [dict get $row vth] $vth_run vdsat [dict get $row vdsat] $vdsat_run \
-        noise_1MHz $low $noise_low_run noise_100MHz $high $noise_high_run]
+        noise_1MHz $low $noise_low_run noise_100MHz $high $noise_high_run \
+        ft $ft [expr {$gm_run / (2 * acos(-1) * $cgg_run)}] \
+        ft_of_row $ft [expr {$gm / (2 * acos(-1) * $cgg)}]]
     foreach name {cgg cgs cgd cdg cdd} {
         lappend pairs $name [expr {[dict get $row $name] * 5 * 1e-15}] [set ${name}_run]
     }
@@ -283,10 +302,13 @@ proc check {device corner} {
 
 foreach {device point} $check_points {
     foreach corner $check_corners {
-        test lut-1.$device.$corner "$device at $corner: every simulated column within 1% of separate runs" -body {
+        test lut-1.$device.$corner "$device at $corner: every column within 1% of separate runs" -body {
             check $device $corner
         } -result ok
     }
+    test lut-1.fresh.$device "$device at tt, table built by the code under test: every column within 1% of separate runs" -body {
+        check $device fresh
+    } -result ok
 }
 
 # The test itself: gm and gds swapped in the table row miss by over ten times.
