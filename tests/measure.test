@@ -547,6 +547,14 @@ test measure-idd_resistor-input {resistors from VDD: in_v at the divider level w
     compare idd_resistor in_v [expr {$v_supply * $r_bottom / ($r_top + $r_bottom)}] 0.001
 } -result ok
 
+# OUT is 1.5 times IN, so that a level read from the wrong node is off by
+# a third of its value or more.
+test measure-idd_resistor-output {resistors from VDD: out_v at 1.5 times the divider level within 1 mV} -body {
+    set values [deck_values idd_resistor]
+    dict with values {}
+    compare idd_resistor out_v [expr {$a_out * $v_supply * $r_bottom / ($r_top + $r_bottom)}] 0.001
+} -result ok
+
 # ------------------------------------------------------------------------------
 # failures
 # ------------------------------------------------------------------------------
