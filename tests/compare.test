@@ -198,6 +198,49 @@ test decks-1.8 {a cascode on a net the copy does not know is an error} -body {
 } -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {instance XM2 of */odd_net.spice is on net Y, which the cascode copy does not know}
 
 # ------------------------------------------------------------------------------
+# transconductances against each device alone
+# ------------------------------------------------------------------------------
+
+# compare's op deck on the netlist of the schematic at tt, which also
+# prints the levels of M1 and M2; then each device alone, as the netlist
+# draws it, with its nets held at those levels. compare reads the model's
+# gm, which leaves out the source and drain resistances, so the device
+# alone is read the same way: central differences at its terminals came
+# 1.3% (M1) and 2.8% (M2) lower. M1 and M2 carry one current at gm/ID 16
+# and 13.5, so a swap of the two misses by some 17%.
+set schematic_netlist [file normalize build/ifamp/ifamp.spice]
+set op_text [dict get [::bhaws::compare::decks $spec $params design/ifamp $schematic_netlist $library $corner] op]
+set op_text [string map [list "print gm1_ms gm2_ms gmp_ms" \
+    "print gm1_ms gm2_ms gmp_ms\nlet level_in = v(in)\nlet level_x = v(xdut.x)\nlet level_cas = v(xdut.vcas)\nlet level_out = v(out)\nprint level_in level_x level_cas level_out"] $op_text]
+set op_figures [::bhaws::ngspice::run [file join $runs transistors op] $op_text \
+    {gm1_ms gm2_ms level_in level_x level_cas level_out}]
+
+# A device of the netlist alone, its nets held by sources at the levels.
+proc device_alone {name levels} {
+    set text [regsub -all {\n\+} [::bhaws::ngspice::read_file $::schematic_netlist] { }]
+    regexp -line "^$name\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+(.*)$" $text -> rest
+    lassign $levels drain gate source
+    set lines [list "* $name alone" {*}[::bhaws::resistor::model_lines $::library [::bhaws::resistor::corner_of $::corner]] \
+        ".temp [dict get $::corner temp]" \
+        "vd d 0 dc $drain" "vg g 0 dc $gate" "vs s 0 dc $source" \
+        "x[string tolower $name] d g s 0 $rest" \
+        ".control" "op" \
+        "let gm_alone_ms = @m.x[string tolower $name].msky130_fd_pr__nfet_01v8\[gm\]*1000" "print gm_alone_ms" ".endc" ".end"]
+    set figures [::bhaws::ngspice::run [file join $::runs transistors $name] [join $lines \n]\n gm_alone_ms]
+    return [dict get $figures gm_alone_ms]
+}
+
+test transistors-1.1 {gm1_ms of compare's op deck is M1 alone at its levels within 1%} -body {
+    dict with op_figures {}
+    near $gm1_ms [device_alone XM1 [list $level_x $level_in 0]] 0.01
+} -result ok
+
+test transistors-1.2 {gm2_ms of compare's op deck is M2 alone at its levels within 1%} -body {
+    dict with op_figures {}
+    near $gm2_ms [device_alone XM2 [list $level_out $level_cas $level_x]] 0.01
+} -result ok
+
+# ------------------------------------------------------------------------------
 # failed runs
 # ------------------------------------------------------------------------------
 
