@@ -137,11 +137,11 @@ test datasheet-1.3 {worst sample, least first and last, at least} -body {
 } -result {2 2 2.10 2.10}
 
 test datasheet-1.4 {worst place, greatest first and last, at most} -body {
-    set row {relation at_most bound -10 places {{tt {} -17.6} {ss_hot {} -12.0} {ff_cold {} -18.1}}}
+    set row {relation at_most bound -10 places {{ss_hot {} -12.0} {tt {} -17.6} {ff_cold {} -18.1}}}
     set reversed [dict replace $row places [lreverse [dict get $row places]]]
     list [::bhaws::datasheet::worst_places $row] [::bhaws::datasheet::worst_places $reversed] \
-        [format %.2f [::bhaws::datasheet::margin $row]]
-} -result {ss_hot ss_hot 2.00}
+        [format %.2f [::bhaws::datasheet::margin $row]] [format %.2f [::bhaws::datasheet::margin $reversed]]
+} -result {ss_hot ss_hot 2.00 2.00}
 
 test datasheet-1.5 {equal values at every corner are worst at every corner} -body {
     table_row run-corners ``peaking``
@@ -152,6 +152,26 @@ test datasheet-1.6 {a nominal row over the corners} -body {
     table_row run-corners ``s11``
 } -result [list ``s11`` {worst input reflection against 50 ohm, 1 MHz to 500 MHz} \
     "\u221218.12 dB" "\u221217.63 dB" "\u221212.02 dB" "\u2264 \u221210 dB" ss_hot "2.02 dB"]
+
+# Min and Max of the corners table over unequal values, with the least
+# last, first and in the middle, and the greatest likewise.
+test datasheet-1.6b {Min and Max of a nominal row whichever corner holds them} -body {
+    set found {}
+    foreach places {
+        {{tt {} 20.0} {ss_hot {} 22.0} {ff_cold {} 18.0}}
+        {{ff_cold {} 18.0} {ss_hot {} 22.0} {tt {} 20.0}}
+        {{tt {} 20.0} {ff_cold {} 18.0} {ss_hot {} 22.0}}
+    } {
+        set run [fixture_run]
+        dict set run rows gain places $places
+        foreach table [::bhaws::datasheet::run_tables ifamp $run] {
+            if {[dict get $table name] eq "run-corners"} {
+                lappend found [lrange [lsearch -inline -index 0 -exact [dict get $table rows] ``gain``] 2 4]
+            }
+        }
+    }
+    set found
+} -result {{{18.00 dB} {20.00 dB} {22.00 dB}} {{18.00 dB} {20.00 dB} {22.00 dB}} {{18.00 dB} {20.00 dB} {22.00 dB}}}
 
 # By hand from the ten samples of values.csv.
 test datasheet-1.7 {mean and sample standard deviation of gain_mismatch} -body {
@@ -468,5 +488,57 @@ test datasheet-5.3 {plots of the linear stand-in} -body {
     list $pngs [expr {$sweep ne "" && abs($sweep - [dict get $printed tt nf_db]) < 1e-6}] \
         [string match "*.include *quiescent.sp*" [read_text [file join $folder tt noise deck.sp]]]
 } -result {{gain 1 s11 1 nf 1} 1 1}
+
+
+# What gnuplot draws, the data file and column that plots names for each
+# curve, against the figures that the plot runs of datasheet-5.3 printed:
+# the gain curve at 10 MHz, the largest S11 from 1 MHz to 500 MHz and the
+# NF curve at 100 MHz. Gain and S11 are some 30 dB apart, so a curve drawn
+# from the other's column misses by far more than 0.1 dB.
+proc plotted {suffix} {
+    foreach {name data column label} $::bhaws::datasheet::plots {
+        if {$name eq $suffix} {
+            set points {}
+            foreach line [split [read_text [file join $::runs plots tt [file rootname $data] $data]] \n] {
+                if {[llength $line] >= $column} {
+                    lappend points [lindex $line 0] [lindex $line $column-1]
+                }
+            }
+            return $points
+        }
+    }
+    error "no plot $suffix"
+}
+
+# a curve's value at a frequency, linear in log frequency between points
+proc curve_at {points frequency} {
+    set last {}
+    foreach {f value} $points {
+        if {$last ne "" && [lindex $last 0] <= $frequency && $frequency <= $f} {
+            lassign $last f0 v0
+            return [expr {$v0 + ($value - $v0) * log($frequency / $f0) / log($f / $f0)}]
+        }
+        set last [list $f $value]
+    }
+    return ""
+}
+
+test datasheet-5.4 {each curve is drawn from the column of its figure} -body {
+    set printed [dict create]
+    foreach deck {ac noise} {
+        set printed [dict merge $printed [::bhaws::ngspice::figures [read_text [file join $runs plots tt $deck ngspice.log]]]]
+    }
+    set gain [curve_at [plotted gain] 1e7]
+    set s11  -1e9
+    foreach {frequency value} [plotted s11] {
+        if {$frequency >= 1e6 && $frequency <= 5e8} {
+            set s11 [expr {max($s11, $value)}]
+        }
+    }
+    set nf [curve_at [plotted nf] 1e8]
+    list [expr {$gain ne "" && abs($gain - [dict get $printed gain_db]) < 0.01}] \
+        [expr {abs($s11 - [dict get $printed s11_db]) < 0.1}] \
+        [expr {$nf ne "" && abs($nf - [dict get $printed nf_db]) < 0.01}]
+} -result {1 1 1}
 
 cleanupTests
