@@ -415,7 +415,7 @@ In the run of Section 6.3 both were caught.
 9. Checks
 =========
 
-``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, the loop gain and Miller factor of a cascode with its gate at AC ground), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, the decks on a linear stand-in of the cell whose every figure has a closed form, a line that cannot be parsed, a figure that no run prints and a run that fails. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot.
+``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, peaking of two poles with Q 2 whose greatest rise comes early in the band and at its end, the loop gain and Miller factor of a cascode with its gate at AC ground), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, the decks on a linear stand-in of the cell whose every figure has a closed form, gm1 and gm2 of the op deck against M1 and M2 each alone at its levels within 1%, a line that cannot be parsed, a figure that no run prints and a run that fails. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot.
 
 10. Limits
 ==========

@@ -236,9 +236,14 @@ test datasheet-2.2 {the banner, the run and the commit are named} -body {
         [regexp -all {``signoff run signoff/ifamp.toml`` at commit 0000000} $text]
 } -result {1 5}
 
+# The check of the text against the run's tables finds nothing, and the
+# text's row of s11 reads the fixture's values, typed here by hand.
 test datasheet-2.3 {the datasheet agrees with its run} -body {
-    differences [doc_text [fixture_run]]
-} -result {}
+    set text [doc_text [fixture_run]]
+    list [differences $text] \
+        [regexp -line "^   \\* - ``s11``\$" $text] \
+        [string match "*``s11``\n     - *\n     - \u221218.12 dB\n     - \u221217.63 dB\n     - \u221212.02 dB\n*" $text]
+} -result {{} 1 1}
 
 # One unit of the last decimal, or 1% of the value where that is more, is
 # the spread of extraction between runs; more is a change.

@@ -109,11 +109,11 @@ test levels-3.1 {amplifier shift matches the transfer at 1 kHz} -body {
 test levels-4.1 {a block with no inner node X fails} -body {
     set deck [string map {{ex      x        vss} {ex      y        vss}} [deck_text [file join $cases levels_network.sp]]]
     ::bhaws::ngspice::run [file join $runs no_node] $deck {vds1_v vds2_v vsd_mp_v out_shift_v_per_v}
-} -returnCodes error -match glob -result *
+} -returnCodes error -errorCode {BHAWS NGSPICE LOG} -match glob -result {ngspice run in */no_node: *vector xdut.x is not available*}
 
 test levels-4.2 {a source named otherwise fails the quiescent step} -body {
     set deck [string map {{vs      base} {vsig    base}} [deck_text [file join $cases levels_network.sp]]]
     ::bhaws::ngspice::run [file join $runs no_source] $deck {out_shift_v_per_v}
-} -returnCodes error -match glob -result *
+} -returnCodes error -errorCode {BHAWS NGSPICE LOG} -match glob -result {ngspice run in */no_source: *no such device or model name vs*}
 
 cleanupTests

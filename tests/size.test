@@ -174,6 +174,25 @@ test equations-1.6 {peaking of two poles with Q 1 is 1.249 dB, of one pole none}
         [::bhaws::fbcascode::peaking_db $flat]
 } -result {ok 0.0}
 
+# Two poles with Q 2, |H| = 1/sqrt((1 - x^2)^2 + (x/Q)^2) at x = f/f0: at
+# 100 MHz the greatest rise comes early in the band and falls after it, at
+# 20 GHz the response still rises at the band's end, 5 GHz.
+proc two_poles {f0 q} {
+    set w0 [expr {2 * acos(-1) * $f0}]
+    return [dict create b1 [expr {1 / ($w0 * $q)}] b2 [expr {1 / ($w0 * $w0)}] b3 0.0]
+}
+proc two_pole_level {f0 q f} {
+    set x [expr {double($f) / $f0}]
+    return [expr {1 / sqrt(pow(1 - $x * $x, 2) + pow($x / $q, 2))}]
+}
+
+test equations-1.6b {peaking is the greatest rise, early in the band or at its end} -body {
+    set early [expr {20 * log10(2 / sqrt(1 - 1 / 16.0) / [two_pole_level 100e6 2 10e6])}]
+    set late  [expr {20 * log10([two_pole_level 20e9 2 5e9] / [two_pole_level 20e9 2 10e6])}]
+    list [near [::bhaws::fbcascode::peaking_db [two_poles 100e6 2]] $early 0.003] \
+        [near [::bhaws::fbcascode::peaking_db [two_poles 20e9 2]] $late 1e-4]
+} -result {ok ok}
+
 test equations-1.7 {an edge beyond 5 GHz is an error} -body {
     ::bhaws::fbcascode::edge [dict create b1 1e-12 b2 0.0 b3 0.0]
 } -returnCodes error -errorCode {BHAWS SIZE} -result {the 3 dB edge of pole_response is above 5e+09 Hz}

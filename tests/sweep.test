@@ -221,30 +221,33 @@ test sweep-4.1 {widths in whole fingers, the value as drawn} -body {
     list $fingers [dict get $step value] [near [dict get $step realised] [expr {$fingers / 187.0}] 1e-12]
 } -result {223 1115.0 ok}
 
+# By hand from the table's row of the 2.85 um width, R(l) = r_fixed +
+# r_length l per segment: RFB is two segments in parallel, RREF two in
+# series, and the VCAS divider three segments over five of one size.
+lassign [dict get [::bhaws::resistor::table tt] 2.85] r_fixed r_length
+
 # A segment of 10.05 um is 143.22 + 113.901 x 10.05 = 1287.9 ohm at tt;
 # twice that needs 21.357 um, drawn as 21.35.
 test sweep-4.2 {a resistor on the 0.05 um grid, the value from the table} -body {
     set step [::bhaws::sweep::scaled $params $design Rfb 2.0]
     set sizes [dict get $step params rfb]
-    list [dict get $sizes segment_length] [near [dict get $step value] \
-        [lindex [::bhaws::resistor::array [dict get $design resistors] $sizes] 0] 1e-12] \
+    list [dict get $sizes segment_length] [near [dict get $step value] [expr {($r_fixed + $r_length * 21.35) / 2}] 1e-9] \
         [near [dict get $step realised] 2.0 0.01]
 } -result {21.35 ok ok}
 
 test sweep-4.3 {the load current goes as one over Rref} -body {
     set step [::bhaws::sweep::scaled $params $design Iload 2.0]
-    set before [lindex [::bhaws::resistor::array [dict get $design resistors] [dict get $params rref]] 0]
-    list [near [dict get $step realised] [expr {$before / [dict get $step value]}] 1e-12] \
+    set before [expr {2 * ($r_fixed + $r_length * [dict get $params rref segment_length])}]
+    list [dict get $params rref segments] [dict get $params rref joined] \
+        [near [dict get $step realised] [expr {$before / [dict get $step value]}] 1e-9] \
         [near [dict get $step value] [expr {$before / 2}] 0.01]
-} -result {ok ok}
+} -result {2 series ok ok}
 
 test sweep-4.4 {the divider ratio, at its total resistance} -body {
     set step [::bhaws::sweep::scaled $params $design VCAS 0.9]
-    set table [dict get $design resistors]
-    set top [lindex [::bhaws::resistor::array $table [dict get $params rcas_top]] 0]
-    set bottom [lindex [::bhaws::resistor::array $table [dict get $params rcas_bottom]] 0]
-    near [dict get $step value] [expr {0.9 * 1.8 * $bottom / ($top + $bottom)}] 0.005
-} -result ok
+    list [dict get $params rcas_top segments] [dict get $params rcas_bottom segments] \
+        [near [dict get $step value] [expr {0.9 * 1.8 * 5 / 8.0}] 0.005]
+} -result {3 5 ok}
 
 test sweep-4.5 {a divider ratio above the supply} -body {
     sweep_error ::bhaws::sweep::scaled $params $design VCAS 2.0

@@ -501,7 +501,10 @@ proc ::bhaws::fbcascode::peaking_db {taus} {
         set f [expr {$gain_frequency * pow(10, $step / 200.0)}]
         set largest [expr {max($largest, 20 * log10([pole_response $taus $f] / $base))}]
     }
-    return $largest
+
+    # The grid stops short of the band's end, which is taken as well.
+    set end [lindex $edge_band 1]
+    return [expr {max($largest, 20 * log10([pole_response $taus $end] / $base))}]
 }
 
 # Worst reflection over the S11 band, 200 points per decade and both ends.

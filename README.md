@@ -94,5 +94,5 @@ The folders are listed below.
 | `model/` | Verilog-A model written by `bhaws model ifamp` |
 | `signoff/` | sign-off configuration, copies of the locked limits, open items |
 | `doc/` | datasheets and the design review table |
-| `tests/` | tcltest suite; `cases/` holds its own inputs, `faults/` the planted faults that `signoff` applies to a copy; `lut_benchmark.tcl` is the table benchmark |
+| `tests/` | tcltest suite, run by `tclsh tests/all.tcl` (`-file PATTERN` picks files); `cases/` holds its own inputs, `faults/` the planted faults that `signoff` applies to a copy, listed for the tests in `doc/tests.rst`; `lut_benchmark.tcl` is the table benchmark |
 | `build/`, `runs/` | built files and run folders, never committed |
