@@ -23,7 +23,7 @@ RES_FILES   := $(foreach corner,$(LUT_CORNERS),lut/sky130_fd_pr__res_high_po/$(c
 # sizer's files, committed in design/ifamp and design/preamp_latch
 SIZED_NAMES := ifamp_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
 SIZED       := $(addprefix build/size/ifamp/,$(SIZED_NAMES))
-COMPARATOR_NAMES := preamp_latch_params.tcl bench_circuit.sp bench_function.sp bench_static.sp bench_tran_noise.sp
+COMPARATOR_NAMES := preamp_latch_params.tcl bench_circuit.sp bench_function.sp bench_offset.sp bench_static.sp bench_tran_noise.sp
 COMPARATOR       := $(addprefix build/size/preamp_latch/,$(COMPARATOR_NAMES))
 COMPARATOR_PARAMS := design/preamp_latch/preamp_latch_params.tcl
 

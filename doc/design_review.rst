@@ -9,7 +9,7 @@ Design review of ``ifamp``
 1. Scope
 ========
 
-This document holds the findings of the design review of the architecture (R1 to R10) and the cases of the second review of the plan (C1 to C4). For each it gives the failing case, its severity, the fix or the reason for none, and what in this repository covers it: a test file under ``tests/``, a row of ``signoff run signoff/ifamp.toml``, or a row of ``signoff/pending`` where the part is not built yet. A row of the specification is judged by ``signoff`` on the extracted netlist, with wire resistance, at tt, ss_hot and ff_cold. Figures below come from ``signoff run signoff/ifamp.toml`` at commit fc1fcfe, on the design that ``bhaws size fbcascode`` wrote, which ended in SIGNOFF PASS, and from ``bhaws compare ifamp`` at the same commit.
+This document holds the findings of the design review of the architecture (R1 to R10), the cases of the second review of the plan (C1 to C4) and the findings of the review of its later sections (D1 to D5). For each it gives the failing case, its severity, the fix or the reason for none, and what in this repository covers it: a test file under ``tests/``, a row of ``signoff run signoff/ifamp.toml``, or a row of ``signoff/pending`` where the part is not built yet. A row of the specification is judged by ``signoff`` on the extracted netlist, with wire resistance, at tt, ss_hot and ff_cold. Figures below come from ``signoff run signoff/ifamp.toml`` at commit fc1fcfe, on the design that ``bhaws size fbcascode`` wrote, which ended in SIGNOFF PASS, and from ``bhaws compare ifamp`` at the same commit.
 
 2. Findings of the design review
 ================================
@@ -93,8 +93,8 @@ The cases below were raised by reading the plan; each was checked by the shortes
    * - C1
      - The offset of the comparator is found by a bisection of its input with ``alterparam`` and ``reset``. If ``reset`` draws new mismatch, each step tests another comparator and the sigma reads low.
      - high
-     - In ngspice 45 with ``.option seed`` set, as in every sign-off and project run, a transistor kept its drawn mismatch across ``alterparam`` and ``reset``; with no seed set it drew again. The comparator is not built yet. Its offset search is to step the input source with ``alter`` and no ``reset``, and its test is to repeat a sample's first input level after the search and require the same device parameters.
-     - ``tests/mismatch.test`` (one draw through ``alterparam`` and ``reset``); ``bhaws:offset_search`` in ``signoff/pending``
+     - Built. In ngspice 45 with ``.option seed`` set, as in every sign-off and project run, a transistor kept its drawn mismatch across ``alterparam`` and ``reset``; with no seed set it drew again. The offset bench of the comparator steps its input source with ``alter`` and no ``reset``, applies the first level again after the search and voids the run unless the same decision and the same threshold shifts of the input pair come back. A copy of the search with ``reset`` before each step and no seed fails that test.
+     - ``tests/mismatch.test`` (one draw through ``alterparam`` and ``reset``); ``tests/offset.test``; row ``offset`` of ``signoff run signoff/preamp_latch.toml``
    * - C2
      - Nothing generates the comparator's reference, which must follow the DC level of OUT over corners. An ideal reference in the benches passes every row, while a fixed one in use is up to 75 mV off and blocks small signals.
      - high
@@ -110,3 +110,43 @@ The cases below were raised by reading the plan; each was checked by the shortes
      - medium
      - Built. The noise bench measures the drain noise of a copy of the latch pair at the start of integration (gates at the preamplifier's output level, drains at VDD, its clock switch on) with ``.noise``, and a second source carries it as a current between the pair's drains, the nodes P and Q inside the cell, where a series source at the gate would need an element inside the block. Both sources are on in every counted comparison; the 1 mV row is as it was.
      - row ``noise`` of ``signoff run signoff/preamp_latch.toml`` (stretch); ``doc/preamp_latch.rst``, Section 4
+
+4. Findings of the review of the later sections
+===============================================
+
+The findings D1 to D5 of the review of *bhaws architecture*, Sections 3.6, 4, 8 and 10, are listed below, with the part of this repository that covers each or the open item that stands for the part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - D1
+     - A driver that follows VQ of the replica at every frequency copies the replica's noise into the signal; NF at ss_hot rises by about 1 dB at N = 1 and far more at N = 20.
+     - high
+     - Not built. The tracking driver is to take VQ through a low-pass of about 10 kΩ and 16 pF, and the noise bench is to run with it at every crossing.
+     - ``bhaws:driver_replica`` and ``bhaws:crossing`` in ``signoff/pending``
+   * - D2
+     - Every DC difference between ``ifamp`` and ``ifamp_ref`` reaches the comparator multiplied by about 7.2, so the replica's size N and its supply return set a system offset apart from the comparator's own.
+     - high
+     - Partly built. The comparator's own offset is measured apart, by bisection in each of 30 mismatch samples. The replica, its choice of N from the offset budget and the system offset with INP from ``ifamp`` and INN from ``ifamp_ref`` are not built yet.
+     - ``tests/offset.test``; row ``offset`` of ``signoff run signoff/preamp_latch.toml``; ``bhaws:reference_replica`` in ``signoff/pending``
+   * - D3
+     - A complementary current-reuse pair in the differential variant needs VGSn + VSGp of about 2 V with DC coupling, against a supply of 1.71 to 1.89 V.
+     - medium
+     - Not built; the differential variant belongs to the next release, after a topology study.
+     - ``bhaws:differential`` in ``signoff/pending``
+   * - D4
+     - A β-multiplier does not mend the supply current of 6.45 mA at the fast and hot crossing; its current rises more across the corners than the present reference's.
+     - medium
+     - Not built. Each candidate reference is to be worked out at every crossing before it is built. The present supply current misses 6 mA at the ends of the driver window.
+     - ``bhaws:crossing`` and ``ifamp:spec:window_idd`` in ``signoff/pending``
+   * - D5
+     - The comparator's tail node is lowest at the fast and hot crossing, about 0.2 V, not at ss_hot.
+     - low
+     - Partly covered. The function bench prints the tail node at each corner at 1.8 V: 0.2300 V at ff_cold, the lowest of the three (*Comparator preamp_latch*, Section 5.1). The fast and hot crossing at 1.71 and 1.89 V is not run yet.
+     - ``tail_v`` of the function bench; ``bhaws:crossing`` in ``signoff/pending``

@@ -11,7 +11,7 @@ Comparator ``preamp_latch``
 
 ``preamp_latch`` decides the sign of the difference between INP, driven by OUT of ``ifamp``, and INN, the reference, once per cycle of a 500 MHz clock. A resistively loaded NMOS pair amplifies the difference by about six; a StrongARM latch decides while the clock is high; two inverters buffer its outputs into an SR latch of NOR gates, which holds each decision for a whole period. Every device is a ``nfet_01v8``, ``pfet_01v8`` or ``res_high_po`` drawn by the project; no kit standard cell is used. The tail of the pair is a mirror of a resistor reference into a diode, inside the cell.
 
-The cell has no layout yet; it is laid out in the next release. Until then ``signoff run signoff/preamp_latch.toml`` holds every row on the netlist of its schematic, and the rows stay open. Its offset row, the reference replica ``ifamp_ref`` and the comparator as the load of ``ifamp`` are part 2 of the comparator and are not built.
+The cell has no layout yet; it is laid out in the next release. Until then ``signoff run signoff/preamp_latch.toml`` holds every row on the netlist of its schematic, and the rows stay open. Part 2 of the comparator has begun: its offset row has a bench. The reference replica ``ifamp_ref``, the system offset with the replica and the comparator as the load of ``ifamp`` are not built yet.
 
 2. Pins
 =======
@@ -190,13 +190,16 @@ The benches are listed below.
    * - ``tran_noise``
      - 64 comparisons at each of seven offsets, both noise sources on
      - the counts of ones; ``vn_in_mv`` from the post script
+   * - ``offset``
+     - a bisection of the difference in one mismatch draw, noise sources off (Section 4.5)
+     - ``vos_mv``, ``resolution_mv``
 
 The decision time is taken from the rising clock edge at half the supply to OUTP crossing half the supply, at the three changes of the function bench's input, and the largest is printed.
 
 4.2 Rows
 --------
 
-``signoff/preamp_latch.toml`` includes the locked limits and adds two rows of its own, both on the function bench: no wrong decision of the 16, and a decision time of at most 1000 ps, the clock's high phase. The locked noise row reads ``tran_noise.vn_in_mv``; it is a stretch row and gates nothing. The locked offset row has no bench yet.
+``signoff/preamp_latch.toml`` includes the locked limits and adds two rows of its own, both on the function bench: no wrong decision of the 16, and a decision time of at most 1000 ps, the clock's high phase. The locked noise row reads ``tran_noise.vn_in_mv``; it is a stretch row and gates nothing. The locked offset row reads ``offset.vos_mv`` and takes its sigma over 30 fixed-seed mismatch samples at tt; it is a stretch row too.
 
 4.3 Noise sources
 -----------------
@@ -213,6 +216,13 @@ NT is 5 ps. The post script fails the noise row when NT is above 1/(20·fp) at t
 -----------------
 
 The offsets are −2, −1, −0.5, 0, 0.5, 1 and 2 times the predicted noise at tt, 0.4127 mV, each held for 64 clock cycles. The SR latch holds the decision of a cycle at its end, where the bench reads OUTP on a grid of one period and counts the ones of each offset. The post script ``bin/bhaws noise fit`` (``lib/bhaws/noise.tcl``) fits the fraction of ones to Φ((x − µ)/σ) by maximum likelihood, prints σ as ``vn_in_mv`` and µ as ``noise_mean_mv``, and prints nothing and exits non-zero when fewer than two offsets have both ones and zeros, when the fit does not settle or when the fraction does not rise with the offset.
+
+4.5 Offset search
+-----------------
+
+The offset bench (``lib/bhaws/measure/comparator_offset.sp`` and ``comparator_offset_repeat.sp``) finds the difference at which the decision changes, in one mismatch draw. Each level is one transient of two clock cycles after an ``alter`` of ``vdifference``, with no ``reset`` or ``alterparam`` between levels, and the decision is OUTP at the last point, a quarter period before the end, where the SR latch holds the second cycle's decision. The levels ±40 mV come first and must decide high and low; a sample whose decision is the same at both, because its offset lies outside the span or its decision never changes, voids the run with a line that names the end, so that no zero is printed. Twelve halvings follow, so the resolution is 80 mV / 2¹², 0.0195 mV, for a fixed count of 14 transients a sample.
+
+After the search the first level, +40 mV, is applied again. Its decision and the difference of the input pair's threshold shifts (``delvto`` of ``xm1a`` less that of ``xm1b``, which each mismatch draw sets) must come back, the latter within 0.1 µV, or the run is voided; only then are ``vos_mv``, the middle of the last interval, and ``resolution_mv`` printed. The device names are those of the schematic, as the cell has no layout yet.
 
 5. Results
 ==========
@@ -261,6 +271,11 @@ Noise row                         +28.8%     +15.4%     +66.8%
 
 The input capacitance at INP, with INN held, was 41.19 fF at tt in the ac deck of ``tests/preamp_latch.test``, against 40.1 fF predicted. The noise row's prediction is high at every corner, most at ff_cold, where the latch's part of the hand model is largest. The bandwidth is predicted low, so the sizer's check of the noise step is the looser one: it allows 10.4 ps at ff_cold, where the bench's check on the simulated bandwidth allows 8.98 ps. The bench's check is the one that holds the row.
 
+5.5 Offset row
+--------------
+
+``signoff sim signoff/preamp_latch.toml offset --schematic --corner tt --samples 30`` ran the offset bench on the working copy before commit OFFSET_COMMIT. The 30 offsets ran from −9.79 mV to +12.51 mV with a sigma of 5.49 mV, which misses the 5 mV stretch row. By hand, the input pair's own mismatch gives 2.9 to 3.6 mV at its 26 µm by 0.15 µm: an A_VT of 4 to 5 mV·µm (*bhaws architecture*, Section 4.2) over √(W·L), times √2 for the pair. The rest comes from the loads and the latch behind a gain of about 6. A wider or longer pair would lower the offset, but would add input capacitance on ``ifamp``'s OUT, which the comparator's load of part 2 must first put in place. The row is listed in ``signoff/pending``.
+
 6. Checks
 =========
 
@@ -280,6 +295,8 @@ The checks of this block are listed below.
      - the source's rms against NA·√(2/3); its density through RC low-passes at 0.01/NT and 0.3/NT against the sinc⁴ integral, and a held source that misses it; the repeat under one seed; two sources uncorrelated; ``.noise`` through the source
    * - ``tests/comparator_measure.test``
      - the measurement fragments on stand-in circuits with closed-form answers: planted decisions counted and timed, with the largest delay at the first and at the last change; the preamplifier's gain, bandwidth, spot density and band density against hand integrals; the static check in ngspice on a linear stand-in; the latch copy's density from two resistors; a run that is short of decisions or offsets, or lacks a vector, fails
+   * - ``tests/offset.test``
+     - the search on an ideal comparator: an offset of ±3.2 mV and of ±39.9 mV found within the resolution, ±40.1 mV and a decision that never changes voiding the run, and the repeat test voiding it when the first level decides otherwise or the device values differ; on the committed bench in one mismatch draw, the search against a slow ramp within the resolution plus 0.2 mV, and a copy with ``reset`` before each step and no seed failing the repeat test
    * - ``bhaws static preamp_latch``
      - ``.tran`` against ``.noise`` at tt within 10%, in ``make check``
    * - fault ``noise_amplitude_slip``
@@ -288,4 +305,4 @@ The checks of this block are listed below.
 7. Open items
 =============
 
-The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row has no bench (``bhaws:offset_search``), the reference at INN is an ideal level in these benches until ``ifamp_ref`` exists (``bhaws:reference_replica``), and ``ifamp`` is still loaded by the 30 fF stand-in (``bhaws:comparator_load``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.
+The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.49 mV (``preamp_latch:spec:offset``), the reference at INN is an ideal level in these benches until ``ifamp_ref`` exists (``bhaws:reference_replica``), and ``ifamp`` is still loaded by the 30 fF stand-in (``bhaws:comparator_load``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.

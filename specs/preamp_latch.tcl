@@ -20,6 +20,12 @@ dict set spec clock  500e6
 #                       step     cycles
 dict set spec function {step 2e-3  cycles 4}
 
+# The offset bench bisects the differential input over +-span in a fixed
+# count of steps, each a transient of a few clock cycles; the resolution
+# is 2 span / 2^steps, 20 uV here.
+#                     span      steps     cycles
+dict set spec offset {span 0.04  steps 12  cycles 2}
+
 # Wiring at each preamplifier output is not in the models.
 #                        wiring
 dict set spec estimates {wiring 10e-15}

@@ -682,6 +682,20 @@ proc ::bhaws::preamp_latch::bench_texts {spec params amplifier predictions comma
                 [::bhaws::noise::amplitude_line latch 0 $step] \
                 "tran $step [format %.6g [dict get $spec noise static_length]] 0 $tran_max" \
                 ".include ../../lib/bhaws/measure/comparator_static.sp"]] \
+        offset [list {input offset by bisection in one mismatch draw} \
+            [list $clock "vdifference  difference  0  dc 0 ac 1"] \
+            [list "let clock_period    = [format %.6g $period]" \
+                "let offset_span     = [dict get $spec offset span]" \
+                "let offset_steps    = [dict get $spec offset steps]" \
+                "let offset_cycles   = [dict get $spec offset cycles]" \
+                "* the input pair's difference of threshold shifts, which each mismatch" \
+                "* draw sets; the names are the schematic's, as no layout exists yet" \
+                "set offset_mark     = \"@m.xdut.xm1a.msky130_fd_pr__nfet_01v8\[delvto\] - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8\[delvto\]\""] \
+            {comparator_op} \
+            [list "* the sources are off: the offset is judged without noise" \
+                [::bhaws::noise::amplitude_line preamp 0 $step] [::bhaws::noise::amplitude_line latch 0 $step] \
+                ".include ../../lib/bhaws/measure/comparator_offset.sp" \
+                ".include ../../lib/bhaws/measure/comparator_offset_repeat.sp"]] \
         tran_noise [list {input-referred noise from counted decisions} \
             [list $clock "vdifference  difference  0  dc 0 ac 1 pwl([join $noise_points { }])"] \
             [list "let noise_count     = $count" "let noise_points    = [llength $offsets]" \

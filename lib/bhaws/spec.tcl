@@ -38,6 +38,9 @@ namespace eval ::bhaws::spec {
             {noise static_length}   positive
             {function step}         positive
             {function cycles}       count
+            {offset span}           positive
+            {offset steps}          count
+            {offset cycles}         count
             {estimates wiring}      positive
             margins                 dict
             choices                 dict
