@@ -274,7 +274,7 @@ The input capacitance at INP, with INN held, was 41.19 fF at tt in the ac deck o
 5.5 Offset row
 --------------
 
-``signoff sim signoff/preamp_latch.toml offset --schematic --corner tt --samples 30`` ran the offset bench on the working copy before commit OFFSET_COMMIT. The 30 offsets ran from −9.79 mV to +12.51 mV with a sigma of 5.49 mV, which misses the 5 mV stretch row. By hand, the input pair's own mismatch gives 2.9 to 3.6 mV at its 26 µm by 0.15 µm: an A_VT of 4 to 5 mV·µm (*bhaws architecture*, Section 4.2) over √(W·L), times √2 for the pair. The rest comes from the loads and the latch behind a gain of about 6. A wider or longer pair would lower the offset, but would add input capacitance on ``ifamp``'s OUT, which the comparator's load of part 2 must first put in place. The row is listed in ``signoff/pending``.
+``signoff sim signoff/preamp_latch.toml offset --schematic --corner tt --samples 30`` ran the offset bench at commit 939a77f. The 30 offsets ran from −9.79 mV to +12.51 mV with a sigma of 5.49 mV, which misses the 5 mV stretch row; ``signoff run signoff/preamp_latch.toml`` at the same commit gave the same sigma and notes the row as missed. By hand, the input pair's own mismatch gives 2.9 to 3.6 mV at its 26 µm by 0.15 µm: an A_VT of 4 to 5 mV·µm (*bhaws architecture*, Section 4.2) over √(W·L), times √2 for the pair. The rest comes from the loads and the latch behind a gain of about 6. A wider or longer pair would lower the offset, but would add input capacitance on ``ifamp``'s OUT, which the comparator's load of part 2 must first put in place. signoff lists a missed stretch row as a note and refuses a pending row under it, so the figure is listed in ``signoff/pending`` as ``bhaws:offset_sigma``.
 
 6. Checks
 =========
@@ -305,4 +305,4 @@ The checks of this block are listed below.
 7. Open items
 =============
 
-The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.49 mV (``preamp_latch:spec:offset``), the reference at INN is an ideal level in these benches until ``ifamp_ref`` exists (``bhaws:reference_replica``), and ``ifamp`` is still loaded by the 30 fF stand-in (``bhaws:comparator_load``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.
+The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.49 mV (``bhaws:offset_sigma``), the reference at INN is an ideal level in these benches until ``ifamp_ref`` exists (``bhaws:reference_replica``), and ``ifamp`` is still loaded by the 30 fF stand-in (``bhaws:comparator_load``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.
