@@ -509,6 +509,22 @@ test lut-3.18 {a build stopped by SIGINT leaves every old table} -setup {
         [file exists [file join $tables sky130_fd_pr__nfet_01v8 tt.tsv.partial]]
 } -result {1 CHILDKILLED SIGINT {1 1} 1}
 
+# A table that does not read back is never put in place: a row with a
+# field that is no number, written beside an earlier table.
+test lut-3.23 {a table that does not read back leaves the old one and no partial file} -body {
+    set target [file join $runs unread tables sky130_fd_pr__nfet_01v8 tt.tsv]
+    file mkdir [file dirname $target]
+    file copy -force [file join $runs build tables sky130_fd_pr__nfet_01v8 tt.tsv] $target
+    set before [::sha2::sha256 -hex -filename $target]
+    set table [::bhaws::lut::read $target]
+    set rows  [dict get $table rows]
+    lset rows 0 4 twelve
+    set header [concat {*}[lmap key $::bhaws::lut::header_keys {list $key [dict get $table header $key]}]]
+    list [catch {::bhaws::lut::write_partial $target $header $rows} message] \
+        [string match "*/tt.tsv is left as it was: */tt.tsv.partial line 19: id_w\\\[uA/um\\\] is 'twelve', not a number" $message] \
+        [expr {[::sha2::sha256 -hex -filename $target] eq $before}] [file exists $target.partial]
+} -result {1 1 1 0}
+
 # Printed currents of one length at one point, for the tests of points.
 proc printed_point {} {
     join [lmap source {vgd vgg vdd vdg vsd vsg} {string cat $source "1#branch = -1e-05,2e-09"}] \n
