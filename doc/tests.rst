@@ -14,7 +14,7 @@ The test suite under ``tests/`` checks the tool's measurements, writers and read
 2. Running
 ==========
 
-``tclsh tests/all.tcl`` runs every ``tests/*.test`` file in a tclsh of its own and ends with the line ``N passed, N failed``; it exits 1 when a test failed or a file stopped early. ``-file PATTERN`` picks the files by a glob pattern, and every other option, such as ``-match``, goes to tcltest in each file. The planted faults run their tests this way, for example ``tclsh tests/all.tcl -file lut.test -match lut-1.fresh.*``.
+``tclsh tests/all.tcl`` runs every ``tests/*.test`` file in a tclsh of its own and ends with the line ``N passed, N failed``; it exits 1 when a test failed or a file stopped early. ``-file PATTERN`` picks the files by a glob pattern, and every other option, such as ``-match``, goes to tcltest in each file. The planted faults run their tests this way, for example ``tclsh tests/all.tcl -file lut.test -match lut-1.fresh.*``. ``tests/driver.test`` holds the option: one file picked with one test matched, a pattern that matches no file and an option without its value, both of which fail.
 
 3. Faults of the tests
 ======================
