@@ -14,7 +14,7 @@ The device tables give the small-signal figures of ``sky130_fd_pr__nfet_01v8`` a
 2. Commands
 ===========
 
-``bhaws lut build`` writes one table per device and corner, as ``lut/DEVICE/CORNER.tsv``. It takes the options below; every one has a default, and ``make`` builds the tables of both devices at tt, ss_hot and ff_cold with the defaults.
+``bhaws lut build`` writes one table per device and corner, as ``lut/DEVICE/CORNER.tsv``, and adds its lengths to a table that already exists there (Section 6). It takes the options below; every one has a default, and ``make`` builds the tables of both devices at tt, ss_hot and ff_cold with the defaults.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The device tables give the small-signal figures of ``sky130_fd_pr__nfet_01v8`` a
      - devices, with or without the ``sky130_fd_pr__`` prefix
      - both devices
    * - ``-L``
-     - lengths in µm
+     - lengths in µm, swept and added to the lengths a table holds
      - 0.15, 0.25, 0.5 and 1.0
    * - ``-corners``
      - corner names: a corner of a limits file, or a process of the kit at 27 °C
