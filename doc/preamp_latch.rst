@@ -296,7 +296,7 @@ The checks of this block are listed below.
    * - ``tests/comparator_measure.test``
      - the measurement fragments on stand-in circuits with closed-form answers: planted decisions counted and timed, with the largest delay at the first and at the last change; the preamplifier's gain, bandwidth, spot density and band density against hand integrals; the static check in ngspice on a linear stand-in; the latch copy's density from two resistors; a run that is short of decisions or offsets, or lacks a vector, fails
    * - ``tests/offset.test``
-     - the search on an ideal comparator: an offset of ±3.2 mV and of ±39.9 mV found within the resolution, ±40.1 mV and a decision that never changes voiding the run, and the repeat test voiding it when the first level decides otherwise or the device values differ; on the committed bench in one mismatch draw, the search against a slow ramp within the resolution plus 0.2 mV, and a copy with ``reset`` before each step and no seed failing the repeat test
+     - the search on an ideal comparator: an offset of ±3.2 mV and of ±39.9 mV found within the resolution, ±40.1 mV and a decision that never changes voiding the run, and the repeat test voiding it when the first level decides otherwise or the device values move by 0.2 µV, but not by 0.05 µV; on the committed bench in one mismatch draw, the search against a slow ramp within the resolution plus 0.2 mV, and a copy with ``reset`` before each step and no seed failing the repeat test
    * - ``bhaws static preamp_latch``
      - ``.tran`` against ``.noise`` at tt within 10%, in ``make check``
    * - fault ``noise_amplitude_slip``

@@ -525,6 +525,25 @@ test lut-3.23 {a table that does not read back leaves the old one and no partial
         [expr {[::sha2::sha256 -hex -filename $target] eq $before}] [file exists $target.partial]
 } -result {1 1 1 0}
 
+# One run good and one failed: the good run's table, written beside its
+# old one, is dropped, and neither old table changes.
+test lut-3.24 {a build whose second run fails leaves every old table and no partial file} -body {
+    set tables [file join $runs fail_late tables]
+    set sums {}
+    foreach corner {tt ss} {
+        set target [file join $tables sky130_fd_pr__nfet_01v8 $corner.tsv]
+        file mkdir [file dirname $target]
+        file copy -force [file join $runs build tables sky130_fd_pr__nfet_01v8 $corner.tsv] $target
+        lappend sums [::sha2::sha256 -hex -filename $target]
+    }
+    set ::bhaws::ngspice::program [file join $cases ngspice_fail_late.sh]
+    set status [catch {small_build fail_late -device nfet_01v8 -corners {tt ss} -j 1} message]
+    set ::bhaws::ngspice::program ngspice
+    list $status [string match "ngspice exited with status 3 in */ss: Error: stand-in run failed" $message] \
+        [lmap corner {tt ss} sum $sums {expr {[::sha2::sha256 -hex -filename [file join $tables sky130_fd_pr__nfet_01v8 $corner.tsv]] eq $sum}}] \
+        [llength [glob -nocomplain -directory [file join $tables sky130_fd_pr__nfet_01v8] *.partial]]
+} -result {1 1 {1 1} 0}
+
 # Printed currents of one length at one point, for the tests of points.
 proc printed_point {} {
     join [lmap source {vgd vgg vdd vdg vsd vsg} {string cat $source "1#branch = -1e-05,2e-09"}] \n

@@ -107,6 +107,13 @@ test offset-1.7 {device values unlike the first level's when applied again void 
     outcome repeat_mark [stand_in 3.2e-3 {{alter rmark resistance = 1001}}] {vos_mv}
 } -match glob -result {LOG {ngspice run in */repeat_mark: Error: the device values of the first level differ when it is applied again*}}
 
+# The first mark, 1000, is kept exactly; a move of 0.05 uV in the device
+# value passes and one of 0.2 uV voids the run.
+test offset-1.8 {device values a hair inside and a hair past the repeat test's 0.1 uV} -body {
+    list [dict exists [outcome mark_inside [stand_in 3.2e-3 {{alter rmark resistance = 1000.00000005}}] {vos_mv}] vos_mv] \
+        [lindex [outcome mark_past [stand_in 3.2e-3 {{alter rmark resistance = 1000.0000002}}] {vos_mv}] 0]
+} -result {1 LOG}
+
 # ------------------------------------------------------------------------------
 # the committed bench on the comparator in one mismatch draw
 # ------------------------------------------------------------------------------

@@ -313,7 +313,7 @@ proc ::bhaws::lut::number {value what} {
 
 # Raw points of one run's output, in the table's order: each bias point
 # of the grid in sweep order, its printed values before its lut_point line.
-# The loop is written for speed: a whole table is some 10 MB of output.
+# The loop is written for speed: a run of four lengths prints some 7 MB.
 proc ::bhaws::lut::points {output grid} {
     variable ac_frequency
     set lengths [dict get $grid l]
