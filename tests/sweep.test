@@ -231,7 +231,7 @@ lassign [dict get [::bhaws::resistor::table tt] 2.85] r_fixed r_length
 test sweep-4.2 {a resistor on the 0.05 um grid, the value from the table} -body {
     set step [::bhaws::sweep::scaled $params $design Rfb 2.0]
     set sizes [dict get $step params rfb]
-    list [dict get $sizes segment_length] [near [dict get $step value] [expr {($r_fixed + $r_length * 21.35) / 2}] 1e-9] \
+    list [dict get $sizes segment_length] [near [dict get $step value] [expr {($r_fixed + $r_length * 21.35) / 2}] 1e-12] \
         [near [dict get $step realised] 2.0 0.01]
 } -result {21.35 ok ok}
 
@@ -239,7 +239,7 @@ test sweep-4.3 {the load current goes as one over Rref} -body {
     set step [::bhaws::sweep::scaled $params $design Iload 2.0]
     set before [expr {2 * ($r_fixed + $r_length * [dict get $params rref segment_length])}]
     list [dict get $params rref segments] [dict get $params rref joined] \
-        [near [dict get $step realised] [expr {$before / [dict get $step value]}] 1e-9] \
+        [near [dict get $step realised] [expr {$before / [dict get $step value]}] 1e-12] \
         [near [dict get $step value] [expr {$before / 2}] 0.01]
 } -result {2 series ok ok}
 
