@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOL     := lib/bhaws/bhaws.tcl lib/bhaws/pkgIndex.tcl $(wildcard lib/bhaws/*.tcl)
 PARAMS   := design/ifamp/ifamp_params.tcl
+REPLICA_PARAMS := design/ifamp_ref/ifamp_ref_params.tcl
 
 # Python with the klayout module
 PYTHON_EXE ?= python3
@@ -20,8 +21,9 @@ LUT_CORNERS := tt ss_hot ff_cold
 LUT_FILES   := $(foreach device,$(LUT_DEVICES),$(foreach corner,$(LUT_CORNERS),lut/$(device)/$(corner).tsv))
 RES_FILES   := $(foreach corner,$(LUT_CORNERS),lut/sky130_fd_pr__res_high_po/$(corner).tsv)
 
-# sizer's files, committed in design/ifamp and design/preamp_latch
-SIZED_NAMES := ifamp_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
+# sizer's files, committed in design/ifamp, design/ifamp_ref and
+# design/preamp_latch
+SIZED_NAMES := ifamp_params.tcl ifamp_ref_params.tcl bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
 SIZED       := $(addprefix build/size/ifamp/,$(SIZED_NAMES))
 COMPARATOR_NAMES := preamp_latch_params.tcl bench_circuit.sp bench_function.sp bench_offset.sp bench_static.sp bench_tran_noise.sp
 COMPARATOR       := $(addprefix build/size/preamp_latch/,$(COMPARATOR_NAMES))
@@ -29,8 +31,10 @@ COMPARATOR_PARAMS := design/preamp_latch/preamp_latch_params.tcl
 
 .PHONY: all check test compare model-check guard-ring static-check signoff views benchmark sweeps window clean
 
-all: $(SIZED) build/ifamp/ifamp.spice build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES) build/model/ifamp.osdi \
-    $(COMPARATOR) build/preamp_latch/preamp_latch.spice
+# netlists of the schematics, which every bench includes
+NETLISTS := build/ifamp/ifamp.spice build/ifamp_ref/ifamp_ref.spice build/preamp_latch/preamp_latch.spice
+
+all: $(SIZED) $(NETLISTS) build/layout/ifamp.gds $(LUT_FILES) $(RES_FILES) build/model/ifamp.osdi $(COMPARATOR)
 
 # ------------------------------------------------------------------------------
 # device tables
@@ -51,10 +55,11 @@ $(SIZED) &: specs/ifamp.tcl signoff/ifamp.limits.toml $(TOOL) $(LUT_FILES) $(RES
 	bin/bhaws size fbcascode -spec specs/ifamp.tcl -gmid $(IFAMP_GMID) -o build/size/ifamp
 
 # The comparator reads the level and noise of ifamp from its noise bench,
-# run on the netlist of its schematic at tt.
+# run on the netlist of its schematic at tt with the replica and the
+# comparator's input stage as its load.
 $(COMPARATOR) &: specs/preamp_latch.tcl signoff/preamp_latch.limits.toml $(TOOL) $(LUT_FILES) $(RES_FILES) \
     $(wildcard lib/bhaws/measure/*.sp) specs/ifamp.tcl design/ifamp/bench_noise.sp design/ifamp/bench_circuit.sp \
-    build/ifamp/ifamp.spice
+    $(NETLISTS)
 	bin/bhaws size preamp_latch -from ifamp -noise-source .noise -o build/size/preamp_latch
 
 # ------------------------------------------------------------------------------
@@ -73,15 +78,29 @@ build/ifamp/ifamp.spice: build/ifamp/ifamp.sch
 	    -o build/ifamp -N ifamp.spice build/ifamp/ifamp.sch
 	grep -q '^\.subckt ifamp IN OUT VDD VSS' $@
 
-build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp_latch.sym: $(COMPARATOR_PARAMS) $(TOOL)
-	bin/bhaws schematic $(COMPARATOR_PARAMS) -o build/preamp_latch
+build/ifamp_ref/ifamp_ref.sch build/ifamp_ref/ifamp_ref.sym: $(REPLICA_PARAMS) $(TOOL)
+	bin/bhaws schematic $(REPLICA_PARAMS) -o build/ifamp_ref
 
-build/preamp_latch/preamp_latch.spice: build/preamp_latch/preamp_latch.sch
+build/ifamp_ref/ifamp_ref.spice: build/ifamp_ref/ifamp_ref.sch
 	mkdir -p $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/ifamp_ref -N ifamp_ref.spice build/ifamp_ref/ifamp_ref.sch
+	grep -q '^\.subckt ifamp_ref VQ REF VDD VSS' $@
+
+# The preamplifier is a subcell, whose symbol xschem finds through its
+# library path.
+build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp_latch.sym \
+build/preamp_latch/preamp.sch build/preamp_latch/preamp.sym &: $(COMPARATOR_PARAMS) $(TOOL)
+	bin/bhaws schematic $(COMPARATOR_PARAMS) -o build/preamp_latch
+
+build/preamp_latch/preamp_latch.spice: build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp.sch
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize build/preamp_latch]' \
 	    -o build/preamp_latch -N preamp_latch.spice build/preamp_latch/preamp_latch.sch
 	grep -q '^\.subckt preamp_latch INP INN CLK OUTP OUTN VDD VSS' $@
+	grep -q '^\.subckt preamp INP INN OP ON VDD VSS' $@
 
 # ------------------------------------------------------------------------------
 # layout and abstract
@@ -108,11 +127,14 @@ build/model/ifamp.osdi: model/ifamp.va
 # ------------------------------------------------------------------------------
 
 views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef build/layout/ifamp.gds \
+    build/ifamp_ref/ifamp_ref.sch build/ifamp_ref/ifamp_ref.sym \
     $(COMPARATOR) build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp_latch.sym
-	cp $(SIZED) design/ifamp/
+	cp $(filter-out %/ifamp_ref_params.tcl,$(SIZED)) design/ifamp/
 	cp build/ifamp/ifamp.sch build/ifamp/ifamp.sym design/ifamp/
-	mkdir -p design/preamp_latch
+	mkdir -p design/ifamp_ref design/preamp_latch
+	cp build/size/ifamp/ifamp_ref_params.tcl build/ifamp_ref/ifamp_ref.sch build/ifamp_ref/ifamp_ref.sym design/ifamp_ref/
 	cp $(COMPARATOR) build/preamp_latch/preamp_latch.sch build/preamp_latch/preamp_latch.sym design/preamp_latch/
+	cp build/preamp_latch/preamp.sch build/preamp_latch/preamp.sym design/preamp_latch/
 	cp build/lef/ifamp.lef lef/
 	$(PYTHON_EXE) layout/render.py build/layout/ifamp.gds doc/ifamp_layout.png
 

@@ -17,14 +17,40 @@ dict set spec supply 1.8
 #                     resistance   coupling
 dict set spec source {resistance 50  coupling dc}
 
-# The comparator's input is a 30 fF stand-in until its schematic exists.
+# The benches load OUT with the pad and the comparator's input stage, a
+# subcell of its schematic, whose INN sits on the replica's REF. The hand
+# equations take the stage as the input capacitance that the comparator's
+# sizer predicts with INN held, 40.1 fF at tt.
 #                   pad         comparator
-dict set spec load {pad 0.40e-12  comparator 30e-15}
+dict set spec load {pad 0.40e-12  comparator 40e-15}
+
+#                         cell            stage
+dict set spec comparator {cell preamp_latch  stage preamp}
 
 # Wiring and the gate poly are not in the models. The sheet resistance is
 # that of the kit's res_generic_po model, 48.2 ohm/sq at tt.
 #                        wiring        gate sheet
 dict set spec estimates {wiring 50e-15  gate_sheet 48.2}
+
+# The comparator's reference comes from a replica of ifamp scaled down by
+# the largest ratio of the list whose offset and noise meet their budgets.
+# The offset is the sigma at the source from the mismatch of ifamp and its
+# replica; with the comparator's own 5 mV row, 0.81 mV at the source, it
+# stays within the system offset row of 1.2 mV. The noise at REF is held
+# to a tenth of the comparator's 1 mV row, over the band from the
+# decision rate's slow drift to the latch's bandwidth, and the current to
+# half of ifamp's 6 mA row. The supply return is the one that Section 4.2
+# of the plan names.
+#                        value
+dict set spec replica {
+    ratios         {1 2 4 8}
+    offset         0.88e-3
+    noise          0.1e-3
+    current        3e-3
+    band           {1e6 1e9}
+    corner         1e6
+    supply_return  0.5
+}
 
 # ------------------------------------------------------------------------------
 # targets
@@ -70,4 +96,6 @@ dict set spec choices {
     rx            {width 2.85  segments 2  joined series}
     rref          {width 2.85  segments 2  joined series}
     rfilt         {width 0.69  segments 3  joined series}
+    rout          {width 0.69  segments 4  joined series}
+    mcref         {model nfet_01v8  fingers 10  finger_width 5.0  length 5.0}
 }

@@ -26,6 +26,12 @@ dict set spec function {step 2e-3  cycles 4}
 #                     span      steps     cycles
 dict set spec offset {span 0.04  steps 12  cycles 2}
 
+# The system's offset is searched at the source of ifamp, whose gain of
+# about six puts it near a sixth of the comparator's; the resolution is
+# 5 uV here.
+#                     span      steps
+dict set spec system {span 0.01  steps 12}
+
 # Wiring at each preamplifier output is not in the models.
 #                        wiring
 dict set spec estimates {wiring 10e-15}

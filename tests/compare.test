@@ -113,13 +113,14 @@ test judge-1.10 {a simulated zero is an error} -body {
 
 # The decks run on a linear stand-in of the cell: transistors as a
 # transconductance and a resistance, VCAS an ideal source, the bench's
-# 50 ohm source and 0.43 pF load. Every figure then has a closed form.
+# 50 ohm source and a load of 0.43 pF, from a bench circuit of the case's
+# own. Every figure then has a closed form.
 set spec    [::bhaws::spec::read specs/ifamp.tcl]
 set params  [::bhaws::schematic::read_params design/ifamp/ifamp_params.tcl]
 set library [::bhaws::lut::library sky130A]
 set corner  [dict get $spec corners tt]
 set linear  [file join $cases compare_linear.spice]
-set texts   [::bhaws::compare::decks $spec $params design/ifamp $linear $library $corner]
+set texts   [::bhaws::compare::decks $spec $params [file join $cases compare_linear_bench] $linear $library $corner]
 set measured [::bhaws::compare::simulate $texts [file join $runs linear] 3 {
     ac      {gain f3db_mhz miller rin_ohm loop_pole_mhz}
     output  {out_pole_mhz}

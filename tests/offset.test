@@ -60,6 +60,11 @@ proc stand_in {offset {between {}} {output ""}} {
         "let offset_steps  = 12" \
         "let offset_cycles = 2" \
         "set vdd_half      = 0.9" \
+        "set offset_source = vdifference" \
+        "set offset_output = outp" \
+        "set offset_figure = vos_mv" \
+        "set offset_resolution = resolution_mv" \
+        "set offset_sign   = 1" \
         {set offset_mark   = "@rmark[resistance]"} \
         ".include [file join $::measure comparator_offset.sp]" \
         {*}$between \
@@ -114,6 +119,53 @@ test offset-1.8 {device values a hair inside and a hair past the repeat test's 0
         [lindex [outcome mark_past [stand_in 3.2e-3 {{alter rmark resistance = 1000.0000002}}] {vos_mv}] 0]
 } -result {1 LOG}
 
+# The system's search lowers the source below VQ by the searched level,
+# because the amplifier inverts; the stand-in decides high while the
+# source lies below VQ plus its offset, and the printed figure is the
+# source's level above VQ, of the offset's own sign.
+proc system_stand_in {offset} {
+    return [join [list \
+        "* stand-in: an inverting amplifier and comparator, offset $offset V at the source" \
+        "vq          vq             0              dc 0.75" \
+        "esystem     system_base    0              vq  0  1" \
+        "vsystem     system_base    system_source  dc 0" \
+        "bout        system_outp    0 v = (v(system_source) - v(vq) - $offset) < 0 ? 1.8 : 0" \
+        "rmark       mark           0 1000" \
+        "vmark       mark           0 1" \
+        ".control" \
+        "let clock_period  = 2e-9" \
+        "let noise_step    = 5e-12" \
+        "let offset_span   = 0.01" \
+        "let offset_steps  = 12" \
+        "let offset_cycles = 2" \
+        "set vdd_half      = 0.9" \
+        "set offset_source = vsystem" \
+        "set offset_output = system_outp" \
+        "set offset_figure = system_vos_mv" \
+        "set offset_resolution = system_resolution_mv" \
+        "set offset_sign   = -1" \
+        {set offset_mark   = "@rmark[resistance]"} \
+        ".include [file join $::measure comparator_offset.sp]" \
+        ".include [file join $::measure comparator_offset_repeat.sp]" \
+        ".endc" ".end"] \n]\n
+}
+
+# The resolution is 2 x 10 mV / 2^12, 0.0049 mV.
+test offset-1.9 {the system's offset at the source, either sign, with its own names} -body {
+    set found {}
+    foreach offset {0.8e-3 -0.8e-3} {
+        set figures [outcome system_[expr {$offset > 0 ? "high" : "low"}] [system_stand_in $offset] \
+            {system_vos_mv system_resolution_mv}]
+        lappend found [near [dict get $figures system_vos_mv] [expr {$offset * 1000}] [dict get $figures system_resolution_mv]] \
+            [format %.4f [dict get $figures system_resolution_mv]] [dict exists $figures vos_mv]
+    }
+    set found
+} -result {ok 0.0049 0 ok 0.0049 0}
+
+test offset-1.10 {a system offset just past the span's end voids the run} -body {
+    outcome system_outside [system_stand_in -10.1e-3] {system_vos_mv}
+} -match glob -result {LOG {ngspice run in */system_outside: Error: the decision is low at the top of the span, +0.01 V; the offset lies outside the span*}}
+
 # ------------------------------------------------------------------------------
 # the committed bench on the comparator in one mismatch draw
 # ------------------------------------------------------------------------------
@@ -130,34 +182,64 @@ proc drawn {deck seed} {
     }
     return [regsub -line {^\.option seed=1$} $deck ".option seed=$seed"]
 }
+# Both marks are printed by name, as each search leaves offset_mark at
+# its own.
+set own_mark    "@m.xdut.xpreamp.xm1a.msky130_fd_pr__nfet_01v8\[delvto\] - @m.xdut.xpreamp.xm1b.msky130_fd_pr__nfet_01v8\[delvto\]"
+set system_mark "@m.xamplifier.xm1.msky130_fd_pr__nfet_01v8\[delvto\] - @m.xreference.xm1.msky130_fd_pr__nfet_01v8\[delvto\]"
 set bench_text  [::bhaws::preamp_latch::bench_deck preamp_latch offset $corner $library \
-    [list {let mark_v = $offset_mark} {print mark_v}]]
+    [list "let mark_v = $own_mark" "let system_mark_v = $system_mark" {print mark_v system_mark_v}]]
 set offset_deck [drawn $bench_text 3]
-set search [outcome search $offset_deck {vos_mv resolution_mv mark_v}]
+set search [outcome search $offset_deck {vos_mv resolution_mv system_vos_mv system_resolution_mv mark_v system_mark_v}]
 
-# Second method: the input is held 1 mV below the search's offset for
-# three cycles, then ramps slowly through 2 mV, 0.05 mV a clock cycle; the
-# offset is the input at the first clock edge after the hold that decides
-# high, less half a cycle's rise.
-test offset-2.1 {the search agrees with a slow ramp within its resolution plus 0.2 mV} -body {
-    set vos [expr {[dict get $search vos_mv] / 1000}]
+# The searches of the deck replaced by a ramp of one source over a long
+# transient: the level is held at start for three cycles, then ramps to
+# stop over 40 cycles; the figure is the level at the first clock edge
+# after the hold at which output decides high, less half a cycle's rise,
+# times sign.
+proc ramped {name source line output start stop sign} {
     set period 2e-9
     set cycles 40
-    set start [expr {$vos - 1e-3}]
-    set stop  [expr {$vos + 1e-3}]
     set hold  [expr {3 * $period}]
     set end   [expr {$hold + $cycles * $period}]
-    set ramp  "vdifference  difference  0  dc 0 ac 1 pwl(0 $start $hold $start $end $stop)"
-    set deck  [string map [list "vdifference  difference  0  dc 0 ac 1" $ramp] $offset_deck]
-    set deck  [regsub {\.include \S+comparator_offset\.sp\n\.include \S+comparator_offset_repeat\.sp\n} $deck [join [list \
+    set deck  [string map [list $line "$line pwl(0 $start $hold $start $end $stop)"] $::offset_deck]
+    set first [string first ".include" $deck [string first "set offset_source   = vdifference" $deck]]
+    set last  [string first ".endc" $deck]
+    if {$first < 0 || $last < $first} {
+        error "no searches in the offset bench"
+    }
+    set deck [string replace $deck $first [expr {$last - 1}] [join [list \
         "tran 5e-12 [expr {$end + $period}] 0 5e-12" \
-        "meas tran ramp_rise when v(outp)=\$vdd_half rise=1 td=$hold" \
+        "meas tran ramp_rise when v($output)=\$vdd_half rise=1 td=$hold" \
         "let edge_time = floor((ramp_rise - $period/4)/$period)*$period + $period/4" \
-        "let ramp_vos_mv = 1000*($start + ($stop - $start)*(edge_time - $period/2 - $hold)/($end - $hold))" \
-        "print ramp_vos_mv" ""] \n]]
-    set ramp_figures [outcome ramp $deck {ramp_vos_mv mark_v}]
-    list [near [dict get $ramp_figures mark_v] [dict get $search mark_v] 1e-6] \
-        [near [dict get $ramp_figures ramp_vos_mv] [dict get $search vos_mv] [expr {[dict get $search resolution_mv] + 0.2}]]
+        "let ramp_mv = $sign*1000*($start + ($stop - $start)*(edge_time - $period/2 - $hold)/($end - $hold))" \
+        "let mark_v = $::own_mark" "let system_mark_v = $::system_mark" \
+        "print ramp_mv mark_v system_mark_v" ""] \n]]
+    return [outcome $name $deck {ramp_mv mark_v system_mark_v}]
+}
+
+# Second method for the comparator's own offset: from 1 mV below the
+# search's offset through 2 mV, 0.05 mV a clock cycle.
+test offset-2.1 {the search agrees with a slow ramp within its resolution plus 0.2 mV} -body {
+    set vos [expr {[dict get $search vos_mv] / 1000}]
+    set ramp [ramped ramp vdifference "vdifference  difference  0  dc 0 ac 1" outp \
+        [expr {$vos - 1e-3}] [expr {$vos + 1e-3}] 1]
+    list [near [dict get $ramp mark_v] [dict get $search mark_v] 1e-6] \
+        [near [dict get $ramp ramp_mv] [dict get $search vos_mv] [expr {[dict get $search resolution_mv] + 0.2}]]
+} -result {ok ok}
+
+# Second method for the system's offset at the source: vsystem lowers the
+# source below VQ, so it ramps up from 0.25 mV below the level that the
+# search found, 12.5 uV a clock cycle, and the offset is its negative.
+# The bound is the search's resolution plus a sixth of 0.2 mV, as the
+# amplifier's gain of about six lies between the source and the
+# comparator.
+test offset-2.3 {the system's search agrees with a slow ramp of the source} -body {
+    set level [expr {-[dict get $search system_vos_mv] / 1000}]
+    set ramp [ramped system_ramp vsystem "vsystem     system_base    system_source  dc 0" system_outp \
+        [expr {$level - 0.25e-3}] [expr {$level + 0.25e-3}] -1]
+    list [near [dict get $ramp system_mark_v] [dict get $search system_mark_v] 1e-6] \
+        [near [dict get $ramp ramp_mv] [dict get $search system_vos_mv] \
+            [expr {[dict get $search system_resolution_mv] + 0.2 / 6}]]
 } -result {ok ok}
 
 # Without a seed, ngspice draws the mismatch again at reset (mismatch.test),
@@ -168,7 +250,7 @@ test offset-2.2 {a search that draws again at each step fails its repeat test} -
     set copy [file join $runs reset comparator_offset.sp]
     file mkdir [file dirname $copy]
     set again [join [lmap line [regexp -all -inline -line {^alter v\S+ .*$} $bench_text] {string cat "\\1" $line}] \n]
-    ::bhaws::ngspice::write_file $copy [regsub -all -line {^(\s*)alter vdifference } $fragment "\\1reset\n$again\n\\1alter vdifference "]
+    ::bhaws::ngspice::write_file $copy [regsub -all -line {^(\s*)alter \$offset_source } $fragment "\\1reset\n$again\n\\1alter \$offset_source "]
     set deck [string map [list [file join $measure comparator_offset.sp] $copy] [drawn $bench_text ""]]
     outcome reset_steps $deck {vos_mv}
 } -match glob -result {LOG {ngspice run in */reset_steps: Error: the device values of the first level differ when it is applied again*}}

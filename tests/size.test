@@ -297,7 +297,18 @@ test size-2.1 {gm/ID 16 writes the parameters, benches, schematic and symbol} -b
     set params [::bhaws::schematic::read_params [file join $folder ifamp_params.tcl]]
     list [lsort [lmap file [glob -directory $folder *] {file tail $file}]] \
         [dict get $params m1 fingers] [dict get $params m1 length]
-} -result {{bench_ac.sp bench_circuit.sp bench_noise.sp bench_op.sp ifamp.sch ifamp.sym ifamp_params.tcl} 187 0.25}
+} -result {{bench_ac.sp bench_circuit.sp bench_noise.sp bench_op.sp ifamp.sch ifamp.sym ifamp_params.tcl ifamp_ref.sch ifamp_ref.sym ifamp_ref_params.tcl} 188 0.25}
+
+# The replica beside the amplifier: its ratio, its topology, M1's fingers
+# divided by the ratio, and the report's table of every ratio.
+test size-2.1b {gm/ID 16 writes the replica at the ratio that its report names} -body {
+    set folder [file join $runs gmid16b]
+    set report [::bhaws::fbcascode::size_command -spec specs/ifamp.tcl -gmid 16 -o $folder]
+    set values [::bhaws::spec::evaluate [file join $folder ifamp_ref_params.tcl] {topology ratio params}]
+    list [dict get $values topology] [dict get $values ratio] [dict get $values params m1 fingers] \
+        [llength [lsearch -all -regexp $report {^  [1248] .* chosen$}]] \
+        [llength [lsearch -all -regexp $report {^  [1248]  }]]
+} -result {replica 2 94 1 4}
 
 test size-2.2 {the sized design's prediction meets every target at every corner} -body {
     set spec   [::bhaws::spec::read specs/ifamp.tcl]

@@ -218,8 +218,8 @@ set design [dict create resistors [::bhaws::resistor::table tt] supply 1.8 rsour
 test sweep-4.1 {widths in whole fingers, the value as drawn} -body {
     set step [::bhaws::sweep::scaled $params $design M1 1.19]
     set fingers [dict get $step params m1 fingers]
-    list $fingers [dict get $step value] [near [dict get $step realised] [expr {$fingers / 187.0}] 1e-12]
-} -result {223 1115.0 ok}
+    list $fingers [dict get $step value] [near [dict get $step realised] [expr {$fingers / 188.0}] 1e-12]
+} -result {224 1120.0 ok}
 
 # By hand from the table's row of the 2.85 um width, R(l) = r_fixed +
 # r_length l per segment: RFB is two segments in parallel, RREF two in

@@ -3,9 +3,11 @@
 * ==============================================================================
 
 * Written by 'bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16'; do not edit.
-* The cell for a run by hand from this folder after make; signoff replaces
-* it, and the models and corner that each bench loads.
+* The cells for a run by hand from this folder after make; signoff replaces
+* the first, and the models and corner that each bench loads.
 .include ../../build/ifamp/ifamp.spice
+.include ../../build/ifamp_ref/ifamp_ref.spice
+.include ../../build/preamp_latch/preamp_latch.spice
 .param vdd=1.8
 .param offset=0
 .param rsource=50
@@ -26,6 +28,10 @@ voffset src    base   {offset}
 rs      src    sense  {rsource}
 vsense  sense  in     0
 
-* load: pad and comparator stand-in
-cpad    out    0      {cpad}
-ccomp   out    0      30e-15
+* load: the pad, and the comparator's input stage with INN on the
+* replica's REF; both are fed by a supply of their own, so that the
+* supply current is the amplifier's alone
+cpad       out       0      {cpad}
+vload      vdd_load  0      {vdd}
+xreference vq        ref    vdd_load  vss     ifamp_ref
+xload      out       ref    load_p    load_n  vdd_load  vss  preamp

@@ -9,7 +9,7 @@ C {devices/ipin.sym} -200 -80 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -200 -40 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -200 0 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -200 40 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=935 nf=187 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=940 nf=188 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 500 30 0 1 {name=l13 lab=OUT}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l14 lab=PG}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPB L=0.5 W=25 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPB L=0.5 W=30 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l17 lab=PB}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l18 lab=PB}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l19 lab=VDD}
@@ -71,11 +71,11 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 1200 240 0 0 {name=RX2 L=7.25 model=res_hi
 C {devices/lab_pin.sym} 1200 210 0 1 {name=l50 lab=RX_1}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1440 240 0 0 {name=RREF1 L=11.9 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1440 240 0 0 {name=RREF1 L=9.7 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 210 0 1 {name=l53 lab=PB}
 C {devices/lab_pin.sym} 1440 270 0 1 {name=l54 lab=RREF_1}
 C {devices/lab_pin.sym} 1420 240 0 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1680 240 0 0 {name=RREF2 L=11.9 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1680 240 0 0 {name=RREF2 L=9.7 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 210 0 1 {name=l56 lab=RREF_1}
 C {devices/lab_pin.sym} 1680 270 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1660 240 0 0 {name=l58 lab=VSS}

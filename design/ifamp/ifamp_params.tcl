@@ -16,10 +16,10 @@ set params [dict create]
 # ------------------------------------------------------------------------------
 
 #                           model        fingers       finger width       length
-dict set params m1          {model nfet_01v8  fingers 187  finger_width 5.0  length 0.25}
+dict set params m1          {model nfet_01v8  fingers 188  finger_width 5.0  length 0.25}
 dict set params m2          {model nfet_01v8  fingers 70   finger_width 5.0  length 0.15}
 dict set params mp          {model pfet_01v8  fingers 64   finger_width 5.0  length 0.50}
-dict set params mpb         {model pfet_01v8  fingers 5    finger_width 5.0  length 0.50}
+dict set params mpb         {model pfet_01v8  fingers 6    finger_width 5.0  length 0.50}
 
 # ------------------------------------------------------------------------------
 # MOS capacitors
@@ -37,7 +37,7 @@ dict set params mcc         {model nfet_01v8  fingers 10   finger_width 5.0  len
 dict set params rd          {width 2.85  segment_length 9.85   segments 4  joined parallel}
 dict set params rfb         {width 2.85  segment_length 10.05  segments 2  joined parallel}
 dict set params rx          {width 2.85  segment_length 7.25   segments 2  joined series}
-dict set params rref        {width 2.85  segment_length 11.90  segments 2  joined series}
+dict set params rref        {width 2.85  segment_length 9.70   segments 2  joined series}
 dict set params rfilt       {width 0.69  segment_length 15.95  segments 3  joined series}
 dict set params rcas_top    {width 0.69  segment_length 25.40  segments 3  joined series}
 dict set params rcas_bottom {width 0.69  segment_length 25.40  segments 5  joined series}

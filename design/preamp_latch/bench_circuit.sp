@@ -3,12 +3,12 @@
 * ==============================================================================
 
 * Written by 'bhaws size preamp_latch -from ifamp -noise-source .noise'; do not edit.
-* The cell for a run by hand from this folder after make; signoff replaces
-* it, and the models and corner that each bench loads. The common level
-* is the output level of ifamp at tt, read from its noise bench.
+* The cells for a run by hand from this folder after make; signoff replaces
+* the first, and the models and corner that each bench loads.
 .include ../../build/preamp_latch/preamp_latch.spice
+.include ../../build/ifamp_ref/ifamp_ref.spice
+.include ../../build/ifamp/ifamp.spice
 .param vdd=1.8
-.param vcm=1.0000
 
 * ------------------------------------------------------------------------------
 * circuit
@@ -18,12 +18,14 @@ xdut    inp    inn    clk    outp    outn    vdd    vss    preamp_latch
 vdd     vdd    0      {vdd}
 vss     vss    0      0
 
-* inputs: the common level with half of the difference either way;
-* each bench drives vdifference, the preamplifier's noise sits in series
-* with INP
-vcommon  common     0       {vcm}
-ep       inp_drive  common  difference  0  0.5
-en       common     inn     difference  0  0.5
+* inputs: INN on REF of the replica of ifamp, fed by a supply of its
+* own; INP on a copy of REF with the difference added, so that the
+* difference lies between the pins. Each bench drives vdifference, and
+* the preamplifier's noise sits in series with INP.
+vreference  vdd_reference  0    {vdd}
+xreference  vq             inn  vdd_reference  vss  ifamp_ref
+ecopy       common         0    inn            0    1
+ep          inp_drive      common  difference  0    1
 
 * preamp: seeded noise, trrandom of sigma 1 held 5e-12 s, averaged over one step
 vpreamp_sample   preamp_sample   0 dc 0 trrandom(2 5e-12 2.5e-12 1 0)

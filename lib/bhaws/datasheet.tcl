@@ -514,20 +514,36 @@ proc ::bhaws::datasheet::corners {includes} {
     }
 }
 
-# rsource, cpad and the comparator's stand-in of the bench circuit
+# rsource and cpad of the bench circuit, the cell of the comparator's
+# stage on OUT and the replica whose REF its INN takes
 proc ::bhaws::datasheet::test_conditions {file} {
     set text [read_text $file "bench circuit"]
     set found [dict create]
     foreach {name pattern} {
         rsource {^\s*\.param\s+rsource\s*=\s*(\S+)\s*$}
         cpad    {^\s*\.param\s+cpad\s*=\s*(\S+)\s*$}
-        ccomp   {^\s*ccomp\s+out\s+0\s+(\S+)\s*$}
     } {
         if {![regexp -line $pattern $text -> value] || ![::bhaws::ngspice::finite $value]} {
             fail "$file gives no $name as a number"
         }
         dict set found $name $value
     }
+    if {![regexp -line {^\s*xreference\s+vq\s+ref\s+\S+\s+vss\s+(\S+)\s*$} $text -> reference]} {
+        fail "$file has no replica xreference from vq to ref"
+    }
+    if {![regexp -line {^\s*xload\s+out\s+ref\s+\S+\s+\S+\s+\S+\s+vss\s+(\S+)\s*$} $text -> stage]} {
+        fail "$file has no comparator stage xload from out to ref"
+    }
+    dict set found reference $reference
+    dict set found stage $stage
+
+    # the replica's ratio, from its parameter file beside the design's
+    set params_file [file join [file dirname [file dirname $file]] $reference ${reference}_params.tcl]
+    if {![file readable $params_file] || [catch {::bhaws::spec::evaluate $params_file ratio} values]
+            || ![dict exists $values ratio] || ![string is integer -strict [dict get $values ratio]]} {
+        fail "$params_file gives no whole ratio of the replica $reference"
+    }
+    dict set found ratio [dict get $values ratio]
     return $found
 }
 
@@ -1056,12 +1072,14 @@ proc ::bhaws::datasheet::document {context} {
     }
     lappend lines {*}[table_lines [dict create widths {15 15 15 20 35} \
         header {Corner Process VDD Temperature {Resistors and capacitors}} rows $body]]
-    lappend lines "Every bench drives the block from a source through a resistor and loads OUT with the pad and a stand-in for the comparator's input, as listed below. The source is DC-coupled at the quiescent input level, which the bench finds with the source resistor opened, so that no DC current flows in it." ""
+    lappend lines "Every bench drives the block from a source through a resistor and loads OUT with the pad and the comparator's input stage, as listed below. The source is DC-coupled at the quiescent input level, which the bench finds with the source resistor opened, so that no DC current flows in it. The stage and the replica are fed by a supply of their own, so that the supply current is the block's alone." ""
     lappend lines {*}[table_lines [dict create widths {30 20 50} header {Condition Value Note} rows [list \
         [list "source resistance" "[format %g [dict get $conditions rsource]] \u03a9" "at the quiescent input level"] \
         [list "pad" "[format %g [expr {[dict get $conditions cpad] * 1e12}]] pF" "at OUT"] \
-        [list "comparator's input" "[format %g [expr {[dict get $conditions ccomp] * 1e15}]] fF" \
-            "a capacitor standing in until the comparator's schematic exists; pending row ``bhaws:comparator_load``"]]]]
+        [list "comparator's input" "``[dict get $conditions stage]``" \
+            "the comparator's preamplifier, a subcell of its schematic, at transistor level on OUT"] \
+        [list "comparator's reference" "``[dict get $conditions reference]``" \
+            "a replica of the block scaled down by [dict get $conditions ratio], whose REF drives the stage's INN; *Sizing of ifamp*, Section 10"]]]]
 
     # electrical characteristics
     lappend lines {*}[heading "4. Electrical characteristics" =] \

@@ -735,8 +735,9 @@ proc ::bhaws::fbcascode::resistor_array {table sizes r what} {
 }
 
 # The parameter set from the spec's choices at its first corner, by the
-# hand equations of the topology.
-proc ::bhaws::fbcascode::size {spec gmid {folder lut}} {
+# hand equations of the topology. Every finger count is a multiple of
+# ratio, so that a replica scaled down by it is exact.
+proc ::bhaws::fbcascode::size {spec gmid {folder lut} {ratio 1}} {
     if {![::bhaws::spec::is_number $gmid] || $gmid <= 0} {
         fail "gm/ID '$gmid' is not a positive number"
     }
@@ -754,7 +755,7 @@ proc ::bhaws::fbcascode::size {spec gmid {folder lut}} {
     set vx   [choice $spec {m1 vds} positive]
     set query1 [list -l $l1 -vds $vx -vsb 0 -gmid $gmid]
     set vin  [::bhaws::lut::lookup $nfet vgs {*}$query1]
-    set nf1  [fingers $i1 [::bhaws::lut::lookup $nfet id_w {*}$query1] $finger_width M1]
+    set nf1  [::bhaws::replica::multiple [fingers $i1 [::bhaws::lut::lookup $nfet id_w {*}$query1] $finger_width M1] $ratio]
     dict set params m1 [dict create model nfet_01v8 fingers $nf1 finger_width $finger_width length $l1]
 
     # M2 at the same current, VSB at the cascode node
@@ -763,7 +764,7 @@ proc ::bhaws::fbcascode::size {spec gmid {folder lut}} {
     set gmid2 [choice $spec {m2 gmid} positive]
     set query2 [list -l $l2 -vds [expr {$vout - $vx}] -vsb $vx -gmid $gmid2]
     set vcas [expr {$vx + [::bhaws::lut::lookup $nfet vgs {*}$query2]}]
-    set nf2  [fingers $i1 [::bhaws::lut::lookup $nfet id_w {*}$query2] $finger_width M2]
+    set nf2  [::bhaws::replica::multiple [fingers $i1 [::bhaws::lut::lookup $nfet id_w {*}$query2] $finger_width M2] $ratio]
     dict set params m2 [dict create model nfet_01v8 fingers $nf2 finger_width $finger_width length $l2]
 
     # Rfb and Rx from the input resistance, Rx || Rfb/(1 + A0), and the
@@ -798,13 +799,13 @@ proc ::bhaws::fbcascode::size {spec gmid {folder lut}} {
         }
         set gdsp [expr {$gmidp * $ip / [::bhaws::lut::lookup $pfet gm_gds {*}$queryp]}]
     }
-    set nfp [fingers $ip [::bhaws::lut::lookup $pfet id_w {*}$queryp] $finger_width MP]
+    set nfp [::bhaws::replica::multiple [fingers $ip [::bhaws::lut::lookup $pfet id_w {*}$queryp] $finger_width MP] $ratio]
     set mp  [dict create model pfet_01v8 fingers $nfp finger_width $finger_width length $lp]
     dict set params mp $mp
 
     # mirror: the gate level at which MP carries its current at its own VSD
-    set ratio [choice $spec {mirror ratio} positive]
-    set nfpb  [expr {max(1, int(round($nfp / double($ratio))))}]
+    set mirror_ratio [choice $spec {mirror ratio} positive]
+    set nfpb  [::bhaws::replica::multiple [expr {max(1, int(round($nfp / double($mirror_ratio))))}] $ratio]
     set mpb   [dict create model pfet_01v8 fingers $nfpb finger_width $finger_width length $lp]
     dict set params mpb $mpb
     set vsg [bisect [list apply {{tables mp vsd ip vsg} {
@@ -814,7 +815,8 @@ proc ::bhaws::fbcascode::size {spec gmid {folder lut}} {
 
     # MOS capacitors as chosen
     foreach name {mcf mcc} {
-        dict set params $name [choice $spec $name dict]
+        set sizes [choice $spec $name dict]
+        dict set params $name [dict replace $sizes fingers [::bhaws::replica::multiple [dict get $sizes fingers] $ratio]]
     }
 
     # resistors
@@ -931,12 +933,16 @@ proc ::bhaws::fbcascode::bench_texts {spec command} {
     set texts [dict create]
 
     # shared circuit
+    set comparator [dict get $spec comparator cell]
+    set stage      [dict get $spec comparator stage]
     dict set texts bench_circuit.sp [join [list \
         [rule = *] "* bench_circuit.sp    $cell between its source and its load" [rule = *] "" \
         "* $written" \
-        "* The cell for a run by hand from this folder after make; signoff replaces" \
-        "* it, and the models and corner that each bench loads." \
+        "* The cells for a run by hand from this folder after make; signoff replaces" \
+        "* the first, and the models and corner that each bench loads." \
         ".include ../../build/$cell/$cell.spice" \
+        ".include ../../build/${cell}_ref/${cell}_ref.spice" \
+        ".include ../../build/$comparator/$comparator.spice" \
         ".param vdd=[dict get $spec supply]" \
         ".param offset=0" \
         ".param rsource=[dict get $spec source resistance]" \
@@ -951,9 +957,13 @@ proc ::bhaws::fbcascode::bench_texts {spec command} {
         "voffset src    base   {offset}" \
         "rs      src    sense  {rsource}" \
         "vsense  sense  in     0" "" \
-        "* load: pad and comparator stand-in" \
-        "cpad    out    0      {cpad}" \
-        "ccomp   out    0      [dict get $spec load comparator]"] \n]\n
+        "* load: the pad, and the comparator's input stage with INN on the" \
+        "* replica's REF; both are fed by a supply of their own, so that the" \
+        "* supply current is the amplifier's alone" \
+        "cpad       out       0      {cpad}" \
+        "vload      vdd_load  0      {vdd}" \
+        "xreference vq        ref    vdd_load  vss     ${cell}_ref" \
+        "xload      out       ref    load_p    load_n  vdd_load  vss  $stage"] \n]\n
 
     # benches
     set benches {
@@ -1107,9 +1117,17 @@ proc ::bhaws::fbcascode::size_command {args} {
     }
     set command "bhaws size fbcascode -spec $spec_file -gmid $gmid"
 
-    # sizes and their check at every corner
+    # Sizes and their check at every corner, first with every finger count
+    # free, so that a missed row is named before the replica; then the
+    # replica's ratio, and the sizes at it checked again.
     try {
-        set params [size $spec $gmid [dict get $options -lut]]
+        lassign [check [size $spec $gmid [dict get $options -lut]] $spec [dict get $options -lut]] predictions misses
+        if {[llength $misses] > 0} {
+            fail "gm/ID $gmid cannot reach every target; nothing is written:\n  [join $misses "\n  "]"
+        }
+        set choice [::bhaws::replica::choose $spec $gmid [dict get $options -lut]]
+        set ratio  [dict get $choice chosen]
+        set params [dict get $choice candidates $ratio params]
         lassign [check $params $spec [dict get $options -lut]] predictions misses
     } trap {BHAWS LUT} message {
         fail "device tables: $message"
@@ -1117,7 +1135,8 @@ proc ::bhaws::fbcascode::size_command {args} {
         fail "resistor tables: $message"
     }
     if {[llength $misses] > 0} {
-        fail "gm/ID $gmid cannot reach every target; nothing is written:\n  [join $misses "\n  "]"
+        fail "gm/ID $gmid with finger counts that the replica's ratio $ratio divides cannot reach every target;\
+nothing is written:\n  [join $misses "\n  "]"
     }
 
     # files: parameters, benches, then the schematic and symbol from them
@@ -1132,7 +1151,14 @@ proc ::bhaws::fbcascode::size_command {args} {
     }
     lappend written {*}[::bhaws::schematic::write $params_file $folder]
 
+    # the replica's parameters, schematic and symbol
+    set replica_file [file join $folder ${cell}_ref_params.tcl]
+    ::bhaws::schematic::write_file $replica_file [string trimright \
+        [::bhaws::replica::params_text ${cell}_ref [dict get $choice candidates $ratio replica] $ratio $command] \n]
+    lappend written $replica_file {*}[::bhaws::schematic::write $replica_file $folder]
+
     set lines [report $spec $params $predictions "$command: every target met"]
+    lappend lines "" {*}[::bhaws::replica::report $spec $choice]
     lappend lines "" "written" {*}[lmap file $written {string cat "  " $file}]
     return $lines
 }

@@ -11,8 +11,9 @@ namespace eval ::bhaws::preamp_latch {}
 # Nets of each device, in the kit symbol's pin order: drain gate source body
 # for a transistor, plus and minus for a resistor, whose body is VSS. With
 # INP above INN, OP rises, P and then LON fall, DP rises and the SR latch
-# sets OUTP high.
-proc ::bhaws::preamp_latch::connections {} {
+# sets OUTP high. The preamplifier is a subcell of its own, so that the
+# amplifier's benches can load OUT with it alone.
+proc ::bhaws::preamp_latch::preamp_connections {} {
     return {
         m1a    {ON   INP  TAIL VSS}
         m1b    {OP   INN  TAIL VSS}
@@ -21,6 +22,15 @@ proc ::bhaws::preamp_latch::connections {} {
         rla    {VDD  ON}
         rlb    {VDD  OP}
         rb     {VDD  NB}
+    }
+}
+
+proc ::bhaws::preamp_latch::preamp_ports {} {
+    return {INP in INN in OP out ON out VDD inout VSS inout}
+}
+
+proc ::bhaws::preamp_latch::connections {} {
+    return {
         ms     {LT   CLK  VSS  VSS}
         m2a    {P    OP   LT   VSS}
         m2b    {Q    ON   LT   VSS}
@@ -57,7 +67,13 @@ proc ::bhaws::preamp_latch::ports {} {
 # ------------------------------------------------------------------------------
 
 proc ::bhaws::preamp_latch::devices {params} {
-    return [::bhaws::fbcascode::connected_devices $params [connections]]
+    set preamp [list xpreamp cell [dict create cell preamp ports [preamp_ports]] {INP INN OP ON VDD VSS}]
+    return [list $preamp {*}[::bhaws::fbcascode::connected_devices $params [connections]]]
+}
+
+proc ::bhaws::preamp_latch::subcells {params} {
+    return [dict create preamp [list [preamp_ports] \
+        [::bhaws::fbcascode::connected_devices $params [preamp_connections]]]]
 }
 
 # ==============================================================================
@@ -175,7 +191,8 @@ proc ::bhaws::preamp_latch::amplifier_deck {cell corner library frequency} {
 proc ::bhaws::preamp_latch::amplifier {cell corner_name library frequency runs} {
     set spec_file [file join specs $cell.tcl]
     try {
-        set corners [dict get [::bhaws::spec::read $spec_file] corners]
+        set amplifier_spec [::bhaws::spec::read $spec_file]
+        set corners [dict get $amplifier_spec corners]
     } trap {BHAWS SPEC} message {
         fail "the amplifier $cell: $message"
     } trap {BHAWS LIMITS} message {
@@ -192,6 +209,7 @@ proc ::bhaws::preamp_latch::amplifier {cell corner_name library frequency runs} 
         fail "the noise bench of $cell failed: $message"
     }
     return [dict create cell $cell corner $corner_name \
+        source [dict get $amplifier_spec source resistance] pad [dict get $amplifier_spec load pad] \
         level [dict get $figures amplifier_out_v] \
         density [expr {[dict get $figures amplifier_noise_nv] * 1e-9}]]
 }
@@ -592,24 +610,28 @@ proc ::bhaws::preamp_latch::bench_texts {spec params amplifier predictions comma
     set texts [dict create]
 
     # shared circuit
+    set from    [dict get $amplifier cell]
+    set replica ${from}_ref
     set lines [list $rule "* bench_circuit.sp    $cell between its drivers and its clock" $rule "" \
         "* $written" \
-        "* The cell for a run by hand from this folder after make; signoff replaces" \
-        "* it, and the models and corner that each bench loads. The common level" \
-        "* is the output level of [dict get $amplifier cell] at [dict get $amplifier corner], read from its noise bench." \
+        "* The cells for a run by hand from this folder after make; signoff replaces" \
+        "* the first, and the models and corner that each bench loads." \
         ".include ../../build/$cell/$cell.spice" \
-        ".param vdd=$vdd" \
-        ".param vcm=[format %.4f [dict get $amplifier level]]" "" \
+        ".include ../../build/$replica/$replica.spice" \
+        ".include ../../build/$from/$from.spice" \
+        ".param vdd=$vdd" "" \
         $title "* circuit" $title "" \
         "xdut    inp    inn    clk    outp    outn    vdd    vss    $cell" \
         "vdd     vdd    0      {vdd}" \
         "vss     vss    0      0" "" \
-        "* inputs: the common level with half of the difference either way;" \
-        "* each bench drives vdifference, the preamplifier's noise sits in series" \
-        "* with INP" \
-        "vcommon  common     0       {vcm}" \
-        "ep       inp_drive  common  difference  0  0.5" \
-        "en       common     inn     difference  0  0.5" "" \
+        "* inputs: INN on REF of the replica of $from, fed by a supply of its" \
+        "* own; INP on a copy of REF with the difference added, so that the" \
+        "* difference lies between the pins. Each bench drives vdifference, and" \
+        "* the preamplifier's noise sits in series with INP." \
+        "vreference  vdd_reference  0    {vdd}" \
+        "xreference  vq             inn  vdd_reference  vss  $replica" \
+        "ecopy       common         0    inn            0    1" \
+        "ep          inp_drive      common  difference  0    1" "" \
         {*}[::bhaws::noise::source_lines preamp voltage inp inp_drive $step] "" \
         "* The latch pair's noise: a current between the pair's drains, whose" \
         "* difference it carries twice." \
@@ -683,17 +705,46 @@ proc ::bhaws::preamp_latch::bench_texts {spec params amplifier predictions comma
                 "tran $step [format %.6g [dict get $spec noise static_length]] 0 $tran_max" \
                 ".include ../../lib/bhaws/measure/comparator_static.sp"]] \
         offset [list {input offset by bisection in one mismatch draw} \
-            [list $clock "vdifference  difference  0  dc 0 ac 1"] \
+            [list $clock "vdifference  difference  0  dc 0 ac 1" "" \
+                "* system: $from from a driver that follows VQ through its source" \
+                "* resistance, loaded by the pad and a second comparator whose INN" \
+                "* shares REF. vsystem lowers the source below VQ, because $from" \
+                "* inverts: a higher level decides high." \
+                "esystem     system_base    0              vq             0    1" \
+                "vsystem     system_base    system_source  dc 0" \
+                "rsystem     system_source  system_in      [dict get $amplifier source]" \
+                "vamplifier  vdd_amplifier  0              {vdd}" \
+                "xamplifier  system_in      system_out     vdd_amplifier  vss  $from" \
+                "cpad        system_out     0              [dict get $amplifier pad]" \
+                "xsystem     system_out     inn            clk            system_outp  system_outn  vdd_amplifier  vss  $cell"] \
             [list "let clock_period    = [format %.6g $period]" \
-                "let offset_span     = [dict get $spec offset span]" \
-                "let offset_steps    = [dict get $spec offset steps]" \
-                "let offset_cycles   = [dict get $spec offset cycles]" \
-                "* the input pair's difference of threshold shifts, which each mismatch" \
-                "* draw sets; the names are the schematic's, as no layout exists yet" \
-                "set offset_mark     = \"@m.xdut.xm1a.msky130_fd_pr__nfet_01v8\[delvto\] - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8\[delvto\]\""] \
+                "let offset_cycles   = [dict get $spec offset cycles]"] \
             {comparator_op} \
             [list "* the sources are off: the offset is judged without noise" \
-                [::bhaws::noise::amplitude_line preamp 0 $step] [::bhaws::noise::amplitude_line latch 0 $step] \
+                [::bhaws::noise::amplitude_line preamp 0 $step] [::bhaws::noise::amplitude_line latch 0 $step] "" \
+                "* the comparator's own offset between its pins; the mark is the input" \
+                "* pair's difference of threshold shifts, which each mismatch draw sets;" \
+                "* the names are the schematic's, as no layout exists yet" \
+                "let offset_span     = [dict get $spec offset span]" \
+                "let offset_steps    = [dict get $spec offset steps]" \
+                "set offset_source   = vdifference" \
+                "set offset_output   = outp" \
+                "set offset_figure   = vos_mv" \
+                "set offset_resolution = resolution_mv" \
+                "set offset_sign     = 1" \
+                "set offset_mark     = \"@m.xdut.xpreamp.xm1a.msky130_fd_pr__nfet_01v8\[delvto\] - @m.xdut.xpreamp.xm1b.msky130_fd_pr__nfet_01v8\[delvto\]\"" \
+                ".include ../../lib/bhaws/measure/comparator_offset.sp" \
+                ".include ../../lib/bhaws/measure/comparator_offset_repeat.sp" "" \
+                "* the system's offset at the source, above VQ; the mark is the" \
+                "* difference of threshold shifts of M1 in $from and in its replica" \
+                "let offset_span     = [dict get $spec system span]" \
+                "let offset_steps    = [dict get $spec system steps]" \
+                "set offset_source   = vsystem" \
+                "set offset_output   = system_outp" \
+                "set offset_figure   = system_vos_mv" \
+                "set offset_resolution = system_resolution_mv" \
+                "set offset_sign     = -1" \
+                "set offset_mark     = \"@m.xamplifier.xm1.msky130_fd_pr__nfet_01v8\[delvto\] - @m.xreference.xm1.msky130_fd_pr__nfet_01v8\[delvto\]\"" \
                 ".include ../../lib/bhaws/measure/comparator_offset.sp" \
                 ".include ../../lib/bhaws/measure/comparator_offset_repeat.sp"]] \
         tran_noise [list {input-referred noise from counted decisions} \

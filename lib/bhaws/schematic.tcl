@@ -8,7 +8,7 @@ namespace eval ::bhaws::schematic {
     variable columns 8
 
     # topologies whose namespaces give connections, ports and devices
-    variable topologies {fbcascode preamp_latch}
+    variable topologies {fbcascode preamp_latch replica}
 }
 
 # ------------------------------------------------------------------------------
@@ -72,7 +72,9 @@ proc ::bhaws::schematic::resistor_model {width} {
     error "res_high_po has no width $width"
 }
 
-# One C line for a device and one lab_pin per pin, placed on a grid.
+# One C line for a device and one lab_pin per pin, placed on a grid. A
+# device of kind cell is an instance of a subcell, whose sizes name the
+# cell and give its ports; its pins lie where write_sym draws them.
 proc ::bhaws::schematic::instance_lines {device index} {
     variable pitch
     variable columns
@@ -81,7 +83,12 @@ proc ::bhaws::schematic::instance_lines {device index} {
     set y [expr {($index / $columns) * $pitch}]
 
     # symbol and attributes
-    if {$kind eq "mos"} {
+    if {$kind eq "cell"} {
+        set symbol  [dict get $sizes cell].sym
+        set places  [pin_places [dict get $sizes ports]]
+        set offsets [lmap {port direction} [dict get $sizes ports] {lrange [dict get $places $port] 0 1}]
+        set attributes "name=[string tolower $name]"
+    } elseif {$kind eq "mos"} {
         set model   [dict get $sizes model]
         set fingers [dict get $sizes fingers]
         set width   [expr {$fingers * [dict get $sizes finger_width]}]
@@ -200,8 +207,19 @@ proc ::bhaws::schematic::write {params_file {folder ""}} {
     set ports  [::bhaws::${topology}::ports]
     set generator "bhaws schematic from [file tail $params_file]"
 
+    # subcells first, each a schematic and symbol of its own
+    set written {}
+    if {[info commands ::bhaws::${topology}::subcells] ne ""} {
+        dict for {subcell about} [::bhaws::${topology}::subcells $params] {
+            lassign $about subcell_ports subcell_devices
+            write_sch [file join $folder $subcell.sch] $subcell $subcell_devices $subcell_ports $generator
+            write_sym [file join $folder $subcell.sym] $subcell $subcell_ports $generator
+            lappend written [file join $folder $subcell.sch] [file join $folder $subcell.sym]
+        }
+    }
+
     set devices [::bhaws::${topology}::devices $params]
     write_sch [file join $folder $cell.sch] $cell $devices $ports $generator
     write_sym [file join $folder $cell.sym] $cell $ports $generator
-    return [list [file join $folder $cell.sch] [file join $folder $cell.sym]]
+    return [list {*}$written [file join $folder $cell.sch] [file join $folder $cell.sym]]
 }

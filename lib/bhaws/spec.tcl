@@ -16,8 +16,17 @@ namespace eval ::bhaws::spec {
             {source coupling}       {word dc}
             {load pad}              positive
             {load comparator}       positive
+            {comparator cell}       name
+            {comparator stage}      name
             {estimates wiring}      positive
             {estimates gate_sheet}  positive
+            {replica ratios}        numbers
+            {replica offset}        positive
+            {replica noise}         positive
+            {replica current}       positive
+            {replica band}          numbers
+            {replica corner}        positive
+            {replica supply_return} positive
             margins                 dict
             choices                 dict
         }
@@ -41,6 +50,8 @@ namespace eval ::bhaws::spec {
             {offset span}           positive
             {offset steps}          count
             {offset cycles}         count
+            {system span}           positive
+            {system steps}          count
             {estimates wiring}      positive
             margins                 dict
             choices                 dict

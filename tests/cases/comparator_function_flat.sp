@@ -11,6 +11,11 @@
 .subckt levels_stand_in vdd vss
 rtop     vdd   op    10k
 ron      op    on    1k
+xpreamp  on    vss   tail_stand_in
+.ends
+
+* the tail node, in a subcell xpreamp as in the comparator
+.subckt tail_stand_in on vss
 rmiddle  on    tail  10k
 rbottom  tail  vss   10k
 .ends

@@ -17,10 +17,15 @@
 .subckt latch_stand_in vdd vss
 rtop     vdd   op    10k   noisy=0
 ron      op    on    1k    noisy=0
-rmiddle  on    tail  10k   noisy=0
-rbottom  tail  vss   10k   noisy=0
+xpreamp  on    vss   tail_stand_in
 rp       p     vss   {r_pair}  noisy=0
 rq       q     vss   {r_pair}  noisy=0
+.ends
+
+* the tail node, in a subcell xpreamp as in the comparator
+.subckt tail_stand_in on vss
+rmiddle  on    tail  10k   noisy=0
+rbottom  tail  vss   10k   noisy=0
 .ends
 
 xdut    vdd    0      latch_stand_in

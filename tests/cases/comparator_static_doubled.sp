@@ -18,13 +18,18 @@
 * reaches op whole, as op draws no current.
 .subckt preamp_stand_in inp inn vdd vss
 rtop     vdd   on    {r_top}     noisy=0
-rmiddle  on    tail  {r_middle}  noisy=0
-rbottom  tail  vss   {r_bottom}  noisy=0
+xpreamp  on    vss   tail_stand_in
 eamp     amp   on    inp   inn   {gain}
 rpole    amp   pole  {r_pole}
 cpole    pole  on    {c_pole}
 voffset  shift pole  {v_offset}
 rflat    shift op    {r_flat}
+.ends
+
+* the tail node, in a subcell xpreamp as in the comparator
+.subckt tail_stand_in on vss
+rmiddle  on    tail  {r_middle}  noisy=0
+rbottom  tail  vss   {r_bottom}  noisy=0
 .ends
 
 xdut    inp    inn    vdd    0    preamp_stand_in

@@ -3,10 +3,14 @@
 * ==============================================================================
 
 * The bench sets offset_span, offset_steps, offset_cycles, clock_period,
-* noise_step and the string offset_mark, an expression of device values in
-* volts that a new mismatch draw would change. Each level is one short
-* transient after an alter of vdifference, never reset or alterparam, so
-* that the whole search sees one draw. Each transient ends a quarter
+* noise_step and the strings offset_source, the voltage source searched,
+* offset_output, the node whose level is the decision, offset_figure and
+* offset_resolution, the names of the printed figures, offset_sign, which
+* turns the source's level into the printed offset, and offset_mark, an
+* expression of device values in volts that a new mismatch draw would
+* change. Each level is one short transient after an alter of the
+* source, never reset or alterparam, so that the whole search sees one
+* draw. Each transient ends a quarter
 * period before the end of its last cycle, where the SR latch holds the
 * decision, which is read at that last point; a measure would print a
 * figure at every step.
@@ -23,18 +27,18 @@ set offset_count = "$&offset_steps"
 set offset_first_level = "$offset_high"
 
 * first level: the top of the span, which must decide high
-alter vdifference dc = $offset_high
+alter $offset_source dc = $offset_high
 tran $offset_tmax $offset_stop 0 $offset_tmax
-let offset_first_v = v(outp)[length(v(outp)) - 1]
+let offset_first_v = v($offset_output)[length(v($offset_output)) - 1]
 let offset_first_mark = $offset_mark
 set offset_first_v    = "$&offset_first_v"
 set offset_first_mark = "$&offset_first_mark"
 destroy all
 
 * bottom of the span, which must decide low
-alter vdifference dc = $offset_low
+alter $offset_source dc = $offset_low
 tran $offset_tmax $offset_stop 0 $offset_tmax
-let offset_bottom_v = v(outp)[length(v(outp)) - 1]
+let offset_bottom_v = v($offset_output)[length(v($offset_output)) - 1]
 set offset_bottom_v = "$&offset_bottom_v"
 destroy all
 
@@ -51,9 +55,9 @@ end
 repeat $offset_count
   let offset_middle = ($offset_low + $offset_high)/2
   set offset_middle = "$&offset_middle"
-  alter vdifference dc = $offset_middle
+  alter $offset_source dc = $offset_middle
   tran $offset_tmax $offset_stop 0 $offset_tmax
-  let offset_middle_v = v(outp)[length(v(outp)) - 1]
+  let offset_middle_v = v($offset_output)[length(v($offset_output)) - 1]
   if offset_middle_v > $vdd_half
     set offset_high = "$offset_middle"
   else

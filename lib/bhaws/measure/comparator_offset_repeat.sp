@@ -6,9 +6,9 @@
 * device values of offset_mark must come back, or the search did not see
 * one draw throughout and the run is voided. The offset is printed only
 * after that, with the resolution of the fixed step count.
-alter vdifference dc = $offset_first_level
+alter $offset_source dc = $offset_first_level
 tran $offset_tmax $offset_stop 0 $offset_tmax
-let offset_again_v = v(outp)[length(v(outp)) - 1]
+let offset_again_v = v($offset_output)[length(v($offset_output)) - 1]
 let offset_again_mark = $offset_mark
 let offset_first_high = $offset_first_v gt $vdd_half
 let offset_again_high = offset_again_v gt $vdd_half
@@ -22,6 +22,6 @@ if offset_mark_change > 1e-7
   echo "Error: the device values of the first level differ when it is applied again; the search saw more than one mismatch draw"
 end
 
-let vos_mv        = 1000*($offset_low + $offset_high)/2
-let resolution_mv = 1000*($offset_high - $offset_low)
-print vos_mv resolution_mv
+let {$offset_figure}     = $offset_sign*1000*($offset_low + $offset_high)/2
+let {$offset_resolution} = 1000*($offset_high - $offset_low)
+print {$offset_figure} {$offset_resolution}

@@ -5,7 +5,7 @@
 op
 let vdd_v        = v(vdd)
 let preamp_out_v = (v(xdut.op) + v(xdut.on))/2
-let tail_v       = v(xdut.tail)
+let tail_v       = v(xdut.xpreamp.tail)
 let idd_ua       = -i(vdd)*1e6
 print preamp_out_v tail_v idd_ua
 
