@@ -35,3 +35,7 @@ cpad       out       0      {cpad}
 vload      vdd_load  0      {vdd}
 xreference vq        ref    vdd_load  vss     ifamp_ref
 xload      out       ref    load_p    load_n  vdd_load  vss  preamp
+
+* REF starts at the output level: from zero, each op of the extracted
+* netlist needed gmin stepping and took five times as long
+.nodeset v(ref)=1.0

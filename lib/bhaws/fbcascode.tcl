@@ -963,7 +963,10 @@ proc ::bhaws::fbcascode::bench_texts {spec command} {
         "cpad       out       0      {cpad}" \
         "vload      vdd_load  0      {vdd}" \
         "xreference vq        ref    vdd_load  vss     ${cell}_ref" \
-        "xload      out       ref    load_p    load_n  vdd_load  vss  $stage"] \n]\n
+        "xload      out       ref    load_p    load_n  vdd_load  vss  $stage" "" \
+        "* REF starts at the output level: from zero, each op of the extracted" \
+        "* netlist needed gmin stepping and took five times as long" \
+        ".nodeset v(ref)=[dict get $spec choices out_level]"] \n]\n
 
     # benches
     set benches {
