@@ -98,12 +98,12 @@ The cases below were raised by reading the plan; each was checked by the shortes
    * - C2
      - Nothing generates the comparator's reference, which must follow the DC level of OUT over corners. An ideal reference in the benches passes every row, while a fixed one in use is up to 75 mV off and blocks small signals.
      - high
-     - Not built yet. The reference is to come from a scaled replica of ``ifamp`` with the same input level and source resistance, used in place of an ideal source in the comparator benches and the crossing study.
-     - ``bhaws:reference_replica`` in ``signoff/pending``
+     - Built on the schematic. INN of every bench of the comparator sits on REF of ``ifamp_ref``, a replica of ``ifamp`` scaled down by 2 with its input undriven, and INP on a copy of REF with the bench's difference added; the benches of ``ifamp`` put the comparator's input stage on OUT with INN on the same REF. The crossing study is not built yet.
+     - ``tests/replica.test``; rows of ``signoff run signoff/preamp_latch.toml``; ``bhaws:crossing`` and ``bhaws:replica_layout`` in ``signoff/pending``
    * - C3
      - The benches set the source to each corner's own quiescent input, so no row sees a driver offset, although OUT moves by about six times that offset and the headroom of M2 and MP is small.
      - medium
-     - Partly mended; listed. Every bench takes a driver offset ``{offset}`` from the quiescent input, and six rows hold the block at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner: ``window_gain``, ``window_cascode`` and ``window_load`` (gain, VDS of M2 and VSD of MP), which are met, and ``window_s11``, ``window_nf`` and ``window_idd`` (S11, NF and supply current), which are not. After extraction S11 reaches −7.59 dB and NF 5.54 dB at ss_hot and 1.71 V with the driver 50 mV low, and the supply 7.00 mA at ff_cold and 1.89 V with the driver 50 mV high. The window that the block holds at every corner and supply, measured by ``bhaws window``, is −11 mV to +7 mV; the attempts to widen it are recorded in *Design iterations of ``ifamp``*, Section 6. A driver level that follows IN, from a replica's undriven input, is not built yet.
+     - Partly mended; listed. Every bench takes a driver offset ``{offset}`` from the quiescent input, and six rows hold the block at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner: ``window_gain``, ``window_cascode`` and ``window_load`` (gain, VDS of M2 and VSD of MP), which are met, and ``window_s11``, ``window_nf`` and ``window_idd`` (S11, NF and supply current), which are not. After extraction S11 reaches −7.62 dB and NF 5.54 dB at ss_hot and 1.71 V with the driver 50 mV low, and the supply 7.03 mA at ff_cold and 1.89 V with the driver 50 mV high (``signoff run signoff/ifamp.toml`` at commit 2866512, with the comparator's input stage on OUT). The window that the block holds at every corner and supply, measured by ``bhaws window``, is −11 mV to +7 mV; the attempts to widen it are recorded in *Design iterations of ``ifamp``*, Section 6. The replica's VQ exists; a driver that follows it through the low-pass of Section 3.6 of the plan is not built yet.
      - rows ``window_*``; ``bhaws window``; ``tests/levels.test``, ``tests/window.test``; ``ifamp:spec:window_s11``, ``ifamp:spec:window_nf``, ``ifamp:spec:window_idd`` and ``bhaws:driver_replica`` in ``signoff/pending``
    * - C4
      - The comparator's noise row takes the noise of the preamplifier alone, because ``.tran`` simulates no device noise and the latch then decides without noise.
@@ -128,13 +128,13 @@ The findings D1 to D5 of the review of *bhaws architecture*, Sections 3.6, 4, 8 
    * - D1
      - A driver that follows VQ of the replica at every frequency copies the replica's noise into the signal; NF at ss_hot rises by about 1 dB at N = 1 and far more at N = 20.
      - high
-     - Not built. The tracking driver is to take VQ through a low-pass of about 10 kΩ and 16 pF, and the noise bench is to run with it at every crossing.
+     - Not built. VQ exists, and the system offset bench's driver follows it at DC. The tracking driver is to take VQ through a low-pass of about 10 kΩ and 16 pF, and the noise bench is to run with it at every crossing.
      - ``bhaws:driver_replica`` and ``bhaws:crossing`` in ``signoff/pending``
    * - D2
      - Every DC difference between ``ifamp`` and ``ifamp_ref`` reaches the comparator multiplied by about 7.2, so the replica's size N and its supply return set a system offset apart from the comparator's own.
      - high
-     - Partly built. The comparator's own offset is measured apart, by bisection in each of 30 mismatch samples. The replica, its choice of N from the offset budget and the system offset with INP from ``ifamp`` and INN from ``ifamp_ref`` are not built yet.
-     - ``tests/offset.test``; row ``offset`` of ``signoff run signoff/preamp_latch.toml``; ``bhaws:reference_replica`` in ``signoff/pending``
+     - Built on the schematic. The comparator's own offset is measured apart, between its pins, by bisection in each of 30 mismatch samples. The sizer chooses N = 2 from a hand budget of every mismatch source of both circuits (*Sizer and prediction check of ifamp*, Section 11), and states the systematic offset of a supply return that the replica does not scale. The offset bench searches the system offset at the source too, with INP from ``ifamp``, INN from REF of ``ifamp_ref`` and the driver at VQ. The replica's layout, with scaled returns and M1 in common centroid, belongs to the next release.
+     - ``tests/replica.test``; ``tests/offset.test``; rows ``offset`` and ``system_offset`` of ``signoff run signoff/preamp_latch.toml``; ``bhaws:replica_layout`` in ``signoff/pending``
    * - D3
      - A complementary current-reuse pair in the differential variant needs VGSn + VSGp of about 2 V with DC coupling, against a supply of 1.71 to 1.89 V.
      - medium

@@ -390,3 +390,72 @@ The worst figures of the three rows after extraction are listed below against th
      - with the driver 50 mV high at ss_hot and 1.71 V, S11 −6.96 dB, NF 7.45 dB and gain 17.05 dB, since M1 is in triode there (VDS 0.06 to 0.08 V on the schematic); window gain 17.91 dB at ff_cold, 1.71 V, driver low; the comparator's sizer refuses it
 
 No attempt meets the three rows, and each trades one of them for another: A2's wider M1 lowers NF and the supply at the window's ends but its gate capacitance costs S11 near 500 MHz; A3 gains 1.08 dB of S11 and loses 0.11 dB of NF; A4 holds the supply only by letting M1 leave saturation. The committed design is kept. On the baseline's schematic, M1 runs from 2.29 mA and 37 mS (ss_hot, 1.71 V, driver 50 mV low) to 7.11 mA and 115 mS (ff_cold, 1.89 V, driver 50 mV high); about half of that spread comes from the supply, since MP's current goes from 1.91 to 2.61 mA between 1.71 and 1.89 V with about 0.5 V across its reference resistor. The match and noise at the low end need gm1 there, and the supply at the high end grows with gm1 times the input's move, so in this topology the ±50 mV window over the three supplies is out of reach of the sizer's choices: the three rows stay listed with their best figures, and the window that the project states is the measured one of Section 6.2. A replica that sets the driver's level from the block's own undriven input (``bhaws:driver_replica``) would remove the offset at its source.
+
+7. Replica ratio and the comparator's load
+==========================================
+
+The replica ``ifamp_ref`` is scaled down by 2 (*Sizer and prediction check of ifamp*, Section 11), so every finger count of ``ifamp`` is now even: M1 went from 187 to 188 fingers and the mirror's diode MPB from 5 to 6, with Rref sized again for the sixth finger. In the same change the benches put the comparator's input stage, the subcell ``preamp`` of its schematic with INN on the replica's REF, on OUT in place of the 30 fF capacitor, both on a supply of their own. The worst figure of every row after extraction is compared below: before, from ``signoff run signoff/ifamp.toml`` at commit 78ae5a7 (Section 4, with the 30 fF capacitor); after, from the same command at commit bc4d0ce, which ended in SIGNOFF OPEN with 15 of 18 rows met and the three window rows of Section 6 listed, faults 12 of 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 38
+
+   * - Row
+     - Before
+     - After
+     - Where, after
+   * - gain
+     - 20.68 dB
+     - 20.69 dB
+     - ff_cold
+   * - gain_mismatch
+     - 21.30 dB
+     - 21.30 dB
+     - tt, sample 8 of 10
+   * - f3db
+     - 1276.5 MHz
+     - 1259.9 MHz
+     - ss_hot
+   * - peaking
+     - 0 dB
+     - 0 dB
+     - every corner
+   * - s11
+     - −12.02 dB
+     - −11.93 dB
+     - ss_hot
+   * - nf
+     - 4.43 dB
+     - 4.43 dB
+     - ss_hot
+   * - idd
+     - 5.16 mA
+     - 5.20 mA
+     - ff_cold
+   * - window_gain
+     - 18.52 dB
+     - 18.52 dB
+     - ff_cold, 1.71 V, driver −50 mV
+   * - window_cascode
+     - 0.370 V
+     - 0.369 V
+     - ss_hot, 1.89 V, driver +50 mV
+   * - window_load
+     - 0.439 V
+     - 0.439 V
+     - ff_cold, 1.71 V, driver −50 mV
+   * - window_s11, listed
+     - −7.59 dB
+     - −7.62 dB
+     - ss_hot, 1.71 V, driver −50 mV
+   * - window_nf, listed
+     - 5.54 dB
+     - 5.54 dB
+     - ss_hot, 1.71 V, driver −50 mV
+   * - window_idd, listed
+     - 7.00 mA
+     - 7.03 mA
+     - ff_cold, 1.89 V, driver +50 mV
+
+Every row that was met is still met; none had to be mended. The edge fell by 16.6 MHz and S11 at ss_hot lost 0.09 dB, the cost of the stage's capacitance above the 30 fF; the supply current rose by 0.04 mA with the sixth finger of the mirror's diode. The figures of Section 4 are those of the design before this change.
+

@@ -72,18 +72,18 @@ Both fits are Nelder–Mead minimisations of 1000 iterations from fixed starts, 
 5. Check
 ========
 
-The check runs ``ac.sp``, ``noise.sp`` and ``op.sp`` on the schematic and on the model, each as the cell ``ifamp`` inside the bench circuit; the model is loaded with ``pre_osdi`` in each deck's ``.control`` block. The table below is what ``bhaws model ifamp -check`` printed on the working tree of commit 5b8a362 with this model. A figure fails outside its tolerance and when either side is missing.
+The check runs ``ac.sp``, ``noise.sp`` and ``op.sp`` on the schematic and on the model, each as the cell ``ifamp`` inside the bench circuit; the model is loaded with ``pre_osdi`` in each deck's ``.control`` block. The table below is what ``bhaws model ifamp -check`` printed at commit bc4d0ce with this model. A figure fails outside its tolerance and when either side is missing.
 
 =============  ====  ========  ===========  ==========  =========  =======
 Figure         Unit  Model     Transistors  Difference  Tolerance  Verdict
 =============  ====  ========  ===========  ==========  =========  =======
-gain_db        dB    21.540    21.594       −0.054      0.3        pass
-f3db_mhz       MHz   1725.9    1726.6       −0.04%      10%        pass
-peaking_db     dB    0.033     0.000        +0.033      0.3        pass
-s11_db         dB    −20.77    −21.07       +0.30       1.5        pass
-nf_db          dB    3.557     3.537        +0.019      0.3        pass
-idd_ma         mA    4.8682    4.8682       +0.00%      3%         pass
-in_v           V     0.7506    0.7506       +0.0000     0.01       pass
+gain_db        dB    21.558    21.603       −0.045      0.3        pass
+f3db_mhz       MHz   1665.3    1700.6       −2.07%      10%        pass
+peaking_db     dB    0.006     0.000        +0.006      0.3        pass
+s11_db         dB    −20.54    −20.82       +0.28       1.5        pass
+nf_db          dB    3.546     3.531        +0.015      0.3        pass
+idd_ma         mA    4.9054    4.9054       −0.00%      3%         pass
+in_v           V     0.7503    0.7503       −0.0000     0.01       pass
 =============  ====  ========  ===========  ==========  =========  =======
 
 6. Tests
@@ -94,4 +94,4 @@ in_v           V     0.7506    0.7506       +0.0000     0.01       pass
 7. Limits
 =========
 
-The model holds only at tt, 1.8 V and 27 °C, and only for small signals about the quiescent point. It is unilateral: a load at OUT does not reach Zin, and the fit is made with the bench's 0.43 pF load.
+The model holds only at tt, 1.8 V and 27 °C, and only for small signals about the quiescent point. It is unilateral: a load at OUT does not reach Zin. The fit counts only the bench's 0.4 pF pad as the load; the comparator's input stage, which the bench also puts on OUT, is taken into the model's first pole, and so it is counted twice when the model runs in the same bench, which puts the model's edge about 2% low in Section 5.

@@ -11,7 +11,9 @@ Comparator ``preamp_latch``
 
 ``preamp_latch`` decides the sign of the difference between INP, driven by OUT of ``ifamp``, and INN, the reference, once per cycle of a 500 MHz clock. A resistively loaded NMOS pair amplifies the difference by about six; a StrongARM latch decides while the clock is high; two inverters buffer its outputs into an SR latch of NOR gates, which holds each decision for a whole period. Every device is a ``nfet_01v8``, ``pfet_01v8`` or ``res_high_po`` drawn by the project; no kit standard cell is used. The tail of the pair is a mirror of a resistor reference into a diode, inside the cell.
 
-The cell has no layout yet; it is laid out in the next release. Until then ``signoff run signoff/preamp_latch.toml`` holds every row on the netlist of its schematic, and the rows stay open. Part 2 of the comparator has begun: its offset row has a bench. The reference replica ``ifamp_ref``, the system offset with the replica and the comparator as the load of ``ifamp`` are not built yet.
+The preamplifier, the pair with its loads, tail and mirror, is a subcell ``preamp`` of the schematic, so that the benches of ``ifamp`` can put it alone on OUT. The reference at INN is REF of ``ifamp_ref``, a replica of ``ifamp`` scaled down by 2 that the amplifier's sizer writes (*Sizer and prediction check of ifamp*, Section 11).
+
+The cell has no layout yet; it is laid out in the next release. Until then ``signoff run signoff/preamp_latch.toml`` holds every row on the netlist of its schematic, and the rows stay open.
 
 2. Pins
 =======
@@ -65,14 +67,14 @@ The StrongARM latch and the SR latch are drawn at the sizes of the spec's choice
 3.3 Sizing report
 -----------------
 
-The amplifier and the budget were read as below by ``bin/bhaws size preamp_latch -from ifamp -noise-source .noise``, run by ``make`` in a clean clone of 0ff47c0 by ``.ci/run``.
+The amplifier and the budget were read as below by ``bin/bhaws size preamp_latch -from ifamp -noise-source .noise`` at commit bc4d0ce, with the replica and the comparator's input stage as the amplifier's load; the sizes are those of the committed parameter file.
 
 =============================================  ==============================
 Figure                                         Value
 =============================================  ==============================
-Output level of ``ifamp`` at tt                1.0000 V
-Output noise of ``ifamp`` at 100 MHz, tt       8.125 nV/√Hz
-Preamplifier input noise budget                5.745 nV/√Hz
+Output level of ``ifamp`` at tt                0.9997 V
+Output noise of ``ifamp`` at 100 MHz, tt       8.128 nV/√Hz
+Preamplifier input noise budget                5.747 nV/√Hz
 =============================================  ==============================
 
 The sizes the sizer wrote are given in the table below.
@@ -155,14 +157,14 @@ Preamplifier part, mV rms          0.331    0.340    0.314
 Latch part, mV rms                 0.247    0.231    0.284
 Integration time, ps               16.8     21.1     10.9
 Input capacitance, fF              40.1     38.8     44.4
-Output level, V                    1.298    1.285    1.314
-Tail node, V                       0.245    0.235    0.271
-Tail margin to saturation, V       0.150    0.125    0.194
+Output level, V                    1.298    1.285    1.315
+Tail node, V                       0.245    0.234    0.271
+Tail margin to saturation, V       0.150    0.125    0.193
 Largest noise step, ps             13.9     18.1     10.4
-Static current, µA                 387.6    342.3    445.4
+Static current, µA                 387.5    342.3    445.4
 =================================  =======  =======  =======
 
-Part 2 takes the input capacitance in place of the 30 fF that stands in for the comparator on OUT of ``ifamp``.
+The hand equations of ``ifamp`` take this input capacitance, rounded to 40 fF, for the comparator on OUT; its benches load OUT with the preamplifier itself.
 
 4. Benches
 ==========
@@ -170,7 +172,7 @@ Part 2 takes the input capacitance in place of the 30 fF that stands in for the 
 4.1 Circuit
 -----------
 
-Every bench includes ``design/preamp_latch/bench_circuit.sp``. It holds the cell between its supplies, the common level at the amplifier's output level, a difference source ``vdifference`` whose halves go either way through two E sources, the two noise sources of Section 4.3, and a copy of the latch pair with its clock switch, which no other element touches. Each bench gives its own clock and difference. The measurement code is in ``lib/bhaws/measure/comparator_*.sp``: with the clock low, an op run sets the levels and biases the copy, an ac run gives the preamplifier's gain at 10 MHz and its -3 dB bandwidth on v(OP) − v(ON), and two noise runs give the input density at the noise frequency and the density of Section 4.3.
+Every bench includes ``design/preamp_latch/bench_circuit.sp``. It holds the cell between its supplies; the replica ``ifamp_ref`` on a supply of its own, whose REF drives INN; an E source that copies REF and adds the difference source ``vdifference`` to it for INP, so that the difference lies between the pins and no ideal source sets the common level; the two noise sources of Section 4.3; and a copy of the latch pair with its clock switch, which no other element touches. Each bench gives its own clock and difference. The measurement code is in ``lib/bhaws/measure/comparator_*.sp``: with the clock low, an op run sets the levels and biases the copy, an ac run gives the preamplifier's gain at 10 MHz and its -3 dB bandwidth on v(OP) − v(ON), and two noise runs give the input density at the noise frequency and the density of Section 4.3.
 
 The benches are listed below.
 
@@ -191,15 +193,15 @@ The benches are listed below.
      - 64 comparisons at each of seven offsets, both noise sources on
      - the counts of ones; ``vn_in_mv`` from the post script
    * - ``offset``
-     - a bisection of the difference in one mismatch draw, noise sources off (Section 4.5)
-     - ``vos_mv``, ``resolution_mv``
+     - a bisection of the difference in one mismatch draw, then one of the system's source level in the same draw, noise sources off (Sections 4.5 and 4.6)
+     - ``vos_mv``, ``resolution_mv``, ``system_vos_mv``, ``system_resolution_mv``
 
 The decision time is taken from the rising clock edge at half the supply to OUTP crossing half the supply, at the three changes of the function bench's input, and the largest is printed.
 
 4.2 Rows
 --------
 
-``signoff/preamp_latch.toml`` includes the locked limits and adds two rows of its own, both on the function bench: no wrong decision of the 16, and a decision time of at most 1000 ps, the clock's high phase. The locked noise row reads ``tran_noise.vn_in_mv``; it is a stretch row and gates nothing. The locked offset row reads ``offset.vos_mv`` and takes its sigma over 30 fixed-seed mismatch samples at tt; it is a stretch row too.
+``signoff/preamp_latch.toml`` includes the locked limits and adds three rows of its own: on the function bench, no wrong decision of the 16, and a decision time of at most 1000 ps, the clock's high phase; on the offset bench, the stretch row ``system_offset``, a sigma of at most 1.2 mV at the source of ``ifamp`` over 30 fixed-seed samples at tt. The comparator's 5 mV row is about 0.81 mV at the source, through the amplifier's DC shift of about 6.1, and the row lets the amplifier and the replica add as much again in quadrature. The locked noise row reads ``tran_noise.vn_in_mv``; it is a stretch row and gates nothing. The locked offset row reads ``offset.vos_mv`` and takes its sigma over 30 fixed-seed mismatch samples at tt; it is a stretch row too.
 
 4.3 Noise sources
 -----------------
@@ -220,9 +222,14 @@ The offsets are −2, −1, −0.5, 0, 0.5, 1 and 2 times the predicted noise at
 4.5 Offset search
 -----------------
 
-The offset bench (``lib/bhaws/measure/comparator_offset.sp`` and ``comparator_offset_repeat.sp``) finds the difference at which the decision changes, in one mismatch draw. Each level is one transient of two clock cycles after an ``alter`` of ``vdifference``, with no ``reset`` or ``alterparam`` between levels, and the decision is OUTP at the last point, a quarter period before the end, where the SR latch holds the second cycle's decision. The levels ±40 mV come first and must decide high and low; a sample whose decision is the same at both, because its offset lies outside the span or its decision never changes, voids the run with a line that names the end, so that no zero is printed. Twelve halvings follow, so the resolution is 80 mV / 2¹², 0.0195 mV, for a fixed count of 14 transients a sample.
+The offset bench (``lib/bhaws/measure/comparator_offset.sp`` and ``comparator_offset_repeat.sp``) finds the difference at which the decision changes, in one mismatch draw. The bench names the source to search, the node of the decision, the printed figures, their sign and the device values to hold, so that the same code serves both searches of Section 4.6. Each level is one transient of two clock cycles after an ``alter`` of ``vdifference``, with no ``reset`` or ``alterparam`` between levels, and the decision is OUTP at the last point, a quarter period before the end, where the SR latch holds the second cycle's decision. The levels ±40 mV come first and must decide high and low; a sample whose decision is the same at both, because its offset lies outside the span or its decision never changes, voids the run with a line that names the end, so that no zero is printed. Twelve halvings follow, so the resolution is 80 mV / 2¹², 0.0195 mV, for a fixed count of 14 transients a sample.
 
 After the search the first level, +40 mV, is applied again. Its decision and the difference of the input pair's threshold shifts (``delvto`` of ``xm1a`` less that of ``xm1b``, which each mismatch draw sets) must come back, the latter within 0.1 µV, or the run is voided; only then are ``vos_mv``, the middle of the last interval, and ``resolution_mv`` printed. The device names are those of the schematic, as the cell has no layout yet.
+
+4.6 System offset
+-----------------
+
+After the comparator's own search, the same bench, in the same mismatch draw, searches the system's offset. A second copy of the cell takes INP from OUT of ``ifamp`` and INN from the same REF; ``ifamp`` is driven through its 50 Ω source resistance from a driver that follows VQ of the replica, and loaded by the 0.4 pF pad; both sit on a supply of their own. ``vsystem`` lowers the driver below VQ, because ``ifamp`` inverts: a higher ``vsystem`` raises OUT and decides high. The search spans ±10 mV at the source in 12 halvings, a resolution of 0.0049 mV, and prints ``system_vos_mv``, the source's level above VQ at which the decision changes, with the sign of the driver. Its repeat test holds the difference of the threshold shifts of M1 in ``ifamp`` and in the replica. Mismatch of every device of ``ifamp``, the replica and the comparator is in the draw.
 
 5. Results
 ==========
@@ -230,51 +237,64 @@ After the search the first level, +40 mV, is applied again. Its decision and the
 5.1 Function
 ------------
 
-The function bench ran at the three corners in ``signoff run signoff/preamp_latch.toml`` in the same clean clone of 0ff47c0 by ``.ci/run``. Every one of the 16 decisions followed the input at each corner, the 1 mV steps included. The figures are given in the table below.
+The function bench ran at the three corners in ``signoff run signoff/preamp_latch.toml`` at commit 2866512, with INN on REF of the replica at each corner's own level. Every one of the 16 decisions followed the input at each corner, the 1 mV steps included. The figures are given in the table below.
 
 ==================================  =======  =======  =======
 Figure                              tt       ss_hot   ff_cold
 ==================================  =======  =======  =======
 Wrong decisions                     0        0        0
-Decision time, ps                   237.75   282.53   200.06
-Preamplifier gain, V/V              5.714    5.485    6.176
-Preamplifier bandwidth, MHz         4274.1   3374.5   5567.5
-Input density at 100 MHz, nV/√Hz    5.892    6.743    5.240
-Preamplifier output level, V        1.3017   1.2865   1.3229
-Tail node, V                        0.2359   0.2392   0.2300
-Static current, µA                  424.6    380.8    476.9
+Decision time, ps                   237.75   282.41   200.24
+Preamplifier gain, V/V              5.714    5.482    6.133
+Preamplifier bandwidth, MHz         4273.7   3359.1   5625.9
+Input density at 100 MHz, nV/√Hz    5.892    6.752    5.245
+Preamplifier output level, V        1.3017   1.2901   1.3187
+Tail node, V                        0.2356   0.2205   0.2575
+Static current, µA                  424.6    378.8    480.4
 ==================================  =======  =======  =======
+
+The replica's REF follows the amplifier's output level, which is lowest at ss_hot, so the tail node is now lowest there, where a common level held at tt's had put it lowest at ff_cold.
 
 5.2 Static check
 ----------------
 
-``bin/bhaws static preamp_latch``, in the same run of ``.ci/run``, ran the static bench at tt. The ``.tran`` rms over 80001 points was 1929.572 µV against 1955.565 µV from ``.noise``, a ratio of 0.9867, inside the 10% that the check allows. With the source's 2 of 2·NT dropped (fault ``noise_amplitude_slip``), the ``.tran`` rms read 2728.722 µV, a ratio of 1.3954, and the check failed, as the fault entry requires.
+``bin/bhaws static preamp_latch`` at the same commit ran the static bench at tt. The ``.tran`` rms over 80001 points was 1930.516 µV against 1955.578 µV from ``.noise``, a ratio of 0.9872, inside the 10% that the check allows. The fault ``noise_amplitude_slip``, the source's amplitude √2 high, failed the check in the same sign-off run, as its entry requires.
 
 5.3 Noise row
 -------------
 
-The noise row, fitted from 448 comparisons with both sources on, read 0.3610 mV rms at tt, 0.4022 mV at ss_hot and 0.2835 mV at ff_cold in the same sign-off run, against the 1 mV row. The fitted means were 0.0036 mV at tt, −0.0118 mV at ss_hot and −0.0022 mV at ff_cold.
+The noise row, fitted from 448 comparisons with both sources on, read 0.3813 mV rms at tt, 0.3863 mV at ss_hot and 0.3475 mV at ff_cold in the same sign-off run, against the 1 mV row. The fitted means were 0.0050 mV at tt, −0.0128 mV at ss_hot and 0.0234 mV at ff_cold.
 
 5.4 Predictions against the schematic
 -------------------------------------
 
-The sizer's predictions, made without the wiring estimate because the schematic has none, are compared with the figures of Section 5.1 and 5.3 below; ``tests/preamp_latch.test`` holds the gain, the bandwidth, the density and the input capacitance at tt within 25%.
+The sizer's predictions, made without the wiring estimate because the schematic has none, are compared with the figures of Sections 5.1 and 5.3 below; ``tests/preamp_latch.test`` holds the gain, the bandwidth, the density and the input capacitance at tt within 25%. The predictions take the amplifier's level at tt at every corner.
 
 ================================  =========  =========  =========
 Figure, predicted / simulated     tt         ss_hot     ff_cold
 ================================  =========  =========  =========
-Gain                              +5.3%      +8.9%      +13.6%
-Bandwidth                         −15.6%     −17.9%     −13.3%
-Input density at 100 MHz          −3.1%      −1.5%      −10.4%
-Noise row                         +28.8%     +15.4%     +66.8%
+Gain                              +5.3%      +8.9%      +14.4%
+Bandwidth                         −15.6%     −17.6%     −14.2%
+Input density at 100 MHz          −3.1%      −1.7%      −10.5%
+Noise row                         +21.9%     +20.2%     +36.2%
 ================================  =========  =========  =========
 
-The input capacitance at INP, with INN held, was 41.19 fF at tt in the ac deck of ``tests/preamp_latch.test``, against 40.1 fF predicted. The noise row's prediction is high at every corner, most at ff_cold, where the latch's part of the hand model is largest. The bandwidth is predicted low, so the sizer's check of the noise step is the looser one: it allows 10.4 ps at ff_cold, where the bench's check on the simulated bandwidth allows 8.98 ps. The bench's check is the one that holds the row.
+The input capacitance at INP, with INN held, was 41.19 fF at tt in the ac deck of ``tests/preamp_latch.test``, against 40.1 fF predicted. The noise row's prediction is high at every corner, most at ff_cold, where the latch's part of the hand model is largest. The bandwidth is predicted low, so the sizer's check of the noise step is the looser one: it allows 10.4 ps at ff_cold, where the bench's check on the simulated bandwidth allows 8.89 ps. The bench's check is the one that holds the row.
 
-5.5 Offset row
---------------
+5.5 Offset rows
+---------------
 
-``signoff sim signoff/preamp_latch.toml offset --schematic --corner tt --samples 30`` ran the offset bench at commit 939a77f. The 30 offsets ran from −9.79 mV to +12.51 mV with a sigma of 5.49 mV, which misses the 5 mV stretch row; ``signoff run signoff/preamp_latch.toml`` at the same commit gave the same sigma and notes the row as missed. By hand, the input pair's own mismatch gives 2.9 to 3.6 mV at its 26 µm by 0.15 µm: an A_VT of 4 to 5 mV·µm (*bhaws architecture*, Section 4.2) over √(W·L), times √2 for the pair. The rest comes from the loads and the latch behind a gain of about 6. A wider or longer pair would lower the offset, but would add input capacitance on ``ifamp``'s OUT, which the comparator's load of part 2 must first put in place. signoff lists a missed stretch row as a note and refuses a pending row under it, so the figure is listed in ``signoff/pending`` as ``bhaws:offset_sigma``.
+The offset bench ran in 30 fixed-seed samples at tt in the same sign-off run, each sample one mismatch draw of every device of the comparator, its second copy, ``ifamp`` and the replica. The figures are given below.
+
+=====================================  ==========  ==========  ==========  ===========
+Figure                                 Least       Greatest    Sigma       Row
+=====================================  ==========  ==========  ==========  ===========
+Comparator's own offset, mV            −9.79       +12.53      5.50        ≤ 5, missed
+System offset at the source, mV        −2.10       +2.34       1.07        ≤ 1.2, met
+=====================================  ==========  ==========  ==========  ===========
+
+The comparator's own sigma is that of part 1 (5.49 mV with the common level held), as the draw of its own devices is the same. By hand, the input pair's own mismatch gives 2.9 to 3.6 mV at its 26 µm by 0.15 µm, and the rest comes from the loads and the latch behind a gain of about 6; *bhaws architecture*, Section 4.5, budgets every device, and the pair at L 0.30 µm of finding E1 is not built yet. signoff lists a missed stretch row as a note and refuses a pending row under it, so the figure is listed in ``signoff/pending`` as ``bhaws:offset_sigma``.
+
+The system's sigma at the source, 1.07 mV, lies between the comparator's own offset referred to the source, 5.50 mV over the amplifier's DC shift of 6.13 at tt, 0.90 mV, and the sum in quadrature of that and the amplifier's and replica's 0.75 mV of the sizer's budget, 1.17 mV. With the nominal draw the two offsets read 0.0098 mV and 0.0024 mV (``signoff sim signoff/preamp_latch.toml offset --schematic --corner tt --samples 0`` on the working tree of 2866512), so neither carries a systematic offset of the replica.
 
 6. Checks
 =========
@@ -296,7 +316,9 @@ The checks of this block are listed below.
    * - ``tests/comparator_measure.test``
      - the measurement fragments on stand-in circuits with closed-form answers: planted decisions counted and timed, with the largest delay at the first and at the last change; the preamplifier's gain, bandwidth, spot density and band density against hand integrals; the static check in ngspice on a linear stand-in; the latch copy's density from two resistors; a run that is short of decisions or offsets, or lacks a vector, fails
    * - ``tests/offset.test``
-     - the search on an ideal comparator: an offset of ±3.2 mV and of ±39.9 mV found within the resolution, ±40.1 mV and a decision that never changes voiding the run, and the repeat test voiding it when the first level decides otherwise or the device values move by 0.2 µV, but not by 0.05 µV; on the committed bench in one mismatch draw, the search against a slow ramp within the resolution plus 0.2 mV, and a copy with ``reset`` before each step and no seed failing the repeat test
+     - the search on an ideal comparator: an offset of ±3.2 mV and of ±39.9 mV found within the resolution, ±40.1 mV and a decision that never changes voiding the run, and the repeat test voiding it when the first level decides otherwise or the device values move by 0.2 µV, but not by 0.05 µV; the system's search on an inverting stand-in, an offset of ±0.8 mV found with its own sign and names and one of −10.1 mV voiding the run; on the committed bench in one mismatch draw, the comparator's search against a slow ramp within the resolution plus 0.2 mV, the system's search against a slow ramp of the source within its resolution plus 0.033 mV, and a copy with ``reset`` before each step and no seed failing the repeat test
+   * - ``tests/replica.test``
+     - the replica's scaling, its budget and its choice of ratio (*Sizer and prediction check of ifamp*, Section 11.5)
    * - ``bhaws static preamp_latch``
      - ``.tran`` against ``.noise`` at tt within 10%, in ``make check``
    * - fault ``noise_amplitude_slip``
@@ -305,4 +327,4 @@ The checks of this block are listed below.
 7. Open items
 =============
 
-The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.49 mV (``bhaws:offset_sigma``), the reference at INN is an ideal level in these benches until ``ifamp_ref`` exists (``bhaws:reference_replica``), and ``ifamp`` is still loaded by the 30 fF stand-in (``bhaws:comparator_load``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.
+The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.50 mV (``bhaws:offset_sigma``). The replica and the comparator's input stage are held on their schematics in every bench, and the replica's layout belongs to the next release (``bhaws:replica_layout``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.

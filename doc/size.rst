@@ -28,7 +28,7 @@ The commands below are run from the project's root. ``make`` runs the sizer into
      - ``lut/sky130_fd_pr__res_high_po/CORNER.tsv``
    * - ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16 ?-o FOLDER? ?-lut FOLDER?``
      - spec, limits, device and resistor tables
-     - ``ifamp_params.tcl``, ``bench_circuit.sp``, ``bench_ac.sp``, ``bench_noise.sp``, ``bench_op.sp``, ``ifamp.sch``, ``ifamp.sym`` in ``design/ifamp`` or FOLDER; a printed report
+     - ``ifamp_params.tcl``, ``bench_circuit.sp``, ``bench_ac.sp``, ``bench_noise.sp``, ``bench_op.sp``, ``ifamp.sch``, ``ifamp.sym``, and the replica's ``ifamp_ref_params.tcl``, ``ifamp_ref.sch`` and ``ifamp_ref.sym``, in ``design/ifamp`` or FOLDER; a printed report. ``make views`` puts the replica's files in ``design/ifamp_ref``
    * - ``bhaws compare ifamp ?-corner C? ?-lut FOLDER? ?-runs FOLDER? ?-j N?``
      - spec, parameter file, ``design/ifamp/bench_circuit.sp``, ``build/ifamp/ifamp.spice``, tables
      - a printed table; runs in ``runs/compare/ifamp/CORNER``; exit status
@@ -55,13 +55,17 @@ The sizer writes nothing when any target is missed: it names each missed row wit
    * - ``source``
      - 50 Ω, DC-coupled
    * - ``load``
-     - the 0.4 pF pad and the comparator's 30 fF stand-in
+     - the 0.4 pF pad, and the comparator's input capacitance that the hand equations take, 40 fF, which the comparator's sizer predicts with INN held
+   * - ``comparator``
+     - the comparator's cell, ``preamp_latch``, and its input stage, the subcell ``preamp``, which the benches put on OUT
+   * - ``replica``
+     - the ratios that the replica may take, the budgets of its offset at the source, its noise at REF and its current, the band of that noise, the corner of REF's filter and the supply return of Section 11
    * - ``estimates``
      - what the models lack: 50 fF of wiring at OUT, and the gate poly's 48.2 Ω/sq for the gate resistance of M1
    * - ``margins``
      - one margin per row of the limits file in the row's unit, the mismatch row excepted; the target is the limit moved inwards by the margin
    * - ``choices``
-     - lengths, finger width, M1's current and VDS, gm/ID of M2 and MP, mirror ratio, loop gain, input resistance, output level, gate filter corner, VCAS divider current and segment count, MOS capacitors, and the width, segment count and joining of each resistor
+     - lengths, finger width, M1's current and VDS, gm/ID of M2 and MP, mirror ratio, loop gain, input resistance, output level, gate filter corner, VCAS divider current and segment count, MOS capacitors, the replica's MOS capacitor at REF, and the width, segment count and joining of each resistor
 
 The margins, in the rows' units, are gain 2 dB, edge 300 MHz, peaking 0.5 dB, S11 2.5 dB, NF 0.3 dB and supply current 0.5 mA. They hold the schematic's prediction clear of what extraction costs; for the committed design, extraction moved S11 at ss_hot by 1.95 dB and NF by 0.17 dB (Sections 6.1 and 6.3).
 
@@ -415,9 +419,83 @@ In the run of Section 6.3 both were caught.
 9. Checks
 =========
 
-``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, peaking of two poles with Q 2 whose greatest rise comes early in the band and at its end, the loop gain and Miller factor of a cascode with its gate at AC ground), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, the decks on a linear stand-in of the cell whose every figure has a closed form, gm1 and gm2 of the op deck against M1 and M2 each alone at its levels within 1%, a line that cannot be parsed, a figure that no run prints and a run that fails. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot.
+``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, peaking of two poles with Q 2 whose greatest rise comes early in the band and at its end, the loop gain and Miller factor of a cascode with its gate at AC ground), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds, and writes the replica at the ratio that its report names; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, the decks on a linear stand-in of the cell whose every figure has a closed form, gm1 and gm2 of the op deck against M1 and M2 each alone at its levels within 1%, a line that cannot be parsed, a figure that no run prints and a run that fails. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot. ``tests/replica.test`` holds the replica's scaling and budget (Section 11.5).
 
 10. Limits
 ==========
 
 The hand equations are those of a two-node network with the cascode node folded in; they hold while the cascode node's pole is well above the edge. MOS capacitors are longer than the tables' longest length, so their capacitance is the Cgg per µm at L 1 µm scaled by length. The gate resistance and the 50 fF of wiring are estimates. The sizer predicts the schematic; the losses of extraction are carried only by the margins.
+
+11. Replica ``ifamp_ref``
+=========================
+
+11.1 Purpose
+------------
+
+The comparator's reference at INN comes from ``ifamp_ref``, a copy of ``ifamp`` scaled down by a whole ratio N (*bhaws architecture*, Section 4.2). Its IN is left undriven and brought out as VQ, the level at which a DC-coupled driver must sit, and its OUT is brought out as REF through a ``res_high_po`` resistor ROUT and an nfet MOS capacitor MCREF to VSS. The sizer writes it beside the amplifier, from the same sizes: every finger count divided by N, every resistance multiplied by N with the same width and segment length, every length kept. A series array takes N times its segments; a parallel array of k segments takes k/N of them where N divides k, and turns into N/k segments in series where k divides N; any other pair is an error that names the array. So that the copy is exact, the amplifier is sized with every finger count rounded to the nearest multiple of N, a tie going up.
+
+11.2 Choice of the ratio
+------------------------
+
+The sizer first sizes the amplifier with free finger counts and checks its targets, so that a missed row is named before the replica. It then sizes the amplifier again at each ratio of the spec, 1, 2, 4 and 8, and works out three figures at tt from the hand equations:
+
+- the replica's supply current, the amplifier's over N;
+- the rms noise at REF from 1 MHz to 1 GHz, the band from the decisions' slow drift to the latch's bandwidth: the replica's noise currents at OUT and IN through its undriven two-node network, whose density at OUT is √N times the amplifier's undriven one, then the filter's pole, and ROUT's own noise; the mirror's noise is taken without the gate filter of MP, and M2 and VCAS are left out;
+- the offset sigma of OUT − REF at the comparator from the mismatch of both circuits, and the source level that undoes it (Section 11.3).
+
+It takes the largest ratio whose offset at the source and noise at REF meet their budgets, and then requires that its current meet the current budget. No ratio within both budgets, or a chosen ratio above the current budget, is an error that names the budgets and writes nothing. The budgets of ``specs/ifamp.tcl`` are 0.88 mV at the source, so that with the comparator's own 5 mV row, about 0.81 mV at the source, the system stays within its 1.2 mV row; 0.1 mV at REF, a tenth of the comparator's noise row; and 3 mA, half of the amplifier's 6 mA row.
+
+11.3 Offset budget
+------------------
+
+The budget is linear about the operating point of the two-node network at DC. Each mismatch source of one circuit is a current into OUT and IN per unit: a volt of the kit's ``delvto`` of M1 passes gm·η of it into OUT; one of MP moves the load current by gm of MP; one of the diode MPB moves MP's gate by gm/(gm + 1/Rref) of it; a relative change of a resistor carries its DC current less by that part, and one of Rref lowers the mirror's gate drive. A change of the replica reaches OUT − REF through REF directly and through VQ, which the driver follows into the amplifier's input, multiplied by the amplifier's DC shift per volt of driver; a change of the amplifier reaches OUT alone with its input driven. Each source's sigma is the kit's: the threshold sigma of ``nfet_01v8`` is 3.356 mV·µm over √(L·W) times its length and width terms, that of ``pfet_01v8`` 5.856 mV·µm over √(L·W), and a ``res_high_po`` segment's is that of its head, 6.3% over √W of 345.8/(W + 0.156) Ω, and of its body, 2.06% over √(W·L) of the rest, in quadrature; an array of n equal segments divides it by √n. The terms add in quadrature.
+
+The sizer's report at the committed sizes (``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16`` at commit 2866512) is given below; the offsets are sigmas.
+
+=======  ==========  ============  ==================  ===================
+Ratio    Current     REF noise     Offset at OUT−REF   Offset at the source
+=======  ==========  ============  ==================  ===================
+1        4.877 mA    0.0328 mV     3.96 mV             0.644 mV
+2        2.457 mA    0.0330 mV     4.63 mV             0.752 mV
+4        1.211 mA    0.0334 mV     6.31 mV             1.025 mV
+8        0.623 mA    0.0342 mV     7.29 mV             1.187 mV
+=======  ==========  ============  ==================  ===================
+
+The ratio is 2. The noise at REF is dominated by the filter, whose pole lies at 1 MHz, and barely moves with the ratio. At ratio 2 the largest terms at the source are the replica's M1 (0.42 mV), the replica's MPB (0.35 mV), the amplifier's M1 (0.30 mV) and the amplifier's MPB (0.25 mV): the mirror's diode, a few fingers wide, counts nearly as much as M1. At ratio 4 the amplifier's MPB rounds from 5 fingers down to 4 and the replica's to 1, and at ratio 8 up to 8 and 1, which is why the offset grows unevenly with the ratio.
+
+Rounded to multiples of 2, M1 went from 187 to 188 fingers and MPB from 5 to 6; M2 (70), MP (64) and the MOS capacitors (10) were already even. Rref was sized again for the sixth finger. ``doc/ifamp_iterations.rst`` records the sign-off run of the rounded design.
+
+11.4 Supply return
+------------------
+
+A supply return of R under M1 lifts its source by I1·R, which the body effect adds to by gmb/gm of it. A replica whose return is N times R moves by the same, and the two cancel; a replica that keeps R moves by 1/N of it. The report states what that leaves at OUT − REF for the 0.5 Ω of *bhaws architecture*, Section 4.2: 9.20 mV, 1.49 mV at the source, at ratio 2. The replica's layout, in the next release, must scale its returns by the ratio.
+
+11.5 Checks
+-----------
+
+``tests/replica.test`` holds the pieces of the replica; every figure is held against a second simulation or a hand calculation, never the code that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Piece
+     - Held against
+   * - rounding and array scaling
+     - multiples and arrays typed by hand, a tie, a count below the ratio, arrays that cannot be scaled, a finger count that the ratio does not divide
+   * - the committed replica
+     - the committed amplifier: each resistance through the resistor table is the ratio times the amplifier's within 1e-9, each finger count its part
+   * - threshold sigma of M1 and MPB
+     - 200 copies of each device, each its own draw of the kit's mismatch, within 12%
+   * - relative sigma of Rx
+     - 1000 copies of a segment within 8%; the body alone would read 24% low
+   * - DC network
+     - a two-node network solved by hand; the amplifier's DC shift against the op bench's ``out_shift_v_per_v`` within 3%
+   * - the change of OUT − REF per volt
+     - the op bench of ``ifamp`` with its load, the source moved to VQ after each op, with ``delvto`` of the replica's M1, the amplifier's M1 and the replica's MPB raised by 1 mV in turn, within 10% with their signs
+   * - the supply return's offset
+     - copies of both netlists with 0.5 Ω drawn under each M1, in the same tracked bench, within 10%
+   * - noise at REF
+     - ``.noise`` of the replica alone over the band, integrated by ngspice, within 15%; the band integrals against closed forms
+   * - the choice of the ratio
+     - an offset budget a hair above and below the figure at ratio 4, with the list in either order; a noise budget a hair below the figure at ratio 2; a current just past the budget; no ratio within the budget; a ratio that is no whole number; a missing entry

@@ -207,6 +207,34 @@ test datasheet-1.11 {a unit without a printed form} -body {
 # document and check
 # ------------------------------------------------------------------------------
 
+# The bench circuit's load and reference, from a copy of the design's
+# bench circuit beside a copy of the replica's parameter file; a circuit
+# without the stage or the replica, and a replica without its ratio, fail.
+proc conditions_of {name circuit {replica ""}} {
+    set folder [file join $::runs conditions $name]
+    file delete -force $folder
+    write_text [file join $folder ifamp bench_circuit.sp] $circuit
+    if {$replica ne ""} {
+        write_text [file join $folder ifamp_ref ifamp_ref_params.tcl] $replica
+    }
+    try {
+        return [::bhaws::datasheet::test_conditions [file join $folder ifamp bench_circuit.sp]]
+    } on error {message options} {
+        return [list [lindex [dict get $options -errorcode] end] $message]
+    }
+}
+
+test datasheet-1.9 {the load and the reference of the bench circuit, and their errors} -body {
+    set circuit [read_text design/ifamp/bench_circuit.sp]
+    set replica [read_text design/ifamp_ref/ifamp_ref_params.tcl]
+    set good [conditions_of good $circuit $replica]
+    list [dict get $good stage] [dict get $good reference] [dict get $good ratio] [dict get $good cpad] \
+        [conditions_of no_stage [regsub -line {^xload .*$} $circuit {}] $replica] \
+        [conditions_of no_replica [regsub -line {^xreference .*$} $circuit {}] $replica] \
+        [conditions_of no_ratio $circuit [regsub -line {^set ratio .*$} $replica {}]] \
+        [conditions_of no_file $circuit]
+} -match glob -result {preamp ifamp_ref 2 0.40e-12 {DATASHEET {*/no_stage/ifamp/bench_circuit.sp has no comparator stage xload from out to ref}} {DATASHEET {*/no_replica/ifamp/bench_circuit.sp has no replica xreference from vq to ref}} {DATASHEET {*/no_ratio/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}} {DATASHEET {*/no_file/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}}}
+
 test datasheet-2.1 {the sections of the datasheet} -body {
     set text [doc_text [fixture_run]]
     write_text [file join $runs doc ifamp.rst] $text

@@ -1079,7 +1079,7 @@ proc ::bhaws::datasheet::document {context} {
         [list "comparator's input" "``[dict get $conditions stage]``" \
             "the comparator's preamplifier, a subcell of its schematic, at transistor level on OUT"] \
         [list "comparator's reference" "``[dict get $conditions reference]``" \
-            "a replica of the block scaled down by [dict get $conditions ratio], whose REF drives the stage's INN; *Sizing of ifamp*, Section 10"]]]]
+            "a replica of the block scaled down by [dict get $conditions ratio], whose REF drives the stage's INN; *Sizer and prediction check of ifamp*, Section 11"]]]]
 
     # electrical characteristics
     lappend lines {*}[heading "4. Electrical characteristics" =] \

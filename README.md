@@ -6,7 +6,7 @@
 
 ## 1. What it is
 
-bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband front ends on SKY130 from gm/ID tables and hand equations, writes xschem schematics and ngspice benches, and proves its blocks in sign-off. It is used from tclsh, from the xschem console and from Magic. The first block is `ifamp`, an inductorless DC-coupled resistive-feedback cascode amplifier. The comparator behind it, `preamp_latch`, is sized and held on its schematic; it is laid out in the next release.
+bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband front ends on SKY130 from gm/ID tables and hand equations, writes xschem schematics and ngspice benches, and proves its blocks in sign-off. It is used from tclsh, from the xschem console and from Magic. The first block is `ifamp`, an inductorless DC-coupled resistive-feedback cascode amplifier. The comparator behind it, `preamp_latch`, is sized and held on its schematic; it is laid out in the next release. Its reference at INN is REF of `ifamp_ref`, a replica of `ifamp` scaled down by 2, and the benches of `ifamp` load OUT with the comparator's input stage, the subcell `preamp` of its schematic.
 
 ## 2. Commands
 
@@ -14,7 +14,7 @@ The project is built and checked with the commands below, run from its root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` from `specs/ifamp.tcl` into `build/size/ifamp/` and the comparator from `specs/preamp_latch.tcl` into `build/size/preamp_latch/`; writes both schematics from their parameter files under `design/`, netlists them with xschem, and draws the layout of `ifamp` and its LEF with Magic, all under `build/` |
+| `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` and its replica `ifamp_ref` from `specs/ifamp.tcl` into `build/size/ifamp/` and the comparator from `specs/preamp_latch.tcl` into `build/size/preamp_latch/`; writes the three schematics from their parameter files under `design/`, netlists them with xschem, and draws the layout of `ifamp` and its LEF with Magic, all under `build/` |
 | `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `bhaws model ifamp -check`, then `make guard-ring`, then `bhaws static preamp_latch`, then `signoff run signoff/ifamp.toml` and `signoff run signoff/preamp_latch.toml`, then `make datasheet-check` |
 | `make guard-ring` | runs `layout/guard_ring.py` on the built layout: M1, M2 and every other n-channel device must lie in one closed substrate ring tied to VSS; `doc/layout.rst` describes the check |
 | `make datasheet` | runs the model check, then writes `doc/ifamp.rst` and its plots from the last sign-off run in `build/signoff/ifamp/`, which it does not start; `make check` ends with `make datasheet-check`, which holds every figure that the datasheet quotes to that run |
@@ -22,7 +22,7 @@ The project is built and checked with the commands below, run from its root.
 | `make window` | runs `bhaws window ifamp`, which measures the driver window after extraction at every corner and at 1.71, 1.8 and 1.89 V; it judges nothing |
 | `make benchmark` | runs the table call below with this tool and with the per-length build of ede581a, taken from git into a run folder, once on all cores and once pinned to two; prints each one's wall and CPU seconds and ngspice processes and the two speed targets of the table build; then runs one sweep and prints its wall time and ngspice runs |
 
-`make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`, which makes `bhaws` a command of the global namespace; from the shell, `bin/bhaws` takes the same commands, braced lists included. Every command finds the project by walking up from the working folder to the first folder that holds `signoff/` and `specs/`, or takes `-project DIR` before its name, and runs in that folder: relative paths in its words are taken from the project's root. `bhaws` alone prints the usage with its commands. Spec and parameter files are read in a safe interpreter, so that `exit`, `exec`, `file`, `open` or `source` in one is a one-line error with its file and line, and the host keeps running. The device tables that `make` builds are in `lut/`. `bhaws size` writes into `design/NAME/` through `make views`, and into the folder of `-o` when it is given.
+`make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/`, `design/ifamp_ref/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`, which makes `bhaws` a command of the global namespace; from the shell, `bin/bhaws` takes the same commands, braced lists included. Every command finds the project by walking up from the working folder to the first folder that holds `signoff/` and `specs/`, or takes `-project DIR` before its name, and runs in that folder: relative paths in its words are taken from the project's root. `bhaws` alone prints the usage with its commands. Spec and parameter files are read in a safe interpreter, so that `exit`, `exec`, `file`, `open` or `source` in one is a one-line error with its file and line, and the host keeps running. The device tables that `make` builds are in `lut/`. `bhaws size` writes into `design/NAME/` through `make views`, and into the folder of `-o` when it is given.
 
 The package is loaded and called in each host as below, here from outside the project.
 
@@ -38,7 +38,7 @@ The device and resistor tables are built and read as below; `doc/lut.rst` descri
     bhaws lut resistors -corners {tt ss_hot ff_cold}
     bhaws lut lookup -device nfet_01v8 -corner tt -L 0.15 -vds 0.6 -vsb 0 -gmid 12 id_w cgg
 
-The amplifier is sized and its hand equations are checked against ngspice as below; `doc/size.rst` gives the spec file, the equations and the results. The sizer writes nothing when a target is missed, and names each missed row.
+The amplifier is sized and its hand equations are checked against ngspice as below; `doc/size.rst` gives the spec file, the equations and the results. The sizer writes nothing when a target is missed, and names each missed row. It also writes the replica `ifamp_ref` at the largest ratio of the spec whose offset and noise meet their budgets, with every finger count of `ifamp` a multiple of it, and reports the three figures at each ratio (`doc/size.rst`, Section 11).
 
     bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16
     bhaws compare ifamp
@@ -48,7 +48,7 @@ The Verilog-A model `model/ifamp.va` is fitted to the schematic at tt and writte
     bhaws model ifamp
     bhaws model ifamp -check
 
-The comparator is sized from the amplifier ahead of it as below: the sizer runs the noise bench of `ifamp` on its schematic at tt, reads its output level and output noise density, and sets the preamplifier's noise budget from them. `bhaws static` holds the comparator's transient noise source against `.noise` with the clock held low, and `bhaws noise fit` is the post script that fits the noise bench's counted decisions to a Gaussian. `doc/preamp_latch.rst` describes the sizer, the benches and their results.
+The comparator is sized from the amplifier ahead of it as below: the sizer runs the noise bench of `ifamp` on its schematic at tt, reads its output level and output noise density, and sets the preamplifier's noise budget from them. Its offset bench searches the comparator's own offset between its pins and then the system's offset at the source of `ifamp`, with INP on OUT of `ifamp` and INN on REF of the replica. `bhaws static` holds the comparator's transient noise source against `.noise` with the clock held low, and `bhaws noise fit` is the post script that fits the noise bench's counted decisions to a Gaussian. `doc/preamp_latch.rst` describes the sizer, the benches and their results.
 
     bhaws size preamp_latch -from ifamp -noise-source .noise
     bhaws static preamp_latch
@@ -88,7 +88,7 @@ The folders are listed below.
 | `lib/bhaws/` | the package; `measure/` holds the ngspice measurement code that every bench includes |
 | `specs/` | spec files of `ifamp` and `preamp_latch`: conditions, margins over the limits, design choices |
 | `lut/` | device and resistor tables, one file per device and corner, built by `make` and never committed |
-| `design/ifamp/`, `design/preamp_latch/` | parameter files and benches written by the sizers, schematics and symbols written from the parameter files |
+| `design/ifamp/`, `design/ifamp_ref/`, `design/preamp_latch/` | parameter files and benches written by the sizers, schematics and symbols written from the parameter files |
 | `layout/` | Magic script of the layout, the guard ring check and the picture's script, both KLayout Python |
 | `lef/` | LEF abstract written by the layout script, committed and compared with the built one by `signoff` |
 | `model/` | Verilog-A model written by `bhaws model ifamp` |
