@@ -495,6 +495,8 @@ A supply return of R under M1 lifts its source by I1·R, which the body effect a
      - the op bench of ``ifamp`` with its load, the source moved to VQ after each op, with ``delvto`` of the replica's M1, the amplifier's M1 and the replica's MPB raised by 1 mV in turn, within 10% with their signs
    * - the supply return's offset
      - copies of both netlists with 0.5 Ω drawn under each M1, in the same tracked bench, within 10%
+   * - the replica's current
+     - an op of the replica alone on its supply, within 3%
    * - noise at REF
      - ``.noise`` of the replica alone over the band, integrated by ngspice, within 15%; the band integrals against closed forms
    * - the choice of the ratio

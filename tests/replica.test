@@ -260,6 +260,18 @@ test replica-3.4 {the unscaled supply return's offset against copies with the re
     near [expr {abs([dict get $returned base_v] - [dict get $plain base_v])}] [dict get $figures return_offset] 0.1
 } -result ok
 
+# The replica alone on its supply, its input undriven, at the corner's
+# temperature; a factor of the ratio or of two would be far outside 3%.
+test replica-3.5 {the replica's current against an op of the replica alone} -body {
+    set deck [join [list "* replica current" {*}$models ".temp [dict get $corner temp]" \
+        ".include [file normalize build/ifamp_ref/ifamp_ref.spice]" \
+        "xreference vq ref vdd vss ifamp_ref" "vdd vdd 0 1.8" "vss vss 0 0" \
+        ".control" "set num_threads=1" "op" "let replica_ma = -i(vdd)*1000" "print replica_ma" ".endc" ".end"] \n]
+    set simulated [dict get [::bhaws::ngspice::run [file join $runs current] $deck {replica_ma}] replica_ma]
+    set figures [::bhaws::replica::figures $spec 16 $replica_ratio lut]
+    near [expr {[dict get $figures current] * 1e3}] $simulated 0.03
+} -result ok
+
 # ------------------------------------------------------------------------------
 # noise at REF
 # ------------------------------------------------------------------------------
