@@ -500,4 +500,4 @@ A supply return of R under M1 lifts its source by I1·R, which the body effect a
    * - noise at REF
      - ``.noise`` of the replica alone over the band, integrated by ngspice, within 15%; the band integrals against closed forms
    * - the choice of the ratio
-     - an offset budget a hair above and below the figure at ratio 4, with the list in either order; a noise budget a hair below the figure at ratio 2; a current just past the budget; no ratio within the budget; a ratio that is no whole number; a missing entry
+     - an offset budget a hair above and below the figure at ratio 4, with the list in either order; a noise budget a hair below the figure at ratio 2; a current just past the budget; no ratio within the budget; a ratio that is no whole number; a missing entry; a band of one frequency or with its ends swapped

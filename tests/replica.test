@@ -352,4 +352,10 @@ test replica-5.6 {a ratio that is not a whole number, and a missing budget, are 
             [string map [list "    band           {1e6 1e9}\n" ""] [read_text specs/ifamp.tcl]]]}]
 } -match glob -result {{SIZE {spec entry 'replica ratios': '2.5' is not a whole number of one or more}} {SPEC {spec file * spec has no entry 'replica band'}}}
 
+test replica-5.7 {a band of one frequency, or with its ends swapped, is an error} -body {
+    set one [spec_variant band_one "band           {1e6 1e9}" "band           {1e6}"]
+    set swapped [spec_variant band_swapped "band           {1e6 1e9}" "band           {1e9 1e6}"]
+    list [failure {::bhaws::replica::figures $one 16 2 lut}] [failure {::bhaws::replica::figures $swapped 16 2 lut}]
+} -result {{SIZE {spec entry 'replica band': '1e6' is not two frequencies above zero, the lower first}} {SIZE {spec entry 'replica band': '1e9 1e6' is not two frequencies above zero, the lower first}}}
+
 cleanupTests

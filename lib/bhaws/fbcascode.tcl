@@ -906,18 +906,21 @@ proc ::bhaws::fbcascode::params_text {cell params command} {
             }
         }
         foreach name $names {
-            set sizes [dict get $params $name]
-            if {[dict exists $sizes model]} {
-                lappend lines [format "dict set params %-11s {model %s  fingers %-4d finger_width %.1f  length %.2f}" \
-                    $name [dict get $sizes model] [dict get $sizes fingers] [dict get $sizes finger_width] [dict get $sizes length]]
-            } else {
-                lappend lines [format "dict set params %-11s {width %.2f  segment_length %-6s segments %-2d joined %s}" \
-                    $name [dict get $sizes width] [dict get $sizes segment_length] [dict get $sizes segments] [dict get $sizes joined]]
-            }
+            lappend lines [params_line $name [dict get $params $name]]
         }
         lappend lines ""
     }
     return [join [lrange $lines 0 end-1] \n]\n
+}
+
+# One line of a parameter file: a transistor or a resistor array.
+proc ::bhaws::fbcascode::params_line {name sizes} {
+    if {[dict exists $sizes model]} {
+        return [format "dict set params %-11s {model %s  fingers %-4d finger_width %.1f  length %.2f}" \
+            $name [dict get $sizes model] [dict get $sizes fingers] [dict get $sizes finger_width] [dict get $sizes length]]
+    }
+    return [format "dict set params %-11s {width %.2f  segment_length %-6s segments %-2d joined %s}" \
+        $name [dict get $sizes width] [dict get $sizes segment_length] [dict get $sizes segments] [dict get $sizes joined]]
 }
 
 # Bench decks: the shared circuit from the spec's source and load, and one

@@ -312,6 +312,16 @@ proc ::bhaws::replica::filter {spec tables level} {
     return [dict create params [dict create rout $resistor mcref $capacitor] r $r_drawn c $c]
 }
 
+# The band of the noise at REF: two frequencies, the lower first.
+proc ::bhaws::replica::band {spec} {
+    set band [::bhaws::spec::value $spec {replica band} numbers]
+    lassign $band low high
+    if {[llength $band] != 2 || $low <= 0 || $high <= $low} {
+        fail "spec entry 'replica band': '$band' is not two frequencies above zero, the lower first"
+    }
+    return $band
+}
+
 # The replica's figures at one ratio: the amplifier sized with finger
 # counts that the ratio divides, the replica, its current, its noise at
 # REF and the offset budget, all at the spec's first corner.
@@ -324,8 +334,7 @@ proc ::bhaws::replica::figures {spec gmid ratio folder} {
     set net [::bhaws::fbcascode::network $op $tables $params [::bhaws::fbcascode::conditions $spec]]
     set filter [filter $spec $tables [dict get $op vout]]
     set replica [scaled $params $ratio [dict get $filter params]]
-    set noise [reference_noise $op $net $ratio [dict get $corner temp] \
-        [::bhaws::spec::value $spec {replica band} numbers] [dict get $filter r] [dict get $filter c]]
+    set noise [reference_noise $op $net $ratio [dict get $corner temp] [band $spec] [dict get $filter r] [dict get $filter c]]
     set budget [offset_budget $op $net $params $replica [dict get $tables resistor]]
     set supply_return [::bhaws::spec::value $spec {replica supply_return} positive]
     set m1 [dict get $op devices m1]
@@ -404,14 +413,7 @@ proc ::bhaws::replica::params_text {cell params ratio command} {
             }
         }
         foreach name $names {
-            set sizes [dict get $params $name]
-            if {[dict exists $sizes model]} {
-                lappend lines [format "dict set params %-11s {model %s  fingers %-4d finger_width %.1f  length %.2f}" \
-                    $name [dict get $sizes model] [dict get $sizes fingers] [dict get $sizes finger_width] [dict get $sizes length]]
-            } else {
-                lappend lines [format "dict set params %-11s {width %.2f  segment_length %-6s segments %-2d joined %s}" \
-                    $name [dict get $sizes width] [dict get $sizes segment_length] [dict get $sizes segments] [dict get $sizes joined]]
-            }
+            lappend lines [::bhaws::fbcascode::params_line $name [dict get $params $name]]
         }
         lappend lines ""
     }
