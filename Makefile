@@ -13,7 +13,7 @@ REPLICA_PARAMS := design/ifamp_ref/ifamp_ref_params.tcl
 PYTHON_EXE ?= python3
 
 # gm/ID of the input device; gm/ID 12 misses NF and S11 at ss_hot
-IFAMP_GMID := 16
+IFAMP_GMID := 18
 
 # device tables of every device at every corner of the limits files
 LUT_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
@@ -29,7 +29,7 @@ COMPARATOR_NAMES := preamp_latch_params.tcl bench_circuit.sp bench_function.sp b
 COMPARATOR       := $(addprefix build/size/preamp_latch/,$(COMPARATOR_NAMES))
 COMPARATOR_PARAMS := design/preamp_latch/preamp_latch_params.tcl
 
-.PHONY: all check test compare model-check guard-ring static-check signoff views benchmark sweeps window clean
+.PHONY: all check test compare model-check guard-ring static-check signoff views benchmark sweeps window crossings clean
 
 # netlists of the schematics, which every bench includes
 NETLISTS := build/ifamp/ifamp.spice build/ifamp_ref/ifamp_ref.spice build/preamp_latch/preamp_latch.spice
@@ -202,6 +202,11 @@ sweeps: all
 # judges nothing.
 window: all
 	bin/bhaws window ifamp
+
+# ifamp and its comparator at the crossings, with a fixed and a tracking
+# driver; writes doc/ifamp_crossings.rst, judges nothing.
+crossings: all
+	bin/bhaws crossings ifamp
 
 # wall time and ngspice count of a table build and of a sweep; prints,
 # judges nothing

@@ -9,7 +9,7 @@ Characterisation: sweep, bench and window
 1. Purpose
 ==========
 
-``bhaws sweep``, ``bhaws bench`` and ``bhaws window`` characterise a block while it is designed. ``sweep`` scales one parameter of the design and prints the figures and their sensitivity at the design point; ``bench`` runs the block's benches over corners and mismatch and sums up the figures; ``window`` measures the driver offsets that the block bears at each corner and supply. None gives a verdict: the limits are held by ``signoff``, whose lines ``bench`` prints as they come and whose row verdicts ``window`` reads.
+``bhaws sweep``, ``bhaws bench``, ``bhaws window`` and ``bhaws crossings`` characterise a block while it is designed. ``sweep`` scales one parameter of the design and prints the figures and their sensitivity at the design point; ``bench`` runs the block's benches over corners and mismatch and sums up the figures; ``window`` measures the driver offsets that the block bears at each corner and supply; ``crossings`` runs the block and its comparator at the crossings of the operating range. None gives a verdict: the limits are held by ``signoff``, whose lines ``bench`` prints as they come and whose row verdicts ``window`` reads.
 
 2. Commands
 ===========
@@ -41,6 +41,12 @@ The commands below are run from the project's root, after ``make``.
    * - ``make window``
      - the design
      - ``bhaws window ifamp`` over every corner and the three supplies
+   * - ``bhaws crossings NAME ?-crossings {..}? ?-supplies {..}? ?-schematic? ?-j N? ?-runs FOLDER? ?-doc FILE?``
+     - ``signoff/NAME_crossings.toml``, the comparator's, their benches and the layout
+     - a line per run, the table of points and the worst point of each row; ``runs/crossings/NAME/``, a folder per run; ``doc/NAME_crossings.rst``
+   * - ``make crossings``
+     - the design
+     - ``bhaws crossings ifamp`` over the six crossings and the three supplies
 
 3. Sweep
 ========
@@ -106,7 +112,7 @@ The sensitivity at the design point is a central difference between the two step
    * - step values
      - the six figures from a values file, with samples and conditions left out and with a bench parameter; a missing figure, a value that is not a number, a short line, a wrong header and a missing file fail
    * - scaling
-     - M1 at 1.19 is 223 fingers, 1115 µm; Rfb at 2 is drawn at 21.35 µm against 21.357 µm by hand from the table; Rref halves for twice the current; the divider's level; a ratio above the supply fails; bench parameters
+     - M1 at 1.19 is 319 fingers, 1595 µm; Rfb at 2 is drawn at 21.45 µm against 21.457 µm by hand from the table; Rref halves for twice the current; the divider's level; a ratio above the supply fails; bench parameters
    * - bad input
      - an unknown design, an unknown parameter (the known ones listed), a garbled span, a non-integer count, the corner ``nocorner``, an unknown option
    * - runs
@@ -190,7 +196,27 @@ signoff sim exits with 1 when a row is missed, which the search expects. A run f
    * - command
      - through a stand-in ``signoff`` under ``tests/cases/``: a window from signoff's lines, four corners and supplies sharing two workers, a run that exits with 2, a row not measured and a garbled line, each of which fails the command; the corner ``nocorner``, a span without zero, an unknown design and a garbled supply fail; the shell entry prints one line and exits with 1
 
-6. Measurement repairs
+6. Crossings
+============
+
+6.1 Runs
+--------
+
+The crossings of *bhaws architecture*, Section 3.6, are the corners of ``signoff/crossings.toml``: slow and cold, fast and hot, the two crossings of passives against transistors, and the two skewed processes. No sign-off run includes that file. ``signoff/ifamp_crossings.toml`` and ``signoff/preamp_latch_crossings.toml`` include it beside the block's own configuration, so that ``signoff sim`` takes ``--corner`` at a crossing, and the locked rows stay at the locked corners.
+
+``bhaws crossings ifamp`` first runs the op bench at tt and 1.8 V after extraction; its ``in_v`` is the fixed driver's level. At each crossing and supply it then runs the op, ac and noise benches of ``ifamp`` after extraction twice, with ``--at driver_level=LEVEL`` (fixed) and with ``--at driver_track=1`` (the driver follows VQ of ``ifamp_ref`` through the low-pass of ``specs/ifamp.tcl``), and the function bench of the comparator on its schematic once, each with ``--at vdd=V``, ``--at offset=0`` for ``ifamp`` and ``--samples 0 -j 1``. Last, it runs the noise bench with the tracking driver and ``lowpass_ohm`` at 1 mΩ where NF with the tracking driver was highest, and prints that NF beside the one with the low-pass. Runs share the cores as ``window``'s do.
+
+6.2 Figures
+-----------
+
+Each point's rows are those that signoff sim judges there, less the driver window's rows, which repeat the nominal ones at zero offset, and the crossing rows of ``signoff/ifamp.toml``, which hold one point of the study at a fixed temperature. A row's margin is its value less a lower limit or an upper limit less its value, the smaller of the two where it has both. The table gives each point's figures and margins and the rows missed there; after it, the worst point of each row, ties going to the first point in sorted order. The command writes ``doc/NAME_crossings.rst`` only when every run succeeded. A run that ends with a status other than 0 or 1, a row not measured, a row that a block judged at another point and not at this one, a figure that is not a number, a margin whose sign disagrees with signoff's verdict, a line that cannot be read, or an unknown crossing is a one-line error and a non-zero exit.
+
+6.3 Checks
+----------
+
+``tests/crossings.test`` holds the margin of a figure just inside and just outside a lower and an upper limit and of a row with both; the worst pick with unequal misses in both orders; signoff's lines of each limit form, captured from real runs, and a garbled line, a row not measured and a value that is not a number, which fail; the crossing ``nocorner`` through the shell entry; a run that fails and a missing figure through a stand-in ``signoff``; and the study's runner at the fast and hot crossing at 1.89 V on the schematic against ``signoff sim`` run by the test at the same point, every figure the same.
+
+7. Measurement repairs
 ======================
 
 Two weaknesses of the ac measurement that sweeps meet were mended in ``lib/bhaws/measure/ac.sp``, each with reference cases in ``tests/measure.test``.

@@ -98,13 +98,13 @@ The cases below were raised by reading the plan; each was checked by the shortes
    * - C2
      - Nothing generates the comparator's reference, which must follow the DC level of OUT over corners. An ideal reference in the benches passes every row, while a fixed one in use is up to 75 mV off and blocks small signals.
      - high
-     - Built on the schematic. INN of every bench of the comparator sits on REF of ``ifamp_ref``, a replica of ``ifamp`` scaled down by 2 with its input undriven, and INP on a copy of REF with the bench's difference added; the benches of ``ifamp`` put the comparator's input stage on OUT with INN on the same REF. The crossing study is not built yet.
-     - ``tests/replica.test``; rows of ``signoff run signoff/preamp_latch.toml``; ``bhaws:crossing`` and ``bhaws:replica_layout`` in ``signoff/pending``
+     - Built on the schematic. INN of every bench of the comparator sits on REF of ``ifamp_ref``, a replica of ``ifamp`` scaled down by 4 with its input undriven, and INP on a copy of REF with the bench's difference added; the benches of ``ifamp`` put the comparator's input stage on OUT with INN on the same REF. ``bhaws crossings ifamp`` runs both blocks at the six crossings of the plan at 1.71, 1.8 and 1.89 V (*Crossings of ``ifamp``*).
+     - ``tests/replica.test``; rows of ``signoff run signoff/preamp_latch.toml``; ``bhaws crossings``; ``bhaws:replica_layout`` in ``signoff/pending``
    * - C3
      - The benches set the source to each corner's own quiescent input, so no row sees a driver offset, although OUT moves by about six times that offset and the headroom of M2 and MP is small.
      - medium
-     - Partly mended; listed. Every bench takes a driver offset ``{offset}`` from the quiescent input, and six rows hold the block at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner: ``window_gain``, ``window_cascode`` and ``window_load`` (gain, VDS of M2 and VSD of MP), which are met, and ``window_s11``, ``window_nf`` and ``window_idd`` (S11, NF and supply current), which are not. After extraction S11 reaches −7.62 dB and NF 5.54 dB at ss_hot and 1.71 V with the driver 50 mV low, and the supply 7.03 mA at ff_cold and 1.89 V with the driver 50 mV high (``signoff run signoff/ifamp.toml`` at commit 2866512, with the comparator's input stage on OUT). The window that the block holds at every corner and supply, measured by ``bhaws window``, is −11 mV to +7 mV; the attempts to widen it are recorded in *Design iterations of ``ifamp``*, Section 6. The replica's VQ exists; a driver that follows it through the low-pass of Section 3.6 of the plan is not built yet.
-     - rows ``window_*``; ``bhaws window``; ``tests/levels.test``, ``tests/window.test``; ``ifamp:spec:window_s11``, ``ifamp:spec:window_nf``, ``ifamp:spec:window_idd`` and ``bhaws:driver_replica`` in ``signoff/pending``
+     - Partly mended; listed. Every bench takes a driver offset ``{offset}`` from the quiescent input, and six rows hold the block at both ends of the 50 mV window at 1.71, 1.8 and 1.89 V at every corner: ``window_gain``, ``window_cascode`` and ``window_load`` (gain, VDS of M2 and VSD of MP), which are met, and ``window_s11``, ``window_nf`` and ``window_idd`` (S11, NF and supply current), which are not. After extraction S11 reaches −7.62 dB and NF 5.54 dB at ss_hot and 1.71 V with the driver 50 mV low, and the supply 7.03 mA at ff_cold and 1.89 V with the driver 50 mV high (``signoff run signoff/ifamp.toml`` at commit 2866512, with the comparator's input stage on OUT). The window that the block holds at every corner and supply, measured by ``bhaws window``, is −11 mV to +7 mV; the attempts to widen it are recorded in *Design iterations of ``ifamp``*, Section 6. The figures above are of that commit; those of the committed design are in ``signoff/pending``. Every bench of ``ifamp`` now also takes a fixed driver level ``{driver_level}`` or a driver that follows VQ of ``ifamp_ref`` through its low-pass ``{driver_track}``. With the tracking driver every row is met at every crossing and supply; with the driver fixed at tt's quiescent input S11 misses at the slow and cold crossing and the supply at the fast and hot one, which ``crossing_fixed_s11`` and ``crossing_fixed_idd`` hold and list.
+     - rows ``window_*``; ``bhaws window``; ``tests/levels.test``, ``tests/window.test``; ``ifamp:spec:window_s11``, ``ifamp:spec:window_nf``, ``ifamp:spec:window_idd``, ``ifamp:spec:crossing_fixed_s11`` and ``ifamp:spec:crossing_fixed_idd`` in ``signoff/pending``
    * - C4
      - The comparator's noise row takes the noise of the preamplifier alone, because ``.tran`` simulates no device noise and the latch then decides without noise.
      - medium
@@ -128,12 +128,12 @@ The findings D1 to D5 of the review of *bhaws architecture*, Sections 3.6, 4, 8 
    * - D1
      - A driver that follows VQ of the replica at every frequency copies the replica's noise into the signal; NF at ss_hot rises by about 1 dB at N = 1 and far more at N = 20.
      - high
-     - Not built. VQ exists, and the system offset bench's driver follows it at DC. The tracking driver is to take VQ through a low-pass of about 10 kΩ and 16 pF, and the noise bench is to run with it at every crossing.
-     - ``bhaws:driver_replica`` and ``bhaws:crossing`` in ``signoff/pending``
+     - Built. The tracking driver of the benches takes VQ through 10 kΩ and 16 pF (``specs/ifamp.tcl``), and the datasheet states the low-pass as part of the driver's requirement. The crossing study runs the noise bench with it at every crossing, and once without it where its NF is highest: @@D1@@
+     - ``bhaws crossings``; *Crossings of ``ifamp``*
    * - D2
      - Every DC difference between ``ifamp`` and ``ifamp_ref`` reaches the comparator multiplied by about 7.2, so the replica's size N and its supply return set a system offset apart from the comparator's own.
      - high
-     - Built on the schematic. The comparator's own offset is measured apart, between its pins, by bisection in each of 30 mismatch samples. The sizer chooses N = 2 from a hand budget of every mismatch source of both circuits (*Sizer and prediction check of ifamp*, Section 11), and states the systematic offset of a supply return that the replica does not scale. The offset bench searches the system offset at the source too, with INP from ``ifamp``, INN from REF of ``ifamp_ref`` and the driver at VQ. The replica's layout, with scaled returns and M1 in common centroid, belongs to the next release.
+     - Built on the schematic. The comparator's own offset is measured apart, between its pins, by bisection in each of 30 mismatch samples. The sizer chooses N = 4 from a hand budget of every mismatch source of both circuits (*Sizer and prediction check of ifamp*, Section 11), and states the systematic offset of a supply return that the replica does not scale. The offset bench searches the system offset at the source too, with INP from ``ifamp``, INN from REF of ``ifamp_ref`` and the driver at VQ. The replica's layout, with scaled returns and M1 in common centroid, belongs to the next release.
      - ``tests/replica.test``; ``tests/offset.test``; rows ``offset`` and ``system_offset`` of ``signoff run signoff/preamp_latch.toml``; ``bhaws:replica_layout`` in ``signoff/pending``
    * - D3
      - A complementary current-reuse pair in the differential variant needs VGSn + VSGp of about 2 V with DC coupling, against a supply of 1.71 to 1.89 V.
@@ -143,10 +143,10 @@ The findings D1 to D5 of the review of *bhaws architecture*, Sections 3.6, 4, 8 
    * - D4
      - A β-multiplier does not mend the supply current of 6.45 mA at the fast and hot crossing; its current rises more across the corners than the present reference's.
      - medium
-     - Not built. Each candidate reference is to be worked out at every crossing before it is built. The present supply current misses 6 mA at the ends of the driver window.
-     - ``bhaws:crossing`` and ``ifamp:spec:window_idd`` in ``signoff/pending``
+     - Mended without a new reference. The present reference, a fixed voltage across ``res_high_po``, VGS over R and a β-multiplier in strong and weak inversion were worked out at every crossing (*Design iterations of ``ifamp``*, Section 8.3): the β-multiplier rises most, 2.56 times tt at the slow passives crossing, and the two that drop the supply term do not fit 1.71 V with ``pfet_01v8``. M1's current went from 4.3 mA at gm/ID 16 to 3.8 mA at gm/ID 18, and the supply at the fast and hot crossing at 1.89 V from 6.47 mA to @@D4@@ after extraction, which row ``crossing_idd`` holds. With the driver 50 mV high, or fixed at tt's level, the supply still misses 6 mA at ff and 1.89 V.
+     - row ``crossing_idd``; ``ifamp:spec:window_idd`` and ``ifamp:spec:crossing_fixed_idd`` in ``signoff/pending``
    * - D5
      - The comparator's tail node is lowest at the fast and hot crossing, about 0.2 V, not at ss_hot.
      - low
-     - Partly covered. The function bench prints the tail node at each corner at 1.8 V: 0.2300 V at ff_cold, the lowest of the three (*Comparator preamp_latch*, Section 5.1). The fast and hot crossing at 1.71 and 1.89 V is not run yet.
-     - ``tail_v`` of the function bench; ``bhaws:crossing`` in ``signoff/pending``
+     - Built on the schematic. The function bench prints the tail device's margin VDS − VDSAT, which row ``tail_margin`` holds at 0.1 V at the locked corners and the crossing study at every crossing. With the tail at gm/ID 16 the margin was 0.120 and 0.124 V at the fast and hot crossing at 1.71 and 1.89 V, but 0.094 V at the slow passives crossing, the lowest; at gm/ID 20 it is @@D5@@ (*Comparator preamp_latch*, Section 5.6).
+     - row ``tail_margin`` (``preamp_latch:spec:tail_margin`` until the layout); ``bhaws crossings``

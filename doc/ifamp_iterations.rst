@@ -459,3 +459,163 @@ The replica ``ifamp_ref`` is scaled down by 2 (*Sizer and prediction check of if
 
 Every row that was met is still met; none had to be mended. The edge fell by 16.6 MHz and S11 at ss_hot lost 0.09 dB, the cost of the stage's capacitance above the 30 fF; the supply current rose by 0.04 mA with the sixth finger of the mirror's diode. The figures of Section 4 are those of the design before this change.
 
+
+8. Crossings
+============
+
+8.1 Study
+---------
+
+``bhaws crossings ifamp`` runs the op, ac and noise benches of ``ifamp`` on the extracted netlist, and the function bench of the comparator on its schematic, at the six crossings of *bhaws architecture*, Section 3.6, each at 1.71, 1.8 and 1.89 V, with a fixed driver and with a driver that tracks VQ of ``ifamp_ref`` through its low-pass. *Crossings of ``ifamp``* holds the study's tables and names its run. The study of the design before this section's mend, at commit 73da62f with the benches of the study, is the starting point: there the supply current reached 6.47 mA at the fast and hot crossing at 1.89 V (``signoff sim signoff/ifamp_crossings.toml op --corner fast_hot --at vdd=1.89 --at offset=0``), and 6.18 mA at the slow passives crossing (ss, 85 °C, resistors and capacitors low) at 1.89 V.
+
+8.2 Cause of the supply's rise
+------------------------------
+
+The feedback holds OUT near (1 + Rfb/Rx) times M1's VGS, so M1 carries whatever the load gives: the current of RD, (VDD − VOUT)/RD, and that of the mirror MP, whose reference is (VDD − VSG)/Rref. At the fast and hot crossing both rise. The branch currents below come from an op run of the schematic alone, with IN undriven, on the design before the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Branch
+     - tt, 1.8 V
+     - fast and hot, 1.89 V
+     - Ratio
+     - Terms
+   * - MP
+     - 2.15 mA
+     - 3.04 mA
+     - 1.41
+     - supply 1.24, Rref 1.13
+   * - RD and the VCAS divider
+     - 2.55 mA
+     - 3.31 mA
+     - 1.30
+     - supply, RD
+   * - MPB
+     - 0.21 mA
+     - 0.29 mA
+     - 1.40
+     - as MP
+   * - supply
+     - 4.91 mA
+     - 6.64 mA
+     - 1.35
+     -
+
+The supply term of the mirror's reference is (1.89 − 1.246)/(1.8 − 1.279) = 1.24 with VSG read from the same runs, and the resistor and temperature term is that of a fixed voltage across ``res_high_po``, 1.13 (next table).
+
+8.3 References worked out at the crossings
+------------------------------------------
+
+Before a new reference was built, each candidate's current was worked out at every crossing relative to tt, each in a deck of its own with ideal mirrors, so that the table gives the resistor, temperature and process terms alone: a fixed 0.5 V across two ``res_high_po`` segments of 2.85 by 9.7 µm; VGS of an ``nfet_01v8`` of 10 by 1 µm across a ``res_high_po`` of 0.69 by 40 µm, at the level where the device's current equals the resistor's; and a β-multiplier of two ``nfet_01v8`` at 1 µm, 1:4, in strong inversion (1 by 1 µm, 6 kΩ) and in weak inversion (100 by 1 µm, 18 kΩ). The present reference is (VDD − VSG)/Rref in the committed design, from the schematic's op at each supply, so its column holds the supply term too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 12 12 14 13 13
+
+   * - Crossing
+     - (VDD − VSG)/R at 1.71, 1.8, 1.89 V
+     - fixed V over R
+     - VGS over R
+     - β-multiplier, strong
+     - β-multiplier, weak
+   * - slow and cold
+     - 0.66, 0.78, 0.90
+     - 0.91
+     - 0.97
+     - 0.65
+     - 0.74
+   * - fast and hot
+     - 1.11, 1.26, 1.42
+     - 1.13
+     - 1.07
+     - 1.64
+     - 1.31
+   * - passives, slow
+     - 1.05, 1.20, 1.35
+     - 1.14
+     - 1.18
+     - 2.56
+     - 1.35
+   * - passives, fast
+     - 0.70, 0.82, 0.95
+     - 0.90
+     - 0.89
+     - 0.46
+     - 0.72
+   * - skewed sf
+     - 0.80, 0.93, 1.07
+     - 1.00
+     - 0.96
+     - 0.94
+     - 1.00
+   * - skewed fs
+     - 0.93, 1.07, 1.21
+     - 1.00
+     - 1.04
+     - 1.06
+     - 1.00
+
+The β-multiplier is worse than the present reference, as finding D4 says. A fixed voltage across ``res_high_po`` and VGS over R both remove the supply term and hold the current within 1.18 of tt, but neither fits the supply. VGS over R needs a PMOS mirror above the loop: an ``nfet_01v8`` of 10 by 1 µm takes 0.76 V at 40 µA at tt and 0.80 V at slow and cold, and a ``pfet_01v8`` diode of the same size 1.34 and 1.42 V, 0.92 and 1.07 V in weak inversion at 4 µA in 40 by 0.5 µm; with 0.1 V across the loop's cascode that is 1.78 to 2.3 V against 1.71 V. A fixed voltage needs a bandgap. No new reference was built, so the start-up ramp and its planted fault of *bhaws architecture*, Section 3.6, have nothing to hold yet. The other lever, a lower nominal load current, was taken.
+
+8.4 Lower load current
+----------------------
+
+The supply at the fast and hot crossing scales with M1's current, which the spec sets, so the mend is a lower current at a gm/ID that keeps gm1. Each candidate was sized by ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid G`` with ``m1`` at the current below, in a copy of the project at commit 73da62f with the benches of the study, and screened on its schematic with ``signoff sim signoff/ifamp_crossings.toml BENCH --schematic --corner C --at vdd=V --at offset=X`` at the places that bound it: the supply at the fast and hot and the slow passives crossings at 1.89 V, ``window_gain``'s worst place (ff_cold, 1.71 V, driver 50 mV low), and NF and S11 at ss_hot and the slow passives crossing. The supply after extraction runs about 2.5% below the schematic's, and ``window_gain`` about 0.2 dB below it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - gm/ID, M1 current
+     - supply, fast and hot, 1.89 V
+     - supply, slow passives, 1.89 V
+     - window gain, ff_cold, 1.71 V, −50 mV
+     - NF, ss_hot, 1.8 V
+     - NF, slow passives, 1.71 V
+     - S11, ss_hot, 1.71 V
+   * - 16, 4.3 mA (before)
+     - 6.64 mA
+     - 6.37 mA
+     - 18.73 dB
+     - 4.25 dB
+     - 4.40 dB
+     - −12.22 dB
+   * - 16, 3.9 mA
+     - 6.11 mA
+     - 5.86 mA
+     - 18.65 dB
+     - 4.53 dB
+     - 4.69 dB
+     - −11.49 dB
+   * - 17, 3.9 mA
+     - 6.12 mA
+     - 5.88 mA
+     - 18.48 dB
+     - 4.28 dB
+     - 4.42 dB
+     - −12.01 dB
+   * - 18, 3.9 mA
+     - 6.05 mA
+     - 5.81 mA
+     - 18.32 dB
+     - 4.02 dB
+     - 4.14 dB
+     - −12.28 dB
+   * - 18, 3.8 mA
+     - 5.91 mA
+     - 5.68 mA
+     - 18.29 dB
+     - 4.09 dB
+     - 4.21 dB
+     - −12.14 dB
+   * - 19, 3.8 mA
+     - 6.17 mA
+     - 5.92 mA
+     - 18.05 dB
+     - 3.84 dB
+     - 3.95 dB
+     - −11.41 dB
+
+The sizer refused gm/ID 20 at 3.7 mA for S11 at ss_hot, −11.09 dB predicted against its −12.5 dB target. A higher gm/ID keeps gm1 at less current and lowers NF, but gm1 then follows the current more closely, so the gain at the window's low end falls; gm/ID 19 also moved the quiescent input down, and its supply rose. gm/ID 18 at 3.8 mA was laid out and extracted in the same copy, and ``signoff sim`` without ``--schematic`` gave 5.74 mA at the fast and hot crossing at 1.89 V, 5.49 mA at the slow passives crossing at 1.89 V, 18.11 dB of ``window_gain`` and NF 4.24 dB at ss_hot. It is the committed design. At ratio 4 of its replica every finger count is a multiple of 4: M1 has 268 fingers, M2 64, MP 52 and MPB 4.

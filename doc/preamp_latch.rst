@@ -11,7 +11,7 @@ Comparator ``preamp_latch``
 
 ``preamp_latch`` decides the sign of the difference between INP, driven by OUT of ``ifamp``, and INN, the reference, once per cycle of a 500 MHz clock. A resistively loaded NMOS pair amplifies the difference by about six; a StrongARM latch decides while the clock is high; two inverters buffer its outputs into an SR latch of NOR gates, which holds each decision for a whole period. Every device is a ``nfet_01v8``, ``pfet_01v8`` or ``res_high_po`` drawn by the project; no kit standard cell is used. The tail of the pair is a mirror of a resistor reference into a diode, inside the cell.
 
-The preamplifier, the pair with its loads, tail and mirror, is a subcell ``preamp`` of the schematic, so that the benches of ``ifamp`` can put it alone on OUT. The reference at INN is REF of ``ifamp_ref``, a replica of ``ifamp`` scaled down by 2 that the amplifier's sizer writes (*Sizer and prediction check of ifamp*, Section 11).
+The preamplifier, the pair with its loads, tail and mirror, is a subcell ``preamp`` of the schematic, so that the benches of ``ifamp`` can put it alone on OUT. The reference at INN is REF of ``ifamp_ref``, a replica of ``ifamp`` scaled down by 4 that the amplifier's sizer writes (*Sizer and prediction check of ifamp*, Section 11).
 
 The cell has no layout yet; it is laid out in the next release. Until then ``signoff run signoff/preamp_latch.toml`` holds every row on the netlist of its schematic, and the rows stay open.
 

@@ -33,7 +33,7 @@ The commands below are run from the project's root. ``make`` runs the sizer into
      - spec, parameter file, ``design/ifamp/bench_circuit.sp``, ``build/ifamp/ifamp.spice``, tables
      - a printed table; runs in ``runs/compare/ifamp/CORNER``; exit status
 
-The sizer writes nothing when any target is missed: it names each missed row with its corner, predicted value, target and limit, and exits non-zero. ``-gmid`` sets the gm/ID of M1; the Makefile sizes with 16. At gm/ID 12 the sizer reports three misses: S11 −12.23 dB at tt and −9.41 dB at ss_hot against the −12.5 dB target, and NF 5.49 dB at ss_hot against 4.7 dB (``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 12`` at commit fc1fcfe). A smaller M1 at the same current has less gm, so the loop gain, the match and the noise factor all lose.
+The sizer writes nothing when any target is missed: it names each missed row with its corner, predicted value, target and limit, and exits non-zero. ``-gmid`` sets the gm/ID of M1; the Makefile sizes with 18. At gm/ID 12 the sizer reports three misses: S11 −12.23 dB at tt and −9.41 dB at ss_hot against the −12.5 dB target, and NF 5.49 dB at ss_hot against 4.7 dB (``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 12`` at commit fc1fcfe, with M1 at 4.3 mA). With M1 at 3.8 mA, as the spec now has it, the same command reports four: S11 −11.0 dB and NF 5.08 dB at tt, and S11 −8.47 dB and NF 5.92 dB at ss_hot. A smaller M1 at the same current has less gm, so the loop gain, the match and the noise factor all lose.
 
 3. Spec file
 ============
@@ -159,7 +159,7 @@ F − 1 at 100 MHz is the sum of the block's noise currents, each weighted by it
 6.1 Predictions and the schematic
 ---------------------------------
 
-The committed design is the one that ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16`` writes at commit fc1fcfe. M1 has 187 fingers of 5 µm at L 0.25 µm, M2 70 at L 0.15 µm, MP 64 and its reference 5 at L 0.5 µm; RD is 316 Ω, Rfb 644 Ω and Rx 1938 Ω at tt. The table below sets its predicted figures beside those that ``signoff sim signoff/ifamp.toml BENCH --schematic --corner C`` printed at the same commit.
+The design of this section is the one that ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16`` writes at commit fc1fcfe, with M1 at 4.3 mA; the committed design has since moved to gm/ID 18 and 3.8 mA (*Design iterations of ifamp*, Section 8). M1 has 187 fingers of 5 µm at L 0.25 µm, M2 70 at L 0.15 µm, MP 64 and its reference 5 at L 0.5 µm; RD is 316 Ω, Rfb 644 Ω and Rx 1938 Ω at tt. The table below sets its predicted figures beside those that ``signoff sim signoff/ifamp.toml BENCH --schematic --corner C`` printed at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -450,25 +450,25 @@ It takes the largest ratio whose offset at the source and noise at REF meet thei
 
 The budget is linear about the operating point of the two-node network at DC. Each mismatch source of one circuit is a current into OUT and IN per unit: a volt of the kit's ``delvto`` of M1 passes gm·η of it into OUT; one of MP moves the load current by gm of MP; one of the diode MPB moves MP's gate by gm/(gm + 1/Rref) of it; a relative change of a resistor carries its DC current less by that part, and one of Rref lowers the mirror's gate drive. A change of the replica reaches OUT − REF through REF directly and through VQ, which the driver follows into the amplifier's input, multiplied by the amplifier's DC shift per volt of driver; a change of the amplifier reaches OUT alone with its input driven. Each source's sigma is the kit's: the threshold sigma of ``nfet_01v8`` is 3.356 mV·µm over √(L·W) times its length and width terms, that of ``pfet_01v8`` 5.856 mV·µm over √(L·W), and a ``res_high_po`` segment's is that of its head, 6.3% over √W of 345.8/(W + 0.156) Ω, and of its body, 2.06% over √(W·L) of the rest, in quadrature; an array of n equal segments divides it by √n. The terms add in quadrature.
 
-The sizer's report at the committed sizes (``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16`` at commit 2866512) is given below; the offsets are sigmas.
+The sizer's report at the committed sizes (``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 18``, with M1 at 3.8 mA, in the change of *Design iterations of ifamp*, Section 8) is given below; the offsets are sigmas.
 
 =======  ==========  ============  ==================  ===================
 Ratio    Current     REF noise     Offset at OUT−REF   Offset at the source
 =======  ==========  ============  ==================  ===================
-1        4.877 mA    0.0328 mV     3.96 mV             0.644 mV
-2        2.457 mA    0.0330 mV     4.63 mV             0.752 mV
-4        1.211 mA    0.0334 mV     6.31 mV             1.025 mV
-8        0.623 mA    0.0342 mV     7.29 mV             1.187 mV
+1        4.389 mA    0.0328 mV     3.52 mV             0.572 mV
+2        2.195 mA    0.0330 mV     4.22 mV             0.685 mV
+4        1.095 mA    0.0334 mV     5.36 mV             0.870 mV
+8        0.568 mA    0.0342 mV     6.01 mV             0.973 mV
 =======  ==========  ============  ==================  ===================
 
-The ratio is 2. The noise at REF is dominated by the filter, whose pole lies at 1 MHz, and barely moves with the ratio. At ratio 2 the largest terms at the source are the replica's M1 (0.42 mV), the replica's MPB (0.35 mV), the amplifier's M1 (0.30 mV) and the amplifier's MPB (0.25 mV): the mirror's diode, a few fingers wide, counts nearly as much as M1. At ratio 4 the amplifier's MPB rounds from 5 fingers down to 4 and the replica's to 1, and at ratio 8 up to 8 and 1, which is why the offset grows unevenly with the ratio.
+The ratio is 4. The noise at REF is dominated by the filter, whose pole lies at 1 MHz, and barely moves with the ratio. At ratio 4 the largest terms at the source are the replica's M1 (0.50 mV), the replica's MPB (0.50 mV), the amplifier's M1 (0.25 mV), the amplifier's MPB (0.25 mV) and the replica's RD (0.22 mV): the mirror's diode, four fingers wide in the amplifier and one in the replica, counts as much as M1.
 
-Rounded to multiples of 2, M1 went from 187 to 188 fingers and MPB from 5 to 6; M2 (70), MP (64) and the MOS capacitors (10) were already even. Rref was sized again for the sixth finger. ``doc/ifamp_iterations.rst`` records the sign-off run of the rounded design.
+Rounded to multiples of 4, the finger counts are M1 268, M2 64, MP 52, MPB 4 and the MOS capacitors 12. The design of commit 2866512, sized with ``-gmid 16`` and M1 at 4.3 mA, took ratio 2 at 0.752 mV at the source; its M1 of 188 fingers had more mismatch than the 268 fingers of gm/ID 18. *Design iterations of ifamp* records the sign-off runs of both.
 
 11.4 Supply return
 ------------------
 
-A supply return of R under M1 lifts its source by I1·R, which the body effect adds to by gmb/gm of it. A replica whose return is N times R moves by the same, and the two cancel; a replica that keeps R moves by 1/N of it. The report states what that leaves at OUT − REF for the 0.5 Ω of *bhaws architecture*, Section 4.2: 9.20 mV, 1.49 mV at the source, at ratio 2. The replica's layout, in the next release, must scale its returns by the ratio.
+A supply return of R under M1 lifts its source by I1·R, which the body effect adds to by gmb/gm of it. A replica whose return is N times R moves by the same, and the two cancel; a replica that keeps R moves by 1/N of it. The report states what that leaves at OUT − REF for the 0.5 Ω of *bhaws architecture*, Section 4.2: 12.25 mV, 1.99 mV at the source, at ratio 4. The replica's layout, in the next release, must scale its returns by the ratio.
 
 11.5 Checks
 -----------

@@ -17,6 +17,11 @@ dict set spec supply 1.8
 #                     resistance   coupling
 dict set spec source {resistance 50  coupling dc}
 
+# A driver that follows VQ of the replica takes it through this low-pass,
+# so that the replica's noise at VQ stays off the signal (finding D1).
+#                             resistance    capacitance
+dict set spec driver {lowpass {resistance 10e3  capacitance 16e-12}}
+
 # The benches load OUT with the pad and the comparator's input stage, a
 # subcell of its schematic, whose INN sits on the replica's REF. The hand
 # equations take the stage as the input capacitance that the comparator's
@@ -78,9 +83,12 @@ dict set spec margins {
 # M1 sets the current and, through -gmid, its gm/ID; its VDS is the
 # cascode node. M2 and the load MP are sized by gm/ID at that current.
 # The loop gain v(OUT)/v(IN) and the output level fix Rfb, Rx and RD.
+# M1's 3.8 mA at gm/ID 18 keeps the supply under 6 mA at the fast and hot
+# crossing at 1.89 V, where the load's current rises by a third; 4.3 mA
+# at gm/ID 16 reached 6.47 mA there (Design iterations of ifamp, Section 8).
 dict set spec choices {
     finger_width  5.0
-    m1            {length 0.25  current 4.3e-3  vds 0.30}
+    m1            {length 0.25  current 3.8e-3  vds 0.30}
     m2            {length 0.15  gmid 13.5}
     mp            {length 0.50  gmid 6.0}
     mirror        {ratio 12}

@@ -69,11 +69,13 @@ dict set spec margins {
 
 # The input pair sets gm from the noise budget at its gm/ID; the loads set
 # the gain, the tail its current. The latch and the SR latch are drawn at
-# the sizes below, the clock switch at twice the latch pair.
+# the sizes below, the clock switch at twice the latch pair. The tail's
+# gm/ID of 20 keeps it 0.1 V out of triode at the slow passives crossing,
+# where gm/ID 16 left 0.094 V (Comparator preamp_latch, Section 5.1).
 dict set spec choices {
     finger_width  2.0
     pair          {length 0.15  gmid 16}
-    tail          {length 0.50  gmid 16}
+    tail          {length 0.50  gmid 20}
     mirror        {ratio 8}
     load          {width 1.41  segments 2  joined series}
     reference     {width 0.69  segments 2  joined series}

@@ -285,7 +285,8 @@ test bench-4.10 {a run that gives no value} -body {
 } -result {1 {bhaws: a bench run gave no value: row nf, not measured: 1 of 1 runs gave no value: at tt, ngspice: stand-in error}}
 
 # The stand-in ends 21 runs one by one: tt and the six window places of
-# each bench.
+# each bench. The count of 26 also holds the five places of the crossing
+# rows, which the stand-in does not print.
 test bench-4.11 {a line as each run ends, with the count of the total} -body {
     set path $::env(PATH)
     set ::env(PATH) [file join $cases signoff_progress]:$path
@@ -297,8 +298,8 @@ test bench-4.11 {a line as each run ends, with the count of the total} -body {
     set lines [split $output \n]
     set runs_lines [lsearch -all -inline $lines "run *"]
     list $status [llength $runs_lines] [lindex $runs_lines 0] [lindex $runs_lines end] \
-        [expr {[lsearch $lines "run 21 of 21 done: *"] < [lsearch $lines "row gain, *"]}]
-} -result {0 21 {run 1 of 21 done: tt, ac} {run 21 of 21 done: tt_offset_0.05_vdd_1.89, op} 1}
+        [expr {[lsearch $lines "run 21 of 26 done: *"] < [lsearch $lines "row gain, *"]}]
+} -result {0 21 {run 1 of 26 done: tt, ac} {run 21 of 26 done: tt_offset_0.05_vdd_1.89, op} 1}
 
 test bench-4.12 {the count of runs, from the rows' conditions and samples} -body {
     set configuration [::bhaws::bench::configuration signoff/ifamp.toml]
@@ -308,7 +309,7 @@ test bench-4.12 {the count of runs, from the rows' conditions and samples} -body
     list [::bhaws::bench::run_count signoff/ifamp.toml $includes $benches {-corners {tt ss_hot} -mc 2} $corners] \
         [::bhaws::bench::run_count signoff/ifamp.toml $includes $benches {-corners tt -mc 0} $corners] \
         [::bhaws::bench::run_count signoff/ifamp.toml $includes $benches {} $corners]
-} -result {54 21 93}
+} -result {64 26 98}
 
 test bench-4.13 {garbled conditions of a row fail the count} -body {
     set file [write_text [file join $runs garbled_at.toml] "\[\[spec\]\]\nname = \"gain\"\nfigure = \"ac.gain_db\"\nat = vdd 1.8\n"]

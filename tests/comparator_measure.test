@@ -35,6 +35,7 @@ set fragment_figures {
     comparator_static   {tran_rms_uv static_points}
     comparator_count    {noise_step_ps noise_count noise_points}
     comparator_function {decision_ps wrong_decisions}
+    comparator_tail     {tail_margin_v}
 }
 
 # ------------------------------------------------------------------------------
@@ -408,6 +409,37 @@ foreach {vector line} {
         failure comparator_function_no_$vector "*$vector*"
     } -result failed
 }
+
+# ------------------------------------------------------------------------------
+# tail margin
+# ------------------------------------------------------------------------------
+
+# The device alone and flat, at the stand-in's levels from ground, in a
+# run of its own: its VDS less the vdsat that this run gives.
+proc tail_alone {} {
+    set values [deck_values comparator_tail]
+    dict with values {}
+    set deck [join [list "* tail device alone" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        "xmt    drain  gate  source  source  sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=10" \
+        "vdrain drain  0  $v_tail" "vsource source 0 $v_ground" "vgate gate 0 $v_gate" \
+        ".control" "set num_threads=1" "op" \
+        "let alone_vdsat_v = @m.xmt.msky130_fd_pr__nfet_01v8\[vdsat\]" "print alone_vdsat_v" \
+        ".endc" ".end"] \n]
+    set figures [::bhaws::ngspice::run [file join $::runs tail_alone] $deck alone_vdsat_v]
+    return [expr {$v_tail - $v_ground - [dict get $figures alone_vdsat_v]}]
+}
+
+variant comparator_tail_missing comparator_tail {xmt   tail} {xmn   tail}
+
+test comparator_measure-tail-margin {tail_margin_v is VDS above VSS less the device's own vdsat, within 0.1%} -body {
+    set expected [tail_alone]
+    list [expr {$expected > 0.05 && $expected < 0.25}] [compare comparator_tail tail_margin_v $expected 0.1%]
+} -result {1 ok}
+
+test comparator_measure-tail-missing {a comparator without the tail device: the run fails} -body {
+    failure comparator_tail_missing "*xmt*"
+} -result failed
 
 # ------------------------------------------------------------------------------
 # preamplifier: levels, gain, bandwidth and noise

@@ -224,16 +224,18 @@ proc conditions_of {name circuit {replica ""}} {
     }
 }
 
-test datasheet-1.9 {the load and the reference of the bench circuit, and their errors} -body {
+test datasheet-1.9 {the load, the reference and the driver's low-pass of the bench circuit, and their errors} -body {
     set circuit [read_text design/ifamp/bench_circuit.sp]
     set replica [read_text design/ifamp_ref/ifamp_ref_params.tcl]
     set good [conditions_of good $circuit $replica]
     list [dict get $good stage] [dict get $good reference] [dict get $good ratio] [dict get $good cpad] \
+        [dict get $good lowpass_ohm] [dict get $good lowpass_farad] \
+        [conditions_of no_lowpass [regsub -line {^\.param lowpass_ohm=.*$} $circuit {}] $replica] \
         [conditions_of no_stage [regsub -line {^xload .*$} $circuit {}] $replica] \
         [conditions_of no_replica [regsub -line {^xreference .*$} $circuit {}] $replica] \
         [conditions_of no_ratio $circuit [regsub -line {^set ratio .*$} $replica {}]] \
         [conditions_of no_file $circuit]
-} -match glob -result {preamp ifamp_ref 2 0.40e-12 {DATASHEET {*/no_stage/ifamp/bench_circuit.sp has no comparator stage xload from out to ref}} {DATASHEET {*/no_replica/ifamp/bench_circuit.sp has no replica xreference from vq to ref}} {DATASHEET {*/no_ratio/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}} {DATASHEET {*/no_file/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}}}
+} -match glob -result {preamp ifamp_ref 4 0.40e-12 10e3 16e-12 {DATASHEET {*/no_lowpass/ifamp/bench_circuit.sp gives no lowpass_ohm as a number}} {DATASHEET {*/no_stage/ifamp/bench_circuit.sp has no comparator stage xload from out to ref}} {DATASHEET {*/no_replica/ifamp/bench_circuit.sp has no replica xreference from vq to ref}} {DATASHEET {*/no_ratio/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}} {DATASHEET {*/no_file/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}}}
 
 test datasheet-2.1 {the sections of the datasheet} -body {
     set text [doc_text [fixture_run]]

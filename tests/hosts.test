@@ -57,7 +57,7 @@ proc session_body {host} {
     set out [file join $::runs $host size]
     return [string map [list ROOT [list $::root] OUT [list $out]] {
         puts "bhaws> [join [bhaws -project ROOT lut lookup -device nfet_01v8 -corner tt -L 0.15 -vds 0.9 -vsb 0 -gmid 12 id_w] {; }]"
-        puts "bhaws> [lindex [bhaws -project ROOT size fbcascode -spec specs/ifamp.tcl -gmid 16 -o OUT] 0]"
+        puts "bhaws> [lindex [bhaws -project ROOT size fbcascode -spec specs/ifamp.tcl -gmid 18 -o OUT] 0]"
         puts "bhaws> [file exists [file join OUT ifamp_params.tcl]]"
         catch {bhaws lut lookup -device nfet_01v8 -corner tt -L 0.15 -vds 0.9 -vsb 0 -gmid 12 id_w} message
         puts "bhaws> $message"
@@ -67,7 +67,7 @@ proc session_body {host} {
 
 set session_result [list \
     "id_w = 17.2004" \
-    "bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16: every target met" \
+    "bhaws size fbcascode -spec specs/ifamp.tcl -gmid 18: every target met" \
     1 \
     "no bhaws project at or above /: no folder holds signoff/ and specs/; give -project DIR" \
     /]
@@ -78,7 +78,7 @@ proc refused_spec {word line} {
     set spec [write_text [file join $::runs refused $word.tcl] \
         "set spec \[dict create cell ifamp\]\n$line\ndict set spec topology fbcascode\n"]
     set body [string map [list ROOT [list $::root] SPEC [list $spec]] {
-        catch {bhaws -project ROOT size fbcascode -spec SPEC -gmid 16 -o /nonexistent} message
+        catch {bhaws -project ROOT size fbcascode -spec SPEC -gmid 18 -o /nonexistent} message
         puts "bhaws> $message"
         puts "bhaws> next [expr {6 * 7}]"
     }]
@@ -139,7 +139,7 @@ test spec-4 {source in a spec} -body {
 test message-1 {bhaws alone prints the usage with its commands} -body {
     catch {bhaws} message
     set message
-} -result {usage: bhaws ?-project DIR? COMMAND ?WORDS ...?; commands: schematic, lut, size, compare, sweep, bench, window, model, datasheet, noise, static}
+} -result {usage: bhaws ?-project DIR? COMMAND ?WORDS ...?; commands: schematic, lut, size, compare, sweep, bench, window, crossings, model, datasheet, noise, static}
 
 test message-2 {-project on a folder that is not a project} -body {
     catch {bhaws -project $runs lut lookup} message

@@ -115,7 +115,7 @@ test replica-1.5 {the committed replica is the committed amplifier scaled by its
         }
     }
     list $replica_ratio $found
-} -result {2 {}}
+} -result {4 {}}
 
 test replica-1.6 {the replica's connections bring IN out as VQ and OUT through the filter as REF} -body {
     set connections [::bhaws::replica::connections]

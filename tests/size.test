@@ -246,6 +246,7 @@ test size-1.1 {gm/ID 12 misses S11 and NF, and nothing is written} -body {
     size_error [file join $runs gmid12] -spec specs/ifamp.tcl -gmid 12
 } -match glob -result {{BHAWS SIZE} {gm/ID 12 cannot reach every target; nothing is written:
   row s11 at tt: * dB predicted, target at most -12.5 (limit -10, margin 2.5)
+  row nf at tt: * dB predicted, target at most 4.7 (limit 5, margin 0.3)
   row s11 at ss_hot: * dB predicted, target at most -12.5 (limit -10, margin 2.5)
   row nf at ss_hot: * dB predicted, target at most 4.7 (limit 5, margin 0.3)} {}}
 
@@ -277,7 +278,7 @@ test size-1.6 {a gm/ID beyond the tables names the bound} -body {
 
 test size-1.7 {a loop gain that RD and MP cannot give} -body {
     size_error [file join $runs loop_gain] -spec [spec_variant high_loop_gain "loop_gain     13.0" "loop_gain     200.0"] -gmid 16
-} -match glob -result {{BHAWS SIZE} {a loop gain of 200 needs more output resistance than RD and MP in parallel give at 4.3 mA in M1} {}}
+} -match glob -result {{BHAWS SIZE} {a loop gain of 200 needs more output resistance than RD and MP in parallel give at 3.8 mA in M1} {}}
 
 test size-1.8 {a resistor that needs segments beyond the drawing bounds} -body {
     size_error [file join $runs long_segments] -spec [spec_variant rd_one_segment "rd            {width 2.85  segments 4  joined parallel}" "rd            {width 2.85  segments 60  joined parallel}"] -gmid 16
@@ -291,34 +292,34 @@ test size-1.9 {no -gmid} -body {
     size_error [file join $runs no_gmid] -spec specs/ifamp.tcl
 } -result {{BHAWS SIZE} {bhaws size fbcascode needs -gmid} {}}
 
-test size-2.1 {gm/ID 16 writes the parameters, benches, schematic and symbol} -body {
-    set folder [file join $runs gmid16]
-    ::bhaws::fbcascode::size_command -spec specs/ifamp.tcl -gmid 16 -o $folder
+test size-2.1 {gm/ID 18 writes the parameters, benches, schematic and symbol} -body {
+    set folder [file join $runs gmid18]
+    ::bhaws::fbcascode::size_command -spec specs/ifamp.tcl -gmid 18 -o $folder
     set params [::bhaws::schematic::read_params [file join $folder ifamp_params.tcl]]
     list [lsort [lmap file [glob -directory $folder *] {file tail $file}]] \
         [dict get $params m1 fingers] [dict get $params m1 length]
-} -result {{bench_ac.sp bench_circuit.sp bench_noise.sp bench_op.sp ifamp.sch ifamp.sym ifamp_params.tcl ifamp_ref.sch ifamp_ref.sym ifamp_ref_params.tcl} 188 0.25}
+} -result {{bench_ac.sp bench_circuit.sp bench_noise.sp bench_op.sp ifamp.sch ifamp.sym ifamp_params.tcl ifamp_ref.sch ifamp_ref.sym ifamp_ref_params.tcl} 268 0.25}
 
 # The replica beside the amplifier: its ratio, its topology, M1's fingers
 # divided by the ratio, and the report's table of every ratio.
-test size-2.1b {gm/ID 16 writes the replica at the ratio that its report names} -body {
-    set folder [file join $runs gmid16b]
-    set report [::bhaws::fbcascode::size_command -spec specs/ifamp.tcl -gmid 16 -o $folder]
+test size-2.1b {gm/ID 18 writes the replica at the ratio that its report names} -body {
+    set folder [file join $runs gmid18b]
+    set report [::bhaws::fbcascode::size_command -spec specs/ifamp.tcl -gmid 18 -o $folder]
     set values [::bhaws::spec::evaluate [file join $folder ifamp_ref_params.tcl] {topology ratio params}]
     list [dict get $values topology] [dict get $values ratio] [dict get $values params m1 fingers] \
         [llength [lsearch -all -regexp $report {^  [1248] .* chosen$}]] \
         [llength [lsearch -all -regexp $report {^  [1248]  }]]
-} -result {replica 2 94 1 4}
+} -result {replica 4 67 1 4}
 
 test size-2.2 {the sized design's prediction meets every target at every corner} -body {
     set spec   [::bhaws::spec::read specs/ifamp.tcl]
-    set params [::bhaws::schematic::read_params [file join $runs gmid16 ifamp_params.tcl]]
+    set params [::bhaws::schematic::read_params [file join $runs gmid18 ifamp_params.tcl]]
     lindex [::bhaws::fbcascode::check $params $spec] 1
 } -result {}
 
 test size-2.3 {a figure that cannot be predicted is a miss naming the row} -body {
     set spec   [::bhaws::spec::read specs/ifamp.tcl]
-    set params [::bhaws::schematic::read_params [file join $runs gmid16 ifamp_params.tcl]]
+    set params [::bhaws::schematic::read_params [file join $runs gmid18 ifamp_params.tcl]]
     dict set params m1 length 0.1
     lindex [::bhaws::fbcascode::check $params $spec] 1 0
 } -match glob -result {row gain at tt: no prediction of gain_db: L 0.1 um is not on the length grid 0.15 0.25 0.5 1.0 um of lut/*/tt.tsv; add it with bhaws lut build -L 0.1}
@@ -328,7 +329,7 @@ test size-2.3 {a figure that cannot be predicted is a miss naming the row} -body
 # that size-2.1 wrote.
 proc target_misses {row offset} {
     set spec   [::bhaws::spec::read specs/ifamp.tcl]
-    set params [::bhaws::schematic::read_params [file join $::runs gmid16 ifamp_params.tcl]]
+    set params [::bhaws::schematic::read_params [file join $::runs gmid18 ifamp_params.tcl]]
     set figure [lindex [split [dict get $spec targets $row figure] .] end]
     set worst {}
     foreach corner [dict keys [dict get $spec corners]] {

@@ -218,22 +218,22 @@ set design [dict create resistors [::bhaws::resistor::table tt] supply 1.8 rsour
 test sweep-4.1 {widths in whole fingers, the value as drawn} -body {
     set step [::bhaws::sweep::scaled $params $design M1 1.19]
     set fingers [dict get $step params m1 fingers]
-    list $fingers [dict get $step value] [near [dict get $step realised] [expr {$fingers / 188.0}] 1e-12]
-} -result {224 1120.0 ok}
+    list $fingers [dict get $step value] [near [dict get $step realised] [expr {$fingers / 268.0}] 1e-12]
+} -result {319 1595.0 ok}
 
 # By hand from the table's row of the 2.85 um width, R(l) = r_fixed +
 # r_length l per segment: RFB is two segments in parallel, RREF two in
 # series, and the VCAS divider three segments over five of one size.
 lassign [dict get [::bhaws::resistor::table tt] 2.85] r_fixed r_length
 
-# A segment of 10.05 um is 143.22 + 113.901 x 10.05 = 1287.9 ohm at tt;
-# twice that needs 21.357 um, drawn as 21.35.
+# A segment of 10.10 um is 143.22 + 113.901 x 10.10 = 1293.6 ohm at tt;
+# twice that needs 21.457 um, drawn as 21.45.
 test sweep-4.2 {a resistor on the 0.05 um grid, the value from the table} -body {
     set step [::bhaws::sweep::scaled $params $design Rfb 2.0]
     set sizes [dict get $step params rfb]
-    list [dict get $sizes segment_length] [near [dict get $step value] [expr {($r_fixed + $r_length * 21.35) / 2}] 1e-12] \
+    list [dict get $sizes segment_length] [near [dict get $step value] [expr {($r_fixed + $r_length * 21.45) / 2}] 1e-12] \
         [near [dict get $step realised] 2.0 0.01]
-} -result {21.35 ok ok}
+} -result {21.45 ok ok}
 
 test sweep-4.3 {the load current goes as one over Rref} -body {
     set step [::bhaws::sweep::scaled $params $design Iload 2.0]
@@ -299,7 +299,7 @@ test sweep-6.1 {Rfb over 0.5 to 2 in 9 steps} -body {
     list $status [llength $rows] [lindex $middle 1] [format %.2f [lindex $middle 2]] \
         [llength [regexp -all -inline -line {^step \d of 9, factor} $output]] \
         [regexp -line {^  gain_db\s+\+\S+ dB per doubling\s+agrees} $output]
-} -result {0 9 1.0 643.96 9 1}
+} -result {0 9 1.0 646.81 9 1}
 
 test sweep-6.2 {the middle step against signoff on the design's own netlist} -body {
     lassign [::bhaws::sweep::read_table [file join $runs ifamp-Rfb table.tsv]] header rows

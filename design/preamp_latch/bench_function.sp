@@ -26,6 +26,7 @@ let latch_frequency = 1e9
 let function_cycles = 4
 let clock_period    = 2e-09
 .include ../../lib/bhaws/measure/comparator_op.sp
+.include ../../lib/bhaws/measure/comparator_tail.sp
 .include ../../lib/bhaws/measure/comparator_preamp.sp
 * the sources are off: the function is judged without noise
 alter vpreamp_sample trrandom = [ 2 5e-12 2.5e-12 0 0 ]

@@ -17,8 +17,8 @@ set params [dict create]
 #                      model        fingers      finger width       length
 dict set params m1a    {model nfet_01v8  fingers 13  finger_width 2.0  length 0.15}
 dict set params m1b    {model nfet_01v8  fingers 13  finger_width 2.0  length 0.15}
-dict set params mt     {model nfet_01v8  fingers 79  finger_width 2.0  length 0.50}
-dict set params mb     {model nfet_01v8  fingers 10  finger_width 2.0  length 0.50}
+dict set params mt     {model nfet_01v8  fingers 260 finger_width 2.0  length 0.50}
+dict set params mb     {model nfet_01v8  fingers 33  finger_width 2.0  length 0.50}
 
 # ------------------------------------------------------------------------------
 # latch
@@ -60,6 +60,6 @@ dict set params msb_p2 {model pfet_01v8  fingers 1   finger_width 2.0  length 0.
 # ------------------------------------------------------------------------------
 
 #                      width          segment length       segments      joined
-dict set params rla    {width 1.41  segment_length 5.20   segments 2  joined series}
-dict set params rlb    {width 1.41  segment_length 5.20   segments 2  joined series}
-dict set params rb     {width 0.69  segment_length 23.80  segments 2  joined series}
+dict set params rla    {width 1.41  segment_length 5.05   segments 2  joined series}
+dict set params rlb    {width 1.41  segment_length 5.05   segments 2  joined series}
+dict set params rb     {width 0.69  segment_length 24.55  segments 2  joined series}

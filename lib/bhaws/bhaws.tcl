@@ -6,7 +6,7 @@ namespace eval ::bhaws {
     namespace export bhaws
 
     # commands, in the order of the usage line
-    variable commands {schematic lut size compare sweep bench window model datasheet noise static}
+    variable commands {schematic lut size compare sweep bench window crossings model datasheet noise static}
 }
 
 # ------------------------------------------------------------------------------
@@ -124,6 +124,9 @@ known topologies: fbcascode, preamp_latch"
         }
         window {
             return [::bhaws::window::command {*}$args]
+        }
+        crossings {
+            return [::bhaws::crossings::command {*}$args]
         }
         default {
             error "unknown command '$command'; [usage]"

@@ -514,14 +514,17 @@ proc ::bhaws::datasheet::corners {includes} {
     }
 }
 
-# rsource and cpad of the bench circuit, the cell of the comparator's
-# stage on OUT and the replica whose REF its INN takes
+# rsource, cpad and the tracking driver's low-pass of the bench circuit,
+# the cell of the comparator's stage on OUT and the replica whose REF its
+# INN takes
 proc ::bhaws::datasheet::test_conditions {file} {
     set text [read_text $file "bench circuit"]
     set found [dict create]
     foreach {name pattern} {
-        rsource {^\s*\.param\s+rsource\s*=\s*(\S+)\s*$}
-        cpad    {^\s*\.param\s+cpad\s*=\s*(\S+)\s*$}
+        rsource       {^\s*\.param\s+rsource\s*=\s*(\S+)\s*$}
+        cpad          {^\s*\.param\s+cpad\s*=\s*(\S+)\s*$}
+        lowpass_ohm   {^\s*\.param\s+lowpass_ohm\s*=\s*(\S+)\s*$}
+        lowpass_farad {^\s*\.param\s+lowpass_farad\s*=\s*(\S+)\s*$}
     } {
         if {![regexp -line $pattern $text -> value] || ![::bhaws::ngspice::finite $value]} {
             fail "$file gives no $name as a number"
@@ -1080,6 +1083,7 @@ proc ::bhaws::datasheet::document {context} {
             "the comparator's preamplifier, a subcell of its schematic, at transistor level on OUT"] \
         [list "comparator's reference" "``[dict get $conditions reference]``" \
             "a replica of the block scaled down by [dict get $conditions ratio], whose REF drives the stage's INN; *Sizer and prediction check of ifamp*, Section 11"]]]]
+    lappend lines "A driver that follows the block's level over the corners takes its DC level from VQ of ``[dict get $conditions reference]`` through a low-pass of [format %g [expr {[dict get $conditions lowpass_ohm] / 1e3}]] k\u03a9 and [format %g [expr {[dict get $conditions lowpass_farad] * 1e12}]] pF, which is part of the driver's requirement: VQ carries the replica's own noise, which a driver that followed it at the signal's frequencies would add to the signal. *Crossings of ``$cell``* gives the block's figures with this driver and with a fixed one." ""
 
     # electrical characteristics
     lappend lines {*}[heading "4. Electrical characteristics" =] \

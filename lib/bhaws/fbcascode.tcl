@@ -948,18 +948,31 @@ proc ::bhaws::fbcascode::bench_texts {spec command} {
         ".include ../../build/$comparator/$comparator.spice" \
         ".param vdd=[dict get $spec supply]" \
         ".param offset=0" \
+        ".param driver_level=0" \
+        ".param driver_track=0" \
+        ".param lowpass_ohm=[dict get $spec driver lowpass resistance]" \
+        ".param lowpass_farad=[dict get $spec driver lowpass capacitance]" \
         ".param rsource=[dict get $spec source resistance]" \
         ".param cpad=[dict get $spec load pad]" "" \
         [rule - *] "* circuit" [rule - *] "" \
         "xdut    in     out    vdd    vss    $cell" \
         "vdd     vdd    0      {vdd}" \
         "vss     vss    0      0" "" \
-        "* source, with a probe of the input current; a driver offset from the" \
-        "* quiescent input is added by {offset}" \
-        "vs      base   0      dc 0 ac 1" \
+        "* source, with a probe of the input current; driver.sp sets its DC level" \
+        "* and {offset} adds a driver offset to it" \
+        "vs      base   follow dc 0 ac 1" \
         "voffset src    base   {offset}" \
         "rs      src    sense  {rsource}" \
         "vsense  sense  in     0" "" \
+        "* driver: the corner's own quiescent input, a fixed {driver_level} above" \
+        "* zero, or with {driver_track} 1 VQ of the replica through the low-pass," \
+        "* which keeps the replica's noise off the signal; the probes give" \
+        "* driver.sp the two settings" \
+        "etrack        follow         0  lowpass  0  {driver_track}" \
+        "rlowpass      vq             lowpass     {lowpass_ohm}" \
+        "clowpass      lowpass        0           {lowpass_farad}" \
+        "vlevel_probe  driver_level   0           {driver_level}" \
+        "vtrack_probe  driver_track   0           {driver_track}" "" \
         "* load: the pad, and the comparator's input stage with INN on the" \
         "* replica's REF; both are fed by a supply of their own, so that the" \
         "* supply current is the amplifier's alone" \
@@ -973,9 +986,9 @@ proc ::bhaws::fbcascode::bench_texts {spec command} {
 
     # benches
     set benches {
-        ac    {{gain, edge, peaking and S11 from the source} {quiescent ac}}
-        noise {{noise figure at 100 MHz from the source} {quiescent noise}}
-        op    {{supply current, levels, headroom and offset shift} {quiescent op window shift}}
+        ac    {{gain, edge, peaking and S11 from the source} {quiescent driver ac}}
+        noise {{noise figure at 100 MHz from the source} {quiescent driver noise}}
+        op    {{supply current, levels, headroom and offset shift} {quiescent driver op window shift}}
     }
     foreach {bench about} $benches {
         lassign $about description parts

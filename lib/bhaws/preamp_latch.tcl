@@ -692,7 +692,7 @@ proc ::bhaws::preamp_latch::bench_texts {spec params amplifier predictions comma
         function [list {decisions, decision time, gain and bandwidth} \
             [list $clock "vdifference  difference  0  dc 0 ac 1 pwl([join $points { }])"] \
             [list "let function_cycles = $cycles" "let clock_period    = [format %.6g $period]"] \
-            {comparator_op comparator_preamp} \
+            {comparator_op comparator_tail comparator_preamp} \
             [list "* the sources are off: the function is judged without noise" \
                 [::bhaws::noise::amplitude_line preamp 0 $step] [::bhaws::noise::amplitude_line latch 0 $step] \
                 "tran $period $function_stop 0 $tran_max" ".include ../../lib/bhaws/measure/comparator_function.sp"]] \

@@ -14,6 +14,8 @@ namespace eval ::bhaws::spec {
             supply                  positive
             {source resistance}     positive
             {source coupling}       {word dc}
+            {driver lowpass resistance}   positive
+            {driver lowpass capacitance}  positive
             {load pad}              positive
             {load comparator}       positive
             {comparator cell}       name

@@ -60,6 +60,33 @@ proc ::bhaws::window::span_mv {span} {
     return $ends
 }
 
+# Supplies, workers and runs folder of the options given, each with its
+# default: the crossing study's supplies, a worker a core.
+# The design's name and the given options of a study's words; a first
+# word that is missing or an option is the usage.
+proc ::bhaws::window::command_words {words options usage fail} {
+    if {[llength $words] < 1 || [string match -* [lindex $words 0]]} {
+        {*}$fail $usage
+    }
+    return [list [lindex $words 0] [::bhaws::lut::flag_option_values $options [lrange $words 1 end] $fail]]
+}
+
+proc ::bhaws::window::study_options {given runs} {
+    variable supplies
+    set chosen [dict create supplies $supplies workers [::bhaws::lut::worker_count] runs $runs]
+    foreach {option key} {-supplies supplies -j workers -runs runs} {
+        if {[dict exists $given $option]} {
+            dict set chosen $key [dict get $given $option]
+        }
+    }
+    check_supplies [dict get $chosen supplies]
+    set workers [dict get $chosen workers]
+    if {![regexp {^[0-9]+$} $workers] || $workers < 1} {
+        fail "-j '$workers' is not a positive integer"
+    }
+    return $chosen
+}
+
 proc ::bhaws::window::check_supplies {supplies} {
     if {[catch {llength $supplies}] || [llength $supplies] == 0} {
         fail "-supplies '$supplies' is not a list of volts"
@@ -226,16 +253,22 @@ proc ::bhaws::window::table_lines {windows} {
         lappend rows [list $corner $supply_cell \
             {*}[side_cells [dict get $window low]] {*}[side_cells [dict get $window high]]]
     }
+    return [aligned [list $header {*}$rows]]
+}
+
+# Lines of a table's rows, each cell left in a column as wide as its
+# widest cell.
+proc ::bhaws::window::aligned {rows} {
     set widths {}
-    foreach column [lsearch -all $header *] {
+    foreach column [lsearch -all [lindex $rows 0] *] {
         set width 0
-        foreach row [list $header {*}$rows] {
+        foreach row $rows {
             set width [expr {max($width, [string length [lindex $row $column]])}]
         }
         lappend widths $width
     }
     set lines {}
-    foreach row [list $header {*}$rows] {
+    foreach row $rows {
         set cells {}
         foreach cell $row width $widths {
             lappend cells [format %-*s $width $cell]
@@ -248,6 +281,16 @@ proc ::bhaws::window::table_lines {windows} {
 # ------------------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------------------
+
+# Worker slots of a study: all free, and no coroutine waiting or running.
+proc ::bhaws::window::pool {workers} {
+    variable free
+    variable waiting
+    variable running
+    set free    $workers
+    set waiting {}
+    set running 0
+}
 
 # Runs of all points share the worker slots; a coroutine waits for one.
 proc ::bhaws::window::acquire {} {
@@ -272,8 +315,7 @@ proc ::bhaws::window::release {} {
 }
 
 # One signoff sim run at an offset in mV, inside a coroutine: the rows it
-# judged. signoff sim exits with 1 when a row is missed; any other status
-# but 0 is a failed run.
+# judged.
 proc ::bhaws::window::simulate {point offset_mv} {
     set corner [dict get $point corner]
     set supply [dict get $point supply]
@@ -285,7 +327,22 @@ proc ::bhaws::window::simulate {point offset_mv} {
         lappend command --schematic
     }
     set place "$corner, $supply V, [signed $offset_mv] mV"
+    set output [signoff_output $command $place]
+    try {
+        set rows [rows $output]
+    } trap {BHAWS WINDOW} message {
+        fail "$place: $message"
+    }
+    set verdict [expr {[llength [missed $rows]] ? "missed [join [missed $rows] {, }]" : "every row met"}]
+    puts "$place: $verdict"
+    flush stdout
+    return $rows
+}
 
+# The output of one signoff sim command, inside a coroutine that waits for
+# a worker slot. signoff sim exits with 1 when a row is missed; any other
+# status but 0 is a failed run.
+proc ::bhaws::window::signoff_output {command place} {
     acquire
     if {[catch {open |[list {*}$command 2>@1] r} pipe]} {
         release
@@ -308,15 +365,7 @@ proc ::bhaws::window::simulate {point offset_mv} {
     if {$status ni {0 1}} {
         fail "$place: signoff sim ended with status $status: [lindex $lines end]"
     }
-    try {
-        set rows [rows $output]
-    } trap {BHAWS WINDOW} message {
-        fail "$place: $message"
-    }
-    set verdict [expr {[llength [missed $rows]] ? "missed [join [missed $rows] {, }]" : "every row met"}]
-    puts "$place: $verdict"
-    flush stdout
-    return $rows
+    return $output
 }
 
 # Coroutine bodies: the zero point of a corner and supply, then its two
@@ -360,6 +409,13 @@ proc ::bhaws::window::finish {} {
     incr running -1
 }
 
+proc ::bhaws::window::wait_all {} {
+    variable running
+    while {$running > 0} {
+        vwait ::bhaws::window::running
+    }
+}
+
 # ------------------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------------------
@@ -370,17 +426,9 @@ proc ::bhaws::window::usage {} {
 
 proc ::bhaws::window::command {args} {
     variable options
-    variable supplies
     variable span
-    variable free
-    variable waiting
-    variable running
     variable results
-    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        fail [usage]
-    }
-    set cell [lindex $args 0]
-    set given [::bhaws::lut::flag_option_values $options [lrange $args 1 end] ::bhaws::window::fail]
+    lassign [command_words $args $options [usage] ::bhaws::window::fail] cell given
 
     # configuration and corners
     set config [file join signoff $cell.toml]
@@ -408,27 +456,13 @@ proc ::bhaws::window::command {args} {
             fail "-corners names a corner twice"
         }
     }
-    set chosen_supplies $supplies
-    if {[dict exists $given -supplies]} {
-        set chosen_supplies [dict get $given -supplies]
-    }
-    check_supplies $chosen_supplies
+    set chosen [study_options $given [file join runs window]]
+    dict with chosen {}
     set chosen_span $span
     if {[dict exists $given -span]} {
         set chosen_span [dict get $given -span]
     }
     lassign [span_mv $chosen_span] low_mv high_mv
-    set workers [::bhaws::lut::worker_count]
-    if {[dict exists $given -j]} {
-        set workers [dict get $given -j]
-        if {![regexp {^[0-9]+$} $workers] || $workers < 1} {
-            fail "-j '$workers' is not a positive integer"
-        }
-    }
-    set runs [file join runs window]
-    if {[dict exists $given -runs]} {
-        set runs [dict get $given -runs]
-    }
     set schematic [dict exists $given -schematic]
     set netlist [expr {$schematic ? "schematic" : "extracted"}]
 
@@ -440,13 +474,11 @@ proc ::bhaws::window::command {args} {
     flush stdout
 
     # points
-    set free     $workers
-    set waiting  {}
-    set running  0
+    pool $workers
     set results  [dict create]
     set keys     {}
     foreach corner $names {
-        foreach supply $chosen_supplies {
+        foreach supply $supplies {
             set key [list $corner $supply]
             lappend keys $key
             dict set results $key [dict create]
@@ -456,9 +488,7 @@ proc ::bhaws::window::command {args} {
             start [list ::bhaws::window::point_body $key $point $low_mv $high_mv]
         }
     }
-    while {$running > 0} {
-        vwait ::bhaws::window::running
-    }
+    wait_all
 
     # windows, or the first failed run
     set windows {}

@@ -15,3 +15,4 @@ let in_quiescent_v = v(in)
 set in_quiescent = "$&in_quiescent_v"
 alter rs r=$source_ohm
 alter vs dc = $in_quiescent
+set source_level = "$in_quiescent"

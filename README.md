@@ -6,7 +6,7 @@
 
 ## 1. What it is
 
-bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband front ends on SKY130 from gm/ID tables and hand equations, writes xschem schematics and ngspice benches, and proves its blocks in sign-off. It is used from tclsh, from the xschem console and from Magic. The first block is `ifamp`, an inductorless DC-coupled resistive-feedback cascode amplifier. The comparator behind it, `preamp_latch`, is sized and held on its schematic; it is laid out in the next release. Its reference at INN is REF of `ifamp_ref`, a replica of `ifamp` scaled down by 2, and the benches of `ifamp` load OUT with the comparator's input stage, the subcell `preamp` of its schematic.
+bhaws (Bandwidth, Headroom And Width Sizer) is a Tcl tool that sizes wideband front ends on SKY130 from gm/ID tables and hand equations, writes xschem schematics and ngspice benches, and proves its blocks in sign-off. It is used from tclsh, from the xschem console and from Magic. The first block is `ifamp`, an inductorless DC-coupled resistive-feedback cascode amplifier. The comparator behind it, `preamp_latch`, is sized and held on its schematic; it is laid out in the next release. Its reference at INN is REF of `ifamp_ref`, a replica of `ifamp` scaled down by 4, and the benches of `ifamp` load OUT with the comparator's input stage, the subcell `preamp` of its schematic.
 
 ## 2. Commands
 
@@ -20,6 +20,7 @@ The project is built and checked with the commands below, run from its root.
 | `make datasheet` | runs the model check, then writes `doc/ifamp.rst` and its plots from the last sign-off run in `build/signoff/ifamp/`, which it does not start; `make check` ends with `make datasheet-check`, which holds every figure that the datasheet quotes to that run |
 | `make sweeps` | runs the one-parameter studies of `ifamp` with `bhaws sweep` and writes `doc/ifamp_sensitivity.rst` from their tables |
 | `make window` | runs `bhaws window ifamp`, which measures the driver window after extraction at every corner and at 1.71, 1.8 and 1.89 V; it judges nothing |
+| `make crossings` | runs `bhaws crossings ifamp`, which runs the op, ac and noise benches of `ifamp` after extraction and the comparator's function bench at the six crossings of `signoff/crossings.toml` and at 1.71, 1.8 and 1.89 V, with a fixed and a tracking driver, and writes `doc/ifamp_crossings.rst`; it judges nothing |
 | `make benchmark` | runs the table call below with this tool and with the per-length build of ede581a, taken from git into a run folder, once on all cores and once pinned to two; prints each one's wall and CPU seconds and ngspice processes and the two speed targets of the table build; then runs one sweep and prints its wall time and ngspice runs |
 
 `make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/`, `design/ifamp_ref/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`, which makes `bhaws` a command of the global namespace; from the shell, `bin/bhaws` takes the same commands, braced lists included. Every command finds the project by walking up from the working folder to the first folder that holds `signoff/` and `specs/`, or takes `-project DIR` before its name, and runs in that folder: relative paths in its words are taken from the project's root. `bhaws` alone prints the usage with its commands. Spec and parameter files are read in a safe interpreter, so that `exit`, `exec`, `file`, `open` or `source` in one is a one-line error with its file and line, and the host keeps running. The device tables that `make` builds are in `lut/`. `bhaws size` writes into `design/NAME/` through `make views`, and into the folder of `-o` when it is given.
@@ -40,7 +41,7 @@ The device and resistor tables are built and read as below; `doc/lut.rst` descri
 
 The amplifier is sized and its hand equations are checked against ngspice as below; `doc/size.rst` gives the spec file, the equations and the results. The sizer writes nothing when a target is missed, and names each missed row. It also writes the replica `ifamp_ref` at the largest ratio of the spec whose offset and noise meet their budgets, with every finger count of `ifamp` a multiple of it, and reports the three figures at each ratio (`doc/size.rst`, Section 11).
 
-    bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16
+    bhaws size fbcascode -spec specs/ifamp.tcl -gmid 18
     bhaws compare ifamp
 
 The Verilog-A model `model/ifamp.va` is fitted to the schematic at tt and written by the first command below, and compared with the transistors through the same benches by the second; `make` compiles it with openvaf into `build/model/ifamp.osdi`. `doc/model.rst` describes the model, its fit and its check; `doc/ifamp.rst` is the datasheet of the block, written by `bhaws datasheet ifamp`.
@@ -54,11 +55,12 @@ The comparator is sized from the amplifier ahead of it as below: the sizer runs 
     bhaws static preamp_latch
     bhaws noise fit -log FILE
 
-The block is characterised while it is designed as below; `doc/characterisation.rst` describes the three commands. None gives a verdict: the limits are held by `signoff`. `bhaws bench` prints a line as each of signoff's runs ends and then signoff's own lines, and `bhaws window` reads signoff's row verdicts at each driver offset that its bisection tries.
+The block is characterised while it is designed as below; `doc/characterisation.rst` describes the four commands. None gives a verdict: the limits are held by `signoff`. `bhaws bench` prints a line as each of signoff's runs ends and then signoff's own lines, and `bhaws window` reads signoff's row verdicts at each driver offset that its bisection tries.
 
     bhaws sweep ifamp -param Rfb -span 0.5:2 -steps 9
     bhaws bench ifamp -corners {tt ss_hot ff_cold} -mc 30 -seed 11
     bhaws window ifamp -span -0.2:0.2
+    bhaws crossings ifamp
 
 ## 3. Required tools
 
