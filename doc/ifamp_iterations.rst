@@ -466,7 +466,7 @@ Every row that was met is still met; none had to be mended. The edge fell by 16.
 8.1 Study
 ---------
 
-``bhaws crossings ifamp`` runs the op, ac and noise benches of ``ifamp`` on the extracted netlist, and the function bench of the comparator on its schematic, at the six crossings of *bhaws architecture*, Section 3.6, each at 1.71, 1.8 and 1.89 V, with a fixed driver and with a driver that tracks VQ of ``ifamp_ref`` through its low-pass. *Crossings of ``ifamp``* holds the study's tables and names its run. The study of the design before this section's mend, at commit 73da62f with the benches of the study, is the starting point: there the supply current reached 6.47 mA at the fast and hot crossing at 1.89 V (``signoff sim signoff/ifamp_crossings.toml op --corner fast_hot --at vdd=1.89 --at offset=0``), and 6.18 mA at the slow passives crossing (ss, 85 °C, resistors and capacitors low) at 1.89 V.
+``bhaws crossings ifamp`` runs the op, ac and noise benches of ``ifamp`` on the extracted netlist, and the function bench of the comparator on its schematic, at the six crossings of *bhaws architecture*, Section 3.6, each at 1.71, 1.8 and 1.89 V, with a fixed driver and with a driver that tracks VQ of ``ifamp_ref`` through its low-pass. *Crossings of ``ifamp``* holds the study's tables and names its run. Runs of the design before this section's mend, at commit 73da62f with the crossing corners and the driver at each crossing's own quiescent input, are the starting point: there the supply current reached 6.47 mA at the fast and hot crossing at 1.89 V (``signoff sim signoff/ifamp_crossings.toml op --corner fast_hot --at vdd=1.89 --at offset=0``), and 6.18 mA at the slow passives crossing (ss, 85 °C, resistors and capacitors low) at 1.89 V.
 
 8.2 Cause of the supply's rise
 ------------------------------
@@ -619,3 +619,83 @@ The supply at the fast and hot crossing scales with M1's current, which the spec
      - −11.41 dB
 
 The sizer refused gm/ID 20 at 3.7 mA for S11 at ss_hot, −11.09 dB predicted against its −12.5 dB target. A higher gm/ID keeps gm1 at less current and lowers NF, but gm1 then follows the current more closely, so the gain at the window's low end falls; gm/ID 19 also moved the quiescent input down, and its supply rose. gm/ID 18 at 3.8 mA was laid out and extracted in the same copy, and ``signoff sim`` without ``--schematic`` gave 5.74 mA at the fast and hot crossing at 1.89 V, 5.49 mA at the slow passives crossing at 1.89 V, 18.11 dB of ``window_gain`` and NF 4.24 dB at ss_hot. It is the committed design. At ratio 4 of its replica every finger count is a multiple of 4: M1 has 268 fingers, M2 64, MP 52 and MPB 4.
+
+8.5 Committed design after the mend
+-----------------------------------
+
+The worst figure of every row after extraction is compared below: before, from ``signoff run signoff/ifamp.toml`` at commit bc4d0ce (Section 7); after, from the same command at commit befe541, which ended in SIGNOFF OPEN with 16 of 21 rows met, the three window rows and the two rows of the fixed driver listed, and faults 12 of 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 38
+
+   * - Row
+     - Before
+     - After
+     - Where, after
+   * - gain
+     - 20.69 dB
+     - 20.76 dB
+     - ff_cold
+   * - gain_mismatch
+     - 21.30 dB
+     - 21.39 dB
+     - tt, sample 1 of 10
+   * - f3db
+     - 1259.9 MHz
+     - 1126.9 MHz
+     - ss_hot
+   * - peaking
+     - 0 dB
+     - 0.014 dB
+     - ff_cold
+   * - s11
+     - −11.93 dB
+     - −11.97 dB
+     - ss_hot
+   * - nf
+     - 4.43 dB
+     - 4.24 dB
+     - ss_hot
+   * - idd
+     - 5.20 mA
+     - 4.63 mA
+     - ff_cold
+   * - crossing_idd
+     - 6.47 mA
+     - 5.74 mA
+     - fast and hot crossing, 1.89 V
+   * - window_gain
+     - 18.52 dB
+     - 18.11 dB
+     - ff_cold, 1.71 V, driver −50 mV
+   * - window_cascode
+     - 0.369 V
+     - 0.361 V
+     - ss_hot, 1.89 V, driver +50 mV
+   * - window_load
+     - 0.439 V
+     - 0.437 V
+     - ff_cold, 1.71 V, driver −50 mV
+   * - window_s11, listed
+     - −7.62 dB
+     - −6.80 dB
+     - ss_hot, 1.71 V, driver −50 mV
+   * - window_nf, listed
+     - 5.54 dB
+     - 5.58 dB
+     - ss_hot, 1.71 V, driver −50 mV
+   * - window_idd, listed
+     - 7.03 mA
+     - 6.39 mA
+     - ff_cold, 1.89 V, driver +50 mV
+   * - crossing_fixed_s11, listed
+     -
+     - −8.07 dB
+     - slow and cold crossing, 1.71 V, driver fixed at 0.7223 V
+   * - crossing_fixed_idd, listed
+     -
+     - 6.32 mA
+     - fast and hot crossing, 1.89 V, driver fixed at 0.7223 V
+
+The figure before for ``crossing_idd`` is that of Section 8.1, on the extracted netlist of the design of Section 7. The mend met ``crossing_idd`` and lowered the supply by 0.57 mA at ff_cold and NF by 0.19 dB at ss_hot. It cost 133 MHz of edge, 0.41 dB of ``window_gain``'s margin, which keeps 0.11 dB, 0.82 dB of S11 at the window's low end, and 28% more area (13680 µm² against 10671 µm² in the sign-off run of commit 97726ef, the design of Section 7). The window of Section 6.2 was measured on the design before the mend and is not measured again here; ``signoff/pending`` lists that as ``bhaws:window_measured``.

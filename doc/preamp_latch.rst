@@ -296,6 +296,24 @@ The comparator's own sigma is that of part 1 (5.49 mV with the common level held
 
 The system's sigma at the source, 1.07 mV, lies between the comparator's own offset referred to the source, 5.50 mV over the amplifier's DC shift of 6.13 at tt, 0.90 mV, and the sum in quadrature of that and the amplifier's and replica's 0.75 mV of the sizer's budget, 1.17 mV. With the nominal draw the two offsets read 0.0098 mV and 0.0024 mV (``signoff sim signoff/preamp_latch.toml offset --schematic --corner tt --samples 0`` on the working tree of 2866512), so neither carries a systematic offset of the replica.
 
+5.6 After the crossing study
+----------------------------
+
+The crossing study (*Crossings of ``ifamp``*) runs the function bench at the six crossings of *bhaws architecture*, Section 3.6, at 1.71, 1.8 and 1.89 V. In its first run, by ``bin/bhaws crossings ifamp -j 4`` on the working tree before commit befe541, with the tail at gm/ID 16, 81 fingers of 2 µm at L 0.5 µm, its margin to saturation, VDS less the model's VDSAT, was 0.120 and 0.124 V at the fast and hot crossing at 1.71 and 1.89 V, above the 0.1 V of finding D5, but 0.094 to 0.096 V at the slow passives crossing (ss, 85 °C, resistors and capacitors low) at every supply. The tail is now sized at gm/ID 20, 260 fingers, and its diode with it. At the same time ``ifamp`` moved to M1 at 3.8 mA (*Design iterations of ``ifamp``*, Section 8), which moved its output level and so the load resistors, now 5.05 µm segments. Row ``tail_margin`` holds the margin at 0.1 V at the locked corners, and the study at every crossing.
+
+``signoff run signoff/preamp_latch.toml`` at commit befe541 gave the figures below, with every row met on the schematic but the stretch row of the comparator's own offset.
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          ss_hot      ff_cold
+=====================================  ==========  ==========  ==========
+Wrong decisions                        0           0           0
+Decision time, ps                      237.74      282.44      200.27
+Tail margin to saturation, V           0.168       0.137       0.208
+Input-referred noise, mV rms           0.397       0.401       0.282
+=====================================  ==========  ==========  ==========
+
+In the 30 samples of the offset bench at tt the comparator's own offset ran from −9.79 to +12.57 mV, a sigma of 5.51 mV against the 5 mV row, and the system offset at the source from −2.33 to +1.77 mV, a sigma of 0.961 mV against the 1.2 mV row. The system offset fell from 1.07 mV because the replica's ratio and M1 changed with ``ifamp`` (*Sizer and prediction check of ifamp*, Section 11). The earlier sections give the figures of the commits they name.
+
 6. Checks
 =========
 
@@ -327,4 +345,4 @@ The checks of this block are listed below.
 7. Open items
 =============
 
-The items below are listed in ``signoff/pending``. The rows ``function_decisions`` and ``decision_time`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.50 mV (``bhaws:offset_sigma``). The replica and the comparator's input stage are held on their schematics in every bench, and the replica's layout belongs to the next release (``bhaws:replica_layout``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.
+The items below are listed in ``signoff/pending``. The rows ``function_decisions``, ``decision_time`` and ``tail_margin`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.51 mV (``bhaws:offset_sigma``). The replica and the comparator's input stage are held on their schematics in every bench, and the replica's layout belongs to the next release (``bhaws:replica_layout``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.

@@ -237,6 +237,18 @@ test datasheet-1.9 {the load, the reference and the driver's low-pass of the ben
         [conditions_of no_file $circuit]
 } -match glob -result {preamp ifamp_ref 4 0.40e-12 10e3 16e-12 {DATASHEET {*/no_lowpass/ifamp/bench_circuit.sp gives no lowpass_ohm as a number}} {DATASHEET {*/no_stage/ifamp/bench_circuit.sp has no comparator stage xload from out to ref}} {DATASHEET {*/no_replica/ifamp/bench_circuit.sp has no replica xreference from vq to ref}} {DATASHEET {*/no_ratio/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}} {DATASHEET {*/no_file/ifamp_ref/ifamp_ref_params.tcl gives no whole ratio of the replica ifamp_ref}}}
 
+test datasheet-1.10 {a spec item of one place, as a crossing row has, and of several} -body {
+    list [::bhaws::datasheet::item_parts crossing_idd "5.739651 mA (at most 6) at ff_cold temp=85 vdd=1.89"] \
+        [::bhaws::datasheet::item_parts gain "20.76 dB (at least 18) at ff_cold; 3 values from 20.76 to 21.91"] \
+        [catch {::bhaws::datasheet::item_parts gain "20.76 dB at ff_cold"} message] $message
+} -result {{5.739651 mA at_most 6 {ff_cold temp=85 vdd=1.89}} {20.76 dB at_least 18 ff_cold} 1 {report.json: cannot read the spec item of gain: '20.76 dB at ff_cold'}}
+
+test datasheet-1.11 {a crossing row is its own kind, and has no samples} -body {
+    list [::bhaws::datasheet::row_kind crossing_idd {{{ff_cold temp=85 vdd=1.89} {} 5.74}}] \
+        [::bhaws::datasheet::row_kind window_idd {{{ff_cold offset=0.05 vdd=1.89} {} 6.39}}] \
+        [catch {::bhaws::datasheet::row_kind crossing_idd {{ff_cold 3 5.74}}} message] $message
+} -result {crossing window 1 {crossing row crossing_idd has samples, which the datasheet has no table for}}
+
 test datasheet-2.1 {the sections of the datasheet} -body {
     set text [doc_text [fixture_run]]
     write_text [file join $runs doc ifamp.rst] $text

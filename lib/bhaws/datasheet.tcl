@@ -27,8 +27,10 @@ namespace eval ::bhaws::datasheet {
 
     # headings of the conditions of a window row: heading, scale, decimals
     variable conditions {
-        vdd     {{VDD (V)}              1     2}
-        offset  {{Driver offset (mV)}   1000  0}
+        vdd           {{VDD (V)}              1     2}
+        offset        {{Driver offset (mV)}   1000  0}
+        temp          {{Temperature (°C)}     1     0}
+        driver_level  {{Fixed driver (V)}     1     4}
     }
 
     # measurement code that the benches include
@@ -259,9 +261,10 @@ proc ::bhaws::datasheet::place {where} {
     return [list [lindex $words 0] $found]
 }
 
-# "VALUE UNIT (at least|at most BOUND) at WHERE; ..." of a spec item
+# "VALUE UNIT (at least|at most BOUND) at WHERE; ..." of a spec item; a
+# row of one place has nothing after WHERE.
 proc ::bhaws::datasheet::item_parts {name text} {
-    if {![regexp {^(\S+) (\S+) \((at least|at most) (\S+)\) at ([^;]+);} $text -> value unit relation bound where]} {
+    if {![regexp {^(\S+) (\S+) \((at least|at most) (\S+)\) at ([^;]+)(?:;|$)} $text -> value unit relation bound where]} {
         fail "report.json: cannot read the spec item of $name: '$text'"
     }
     return [list $value $unit [string map {{ } _} $relation] $bound $where]
@@ -379,8 +382,17 @@ proc ::bhaws::datasheet::read_run {folder corners} {
     return [dict create folder $folder report $report rows $rows names $names levels $levels]
 }
 
-# nominal: plain corners; mismatch: samples; window: conditions
+# nominal: plain corners; mismatch: samples; window: conditions; crossing:
+# a row named crossing_*, which holds one case of the crossing study
 proc ::bhaws::datasheet::row_kind {name places} {
+    if {[string match crossing_* $name]} {
+        foreach item $places {
+            if {[lindex $item 1] ne ""} {
+                fail "crossing row $name has samples, which the datasheet has no table for"
+            }
+        }
+        return crossing
+    }
     set kinds {}
     foreach item $places {
         lassign $item where sample
@@ -759,6 +771,30 @@ proc ::bhaws::datasheet::run_tables {cell run} {
             header {Row Figure Limit {Worst at} Margin} rows $body missed $missed]
     }
 
+    # crossing rows, a line for each place
+    set body {}
+    set missed {}
+    foreach name [dict get $run names] {
+        set row [dict get $rows $name]
+        if {[dict get $row kind] ne "crossing"} {
+            continue
+        }
+        set unit [dict get $row unit]
+        foreach item [dict get $row places] {
+            lassign $item where - value
+            set place_row [dict replace $row places [list $item]]
+            lappend body [list "``$name``" [join [window_words $where] {, }] [quantity $value $unit] \
+                [limit_text $row] [quantity [margin $place_row] $unit]]
+        }
+        if {[margin $row] < 0} {
+            lappend missed "``$name``"
+        }
+    }
+    if {[llength $body] > 0} {
+        lappend tables [dict create name run-crossings keys 2 widths {22 38 14 12 14} \
+            header {Row Place Value Limit Margin} rows $body missed $missed]
+    }
+
     # layout
     set figures [dict get $report figures]
     foreach key [list $cell.area_um2 $cell.wiring_fF] {
@@ -1123,6 +1159,13 @@ proc ::bhaws::datasheet::document {context} {
         lappend lines {*}[table_lines [dict get $by_name run-window]]
         lappend lines "The limit of each window row, the place where it is worst and the margin there are listed below." ""
         lappend lines {*}[table_lines [dict get $by_name run-window-limits]]
+    }
+    if {[dict exists $by_name run-crossings]} {
+        set missed [dict get $by_name run-crossings missed]
+        set stated [expr {[llength $missed] == 0 ? "Every crossing row holds." : "[join [lrange $missed 0 end-1] {, }][expr {[llength $missed] > 1 ? " and " : ""}][lindex $missed end] [expr {[llength $missed] == 1 ? {misses its limit} : {miss their limits}}], with the driver fixed at a level that does not follow the block over the corners."}]
+        lappend lines {*}[heading "5.3 Crossings" -] \
+            "The crossing rows hold cases of *Crossings of ``$cell``* at the crossing that showed them, each reached from a corner of Section 3 that shares its process and its resistors and capacitors, at the temperature, supply and driver named. $stated Each place is listed below." ""
+        lappend lines {*}[table_lines [dict get $by_name run-crossings]]
     }
 
     # layout
