@@ -128,7 +128,7 @@ The findings D1 to D5 of the review of *bhaws architecture*, Sections 3.6, 4, 8 
    * - D1
      - A driver that follows VQ of the replica at every frequency copies the replica's noise into the signal; NF at ss_hot rises by about 1 dB at N = 1 and far more at N = 20.
      - high
-     - Built. The tracking driver of the benches takes VQ through 10 kΩ and 16 pF (``specs/ifamp.tcl``), and the datasheet states the low-pass as part of the driver's requirement. The crossing study runs the noise bench with it at every crossing, and once without it where its NF is highest: @@D1@@
+     - Built. The tracking driver of the benches takes VQ through 10 kΩ and 16 pF (``specs/ifamp.tcl``), and the datasheet states the low-pass as part of the driver's requirement. The crossing study runs the noise bench with it at every crossing, and once without it where its NF is highest: NF at the slow passives crossing at 1.71 V is 4.45 dB with the low-pass and 5.36 dB without it (``bin/bhaws crossings ifamp -j 4`` at commit befe541).
      - ``bhaws crossings``; *Crossings of ``ifamp``*
    * - D2
      - Every DC difference between ``ifamp`` and ``ifamp_ref`` reaches the comparator multiplied by about 7.2, so the replica's size N and its supply return set a system offset apart from the comparator's own.
@@ -143,10 +143,10 @@ The findings D1 to D5 of the review of *bhaws architecture*, Sections 3.6, 4, 8 
    * - D4
      - A β-multiplier does not mend the supply current of 6.45 mA at the fast and hot crossing; its current rises more across the corners than the present reference's.
      - medium
-     - Mended without a new reference. The present reference, a fixed voltage across ``res_high_po``, VGS over R and a β-multiplier in strong and weak inversion were worked out at every crossing (*Design iterations of ``ifamp``*, Section 8.3): the β-multiplier rises most, 2.56 times tt at the slow passives crossing, and the two that drop the supply term do not fit 1.71 V with ``pfet_01v8``. M1's current went from 4.3 mA at gm/ID 16 to 3.8 mA at gm/ID 18, and the supply at the fast and hot crossing at 1.89 V from 6.47 mA to @@D4@@ after extraction, which row ``crossing_idd`` holds. With the driver 50 mV high, or fixed at tt's level, the supply still misses 6 mA at ff and 1.89 V.
+     - Mended without a new reference. The present reference, a fixed voltage across ``res_high_po``, VGS over R and a β-multiplier in strong and weak inversion were worked out at every crossing (*Design iterations of ``ifamp``*, Section 8.3): the β-multiplier rises most, 2.56 times tt at the slow passives crossing, and the two that drop the supply term do not fit 1.71 V with ``pfet_01v8``. M1's current went from 4.3 mA at gm/ID 16 to 3.8 mA at gm/ID 18, and the supply at the fast and hot crossing at 1.89 V from 6.47 mA to 5.74 mA after extraction, which row ``crossing_idd`` holds. With the driver 50 mV high, or fixed at tt's level, the supply still misses 6 mA at ff and 1.89 V.
      - row ``crossing_idd``; ``ifamp:spec:window_idd`` and ``ifamp:spec:crossing_fixed_idd`` in ``signoff/pending``
    * - D5
      - The comparator's tail node is lowest at the fast and hot crossing, about 0.2 V, not at ss_hot.
      - low
-     - Built on the schematic. The function bench prints the tail device's margin VDS − VDSAT, which row ``tail_margin`` holds at 0.1 V at the locked corners and the crossing study at every crossing. With the tail at gm/ID 16 the margin was 0.120 and 0.124 V at the fast and hot crossing at 1.71 and 1.89 V, but 0.094 V at the slow passives crossing, the lowest; at gm/ID 20 it is @@D5@@ (*Comparator preamp_latch*, Section 5.6).
+     - Built on the schematic. The function bench prints the tail device's margin VDS − VDSAT, which row ``tail_margin`` holds at 0.1 V at the locked corners and the crossing study at every crossing. With the tail at gm/ID 16 the margin was 0.120 and 0.124 V at the fast and hot crossing at 1.71 and 1.89 V, but 0.094 V at the slow passives crossing, the lowest; at gm/ID 20 it is 0.153 and 0.160 V at the fast and hot crossing at 1.71 and 1.89 V, and 0.129 V at the slow passives crossing at 1.71 V, the lowest (``bin/bhaws crossings ifamp -j 4`` at commit befe541) (*Comparator preamp_latch*, Section 5.6).
      - row ``tail_margin`` (``preamp_latch:spec:tail_margin`` until the layout); ``bhaws crossings``

@@ -699,3 +699,15 @@ The worst figure of every row after extraction is compared below: before, from `
      - fast and hot crossing, 1.89 V, driver fixed at 0.7223 V
 
 The figure before for ``crossing_idd`` is that of Section 8.1, on the extracted netlist of the design of Section 7. The mend met ``crossing_idd`` and lowered the supply by 0.57 mA at ff_cold and NF by 0.19 dB at ss_hot. It cost 133 MHz of edge, 0.41 dB of ``window_gain``'s margin, which keeps 0.11 dB, 0.82 dB of S11 at the window's low end, and 28% more area (13680 µm² against 10671 µm² in the sign-off run of commit 97726ef, the design of Section 7). The window of Section 6.2 was measured on the design before the mend and is not measured again here; ``signoff/pending`` lists that as ``bhaws:window_measured``.
+
+8.6 Study of the committed design
+---------------------------------
+
+``bin/bhaws crossings ifamp -j 4`` ran at commit befe541 and wrote *Crossings of ``ifamp``*. The fixed driver sat at 0.72231 V, the quiescent input at tt and 1.8 V after extraction. With the tracking driver every row of ``ifamp`` and of the comparator was met at every crossing and supply. Its least margins were NF 4.45 dB at the slow passives crossing at 1.71 V and the supply 5.76 mA at the fast and hot crossing at 1.89 V. With the fixed driver three places missed, each listed as a row of its own (Section 8.5):
+
+- S11 at the slow and cold crossing, −8.08 dB at 1.71 V and −9.08 dB at 1.8 V;
+- the supply at the fast and hot crossing at 1.89 V, 6.32 mA.
+
+Both are the driver window of Section 6 seen from a driver that does not follow the corners. Without the low-pass the tracking driver's NF at the slow passives crossing at 1.71 V rose from 4.45 dB to 5.36 dB.
+
+The study's line for the fast and hot crossing at 1.89 V with the tracking driver was checked against ``signoff sim signoff/ifamp_crossings.toml op ac noise --corner fast_hot --at vdd=1.89 --at offset=0 --at driver_track=1 --samples 0 -j 1``, run by hand on the same tree. The hand run printed gain 20.903 dB, edge 1412.4 MHz, peaking 0 dB, S11 −20.942 dB, NF 3.8575 dB and supply 5.7605 mA, the study's figures to their printed digits.
