@@ -249,6 +249,11 @@ test datasheet-1.11 {a crossing row is its own kind, and has no samples} -body {
         [catch {::bhaws::datasheet::row_kind crossing_idd {{ff_cold 3 5.74}}} message] $message
 } -result {crossing window 1 {crossing row crossing_idd has samples, which the datasheet has no table for}}
 
+test datasheet-1.12 {the temperature's heading holds one degree sign, whatever the system encoding} -body {
+    set heading [lindex [dict get $::bhaws::datasheet::conditions temp] 0]
+    list [string equal $heading "Temperature (\u00b0C)"] [string length $heading]
+} -result {1 16}
+
 test datasheet-2.1 {the sections of the datasheet} -body {
     set text [doc_text [fixture_run]]
     write_text [file join $runs doc ifamp.rst] $text

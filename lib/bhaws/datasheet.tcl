@@ -26,12 +26,13 @@ namespace eval ::bhaws::datasheet {
     }
 
     # headings of the conditions of a window row: heading, scale, decimals
-    variable conditions {
-        vdd           {{VDD (V)}              1     2}
-        offset        {{Driver offset (mV)}   1000  0}
-        temp          {{Temperature (°C)}     1     0}
-        driver_level  {{Fixed driver (V)}     1     4}
-    }
+    # The degree sign is an escape: a source file is read in the system
+    # encoding, which is not UTF-8 under an empty environment.
+    variable conditions [dict create \
+        vdd           {{VDD (V)}              1     2} \
+        offset        {{Driver offset (mV)}   1000  0} \
+        temp          [list "Temperature (\u00b0C)" 1 0] \
+        driver_level  {{Fixed driver (V)}     1     4}]
 
     # measurement code that the benches include
     variable measure_folder [file normalize [file join [file dirname [info script]] measure]]
