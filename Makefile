@@ -29,7 +29,7 @@ COMPARATOR_NAMES := preamp_latch_params.tcl bench_circuit.sp bench_function.sp b
 COMPARATOR       := $(addprefix build/size/preamp_latch/,$(COMPARATOR_NAMES))
 COMPARATOR_PARAMS := design/preamp_latch/preamp_latch_params.tcl
 
-.PHONY: all check test compare model-check guard-ring static-check signoff views benchmark sweeps window crossings clean
+.PHONY: all check test compare compare-extracted model-check guard-ring static-check signoff views benchmark sweeps window crossings clean
 
 # netlists of the schematics, which every bench includes
 NETLISTS := build/ifamp/ifamp.spice build/ifamp_ref/ifamp_ref.spice build/preamp_latch/preamp_latch.spice
@@ -66,27 +66,28 @@ $(COMPARATOR) &: specs/preamp_latch.tcl signoff/preamp_latch.limits.toml $(TOOL)
 # schematic and netlist
 # ------------------------------------------------------------------------------
 
-build/ifamp/ifamp.sch build/ifamp/ifamp.sym: $(PARAMS) $(TOOL)
-	bin/bhaws schematic $(PARAMS) -o build/ifamp
-
-# xschem fails without a settings folder in HOME, and clashes between runs
-# started in one second unless undo is kept in memory.
-build/ifamp/ifamp.spice: build/ifamp/ifamp.sch
+# Netlist of the schematic $< in the folder of $@, whose first subcircuit
+# line must be $(1). xschem fails without a settings folder in HOME, and
+# clashes between runs started in one second unless undo is kept in memory.
+define xschem_netlist
 	mkdir -p $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o build/ifamp -N ifamp.spice build/ifamp/ifamp.sch
-	grep -q '^\.subckt ifamp IN OUT VDD VSS' $@
+	    -o $(@D) -N $(@F) $<
+	grep -q '^\.subckt $(1)' $@
+endef
+
+build/ifamp/ifamp.sch build/ifamp/ifamp.sym: $(PARAMS) $(TOOL)
+	bin/bhaws schematic $(PARAMS) -o build/ifamp
+
+build/ifamp/ifamp.spice: build/ifamp/ifamp.sch
+	$(call xschem_netlist,ifamp IN OUT VDD VSS)
 
 build/ifamp_ref/ifamp_ref.sch build/ifamp_ref/ifamp_ref.sym: $(REPLICA_PARAMS) $(TOOL)
 	bin/bhaws schematic $(REPLICA_PARAMS) -o build/ifamp_ref
 
 build/ifamp_ref/ifamp_ref.spice: build/ifamp_ref/ifamp_ref.sch
-	mkdir -p $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o build/ifamp_ref -N ifamp_ref.spice build/ifamp_ref/ifamp_ref.sch
-	grep -q '^\.subckt ifamp_ref VQ REF VDD VSS' $@
+	$(call xschem_netlist,ifamp_ref VQ REF VDD VSS)
 
 # The preamplifier is a subcell, whose symbol xschem finds through its
 # library path.
@@ -101,6 +102,29 @@ build/preamp_latch/preamp_latch.spice: build/preamp_latch/preamp_latch.sch build
 	    -o build/preamp_latch -N preamp_latch.spice build/preamp_latch/preamp_latch.sch
 	grep -q '^\.subckt preamp_latch INP INN CLK OUTP OUTN VDD VSS' $@
 	grep -q '^\.subckt preamp INP INN OP ON VDD VSS' $@
+
+# ------------------------------------------------------------------------------
+# second design
+# ------------------------------------------------------------------------------
+
+# ifamp_light, the second design of fbcascode on which compare is held.
+# Its folder is two levels below the root, where the bench circuit's
+# ../../build includes find the netlists.
+LIGHT_GMID  := 16
+LIGHT_NAMES := ifamp_light_params.tcl ifamp_light.sch ifamp_light.sym \
+    ifamp_light_ref_params.tcl ifamp_light_ref.sch ifamp_light_ref.sym \
+    bench_circuit.sp bench_ac.sp bench_noise.sp bench_op.sp
+LIGHT_SIZED := $(addprefix build/ifamp_light/,$(LIGHT_NAMES))
+LIGHT       := $(LIGHT_SIZED) build/ifamp_light/ifamp_light.spice build/ifamp_light_ref/ifamp_light_ref.spice
+
+$(LIGHT_SIZED) &: tests/cases/ifamp_light.tcl signoff/ifamp.limits.toml $(TOOL) $(LUT_FILES) $(RES_FILES)
+	bin/bhaws size fbcascode -spec tests/cases/ifamp_light.tcl -gmid $(LIGHT_GMID) -o build/ifamp_light
+
+build/ifamp_light/ifamp_light.spice: build/ifamp_light/ifamp_light.sch
+	$(call xschem_netlist,ifamp_light IN OUT VDD VSS)
+
+build/ifamp_light_ref/ifamp_light_ref.spice: build/ifamp_light/ifamp_light_ref.sch
+	$(call xschem_netlist,ifamp_light_ref VQ REF VDD VSS)
 
 # ------------------------------------------------------------------------------
 # layout and abstract
@@ -142,13 +166,19 @@ views: $(SIZED) build/ifamp/ifamp.sch build/ifamp/ifamp.sym build/lef/ifamp.lef 
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: test compare model-check guard-ring static-check signoff datasheet-check
+check: test compare model-check guard-ring static-check signoff compare-extracted datasheet-check
 
 test: all
 	tclsh tests/all.tcl
 
-compare: all
+compare: all $(LIGHT)
 	bin/bhaws compare ifamp
+	bin/bhaws compare ifamp_light -spec tests/cases/ifamp_light.tcl -design build/ifamp_light
+
+# the hand equations with their estimates against the extracted netlist of
+# the last sign-off run, which must be a run of this tree
+compare-extracted: all
+	bin/bhaws compare ifamp -extracted
 
 # the Verilog-A model against the transistors at tt; writes the table that
 # the datasheet quotes

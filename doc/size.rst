@@ -9,12 +9,12 @@ Sizer and prediction check of ``ifamp``
 1. Purpose
 ==========
 
-``bhaws size fbcascode`` turns the specification of ``ifamp`` into its parameter file, schematic and benches by the hand equations of the resistive-feedback cascode, with every device looked up in the device tables at its own VDS and VSB. ``bhaws compare ifamp`` runs ngspice on the schematic and sets each predicted figure beside the simulated one, so that the equations are proved on the design they sized.
+``bhaws size fbcascode`` turns the specification of ``ifamp`` into its parameter file, schematic and benches by the hand equations of the resistive-feedback cascode, with every device looked up in the device tables at its own VDS and VSB. ``bhaws compare ifamp`` runs ngspice on the schematic and sets each predicted figure beside the simulated one, so that the equations are proved on the design they sized; ``bhaws compare ifamp -extracted`` does the same on the netlist that sign-off extracted, with the estimates of wiring and gate resistance in the prediction. A second design, ``ifamp_light`` (Section 6.5), holds the equations on more than one design.
 
 2. Commands
 ===========
 
-The commands below are run from the project's root. ``make`` runs the sizer into ``build/size/ifamp``, and ``signoff`` compares its parameter file and benches with the committed ones in ``design/ifamp``; ``make views`` copies them there. ``make check`` runs ``bhaws compare ifamp`` between the tests and sign-off.
+The commands below are run from the project's root. ``make`` runs the sizer into ``build/size/ifamp``, and ``signoff`` compares its parameter file and benches with the committed ones in ``design/ifamp``; ``make views`` copies them there. ``make check`` runs ``make compare``, which compares ``ifamp`` and ``ifamp_light`` on their schematics, between the tests and sign-off, and ``make compare-extracted`` after sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,15 @@ The commands below are run from the project's root. ``make`` runs the sizer into
    * - ``bhaws lut resistors``
      - the kit's ``res_high_po`` model at each corner
      - ``lut/sky130_fd_pr__res_high_po/CORNER.tsv``
-   * - ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 16 ?-o FOLDER? ?-lut FOLDER?``
+   * - ``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 18 ?-o FOLDER? ?-lut FOLDER?``
      - spec, limits, device and resistor tables
      - ``ifamp_params.tcl``, ``bench_circuit.sp``, ``bench_ac.sp``, ``bench_noise.sp``, ``bench_op.sp``, ``ifamp.sch``, ``ifamp.sym``, and the replica's ``ifamp_ref_params.tcl``, ``ifamp_ref.sch`` and ``ifamp_ref.sym``, in ``design/ifamp`` or FOLDER; a printed report. ``make views`` puts the replica's files in ``design/ifamp_ref``
-   * - ``bhaws compare ifamp ?-corner C? ?-lut FOLDER? ?-runs FOLDER? ?-j N?``
-     - spec, parameter file, ``design/ifamp/bench_circuit.sp``, ``build/ifamp/ifamp.spice``, tables
-     - a printed table; runs in ``runs/compare/ifamp/CORNER``; exit status
+   * - ``bhaws compare NAME ?-spec FILE? ?-design FOLDER? ?-corners LIST? ?-pending FILE? ?-lut FOLDER? ?-runs FOLDER? ?-j N?``
+     - spec (``specs/NAME.tcl``), parameter file and ``bench_circuit.sp`` of the design folder (``design/NAME``), ``build/NAME/NAME.spice``, tables, ``signoff/pending``
+     - a printed table per corner and the listed misses; runs in ``runs/compare/NAME/CORNER``; exit status
+   * - ``bhaws compare NAME -extracted`` with the options above
+     - as above, with ``build/signoff/NAME/netlists/NAME.spice`` and ``report.json`` of the last sign-off run in place of the schematic's netlist
+     - the same; runs in ``runs/compare/NAME/extracted/CORNER``
 
 The sizer writes nothing when any target is missed: it names each missed row with its corner, predicted value, target and limit, and exits non-zero. ``-gmid`` sets the gm/ID of M1; the Makefile sizes with 18. At gm/ID 12 the sizer reports three misses: S11 −12.23 dB at tt and −9.41 dB at ss_hot against the −12.5 dB target, and NF 5.49 dB at ss_hot against 4.7 dB (``bhaws size fbcascode -spec specs/ifamp.tcl -gmid 12`` at commit fc1fcfe, with M1 at 4.3 mA). With M1 at 3.8 mA, as the spec now has it, the same command reports four: S11 −11.0 dB and NF 5.08 dB at tt, and S11 −8.47 dB and NF 5.92 dB at ss_hot. A smaller M1 at the same current has less gm, so the loop gain, the match and the noise factor all lose.
 
@@ -61,7 +64,7 @@ The sizer writes nothing when any target is missed: it names each missed row wit
    * - ``replica``
      - the ratios that the replica may take, the budgets of its offset at the source, its noise at REF and its current, the band of that noise, the corner of REF's filter and the supply return of Section 11
    * - ``estimates``
-     - what the models lack: 50 fF of wiring at OUT, and the gate poly's 48.2 Ω/sq for the gate resistance of M1
+     - what the models lack: the wiring at OUT (86 fF), at IN but for its coupling to X (169 fF), between IN and X (47 fF) and at X but for that coupling (100 fF), as the extraction of Section 6.3 gives them, and the gate poly's 48.2 Ω/sq for the gate resistance of M1
    * - ``margins``
      - one margin per row of the limits file in the row's unit, the mismatch row excepted; the target is the limit moved inwards by the margin
    * - ``choices``
@@ -112,8 +115,8 @@ The figures below are computed from the devices at the operating point, the resi
      - solved from the currents at the cascode node X and at OUT, with M2's gate on its bypass capacitor and divider, which couple it to the source through Cgs2 and to the drain through Cgd2, and with the node capacitance Cx; A = −v(OUT)/v(IN) and K = 1 − v(X)/v(IN). At low frequency A = (gm1·η − Gf)/(Go + Gf), Go = 1/RD + gdsMP + 1/Rcas
    * - Miller factor
      - 1 + |v(X)/v(IN)| at 10 MHz
-   * - Cin, Cout
-     - Cin = Cgg1 − Cgd1 + K·Cgd1 + half of Rx's and Rfb's capacitance; Cout = pad + comparator + wiring + Cdd of M2 and MP (junctions included) + half of Rfb's and RD's capacitance
+   * - Cin, Cout, Cx
+     - Cin = Cgg1 − Cgd1 + K·Cgd1 + wiring at IN + half of Rx's and Rfb's capacitance, with the wiring between IN and X added to Cgd1; Cout = pad + comparator + wiring at OUT + Cdd of M2 and MP (junctions included) + half of Rfb's and RD's capacitance; Cx = Cdd1 + Cgs2 + Cdd2 − Cgd2 + the wiring at X and between IN and X
    * - Zin, S11
      - Zin = Rx ∥ 1/(jω·Cin) ∥ Rfb/(1 + A(jω)); S11 is the worst of 200 points per decade from 1 to 500 MHz, both ends included
    * - gain
@@ -121,11 +124,13 @@ The figures below are computed from the devices at the operating point, the resi
    * - Rin
      - the real part of Zin at 1 MHz
    * - loop pole
-     - (Go + Gf)/(2π·Cout), the pole of v(OUT)/v(IN)
+     - the 3 dB edge of \|A(jω)\| above 10 MHz; (Go + Gf)/(2π·Cout) alone reads it 12 to 25% high (Section 6.4)
+   * - parts at OUT
+     - each part's capacitance and conductance with its other nets held: the cascode Cdd2 + Cx·gds2·G/(G + gds1)² and 1/Rcas, with G = gm2 + gmb2 + gds2; MP CddMP and gdsMP; RD and Rfb half their capacitance and 1/R; the comparator's stage the spec's capacitance
    * - edge of T
-     - the denominator 1 + b1·s + b2·s² + b3·s³ from the open-circuit time constants of IN, OUT and X (b1), their products with OUT seen with IN shorted (b2, b3); Rout = Ro ∥ (Rfb + Rs′)/(1 + gm·Rs′), Rs′ = Rs ∥ Rx. The edge is where the response falls 3 dB below its 10 MHz value. b1 alone reads 20 to 30% low when the input and output poles are close.
+     - the denominator D(s) = det(G + s·C)/det(G) = 1 + b1·s + b2·s² + b3·s³ of the nodes IN, OUT and X, G their conductance matrix with the source at rest and C = diag(Cin, Cout, Cx); b1 is the sum of each capacitance times its principal minor, b2 of each pair's product times the third diagonal entry, b3 the product of the three, each over det(G). The edge is where 1/\|D(jω)\| falls 3 dB below its 10 MHz value.
    * - output pole
-     - the −3 dB frequency of Zout = Rout·(1 + s·Cin/(Gs + Gx + Gf))/D(s), OUT driven by a current with the source at rest; the input capacitance shorts the feedback as frequency rises, so the pole sits above 1/(2π·Rout·Cout)
+     - the −3 dB frequency of Zout = Rout·(1 + s·Cin/Gii)·(1 + s·Cx/Gxx)/D(s), OUT driven by a current with the source at rest, Gii and Gxx the diagonal entries of IN and X; the input capacitance shorts the feedback as frequency rises, so the pole sits above 1/(2π·Rout·Cout)
    * - F − 1
      - the sum of the terms of Section 5.3
 
@@ -374,7 +379,7 @@ The predicted F − 1 holds the gate resistance term (0.011 at tt), which the si
 7. Simulated figures
 ====================
 
-Each figure is simulated in its own deck, in its own folder and thread, at the corner's models, resistor and capacitor corner and temperature, on ``build/ifamp/ifamp.spice`` inside ``design/ifamp/bench_circuit.sp``, with the source set to the quiescent input by ``lib/bhaws/measure/quiescent.sp``. The decks are listed below.
+Each figure is simulated in its own deck, in its own folder and thread, at the corner's models, resistor and capacitor corner and temperature, on ``build/NAME/NAME.spice`` inside the design folder's ``bench_circuit.sp``, with the source set to the quiescent input by ``lib/bhaws/measure/quiescent.sp``. The decks are listed below. With ``-extracted`` the netlist is the one that the last sign-off run extracted, which has no node X and no devices by the schematic's names, so only the ``ac`` deck without the Miller factor, the ``s11`` deck and the ``noise`` deck run.
 
 .. list-table::
    :header-rows: 1
@@ -390,15 +395,19 @@ Each figure is simulated in its own deck, in its own folder and thread, at the c
      - the 3 dB edge of \|v(OUT)\| with OUT driven by a 1 A AC current and the source at rest
    * - ``noise``
      - ``lib/bhaws/measure/noise.sp``; F − 1 = 10^(NF/10) − 1
+   * - ``s11``
+     - ``lib/bhaws/measure/ac.sp``, the ac bench's measurement; the worst \|S11\| from 1 to 500 MHz as a magnitude, 10^(S11/20), so that its error is relative like the others
    * - ``cascode``
      - copies of M1 and M2 from the netlist on nets of their own, biased at the bench's IN, VCAS and OUT, without load and feedback; Rcas = 1/Re(i) for 1 V AC at the drain
+   * - ``parts``
+     - a copy of each part at OUT (M1 and M2, MP, the RD array, the Rfb array, and the comparator's stage of the bench circuit), each driven at OUT by 1 V AC of its own at the bench's OUT level; a net that only the part's own elements touch, such as X or the stage's outputs, stays free, and every other net is held by a source at its bench level. C = Im(i)/ω and G = Re(i) at 10 MHz
 
 Every run runs with the kit's HSPICE compatibility (``set ngbehavior=hsa``), which ``lib/bhaws/ngspice.tcl`` writes into each run folder; without it a device of several fingers carries more current than its fingers alone.
 
 8. Faults
 =========
 
-Two faults of ``signoff/ifamp.toml`` prove the check. Each is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and each runs ``bin/bhaws compare ifamp`` on a copy of the project, which must pass without the patch and fail with it.
+Two faults of ``signoff/ifamp.toml`` prove the check. Each is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and each runs ``bin/bhaws compare ifamp`` at the three corners on a copy of the project, which must pass without the patch and fail with it.
 
 .. list-table::
    :header-rows: 1
@@ -419,12 +428,12 @@ In the run of Section 6.3 both were caught.
 9. Checks
 =========
 
-``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, peaking of two poles with Q 2 whose greatest rise comes early in the band and at its end, the loop gain and Miller factor of a cascode with its gate at AC ground), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds, and writes the replica at the ratio that its report names; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, the decks on a linear stand-in of the cell whose every figure has a closed form, gm1 and gm2 of the op deck against M1 and M2 each alone at its levels within 1%, a line that cannot be parsed, a figure that no run prints and a run that fails. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot. ``tests/replica.test`` holds the replica's scaling and budget (Section 11.5).
+``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, peaking of two poles with Q 2 whose greatest rise comes early in the band and at its end, the loop gain and Miller factor of a cascode with its gate at AC ground, the three-node denominator against the two-node one without Cx, the loop gain at 1 GHz with Cx against the two-node solution of OUT and X, and the loop pole without Cx against (Go + Gf)/(2π·Cout)), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds, and writes the replica at the ratio that its report names; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, and that after extraction only a missing figure fails. It checks the listing: 5.1% off at one corner is a miss and 4.9% none, 10.1% and 9.9% after extraction, a miss at two corners kept with both errors whichever corner holds the larger, a miss with its row listed and one without it a fault, a row without a miss stale when every corner ran and left alone when not, rows after extraction and of another cell kept apart, and the keys of a pending file. It runs the decks on a linear stand-in of the cell whose every figure has a closed form, and the parts deck on a stand-in of resistors, capacitors and controlled sources, against the closed form of each part: the cascode with 1 pF at X, MP, the two arrays, and a comparator's stage of 20 fF and 5 fF to an output at a gain of −4, which reads 45 fF only with its output free; the predicted share of Cx against the same closed form; and a cell without MP. It checks the extraction's wiring by pair of nets on a small netlist, and that a missing, garbled, unended or bare extracted netlist, a capacitance that is no number, and a run whose committed input has changed each fail with one line. gm1 and gm2 of the op deck are held against M1 and M2 each alone at its levels within 1%, and a line that cannot be parsed, a figure that no run prints and a run that fails each fail. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot. ``tests/replica.test`` holds the replica's scaling and budget (Section 11.5).
 
 10. Limits
 ==========
 
-The hand equations are those of a two-node network with the cascode node folded in; they hold while the cascode node's pole is well above the edge. MOS capacitors are longer than the tables' longest length, so their capacitance is the Cgg per µm at L 1 µm scaled by length. The gate resistance and the 50 fF of wiring are estimates. The sizer predicts the schematic; the losses of extraction are carried only by the margins.
+The edge and the output pole come from the three nodes IN, OUT and X with a capacitance to ground each; Cgd1 between IN and X enters through the Miller factor at 10 MHz. The device tables hold one finger with half its diffusions, and a device of many fingers in ngspice has somewhat more drain capacitance (Section 6.4). MOS capacitors are longer than the tables' longest length, so their capacitance is the Cgg per µm at L 1 µm scaled by length. The comparator's stage is one capacitance at every corner. The gate resistance and the wiring are estimates, the wiring taken from one extraction of the layout; ``bhaws compare ifamp -extracted`` holds them to each new extraction. The wiring's resistance is not predicted.
 
 11. Replica ``ifamp_ref``
 =========================

@@ -32,10 +32,14 @@ dict set spec load {pad 0.40e-12  comparator 40e-15}
 #                         cell            stage
 dict set spec comparator {cell preamp_latch  stage preamp}
 
-# Wiring and the gate poly are not in the models. The sheet resistance is
-# that of the kit's res_generic_po model, 48.2 ohm/sq at tt.
-#                        wiring        gate sheet
-dict set spec estimates {wiring 50e-15  gate_sheet 48.2}
+# Wiring and the gate poly are not in the models. The wiring is that of
+# the layout's extraction in the sign-off run at 862c087: at OUT, at IN
+# but for its coupling to the cascode node X, that coupling, which Cgd1's
+# Miller factor multiplies, and at X but for it (Sizer and prediction
+# check of ifamp, Section 6.3). The sheet resistance is that of the kit's
+# res_generic_po model, 48.2 ohm/sq at tt.
+#                        at OUT         at IN             IN to X             at X             gate sheet
+dict set spec estimates {wiring 86e-15  wiring_in 169e-15  wiring_in_x 47e-15  wiring_x 100e-15  gate_sheet 48.2}
 
 # The comparator's reference comes from a replica of ifamp scaled down by
 # the largest ratio of the list whose offset and noise meet their budgets.

@@ -22,7 +22,8 @@ cd $root
 # Every compared figure at 100, with one figure changed or left out.
 proc values {args} {
     set values [dict create]
-    foreach name [::bhaws::compare::figure_names] {
+    foreach name [concat [::bhaws::compare::figure_names] \
+            [::bhaws::compare::figure_names $::bhaws::compare::extracted_figures]] {
         dict set values $name 100.0
     }
     foreach {name value} $args {
@@ -106,6 +107,62 @@ test judge-1.9 {a value that is not a number is an error} -body {
 test judge-1.10 {a simulated zero is an error} -body {
     ::bhaws::compare::judge [values] [values gm2_ms 0]
 } -returnCodes error -errorCode {BHAWS COMPARE} -result {the simulated value of gm2_ms is zero, so no relative error can be taken}
+
+test judge-1.11 {after extraction no figure fails on its error, a missing one still does} -body {
+    set figures $::bhaws::compare::extracted_figures
+    list [lrange [::bhaws::compare::judge [values gain 160.0] [values] $figures none] 1 1] \
+        [lindex [::bhaws::compare::judge [values] [values wiring_ff missing] $figures none] 1]
+} -result {0 1}
+
+# ------------------------------------------------------------------------------
+# listed misses
+# ------------------------------------------------------------------------------
+
+# rows of two corners from predicted values over a simulated 100
+proc corner_rows {tt ss_hot} {
+    dict create \
+        tt     [lindex [::bhaws::compare::judge $tt [values]] 0] \
+        ss_hot [lindex [::bhaws::compare::judge $ss_hot [values]] 0]
+}
+
+test listing-1.1 {5.1% off at one corner is a miss, 4.9% at both is none} -body {
+    list [::bhaws::compare::misses [corner_rows [values gain 105.1] [values gain 104.9]] 0.05] \
+        [::bhaws::compare::misses [corner_rows [values gain 104.9] [values gain 95.1]] 0.05]
+} -result {{gain {tt +5.1%}} {}}
+
+test listing-1.2 {a miss is kept at every corner that has it, in either order} -body {
+    list [::bhaws::compare::misses [corner_rows [values loop_pole_mhz 107.0] [values loop_pole_mhz 91.0]] 0.05] \
+        [::bhaws::compare::misses [corner_rows [values loop_pole_mhz 91.0] [values loop_pole_mhz 107.0]] 0.05]
+} -result {{loop_pole_mhz {tt +7.0% ss_hot -9.0%}} {loop_pole_mhz {tt -9.0% ss_hot +7.0%}}}
+
+test listing-1.3 {10.1% off after extraction is a miss, 9.9% none} -body {
+    list [::bhaws::compare::misses [corner_rows [values gain 110.1] [values]] 0.10] \
+        [::bhaws::compare::misses [corner_rows [values gain 90.1] [values]] 0.10]
+} -result {{gain {tt +10.1%}} {}}
+
+test listing-1.4 {a miss with its row is listed, one without is a fault} -body {
+    set misses [dict create gain {tt +5.1%} rin_ohm {ss_hot -6.0%}]
+    ::bhaws::compare::listing ifamp schematic $misses {gain rin_ohm} {bhaws:compare_ifamp_gain} 1 0.05
+} -result {{{listed     bhaws:compare_ifamp_gain: +5.1% at tt} {NOT LISTED bhaws:compare_ifamp_rin_ohm: -6.0% at ss_hot}} 1}
+
+test listing-1.5 {a row without a miss is stale when every corner ran, and left alone when not} -body {
+    list [::bhaws::compare::listing ifamp schematic {} {gain} {bhaws:compare_ifamp_gain} 1 0.05] \
+        [::bhaws::compare::listing ifamp schematic {} {gain} {bhaws:compare_ifamp_gain} 0 0.05]
+} -result {{{{STALE      bhaws:compare_ifamp_gain: within 5% at every corner; the row must be removed}} 1} {{{every figure within 5% at every corner}} 0}}
+
+test listing-1.6 {rows after extraction and of another cell are not this listing's} -body {
+    set misses [dict create gain {tt +12.0%}]
+    list [::bhaws::compare::listing ifamp extracted $misses {gain} {bhaws:compare_ifamp_gain} 1 0.10] \
+        [::bhaws::compare::listing ifamp schematic {} {gain} {bhaws:compare_ifamp_light_gain} 1 0.05]
+} -result {{{{NOT LISTED bhaws:compare_ifamp_extracted_gain: +12.0% at tt}} 1} {{{every figure within 5% at every corner}} 0}}
+
+test listing-1.7 {keys of a pending file: comments and blank lines skipped, a missing file lists none} -body {
+    set file [file join $runs pending]
+    set channel [open $file w]
+    puts $channel "# rows\n\nbhaws:compare_ifamp_gain   +5.1% at tt\nifamp:spec:window_s11  reason"
+    close $channel
+    list [::bhaws::compare::pending_keys $file] [::bhaws::compare::pending_keys [file join $runs no_pending]]
+} -result {{bhaws:compare_ifamp_gain ifamp:spec:window_s11} {}}
 
 # ------------------------------------------------------------------------------
 # decks against closed forms
@@ -197,6 +254,123 @@ test decks-1.8 {a cascode on a net the copy does not know is an error} -body {
     close $channel
     ::bhaws::compare::cascode_copies $netlist
 } -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {instance XM2 of */odd_net.spice is on net Y, which the cascode copy does not know}
+
+# ------------------------------------------------------------------------------
+# parts at OUT against closed forms
+# ------------------------------------------------------------------------------
+
+# The parts deck on a stand-in of resistors, capacitors and controlled
+# sources: the cascode shows M2's drain capacitance and part of the 1 pF
+# at X, gds2 (gds1 + jw Cx)/(gm2 + gds2 + gds1 + jw Cx); each resistor
+# array half its capacitance; the comparator's stage 20 fF + 5 fF (1 + 4)
+# with its output free, 25 fF were the output held.
+set parts_texts [::bhaws::compare::decks $spec $params [file join $cases compare_parts_bench] \
+    [file join $cases compare_parts.spice] $library $corner]
+set parts_measured [::bhaws::compare::simulate $parts_texts [file join $runs parts] 1 \
+    [dict create parts {cascode_ff cascode_us mp_ff mp_us rd_ff rd_us rfb_ff rfb_us comparator_ff}]]
+
+proc part_admittance {f} {
+    set w [expr {2 * acos(-1) * $f}]
+    set g1 [expr {1 / 500.0}]
+    set g2 [expr {1 / 300.0}]
+    set top [c_mul [c $g2] [c $g1 [expr {$w * 1e-12}]]]
+    set y [c_div $top [c [expr {0.06 + $g2 + $g1}] [expr {$w * 1e-12}]]]
+    c_add $y [c 0.0 [expr {$w * 150e-15}]]
+}
+
+test parts-1.1 {the cascode alone: M2's drain and its share of X} -body {
+    set y [part_admittance 10e6]
+    list [near [dict get $parts_measured cascode_ff] [expr {[lindex $y 1] / (2 * acos(-1) * 10e6) * 1e15}] 1e-4] \
+        [near [dict get $parts_measured cascode_us] [expr {[lindex $y 0] * 1e6}] 1e-4]
+} -result {ok ok}
+
+test parts-1.2 {MP, RD and Rfb alone} -body {
+    list [near [dict get $parts_measured mp_ff] 80.0 1e-4] [near [dict get $parts_measured mp_us] [expr {1e6 / 6000}] 1e-4] \
+        [near [dict get $parts_measured rd_ff] 14.0 1e-4] [near [dict get $parts_measured rd_us] [expr {2e6 / 600}] 1e-4] \
+        [near [dict get $parts_measured rfb_ff] 8.0 1e-4] [near [dict get $parts_measured rfb_us] [expr {2e6 / 1200}] 1e-4]
+} -result {ok ok ok ok ok ok}
+
+test parts-1.3 {the comparator's stage with its output free} -body {
+    near [dict get $parts_measured comparator_ff] 45.0 1e-4
+} -result ok
+
+test parts-1.4 {the predicted cascode share of X is the closed form's at low frequency} -body {
+    # Cx gds2 G/(G + gds1)^2 against Im(y)/w less Cd2 at 1 kHz
+    set net [dict create gm1 0.05 gds1 [expr {1 / 500.0}] gm2 0.06 gmb2 0.0 gds2 [expr {1 / 300.0}] cx 1e-12]
+    set g [expr {0.06 + 1 / 300.0}]
+    set share [expr {1e-12 * (1 / 300.0) * $g / pow($g + 1 / 500.0, 2)}]
+    set y [part_admittance 1e3]
+    near $share [expr {[lindex $y 1] / (2 * acos(-1) * 1e3) - 150e-15}] 1e-6
+} -result ok
+
+test parts-1.5 {a cell without one of the parts is an error} -body {
+    set netlist [file join $runs no_mp.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt ifamp IN OUT VDD VSS\nXM1 X IN VSS VSS linear_fet\nXM2 OUT VCAS X VSS linear_fet\n.ends"
+    close $channel
+    ::bhaws::compare::part_copies $netlist ifamp [::bhaws::ngspice::read_file [file join $cases compare_parts_bench bench_circuit.sp]]
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {netlist */no_mp.spice has no instance of the part mp (XMP)}
+
+# ------------------------------------------------------------------------------
+# extracted netlist
+# ------------------------------------------------------------------------------
+
+# A project folder with a sign-off run: a report whose committed input is
+# the parameter file, and the run's netlist.
+proc signoff_run {name netlist_text {hash ""}} {
+    set folder [file join $::runs $name]
+    file delete -force $folder
+    file mkdir [file join $folder build signoff ifamp netlists] [file join $folder design ifamp]
+    set params [file join $folder design ifamp ifamp_params.tcl]
+    file copy design/ifamp/ifamp_params.tcl $params
+    if {$hash eq ""} {
+        set hash [::sha2::sha256 -hex -filename $params]
+    }
+    set channel [open [file join $folder build signoff ifamp report.json] w]
+    puts $channel "{\"verdict\": \"OPEN\", \"not_run\": \[\], \"figures\": {}, \"checks\": {\"spec\": {\"items\": \[\]}},\
+ \"inputs\": {\"design/ifamp/ifamp_params.tcl\": \"$hash\"}}"
+    close $channel
+    if {$netlist_text ne "missing"} {
+        set channel [open [file join $folder build signoff ifamp netlists ifamp.spice] w]
+        puts $channel $netlist_text
+        close $channel
+    }
+    return $folder
+}
+
+set extracted_text "* ifamp, extracted\n.subckt ifamp IN OUT VDD VSS\nX0 X IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25\n\
+Cw0 OUT__label1xn2 VSS 10e-15\nCw1 OUT x__a1 5e-15\nCw2 OUT OUT__label1xn2 3e-15\nCw3 IN__a2 x__a1 7e-15\n\
+Cw4 IN VSS 11e-15\nCw5 x__a3 vcas__a4 4e-15\n.ends"
+
+test extracted-1.1 {the wiring at OUT, at IN, from IN to X and at X, pieces of a net joined} -body {
+    set folder [signoff_run wiring $extracted_text]
+    set netlist [::bhaws::compare::extracted_netlist ifamp $folder]
+    dict map {name value} [::bhaws::compare::wiring $netlist ifamp] {format %.3f $value}
+} -result {wiring_ff 15.000 wiring_in_ff 11.000 wiring_in_x_ff 7.000 wiring_x_ff 9.000}
+
+test extracted-1.2 {a missing extracted netlist is a one-line error} -body {
+    ::bhaws::compare::extracted_netlist ifamp [signoff_run missing missing]
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {no extracted netlist */missing/build/signoff/ifamp/netlists/ifamp.spice; run signoff run signoff/ifamp.toml first}
+
+test extracted-1.3 {a garbled extracted netlist is a one-line error} -body {
+    ::bhaws::compare::extracted_netlist ifamp [signoff_run garbled "X0 garbled lines\n+ of no subcircuit"]
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {netlist */garbled/build/signoff/ifamp/netlists/ifamp.spice has no subcircuit ifamp}
+
+test extracted-1.4 {a netlist of other committed inputs is a one-line error} -body {
+    ::bhaws::compare::extracted_netlist ifamp [signoff_run other $extracted_text [string repeat 0 64]]
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {the extracted netlist */other/build/signoff/ifamp/netlists/ifamp.spice comes from another commit: its input design/ifamp/ifamp_params.tcl has changed}
+
+test extracted-1.5 {an unended subcircuit and a capacitance that is no number fail} -body {
+    set first [signoff_run unended "* ifamp\n.subckt ifamp IN OUT VDD VSS\nCw0 OUT VSS 1e-15"]
+    set second [signoff_run bad_value "* ifamp\n.subckt ifamp IN OUT VDD VSS\nCw0 OUT VSS 1e-1x5\n.ends"]
+    list [catch {::bhaws::compare::extracted_netlist ifamp $first} one] $one \
+        [catch {::bhaws::compare::wiring [file join $second build signoff ifamp netlists ifamp.spice] ifamp} two] $two
+} -match glob -result {1 {netlist */unended/build/signoff/ifamp/netlists/ifamp.spice does not end the subcircuit ifamp} 1 {netlist */bad_value/build/signoff/ifamp/netlists/ifamp.spice: capacitor Cw0 has the value '1e-1x5', which is not a number}}
+
+test extracted-1.6 {a netlist without capacitance between nets is no extracted netlist} -body {
+    set folder [signoff_run bare "* ifamp\n.subckt ifamp IN OUT VDD VSS\nX0 X IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25\n.ends"]
+    ::bhaws::compare::wiring [file join $folder build signoff ifamp netlists ifamp.spice] ifamp
+} -returnCodes error -errorCode {BHAWS COMPARE} -match glob -result {netlist */bare/build/signoff/ifamp/netlists/ifamp.spice holds no capacitance between nets; it is not an extracted netlist}
 
 # ------------------------------------------------------------------------------
 # transconductances against each device alone

@@ -221,6 +221,42 @@ test equations-1.10 {Miller factor rises when the cascode gate follows its sourc
           [::bhaws::fbcascode::c_abs [::bhaws::fbcascode::miller_factor $cascode 10e6]]}
 } -result 1
 
+# The denominator of IN, OUT and X against the two-node network of the
+# old open-circuit form when X carries no capacitance: D0 = Gi (Go + Gf) +
+# Gf (gm1 eta - Gf), b1 = (Cin (Go + Gf) + Cout Gi)/D0, b2 = Cin Cout/D0.
+set nodes [network gx 0.0005 gf 0.002 gdsp 0.0001 gm1 0.05 gds1 0.002 gmb2 0.008 \
+    into_source 0.071 cin 2e-12 cout 0.7e-12 cx 0.0]
+set nodes_go [expr {0.003 + 0.0001 + 1 / $rcas}]
+set nodes_gi [expr {0.02 + 0.0005 + 0.002}]
+set nodes_d0 [expr {$nodes_gi * ($nodes_go + 0.002) + 0.002 * (0.05 * $into / ($into + 0.002) - 0.002)}]
+
+test equations-1.13 {without Cx the three nodes give the two-node b1 and b2} -body {
+    set taus [::bhaws::fbcascode::time_constants $nodes]
+    list [near [dict get $taus b1] [expr {(2e-12 * ($nodes_go + 0.002) + 0.7e-12 * $nodes_gi) / $nodes_d0}] 1e-9] \
+        [near [dict get $taus b2] [expr {2e-12 * 0.7e-12 / $nodes_d0}] 1e-9] [dict get $taus b3]
+} -result {ok ok 0.0}
+
+# With 1 pF at X, v(OUT)/v(IN) from the currents at OUT and X alone:
+# (Gf (Gxx + sCx) - G gm1)/((Go' + sCout)(Gxx + sCx) - G gds2), with
+# G = gm2 + gmb2 + gds2, Gxx = G + gds1 and Go' = Gf + Gd + gdsp + gds2.
+test equations-1.14 {the loop gain at 1 GHz with Cx against the two-node solution} -body {
+    set loaded [dict replace $nodes cx 1e-12]
+    set s [expr {2 * acos(-1) * 1e9}]
+    set gxx [expr {$into + 0.002}]
+    set top [::bhaws::fbcascode::c_add [list [expr {0.002 * $gxx - $into * 0.05}] 0.0] [list 0.0 [expr {0.002 * $s * 1e-12}]]]
+    set bottom [::bhaws::fbcascode::c_add [::bhaws::fbcascode::c_mul [list [expr {0.002 + 0.003 + 0.0001 + 0.003}] [expr {$s * 0.7e-12}]] \
+        [list $gxx [expr {$s * 1e-12}]]] [list [expr {-$into * 0.003}] 0.0]]
+    set expected [::bhaws::fbcascode::c_div $top $bottom]
+    set gain [::bhaws::fbcascode::loop_gain $loaded 1e9]
+    list [near [lindex $gain 0] [expr {-[lindex $expected 0]}] 1e-9] [near [lindex $gain 1] [expr {-[lindex $expected 1]}] 1e-9]
+} -result {ok ok}
+
+test equations-1.15 {the loop pole without Cx is (Go + Gf)/(2 pi Cout) read 3 dB below 10 MHz} -body {
+    set b1 [expr {0.7e-12 / ($nodes_go + 0.002)}]
+    near [::bhaws::fbcascode::edge $nodes ::bhaws::fbcascode::loop_magnitude] \
+        [expr {sqrt(1 + 2 * pow(2 * acos(-1) * 10e6 * $b1, 2)) / (2 * acos(-1) * $b1)}] 1e-6
+} -result ok
+
 test equations-1.11 {bisection finds the root of a decreasing function} -body {
     near [::bhaws::fbcascode::bisect {apply {{x} {expr {0.7 - $x}}}} 0.1 1.8 root] 0.7 1e-12
 } -result ok

@@ -482,8 +482,7 @@ proc ::bhaws::datasheet::spec_rows {files} {
 
 # Reasons why the run is not a run of this tree: a row of the
 # configuration that it lacks or one that the configuration lacks, and a
-# committed input that changed since. Built files are left out, since
-# make writes them again.
+# committed input that changed since.
 proc ::bhaws::datasheet::stale {run config_rows root} {
     set reasons {}
     set names [dict get $run names]
@@ -497,9 +496,17 @@ proc ::bhaws::datasheet::stale {run config_rows root} {
             lappend reasons "its row $name is not in the configuration"
         }
     }
+    lappend reasons {*}[changed_inputs [dict get $run report] $root]
+    return $reasons
+}
+
+# A committed input of a sign-off report that is missing or changed since
+# the run; built files are left out, since make writes them again.
+proc ::bhaws::datasheet::changed_inputs {report root} {
+    set reasons {}
     set root [file normalize $root]
     set checked 0
-    dict for {path hash} [dict get $run report inputs] {
+    dict for {path hash} [dict get $report inputs] {
         set file [file normalize [file join $root $path]]
         set parts [file split [relative $file $root]]
         if {[lindex $parts 0] in {build runs ..}} {

@@ -273,6 +273,10 @@ proc ::bhaws::fbcascode::network {op tables params conditions} {
     }
     set gmb2 [dict get $m2 gmb]
 
+    # wiring between IN and X lies beside Cgd1, which K multiplies
+    set cgd1 [expr {$cgd1 + [dict get $conditions wiring_in_x]}]
+    set cgg1 [expr {$cgg1 + [dict get $conditions wiring_in_x]}]
+
     # cascode
     set ro1 [expr {1.0 / $gds1}]
     set ro2 [expr {1.0 / $gds2}]
@@ -291,9 +295,8 @@ proc ::bhaws::fbcascode::network {op tables params conditions} {
     # capacitances; half of each resistor array's capacitance at each end
     set cout [expr {[dict get $conditions pad] + [dict get $conditions comparator] + [dict get $conditions wiring] \
         + $cdd2 + $cddp + 0.5 * ([dict get $res rfb c] + [dict get $res rd c])}]
-    set cin_base [expr {$cgg1 - $cgd1 + 0.5 * ([dict get $res rx c] + [dict get $res rfb c])}]
-    set cx [expr {$cdd1 + $cgs2 + ($cdd2 - $cgd2)}]
-    set rx_node [expr {1.0 / ($into_source + $gds1)}]
+    set cin_base [expr {$cgg1 - $cgd1 + [dict get $conditions wiring_in] + 0.5 * ([dict get $res rx c] + [dict get $res rfb c])}]
+    set cx [expr {$cdd1 + $cgs2 + ($cdd2 - $cgd2) + [dict get $conditions wiring_in_x] + [dict get $conditions wiring_x]}]
 
     # gate of M2: its bypass capacitor and divider
     set rtop [dict get $res rcas_top r]
@@ -303,10 +306,21 @@ proc ::bhaws::fbcascode::network {op tables params conditions} {
         c [mos_capacitor $tables [dict get $params mcc] [dict get $op vcas]] \
         cgs $cgs2 cgd [dict get $m2 cgd]]
 
+    # each part at OUT alone, with its other nets held: M2's drain
+    # conductance carries Cx gds2 (gm2 + gmb2 + gds2)/(gm2 + gmb2 + gds2 + gds1)^2
+    # of the cascode node's capacitance to OUT
+    set cascode_share [expr {$cx * $gds2 * $into_source / pow($into_source + $gds1, 2)}]
+    set out_parts [dict create \
+        cascode    [list c [expr {$cdd2 + $cascode_share}] g [expr {1.0 / $rcas}]] \
+        mp         [list c $cddp g $gdsp] \
+        rd         [list c [expr {0.5 * [dict get $res rd c]}] g $gd] \
+        rfb        [list c [expr {0.5 * [dict get $res rfb c]}] g $gf] \
+        comparator [list c [dict get $conditions comparator] g 0.0]]
+
     set net [dict create gs $gs gx $gx gf $gf gd $gd go $go gm1 $gm1 gm2 $gm2 gmb2 $gmb2 \
         gds1 $gds1 gds2 $gds2 gdsp $gdsp gmp $gmp rcas $rcas gm_cascode $gm_cascode \
         cout $cout cin_base $cin_base cgd1 $cgd1 \
-        cx $cx rx_node $rx_node into_source $into_source cascode_gate $cascode_gate]
+        cx $cx into_source $into_source cascode_gate $cascode_gate out_parts $out_parts]
 
     # Miller factor of Cgd1 at 10 MHz; the time constants take Cin there
     set factor [miller_factor $net $::bhaws::fbcascode::gain_frequency]
@@ -421,31 +435,40 @@ proc ::bhaws::fbcascode::reflection_db {net frequency} {
 # time constants and edge
 # ------------------------------------------------------------------------------
 
-# Open-circuit time constants of IN, OUT and the cascode node, and the
-# product terms of the denominator 1 + b1 s + b2 s^2 + b3 s^3. b1 alone
-# reads the edge 20 to 30% low when the input and output poles are close,
-# so b2 and b3 are kept.
+# Denominator 1 + b1 s + b2 s^2 + b3 s^3 of the three nodes IN, OUT and
+# the cascode node X, each with its capacitance to ground, from the
+# conductance matrix G: D(s) = det(G + sC)/det(G). Open-circuit time
+# constants with X's resistance taken with OUT shorted leave out the part of
+# Cx that M2's drain conductance carries to OUT, 52 fF at tt (Sizer and
+# prediction check of ifamp, Section 6.4), so the matrix is solved whole.
 proc ::bhaws::fbcascode::time_constants {net} {
-    set gi [expr {[dict get $net gs] + [dict get $net gx] + [dict get $net gf]}]
-    set go [expr {[dict get $net go] + [dict get $net gf]}]
-    set gl [expr {[dict get $net gf] * ([dict get $net gm_cascode] - [dict get $net gf])}]
-    set d0 [expr {$gi * $go + $gl}]
+    foreach name {gs gx gf gd gdsp gm1 gds1 gds2 into_source cin cout cx} {
+        set $name [dict get $net $name]
+    }
 
-    # resistances seen by each capacitor with the others open
-    set r_in  [expr {$go / $d0}]
-    set r_out [expr {$gi / $d0}]
-    set tau_in  [expr {[dict get $net cin] * $r_in}]
-    set tau_out [expr {[dict get $net cout] * $r_out}]
-    set tau_x   [expr {[dict get $net cx] * [dict get $net rx_node]}]
+    # conductance matrix, rows and columns IN, OUT, X
+    set g_ii [expr {$gs + $gx + $gf}]
+    set g_oo [expr {$gf + $gd + $gdsp + $gds2}]
+    set g_xx [expr {$gds1 + $into_source}]
+    set g_io [expr {-$gf}]
+    set g_oi [expr {-$gf}]
+    set g_ox [expr {-$into_source}]
+    set g_xo [expr {-$gds2}]
+    set g_xi $gm1
+    set det [expr {$g_ii * ($g_oo * $g_xx - $g_ox * $g_xo) - $g_io * ($g_oi * $g_xx - $g_ox * $g_xi)}]
 
-    # OUT with IN shorted sees Ro || Rfb
-    set tau_out_shorted [expr {[dict get $net cout] / $go}]
-    set b1 [expr {$tau_in + $tau_out + $tau_x}]
-    set b2 [expr {$tau_in * $tau_out_shorted + $tau_x * ($tau_in + $tau_out)}]
-    set b3 [expr {$tau_in * $tau_out_shorted * $tau_x}]
-    set tau_zero [expr {[dict get $net cin] / $gi}]
-    return [dict create r_in $r_in r_out $r_out tau_in $tau_in tau_out $tau_out tau_x $tau_x \
-        tau_out_shorted $tau_out_shorted tau_zero $tau_zero b1 $b1 b2 $b2 b3 $b3]
+    # principal minors: each node's resistance with the others open
+    set minor_in  [expr {$g_oo * $g_xx - $g_ox * $g_xo}]
+    set minor_out [expr {$g_ii * $g_xx}]
+    set minor_x   [expr {$g_ii * $g_oo - $g_io * $g_oi}]
+    set b1 [expr {($cin * $minor_in + $cout * $minor_out + $cx * $minor_x) / $det}]
+    set b2 [expr {($cin * $cout * $g_xx + $cin * $cx * $g_oo + $cout * $cx * $g_ii) / $det}]
+    set b3 [expr {$cin * $cout * $cx / $det}]
+
+    # zeros of Zout: IN and X with OUT held
+    set tau_zero   [expr {$cin / $g_ii}]
+    set tau_zero_x [expr {$cx / $g_xx}]
+    return [dict create tau_zero $tau_zero tau_zero_x $tau_zero_x b1 $b1 b2 $b2 b3 $b3]
 }
 
 # |1/D(jw)|, D(s) = 1 + b1 s + b2 s^2 + b3 s^3.
@@ -454,6 +477,13 @@ proc ::bhaws::fbcascode::pole_response {taus frequency} {
     set re [expr {1 - [dict get $taus b2] * $w * $w}]
     set im [expr {[dict get $taus b1] * $w - [dict get $taus b3] * $w * $w * $w}]
     return [expr {1.0 / hypot($re, $im)}]
+}
+
+# |A(jw)|, whose edge is the loop pole. (Go + Gf)/(2 pi Cout) alone read
+# it 12 to 25% high on two designs: M2's drain conductance carries part of
+# Cx to OUT.
+proc ::bhaws::fbcascode::loop_magnitude {net frequency} {
+    return [c_abs [loop_gain $net $frequency]]
 }
 
 # Lowest frequency where the response falls 3 dB below its 10 MHz value,
@@ -483,11 +513,12 @@ proc ::bhaws::fbcascode::edge {taus {response pole_response}} {
 }
 
 # |Zout| with the source at rest, over its low-frequency value Rout:
-# |1 + jw Cin/(Gs + Gx + Gf)|/|D(jw)|, the input capacitance shorting the
-# feedback as frequency rises.
+# |1 + jw Cin/Gii| |1 + jw Cx/Gxx|/|D(jw)|, the input capacitance shorting
+# the feedback and Cx the source of M2 as frequency rises.
 proc ::bhaws::fbcascode::output_response {taus frequency} {
     set w [expr {2 * acos(-1) * $frequency}]
-    return [expr {hypot(1.0, $w * [dict get $taus tau_zero]) * [pole_response $taus $frequency]}]
+    return [expr {hypot(1.0, $w * [dict get $taus tau_zero]) * hypot(1.0, $w * [dict get $taus tau_zero_x]) \
+        * [pole_response $taus $frequency]}]
 }
 
 # Largest rise of the response above its 10 MHz value, in dB, never negative.
@@ -613,11 +644,14 @@ proc ::bhaws::fbcascode::noise_terms {op tables params net conditions temp} {
 # Conditions of the benches and estimates, from a spec.
 proc ::bhaws::fbcascode::conditions {spec} {
     return [dict create \
-        source     [dict get $spec source resistance] \
-        pad        [dict get $spec load pad] \
-        comparator [dict get $spec load comparator] \
-        wiring     [dict get $spec estimates wiring] \
-        gate_sheet [dict get $spec estimates gate_sheet]]
+        source      [dict get $spec source resistance] \
+        pad         [dict get $spec load pad] \
+        comparator  [dict get $spec load comparator] \
+        wiring      [dict get $spec estimates wiring] \
+        wiring_in   [dict get $spec estimates wiring_in] \
+        wiring_in_x [dict get $spec estimates wiring_in_x] \
+        wiring_x    [dict get $spec estimates wiring_x] \
+        gate_sheet  [dict get $spec estimates gate_sheet]]
 }
 
 # Every predicted figure of a parameter set at one corner of the spec. A
@@ -681,7 +715,15 @@ namespace eval ::bhaws::fbcascode {
         rin_ohm           {lindex [input_impedance $net 1e6] 0}
         out_pole_mhz      {expr {[edge $taus ::bhaws::fbcascode::output_response] / 1e6}}
         f3db_mhz          {expr {[edge $taus] / 1e6}}
-        loop_pole_mhz     {expr {([dict get $net go] + [dict get $net gf]) / ($two_pi * [dict get $net cout]) / 1e6}}
+        loop_pole_mhz     {expr {[edge $net ::bhaws::fbcascode::loop_magnitude] / 1e6}}
+        cascode_ff        {expr {[dict get $net out_parts cascode c] * 1e15}}
+        mp_ff             {expr {[dict get $net out_parts mp c] * 1e15}}
+        mp_us             {expr {[dict get $net out_parts mp g] * 1e6}}
+        rd_ff             {expr {[dict get $net out_parts rd c] * 1e15}}
+        rd_us             {expr {[dict get $net out_parts rd g] * 1e6}}
+        rfb_ff            {expr {[dict get $net out_parts rfb c] * 1e15}}
+        rfb_us            {expr {[dict get $net out_parts rfb g] * 1e6}}
+        comparator_ff     {expr {[dict get $net out_parts comparator c] * 1e15}}
         excess_noise      {set excess}
         gain_db           {expr {20 * log10([c_abs [transfer $net $gain_frequency]])}}
         peaking_db        {peaking_db $taus}

@@ -21,6 +21,9 @@ namespace eval ::bhaws::spec {
             {comparator cell}       name
             {comparator stage}      name
             {estimates wiring}      positive
+            {estimates wiring_in}   positive
+            {estimates wiring_in_x} positive
+            {estimates wiring_x}    positive
             {estimates gate_sheet}  positive
             {replica ratios}        numbers
             {replica offset}        positive

@@ -13,5 +13,6 @@ echo "rin_ohm = 45.5"
 echo "loop_pole_mhz = 1006"
 echo "out_pole_mhz = 2872"
 echo "nf_db = 3.5"
+echo "s11_db = -20.0"
 echo "rout_cascode_kohm = 10.0"
 exit 0

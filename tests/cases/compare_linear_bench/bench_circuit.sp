@@ -25,6 +25,13 @@ voffset src    base   {offset}
 rs      src    sense  {rsource}
 vsense  sense  in     0
 
-* load: the pad and 30 fF for the comparator
+* load: the pad and a stage of 30 fF for the comparator
+.subckt stage_linear inp inn op on vdd vss
+cinput  inp    0      30e-15
+rp      op     0      1e6
+rn      on     0      1e6
+.ends stage_linear
+
 cpad    out    0      {cpad}
-ccomp   out    0      30e-15
+vref    ref    0      1.0
+xload   out    ref    load_p  load_n  vdd  vss  stage_linear

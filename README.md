@@ -15,7 +15,9 @@ The project is built and checked with the commands below, run from its root.
 | Command | What it does |
 |---|---|
 | `make` | builds the device tables of `nfet_01v8` and `pfet_01v8` and the resistor tables of `res_high_po` at tt, ss_hot and ff_cold under `lut/`; sizes `ifamp` and its replica `ifamp_ref` from `specs/ifamp.tcl` into `build/size/ifamp/` and the comparator from `specs/preamp_latch.tcl` into `build/size/preamp_latch/`; writes the three schematics from their parameter files under `design/`, netlists them with xschem, and draws the layout of `ifamp` and its LEF with Magic, all under `build/` |
-| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `bhaws compare ifamp`, then `bhaws model ifamp -check`, then `make guard-ring`, then `bhaws static preamp_latch`, then `signoff run signoff/ifamp.toml` and `signoff run signoff/preamp_latch.toml`, then `make datasheet-check` |
+| `make check` | runs the test suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then `make compare`, then `bhaws model ifamp -check`, then `make guard-ring`, then `bhaws static preamp_latch`, then `signoff run signoff/ifamp.toml` and `signoff run signoff/preamp_latch.toml`, then `make compare-extracted`, then `make datasheet-check` |
+| `make compare` | sizes the second design `ifamp_light` from `tests/cases/ifamp_light.tcl` into `build/ifamp_light/` and netlists it, then runs `bhaws compare` on `ifamp` and on `ifamp_light`: the hand equations against ngspice on each schematic at every corner, with the estimates of wiring and gate resistance, which a schematic lacks, set to zero |
+| `make compare-extracted` | runs `bhaws compare ifamp -extracted`: the hand equations with their estimates against ngspice on the netlist that the last sign-off run extracted, and each wiring estimate against the extraction |
 | `make guard-ring` | runs `layout/guard_ring.py` on the built layout: M1, M2 and every other n-channel device must lie in one closed substrate ring tied to VSS; `doc/layout.rst` describes the check |
 | `make datasheet` | runs the model check, then writes `doc/ifamp.rst` and its plots from the last sign-off run in `build/signoff/ifamp/`, which it does not start; `make check` ends with `make datasheet-check`, which holds every figure that the datasheet quotes to that run |
 | `make sweeps` | runs the one-parameter studies of `ifamp` with `bhaws sweep` and writes `doc/ifamp_sensitivity.rst` from their tables |
@@ -43,6 +45,9 @@ The amplifier is sized and its hand equations are checked against ngspice as bel
 
     bhaws size fbcascode -spec specs/ifamp.tcl -gmid 18
     bhaws compare ifamp
+    bhaws compare ifamp -extracted
+
+`bhaws compare` fails when a figure on the schematic is more than 25% from ngspice, and when a figure more than 5% off on the schematic, or 10% off after extraction, has no row `bhaws:compare_NAME_FIGURE` (after extraction `bhaws:compare_NAME_extracted_FIGURE`) in `signoff/pending`, or such a row lists a figure that no corner misses.
 
 The Verilog-A model `model/ifamp.va` is fitted to the schematic at tt and written by the first command below, and compared with the transistors through the same benches by the second; `make` compiles it with openvaf into `build/model/ifamp.osdi`. `doc/model.rst` describes the model, its fit and its check; `doc/ifamp.rst` is the datasheet of the block, written by `bhaws datasheet ifamp`.
 
