@@ -29,17 +29,17 @@ The findings are listed below, most serious first.
      - S11 was budgeted from the DC input resistance. The loop gain falls at 1/(2π·(Ro ∥ Rfb)·Cout), so Zin turns inductive inside the band and S11 near 500 MHz misses −10 dB at ss_hot.
      - high
      - S11 is measured on the complex Zin = v(IN)/i(IN) up to 500 MHz, both ends of the range included. The sizer predicts Zin(jω) with the loop gain solved at each frequency and holds S11 2.5 dB inside the row on the schematic; the loop pole is 1031 MHz at tt. The worst S11 after extraction was −12.02 dB, at ss_hot near 500 MHz.
-     - row ``s11`` at every corner; reference cases in ``tests/measure.test`` (75 Ω load, worst at 1 MHz and at 500 MHz); loop pole in ``bhaws compare``, within 3.6% at the three corners
+     - row ``s11`` at every corner; reference cases in ``tests/measure.test`` (75 Ω load, worst at 1 MHz and at 500 MHz); loop pole in ``bhaws compare``, on equal terms within 1.1% of the schematic at the three corners and within 1.3% after extraction at commit 15db4f2 (*Sizer and prediction check of ifamp*, Sections 6.2 and 6.3)
    * - R2
      - The noise budget had no bias, cascode-bias or gate-resistance terms and an unsquared factor k, so NF came to 6 to 8 dB against the 5 dB row.
      - high
-     - MP's gate is filtered by RFILT and MCF and VCAS is bypassed by MCC, both sized for corners below 5 MHz; M1 is at L 0.25 µm in 5 µm fingers with gates contacted at both ends, and the input route runs on wide met2 and met3, because sign-off extracts wire resistance. The worst NF was 4.43 dB, at ss_hot. The sizer sums F − 1 over every term, squared, at the corner's temperature, and ``bhaws compare`` holds it within 2.8% of ngspice at the three corners.
+     - MP's gate is filtered by RFILT and MCF and VCAS is bypassed by MCC, both sized for corners below 5 MHz; M1 is at L 0.25 µm in 5 µm fingers with gates contacted at both ends, and the input route runs on wide met2 and met3, because sign-off extracts wire resistance. The worst NF was 4.43 dB, at ss_hot. The sizer sums F − 1 over every term, squared, at the corner's temperature, and ``bhaws compare`` holds it, on equal terms at commit 15db4f2, within 3.9% of ngspice on the schematic at the three corners.
      - row ``nf`` at every corner; NF reference cases in ``tests/measure.test``; F − 1 in ``bhaws compare``
    * - R3
      - The edge was defined on v(OUT)/v(IN), whose pole is the open-loop one, while the budget predicted the closed-loop edge of the transfer from the source.
      - high
-     - Gain, edge and peaking are measured on T = 2·v(OUT)/v(S) in ``lib/bhaws/measure/ac.sp``, which every bench includes. ``bhaws compare`` predicts the edge of T from the time constants of IN, OUT and the cascode node, and the loop pole of v(OUT)/v(IN) apart from it.
-     - rows ``gain``, ``f3db``, ``peaking``; RC and RLC cases in ``tests/measure.test``; edge of T in ``bhaws compare``, within 3.5% at the three corners; faults ``lut_gm_gds_swapped`` and ``miller_factor_one``
+     - Gain, edge and peaking are measured on T = 2·v(OUT)/v(S) in ``lib/bhaws/measure/ac.sp``, which every bench includes. ``bhaws compare`` predicts the edge of T from the denominator of IN, OUT and the cascode node, and the loop pole of v(OUT)/v(IN) apart from it as the edge of the loop gain.
+     - rows ``gain``, ``f3db``, ``peaking``; RC and RLC cases in ``tests/measure.test``; edge of T in ``bhaws compare``, on equal terms within 3.9% of the schematic at the three corners at commit 15db4f2; faults ``lut_gm_gds_swapped`` and ``miller_factor_one``
    * - R4
      - Cout left out the drain junctions, so the edge at ss_hot was overestimated.
      - medium

@@ -114,7 +114,7 @@ The figures below are computed from the devices at the operating point, the resi
    * - A(jω), K(jω)
      - solved from the currents at the cascode node X and at OUT, with M2's gate on its bypass capacitor and divider, which couple it to the source through Cgs2 and to the drain through Cgd2, and with the node capacitance Cx; A = −v(OUT)/v(IN) and K = 1 − v(X)/v(IN). At low frequency A = (gm1·η − Gf)/(Go + Gf), Go = 1/RD + gdsMP + 1/Rcas
    * - Miller factor
-     - 1 + |v(X)/v(IN)| at 10 MHz
+     - 1 + \|v(X)/v(IN)\| at 10 MHz
    * - Cin, Cout, Cx
      - Cin = Cgg1 − Cgd1 + K·Cgd1 + wiring at IN + half of Rx's and Rfb's capacitance, with the wiring between IN and X added to Cgd1; Cout = pad + comparator + wiring at OUT + Cdd of M2 and MP (junctions included) + half of Rfb's and RD's capacitance; Cx = Cdd1 + Cgs2 + Cdd2 − Cgd2 + the wiring at X and between IN and X
    * - Zin, S11
@@ -230,7 +230,7 @@ The design of this section is the one that ``bhaws size fbcascode -spec specs/if
 6.2 Prediction check
 --------------------
 
-``bhaws compare ifamp`` at commit fc1fcfe printed the table below at tt; the columns of ss_hot and ff_cold come from the same command with ``-corner``. The error is (predicted − simulated)/|simulated|, and a figure passes within 25%.
+``bhaws compare ifamp`` at commit 15db4f2 printed the table below, one corner after the other; here the three corners stand side by side. The prediction takes the estimates that the schematic lacks, its wiring and M1's gate resistance, as zero, so that both sides are one circuit. The error is (predicted − simulated)/\|simulated\|. A figure fails beyond 25%, and a figure beyond 5% at any corner must stand in ``signoff/pending`` as a ``bhaws:`` row; the parts at OUT are those of Section 6.4.
 
 .. list-table::
    :header-rows: 1
@@ -249,132 +249,763 @@ The design of this section is the one that ``bhaws size fbcascode -spec specs/if
      - ff_cold error
    * - gm of M1
      - mS
-     - 68.75
-     - 69.06
+     - 68.364
+     - 68.447
+     - −0.1%
+     - 56.207
+     - 56.443
      - −0.4%
-     - 57.26
-     - 57.48
-     - −0.4%
-     - 85.58
-     - 85.85
-     - −0.3%
+     - 85.339
+     - 85.394
+     - −0.1%
    * - gm of M2
      - mS
-     - 57.96
-     - 58.61
-     - −1.1%
-     - 50.43
-     - 50.88
-     - −0.9%
-     - 75.03
-     - 75.61
-     - −0.8%
+     - 51.828
+     - 52.327
+     - −1.0%
+     - 44.964
+     - 45.396
+     - −1.0%
+     - 67.172
+     - 67.648
+     - −0.7%
    * - gm of MP
      - mS
-     - 12.91
-     - 13.02
-     - −0.9%
-     - 11.52
-     - 11.61
+     - 10.276
+     - 10.361
      - −0.8%
-     - 14.89
-     - 15.03
+     - 9.157
+     - 9.235
      - −0.9%
+     - 11.867
+     - 11.954
+     - −0.7%
    * - Rcas
      - kΩ
-     - 9.985
-     - 10.034
-     - −0.5%
-     - 16.18
-     - 16.41
-     - −1.4%
-     - 6.781
-     - 6.927
-     - −2.1%
+     - 11.156
+     - 11.227
+     - −0.6%
+     - 18.559
+     - 18.751
+     - −1.0%
+     - 7.464
+     - 7.618
+     - −2.0%
    * - Miller factor
      - 1
+     - 3.104
      - 3.095
-     - 3.070
-     - +0.8%
-     - 2.812
-     - 2.793
-     - +0.7%
-     - 3.315
-     - 3.276
-     - +1.2%
+     - +0.3%
+     - 2.804
+     - 2.803
+     - +0.0%
+     - 3.308
+     - 3.290
+     - +0.5%
    * - gain
      - V/V
-     - 12.19
-     - 12.01
-     - +1.5%
-     - 12.97
-     - 12.77
-     - +1.5%
-     - 11.30
-     - 11.13
-     - +1.5%
+     - 12.230
+     - 12.103
+     - +1.0%
+     - 12.932
+     - 12.817
+     - +0.9%
+     - 11.332
+     - 11.218
+     - +1.0%
    * - Rin
      - Ω
-     - 45.01
-     - 45.48
-     - −1.0%
-     - 53.91
-     - 54.42
+     - 45.02
+     - 45.41
      - −0.9%
-     - 36.14
-     - 36.62
-     - −1.3%
+     - 54.48
+     - 54.73
+     - −0.5%
+     - 36.10
+     - 36.48
+     - −1.0%
    * - output pole
      - MHz
-     - 2813
-     - 2872
-     - −2.1%
-     - 2105
-     - 2209
-     - −4.7%
-     - 3915
-     - 3908
-     - +0.2%
+     - 2968.0
+     - 2834.8
+     - +4.7%
+     - 2312.4
+     - 2207.4
+     - +4.8%
+     - 3985.6
+     - 3820.3
+     - +4.3%
    * - edge of T
      - MHz
-     - 1691
-     - 1729
-     - −2.2%
-     - 1393
-     - 1444
-     - −3.5%
-     - 2102
-     - 2135
-     - −1.6%
+     - 1549.2
+     - 1494.1
+     - +3.7%
+     - 1325.8
+     - 1276.0
+     - +3.9%
+     - 1850.4
+     - 1806.1
+     - +2.5%
    * - loop pole
      - MHz
-     - 1031
-     - 1007
-     - +2.4%
-     - 859
-     - 854
-     - +0.6%
-     - 1272
-     - 1227
-     - +3.6%
+     - 994.9
+     - 985.6
+     - +0.9%
+     - 844.5
+     - 840.5
+     - +0.5%
+     - 1214.2
+     - 1200.6
+     - +1.1%
+   * - \|S11\|
+     - 1
+     - 0.0525
+     - 0.0663
+     - −20.8%
+     - 0.1802
+     - 0.1963
+     - −8.2%
+     - 0.1614
+     - 0.1564
+     - +3.2%
    * - F − 1
      - 1
-     - 1.230
-     - 1.258
+     - 1.1257
+     - 1.1653
+     - −3.4%
+     - 1.5209
+     - 1.5630
+     - −2.7%
+     - 0.7820
+     - 0.8140
+     - −3.9%
+   * - cascode at OUT, C
+     - fF
+     - 216.55
+     - 223.58
+     - −3.1%
+     - 214.49
+     - 218.78
+     - −2.0%
+     - 214.09
+     - 223.00
+     - −4.0%
+   * - MP at OUT, C
+     - fF
+     - 82.76
+     - 84.81
+     - −2.4%
+     - 86.41
+     - 88.31
      - −2.2%
-     - 1.631
-     - 1.668
-     - −2.2%
-     - 0.868
-     - 0.892
+     - 78.61
+     - 80.67
+     - −2.6%
+   * - MP at OUT, G
+     - µS
+     - 151.21
+     - 149.57
+     - +1.1%
+     - 137.83
+     - 136.18
+     - +1.2%
+     - 169.97
+     - 167.49
+     - +1.5%
+   * - RD at OUT, C
+     - fF
+     - 7.145
+     - 7.145
+     - +0.0%
+     - 8.536
+     - 8.536
+     - +0.0%
+     - 5.765
+     - 5.765
+     - −0.0%
+   * - RD at OUT, G
+     - µS
+     - 3190.4
+     - 3190.4
+     - +0.0%
+     - 2732.9
+     - 2732.9
+     - −0.0%
+     - 3818.4
+     - 3818.4
+     - −0.0%
+   * - Rfb at OUT, C
+     - fF
+     - 3.678
+     - 3.678
+     - +0.0%
+     - 4.394
+     - 4.394
+     - +0.0%
+     - 2.968
+     - 2.968
+     - −0.0%
+   * - Rfb at OUT, G
+     - µS
+     - 1546.0
+     - 1546.0
+     - +0.0%
+     - 1324.2
+     - 1324.2
+     - −0.0%
+     - 1850.7
+     - 1850.7
+     - −0.0%
+   * - comparator's stage, C
+     - fF
+     - 40.00
+     - 41.16
      - −2.8%
+     - 40.00
+     - 39.57
+     - +1.1%
+     - 40.00
+     - 43.54
+     - −8.1%
 
-The predicted F − 1 holds the gate resistance term (0.011 at tt), which the simulation lacks; without it the prediction reads 3.1% low at tt.
+Two figures are more than 5% off, and both are listed. \|S11\| is read 20.8% low at tt and 8.2% low at ss_hot (``bhaws:compare_ifamp_reflection``): near a match \|S11\| moves about ten times as fast as Rin, which is read 0.9% low at tt. The comparator's stage takes 43.54 fF at ff_cold against the spec's 40 fF at every corner (``bhaws:compare_ifamp_comparator_ff``). F − 1 is read 2.7 to 3.9% low at every corner.
 
 6.3 After extraction
 --------------------
 
-``signoff run signoff/ifamp.toml`` at commit fc1fcfe ended in SIGNOFF PASS. Its worst values over the three corners were a gain of 20.68 dB (ff_cold), an edge of 1276.5 MHz (ss_hot), no peaking, S11 −12.02 dB (ss_hot), NF 4.43 dB (ss_hot) and a supply current of 5.16 mA (ff_cold).
+``signoff run signoff/ifamp.toml`` at commit 15db4f2 ended in SIGNOFF OPEN with 16 of 21 rows met, the five listed rows of the driver window and the fixed driver open, and the faults 12 of 12. ``bhaws compare ifamp -extracted`` at the same commit then printed the table below from the netlist that run extracted. The prediction holds the estimates of the spec; the wiring rows set each estimate beside the extraction's own capacitance, summed over the pieces of each net: at OUT, at IN but for its coupling to X, that coupling, and at X but for it. A figure more than 10% off at any corner must stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 12 10 12 12 10 12 12 10
+
+   * - Figure
+     - Unit
+     - tt predicted
+     - tt simulated
+     - tt error
+     - ss_hot predicted
+     - ss_hot simulated
+     - ss_hot error
+     - ff_cold predicted
+     - ff_cold simulated
+     - ff_cold error
+   * - gain
+     - V/V
+     - 12.231
+     - 11.776
+     - +3.9%
+     - 12.932
+     - 12.460
+     - +3.8%
+     - 11.332
+     - 10.920
+     - +3.8%
+   * - edge of T
+     - MHz
+     - 1390.6
+     - 1311.3
+     - +6.1%
+     - 1190.5
+     - 1128.4
+     - +5.5%
+     - 1661.7
+     - 1566.9
+     - +6.1%
+   * - loop pole
+     - MHz
+     - 885.3
+     - 890.8
+     - −0.6%
+     - 754.2
+     - 764.4
+     - −1.3%
+     - 1075.6
+     - 1072.5
+     - +0.3%
+   * - \|S11\|
+     - 1
+     - 0.0736
+     - 0.1192
+     - −38.3%
+     - 0.2081
+     - 0.2522
+     - −17.5%
+     - 0.1614
+     - 0.1296
+     - +24.6%
+   * - F − 1
+     - 1
+     - 1.1360
+     - 1.2378
+     - −8.2%
+     - 1.5331
+     - 1.6550
+     - −7.4%
+     - 0.7900
+     - 0.8673
+     - −8.9%
+   * - wiring at OUT
+     - fF
+     - 86.00
+     - 86.04
+     - −0.0%
+     - 86.00
+     - 86.04
+     - −0.0%
+     - 86.00
+     - 86.04
+     - −0.0%
+   * - wiring at IN
+     - fF
+     - 169.00
+     - 169.27
+     - −0.2%
+     - 169.00
+     - 169.27
+     - −0.2%
+     - 169.00
+     - 169.27
+     - −0.2%
+   * - wiring from IN to X
+     - fF
+     - 47.00
+     - 46.74
+     - +0.6%
+     - 47.00
+     - 46.74
+     - +0.6%
+     - 47.00
+     - 46.74
+     - +0.6%
+   * - wiring at X
+     - fF
+     - 100.00
+     - 99.58
+     - +0.4%
+     - 100.00
+     - 99.58
+     - +0.4%
+     - 100.00
+     - 99.58
+     - +0.4%
+
+The gain is read 3.8% high and F − 1 7.4 to 8.9% low at every corner; neither the wiring's resistance nor the extracted gate resistance beyond the estimate is in the prediction. \|S11\| is the one figure more than 10% off, read 38.3% low at tt, 17.5% low at ss_hot and 24.6% high at ff_cold, and is listed as ``bhaws:compare_ifamp_extracted_reflection``; on the schematic it is already 20.8% low at tt (Section 6.2).
+
+The spec's wiring estimates were set from this extraction in this change. Before it the spec held 50 fF at OUT alone; the extraction puts 86.04 fF there and 216 fF on IN, 46.74 fF of it to X, which Cgd1's Miller factor of about 3 multiplies. The errors in three states are given below: before, the sizer's equations of the parent commit with the 50 fF estimate, on the netlist of the sign-off run at 862c087, which extracted the same capacitances; mended, the equations of 15db4f2 with the 50 fF estimate alone (a copy of the spec whose other wiring estimates are 1e-30 F); after, the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 9 9 9 9 9 9 9 9
+
+   * - Figure
+     - tt before
+     - tt mended
+     - tt after
+     - ss_hot before
+     - ss_hot mended
+     - ss_hot after
+     - ff_cold before
+     - ff_cold mended
+     - ff_cold after
+   * - gain
+     - +3.9%
+     - +3.9%
+     - +3.9%
+     - +3.8%
+     - +3.8%
+     - +3.8%
+     - +3.8%
+     - +3.8%
+     - +3.8%
+   * - edge of T
+     - +12.4%
+     - +14.1%
+     - +6.1%
+     - +10.0%
+     - +13.1%
+     - +5.5%
+     - +14.2%
+     - +14.4%
+     - +6.1%
+   * - loop pole
+     - +18.8%
+     - +5.3%
+     - −0.6%
+     - +15.5%
+     - +4.2%
+     - −1.3%
+     - +21.5%
+     - +6.6%
+     - +0.3%
+   * - \|S11\|
+     - −49.3%
+     - −49.3%
+     - −38.3%
+     - −23.4%
+     - −23.4%
+     - −17.5%
+     - +24.6%
+     - +24.6%
+     - +24.6%
+   * - F − 1
+     - −8.4%
+     - −8.4%
+     - −8.2%
+     - −7.5%
+     - −7.5%
+     - −7.4%
+     - −9.1%
+     - −9.1%
+     - −8.9%
+
+With the mend alone the loop pole came within 6.6% at every corner, and the edge of T stayed 13 to 14% high until the wiring at IN was estimated.
+
+6.4 Capacitance at OUT
+----------------------
+
+Before this section's change, the loop pole was predicted as (Go + Gf)/(2π·Cout), and the edge of T and the output pole from open-circuit time constants in which X's resistance was taken with OUT shorted. With the 50 fF wiring estimate in the prediction, ``bhaws compare ifamp`` read the loop pole 5 to 9% high, and the estimate hid the rest of the error: on equal terms, with the estimates at zero, the loop pole read 12.4 to 16.6% high on ``ifamp`` and 17.5 to 25.1% high on ``ifamp_light``, where it failed the 25% limit at ff_cold. Cout was short of what OUT carries.
+
+The ``parts`` deck of Section 7 measures each part at OUT alone, with its other nets held at their bench levels. At tt on ``ifamp``'s schematic the resistor arrays agree with the resistor tables to the last printed digit, MP is −2.4% off and the comparator's stage −2.8%, but the cascode carries 223.58 fF against the 164.89 fF of M2's drain that the equations held. A deck by hand at tt, with M2's source held at X's level, gave 171.70 fF for M2 alone; with X free, the remaining 51.9 fF is the share of the cascode node's capacitance that M2's drain conductance carries to OUT. The cascode's admittance at OUT is gds2·(gds1 + jωCx)/(G + gds1 + jωCx) with G = gm2 + gmb2 + gds2, whose capacitance at low frequency is Cx·gds2·G/(G + gds1)²: with Cx about 1.15 pF, gds2 2.93 mS, G 61.4 mS and gds1 1.94 mS at tt, 52 fF. M2 is short, L 0.15 µm, so its ro2 is only 341 Ω and the share is large.
+
+The mend takes X whole. The loop pole is the 3 dB edge of \|A(jω)\|, which the cascode's currents at X and OUT already give; the edge of T and the output pole come from the determinant of the conductance matrix of IN, OUT and X (Section 5.2). The predicted cascode part is Cdd2 plus the share, 216.55 fF at tt. The errors before and after, both on equal terms, are given below for both designs; before is ``bhaws compare`` of this change run with the sizer's equations of its parent commit, after is the command at commit 15db4f2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 11 11 11 11 11 11
+
+   * - Design
+     - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ff_cold before
+     - ff_cold after
+   * - ``ifamp``
+     - loop pole
+     - +15.1%
+     - +0.9%
+     - +12.4%
+     - +0.5%
+     - +16.6%
+     - +1.1%
+   * - ``ifamp``
+     - edge of T
+     - +2.1%
+     - +3.7%
+     - +1.0%
+     - +3.9%
+     - +2.2%
+     - +2.5%
+   * - ``ifamp``
+     - output pole
+     - +4.3%
+     - +4.7%
+     - +1.6%
+     - +4.8%
+     - +6.9%
+     - +4.3%
+   * - ``ifamp_light``
+     - loop pole
+     - +21.9%
+     - −1.6%
+     - +17.5%
+     - −2.3%
+     - +25.1%
+     - −1.5%
+   * - ``ifamp_light``
+     - edge of T
+     - −2.0%
+     - −1.8%
+     - −3.4%
+     - −1.6%
+     - −1.3%
+     - −2.7%
+   * - ``ifamp_light``
+     - output pole
+     - +5.6%
+     - +3.6%
+     - +2.6%
+     - +3.8%
+     - +9.8%
+     - +3.6%
+
+The edge of T moved from 1.0 to 2.2% high to 2.5 to 3.9% high on ``ifamp``: the old time constants' errors had partly cancelled. What is left at OUT is read from the parts: the tables hold one finger with half its diffusions, and a device of many fingers in ngspice carries more drain capacitance, 171.70 fF for M2's 64 fingers against 164.86 fF for 64 single fingers of the tables' geometry in the same deck by hand (4%); MP is 2.4% short the same way; and the comparator's stage rises from 41.16 fF at 10 MHz to about 47 fF at 1 GHz in that deck. Together these leave the edge and the output pole some 4% high, within the 5% of the listing.
+
+6.5 Second design
+-----------------
+
+``tests/cases/ifamp_light.tcl`` specifies a second design of the same topology, ``ifamp_light``, on which ``make compare`` holds the equations as well. It differs from ``ifamp`` in its load and its design choices, as listed below; its limits, source, comparator stage and estimates are those of ``ifamp``. ``make`` sizes it at gm/ID 16 into ``build/ifamp_light``, where the bench circuit's includes find its netlists, and netlists its schematic and its replica's; the replica takes the ratio 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Entry
+     - ``ifamp``
+     - ``ifamp_light``
+   * - pad
+     - 0.40 pF
+     - 0.20 pF
+   * - M1
+     - L 0.25 µm, 3.8 mA, gm/ID 18
+     - L 0.50 µm, 3.2 mA, gm/ID 16
+   * - M2
+     - gm/ID 13.5
+     - gm/ID 12
+   * - MP
+     - gm/ID 6
+     - gm/ID 3.5
+   * - loop gain
+     - 13
+     - 18
+   * - Rin at tt
+     - 45 Ω
+     - 38 Ω
+   * - Rref
+     - two segments in series
+     - two segments in parallel
+
+``bhaws compare ifamp_light -spec tests/cases/ifamp_light.tcl -design build/ifamp_light`` at commit 15db4f2 printed the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 12 10 12 12 10 12 12 10
+
+   * - Figure
+     - Unit
+     - tt predicted
+     - tt simulated
+     - tt error
+     - ss_hot predicted
+     - ss_hot simulated
+     - ss_hot error
+     - ff_cold predicted
+     - ff_cold simulated
+     - ff_cold error
+   * - gm of M1
+     - mS
+     - 50.997
+     - 50.824
+     - +0.3%
+     - 44.019
+     - 43.933
+     - +0.2%
+     - 61.164
+     - 60.636
+     - +0.9%
+   * - gm of M2
+     - mS
+     - 39.640
+     - 39.908
+     - −0.7%
+     - 35.567
+     - 35.816
+     - −0.7%
+     - 48.800
+     - 49.407
+     - −1.2%
+   * - gm of MP
+     - mS
+     - 9.851
+     - 9.975
+     - −1.2%
+     - 8.785
+     - 8.895
+     - −1.2%
+     - 11.364
+     - 11.523
+     - −1.4%
+   * - Rcas
+     - kΩ
+     - 24.231
+     - 24.583
+     - −1.4%
+     - 35.668
+     - 36.620
+     - −2.6%
+     - 17.453
+     - 17.929
+     - −2.7%
+   * - Miller factor
+     - 1
+     - 3.402
+     - 3.385
+     - +0.5%
+     - 3.051
+     - 3.042
+     - +0.3%
+     - 3.717
+     - 3.665
+     - +1.4%
+   * - gain
+     - V/V
+     - 15.438
+     - 15.233
+     - +1.3%
+     - 16.751
+     - 16.530
+     - +1.3%
+     - 13.982
+     - 13.783
+     - +1.4%
+   * - Rin
+     - Ω
+     - 38.18
+     - 38.57
+     - −1.0%
+     - 44.81
+     - 45.18
+     - −0.8%
+     - 31.45
+     - 31.93
+     - −1.5%
+   * - output pole
+     - MHz
+     - 2800.4
+     - 2702.1
+     - +3.6%
+     - 2247.8
+     - 2165.5
+     - +3.8%
+     - 3674.3
+     - 3546.2
+     - +3.6%
+   * - edge of T
+     - MHz
+     - 1183.8
+     - 1205.8
+     - −1.8%
+     - 1043.6
+     - 1060.7
+     - −1.6%
+     - 1371.7
+     - 1409.1
+     - −2.7%
+   * - loop pole
+     - MHz
+     - 832.0
+     - 845.8
+     - −1.6%
+     - 717.2
+     - 734.0
+     - −2.3%
+     - 1001.5
+     - 1016.4
+     - −1.5%
+   * - \|S11\|
+     - 1
+     - 0.1341
+     - 0.1292
+     - +3.8%
+     - 0.1845
+     - 0.1946
+     - −5.2%
+     - 0.2278
+     - 0.2206
+     - +3.2%
+   * - F − 1
+     - 1
+     - 1.3839
+     - 1.4143
+     - −2.2%
+     - 1.8562
+     - 1.8938
+     - −2.0%
+     - 0.9394
+     - 0.9700
+     - −3.1%
+   * - cascode at OUT, C
+     - fF
+     - 155.91
+     - 160.72
+     - −3.0%
+     - 149.29
+     - 151.74
+     - −1.6%
+     - 160.32
+     - 166.74
+     - −3.9%
+   * - MP at OUT, C
+     - fF
+     - 51.73
+     - 53.03
+     - −2.5%
+     - 54.23
+     - 55.46
+     - −2.2%
+     - 49.02
+     - 50.28
+     - −2.5%
+   * - MP at OUT, G
+     - µS
+     - 277.24
+     - 273.04
+     - +1.5%
+     - 271.25
+     - 267.41
+     - +1.4%
+     - 291.11
+     - 285.68
+     - +1.9%
+   * - RD at OUT, C
+     - fF
+     - 20.765
+     - 20.765
+     - +0.0%
+     - 24.806
+     - 24.806
+     - −0.0%
+     - 16.755
+     - 16.755
+     - +0.0%
+   * - RD at OUT, G
+     - µS
+     - 1046.5
+     - 1046.5
+     - −0.0%
+     - 894.0
+     - 894.0
+     - +0.0%
+     - 1256.9
+     - 1256.9
+     - +0.0%
+   * - Rfb at OUT, C
+     - fF
+     - 4.161
+     - 4.161
+     - +0.0%
+     - 4.971
+     - 4.971
+     - +0.0%
+     - 3.358
+     - 3.358
+     - −0.0%
+   * - Rfb at OUT, G
+     - µS
+     - 1355.1
+     - 1355.1
+     - +0.0%
+     - 1160.1
+     - 1160.1
+     - −0.0%
+     - 1623.2
+     - 1623.2
+     - −0.0%
+   * - comparator's stage, C
+     - fF
+     - 40.00
+     - 41.17
+     - −2.8%
+     - 40.00
+     - 39.54
+     - +1.2%
+     - 40.00
+     - 43.59
+     - −8.2%
+
+Two figures are more than 5% off, and both are listed: \|S11\| at ss_hot, 5.2% low (``bhaws:compare_ifamp_light_reflection``), and the comparator's stage at ff_cold, 43.59 fF against 40 fF (``bhaws:compare_ifamp_light_comparator_ff``).
 
 7. Simulated figures
 ====================
@@ -421,9 +1052,9 @@ Two faults of ``signoff/ifamp.toml`` prove the check. Each is a patch under ``te
      - every gm, Rcas, the gain, Rin, the loop pole and F − 1 miss, and the output pole cannot be predicted
    * - ``miller_factor_one``
      - the sizer's Miller factor of Cgd1 is 1
-     - the Miller factor, 1.000 against 3.070 at tt
+     - the Miller factor, 1.000 against 3.095 at tt, 2.803 at ss_hot and 3.290 at ff_cold
 
-In the run of Section 6.3 both were caught.
+In the sign-off run of Section 6.3 both were caught. The Miller factors above are those that ``bin/bhaws compare ifamp`` printed on a copy of commit 15db4f2 with the patch applied.
 
 9. Checks
 =========
