@@ -1059,7 +1059,7 @@ In the sign-off run of Section 6.3 both were caught. The Miller factors above ar
 9. Checks
 =========
 
-``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, peaking of two poles with Q 2 whose greatest rise comes early in the band and at its end, the loop gain and Miller factor of a cascode with its gate at AC ground, the three-node denominator against the two-node one without Cx, the loop gain at 1 GHz with Cx against the two-node solution of OUT and X, and the loop pole without Cx against (Go + Gf)/(2π·Cout)), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds, and writes the replica at the ratio that its report names; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, and that after extraction only a missing figure fails. It checks the listing: 5.1% off at one corner is a miss and 4.9% none, 10.1% and 9.9% after extraction, a miss at two corners kept with both errors whichever corner holds the larger, a miss with its row listed and one without it a fault, a row without a miss stale when every corner ran and left alone when not, rows after extraction and of another cell kept apart, and the keys of a pending file. It runs the decks on a linear stand-in of the cell whose every figure has a closed form, and the parts deck on a stand-in of resistors, capacitors and controlled sources, against the closed form of each part: the cascode with 1 pF at X, MP, the two arrays, and a comparator's stage of 20 fF and 5 fF to an output at a gain of −4, which reads 45 fF only with its output free; the predicted share of Cx against the same closed form; and a cell without MP. It checks the extraction's wiring by pair of nets on a small netlist, and that a missing, garbled, unended or bare extracted netlist, a capacitance that is no number, and a run whose committed input has changed each fail with one line. gm1 and gm2 of the op deck are held against M1 and M2 each alone at its levels within 1%, and a line that cannot be parsed, a figure that no run prints and a run that fails each fail. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot. ``tests/replica.test`` holds the replica's scaling and budget (Section 11.5).
+``tests/size.test`` reads the spec and its variants (not Tcl, an entry missing, a value of the wrong kind, a row without a margin, a margin of no row, a negative margin, no limits file), checks the equations on networks with closed forms (Zin without capacitance, a 75 Ω input at −13.98 dB, the worst reflection at the band's end and at its start, the edge of one pole and of two equal poles, peaking of two poles with Q 1, peaking of two poles with Q 2 whose greatest rise comes early in the band and at its end, the loop gain and Miller factor of a cascode with its gate at AC ground, the three-node denominator against the two-node one without Cx, the loop gain at 1 GHz with Cx against the two-node solution of OUT and X, and the loop pole without Cx against (Go + Gf)/(2π·Cout)), and runs the sizer on gm/ID 12, on missing device and resistor tables, on a garbled spec, on a gm/ID that is no number or beyond the tables, on a loop gain out of reach and on a resistor beyond the drawing bounds, and writes the replica at the ratio that its report names; a target 0.001 past the worst prediction is missed and one 0.001 short of it met, for the gain row (a lower limit) and the NF row (an upper one). ``tests/compare.test`` checks the 25% limit at 24.9% and 25.1% with the prediction above and below the simulation, a figure missing on either side, values that are no number or zero, and that after extraction only a missing figure fails. It checks the listing: 5.1% off at one corner is a miss and 4.9% none, 10.1% and 9.9% after extraction, a miss at two corners kept with both errors whichever corner holds the larger, 5.04% a miss and 4.96% none though both print as 5.0%, a miss with its row listed and one without it a fault, a row without a miss stale when every corner ran and left alone when not, rows after extraction and of another cell kept apart, and the keys of a pending file. It runs the decks on a linear stand-in of the cell whose every figure has a closed form, and the parts deck on a stand-in of resistors, capacitors and controlled sources, against the closed form of each part: the cascode with 1 pF at X, MP, the two arrays, and a comparator's stage of 20 fF and 5 fF to an output at a gain of −4, which reads 45 fF only with its output free; the predicted share of Cx against the same closed form; and a cell without MP. It checks the extraction's wiring by pair of nets on a small netlist, and that a missing, garbled, unended or bare extracted netlist, a capacitance that is no number, and a run whose committed input has changed each fail with one line. gm1 and gm2 of the op deck are held against M1 and M2 each alone at its levels within 1%, and a line that cannot be parsed, a figure that no run prints and a run that fails each fail. ``tests/resistor.test`` checks the resistor tables against the kit's ``res_high_po`` model by hand at tt and ss_hot. ``tests/replica.test`` holds the replica's scaling and budget (Section 11.5).
 
 10. Limits
 ==========

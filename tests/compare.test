@@ -135,6 +135,11 @@ test listing-1.2 {a miss is kept at every corner that has it, in either order} -
         [::bhaws::compare::misses [corner_rows [values loop_pole_mhz 91.0] [values loop_pole_mhz 107.0]] 0.05]
 } -result {{loop_pole_mhz {tt +7.0% ss_hot -9.0%}} {loop_pole_mhz {tt -9.0% ss_hot +7.0%}}}
 
+test listing-1.2b {5.04% off is a miss and 4.96% none, though both print as 5.0%} -body {
+    list [::bhaws::compare::misses [corner_rows [values gain 105.04] [values]] 0.05] \
+        [::bhaws::compare::misses [corner_rows [values gain 95.04] [values]] 0.05]
+} -result {{gain {tt +5.0%}} {}}
+
 test listing-1.3 {10.1% off after extraction is a miss, 9.9% none} -body {
     list [::bhaws::compare::misses [corner_rows [values gain 110.1] [values]] 0.10] \
         [::bhaws::compare::misses [corner_rows [values gain 90.1] [values]] 0.10]

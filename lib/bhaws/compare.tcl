@@ -74,8 +74,8 @@ proc ::bhaws::compare::fail {message} {
 # judging
 # ------------------------------------------------------------------------------
 
-# Rows {figure unit predicted simulated error verdict} and the count of
-# failed figures. A figure fails when |predicted - simulated| exceeds the
+# Rows {figure unit predicted simulated error verdict share} and the count
+# of failed figures, share being the unrounded error. A figure fails when |predicted - simulated| exceeds the
 # tolerance times |simulated|, and when either side is missing; a value
 # that is not a number is an error. An empty tolerance fails no figure
 # that both sides give.
@@ -97,7 +97,7 @@ proc ::bhaws::compare::judge {predicted simulated {figures ""} {tolerance ""}} {
         if {"-" in $values} {
             incr failed
             lappend rows [list $figure $unit [expr {$p eq "-" ? $p : [format $form $p]}] \
-                [expr {$s eq "-" ? $s : [format $form $s]}] - MISSING]
+                [expr {$s eq "-" ? $s : [format $form $s]}] - MISSING -]
             continue
         }
         if {$s == 0} {
@@ -109,7 +109,8 @@ proc ::bhaws::compare::judge {predicted simulated {figures ""} {tolerance ""}} {
             set verdict FAIL
             incr failed
         }
-        lappend rows [list $figure $unit [format $form $p] [format $form $s] [format %+.1f%% [expr {100 * $error}]] $verdict]
+        lappend rows [list $figure $unit [format $form $p] [format $form $s] [format %+.1f%% [expr {100 * $error}]] \
+            $verdict $error]
     }
     return [list $rows $failed]
 }
@@ -128,7 +129,7 @@ proc ::bhaws::compare::figure_names {{figures ""}} {
 proc ::bhaws::compare::table {rows} {
     set lines [list [format "%-18s %-5s %12s %12s %8s  %s" figure unit predicted simulated error verdict]]
     foreach row $rows {
-        lappend lines [format "%-18s %-5s %12s %12s %8s  %s" {*}$row]
+        lappend lines [format "%-18s %-5s %12s %12s %8s  %s" {*}[lrange $row 0 5]]
     }
     return $lines
 }
@@ -162,16 +163,17 @@ proc ::bhaws::compare::pending_keys {file} {
 }
 
 # Misses past the listing share, by figure: {corner error ...}, from the
-# rows of each corner. A missing figure is no listed miss: it fails.
+# rows of each corner, judged on the unrounded error. A missing figure is
+# no listed miss: it fails.
 proc ::bhaws::compare::misses {rows_by_corner share} {
     set misses [dict create]
     dict for {corner rows} $rows_by_corner {
         foreach row $rows {
-            lassign $row figure unit p s error verdict
-            if {$error eq "-"} {
+            lassign $row figure unit p s error verdict unrounded
+            if {$unrounded eq "-"} {
                 continue
             }
-            if {abs([string trimright $error %]) > 100.0 * $share} {
+            if {abs($unrounded) > $share} {
                 dict lappend misses $figure $corner $error
             }
         }
