@@ -126,14 +126,14 @@ The gain sensitivity to Rfb was compared once with a second simulation: two ac r
 4.1 Runs
 --------
 
-``bhaws bench`` reads the ``[[bench]]`` names of ``signoff/NAME.toml`` and runs them all in one call, ``signoff sim signoff/NAME.toml ac noise op --corner C1,C2,.. --samples N --seed S -j J --out runs/bench/NAME``, on the extracted netlist unless ``-schematic`` is given; ``-j`` defaults to the core count, and ``-mc 0`` runs the nominal case only. The corners go in one call because a repeated ``--corner`` keeps only the last, and each call empties its output folder. signoff prints its lines only when all its runs have ended, so the command watches signoff's run folders, ``spec/BENCH/PLACE`` under the output folder, and prints a line ``run K of N done: PLACE, BENCH`` as each run ends: a run has ended when its ``run.log`` holds output and no process works in its folder. N is counted from the configuration: for each bench, the distinct places of the rows that read it, a place being a corner with one combination of a row's conditions ``at``, or one mismatch sample. signoff's own lines follow the last run. Mismatch samples run at each corner named, for every row that has samples in the configuration: the gain, edge, S11, NF and supply current.
+``bhaws bench`` reads the ``[[bench]]`` names of ``signoff/NAME.toml`` and runs them all in one call, ``signoff sim signoff/NAME.toml ac noise op --corner C1,C2,.. --samples N --seed S -j J --out runs/bench/NAME/signoff``, on the extracted netlist unless ``-schematic`` is given; ``-j`` defaults to the core count, and ``-mc 0`` runs the nominal case only. The corners go in one call because a repeated ``--corner`` keeps only the last, and each call empties its output folder, which is why the summary lies outside it. signoff prints its lines only when all its runs have ended, so the command watches signoff's run folders, ``spec/BENCH/PLACE`` under the output folder, and prints a line ``run K of N done: PLACE, BENCH`` as each run ends: a run has ended when its ``run.log`` holds output and no process works in its folder. A ``run.log`` that an earlier call left counts only once this call has written it again, so that only this call's runs are counted, and K never exceeds N. N is counted from the configuration: for each bench, the distinct places of the rows that read it, a place being a corner with one combination of a row's conditions ``at``, or one mismatch sample. signoff's own lines follow the last run. Mismatch samples run at each corner named, for every row that has samples in the configuration: the gain, edge, S11, NF and supply current.
 
 signoff sim exits with 1 when a row is missed, which characterisation expects, and the summary still follows. The command fails, with a one-line error and a non-zero exit, when signoff exits with any other status, when a run gives no value (signoff's line "not measured"), and when ``values.csv`` is missing or garbled.
 
 4.2 Summary
 -----------
 
-The summary is read from signoff's ``spec/values.csv`` and written also to ``runs/bench/NAME/summary.tsv``. It has one line for each row and place, where a place is a corner with the row's own conditions (driver offset and supply for the window rows) and without the sample number. Its columns are listed below.
+The summary is read from signoff's ``spec/values.csv`` and written also to ``runs/bench/NAME/summary.tsv``, beside the file first and renamed over it once it reads back whole, so that a run that is interrupted or fails leaves the last summary as it was. It has one line for each row and place, where a place is a corner with the row's own conditions (driver offset and supply for the window rows) and without the sample number. Its columns are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The summary is read from signoff's ``spec/values.csv`` and written also to ``run
 4.3 Checks
 ----------
 
-``tests/bench.test`` checks the least and greatest with the extreme value first and last, the mean and standard deviation of a known set against a hand calculation, the nominal value kept apart from the samples, and a missing column and garbled lines of ``values.csv``, which fail. It checks the bad inputs (an unknown design, the corner ``nocorner``, a negative or fractional ``-mc``, a seed that is not an integer, an unknown option, an option without its value) and, through stand-in ``signoff`` scripts under ``tests/cases/``, a run that exits with 4, a run that misses a row and still gives its summary, a run that gives no value, and 21 runs that end one by one, each with its line before signoff's. The run count is held at 21 for tt without samples, 93 for every corner with the configuration's samples, and 54 for tt and ss_hot with two samples, which is the count of run folders that ``signoff sim`` made for those options on the schematic. One real run on the schematic at tt holds the summary's supply current equal to the value that signoff printed.
+``tests/bench.test`` checks the least and greatest with the extreme value first and last, the mean and standard deviation of a known set against a hand calculation, the nominal value kept apart from the samples, and a missing column and garbled lines of ``values.csv``, which fail. It checks the bad inputs (an unknown design, the corner ``nocorner``, a negative or fractional ``-mc``, a seed that is not an integer, an unknown option, an option without its value) and, through stand-in ``signoff`` scripts under ``tests/cases/``, a run that exits with 4, a run that misses a row and still gives its summary, a run that gives no value, and 21 runs that end one by one, each with its line before signoff's. It checks that a run interrupted by SIGINT after signoff has emptied its folder, a run that leaves no values, and a summary that cannot be written each leave the last summary as it was, and that a run after one with two samples counts its own 21 runs and no folder of the earlier one. The run count is held at 21 for tt without samples, 93 for every corner with the configuration's samples, and 54 for tt and ss_hot with two samples, which is the count of run folders that ``signoff sim`` made for those options on the schematic. One real run on the schematic at tt holds the summary's supply current equal to the value that signoff printed.
 
 5. Window
 =========

@@ -59,7 +59,7 @@ The findings are listed below, most serious first.
      - ``trnoise`` interpolates linearly, so its density falls as sinc⁴(f·NT) and a coarse NT makes the comparator's noise read low.
      - medium
      - The comparator's noise source steps every NT = 5 ps, which the sizer holds below 1/(20·fp) at every corner and the noise bench's post script holds against the simulated bandwidth; its amplitude is the density over sqrt(2·NT), and ``bhaws static preamp_latch`` compares the preamplifier's ``.tran`` rms with ``.noise`` weighted by sinc⁴(f·NT) within 10% at tt. ngspice's own ``trnoise`` cannot be seeded, so the source is a seeded ``trrandom`` averaged over one step, which has the same density (``doc/preamp_latch.rst``, Section 4).
-     - ``bhaws static preamp_latch`` in ``make check``; fault ``noise_amplitude_slip``; ``tests/noise_source.test`` (rms and density against hand figures); ``bhaws:plan_trnoise`` in ``signoff/pending``
+     - ``bhaws static preamp_latch`` in ``make check``; fault ``noise_amplitude_slip``; ``tests/noise_source.test`` (rms and density against hand figures); the plan's Section 4.4 and the README's required tools state that ``trnoise`` cannot be seeded
    * - R8
      - With R1 open, the fault "Rfb doubled" could not fail the S11 row, and the gain row can never catch it.
      - medium

@@ -345,4 +345,4 @@ The checks of this block are listed below.
 7. Open items
 =============
 
-The items below are listed in ``signoff/pending``. The rows ``function_decisions``, ``decision_time`` and ``tail_margin`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.51 mV (``bhaws:offset_sigma``). The replica and the comparator's input stage are held on their schematics in every bench, and the replica's layout belongs to the next release (``bhaws:replica_layout``). ``bhaws:plan_trnoise`` records that the plan's ``trnoise`` cannot be seeded.
+The items below are listed in ``signoff/pending``. The rows ``function_decisions``, ``decision_time`` and ``tail_margin`` stay open until the cell has a layout. The offset row misses its 5 mV at a sigma of 5.51 mV (``bhaws:offset_sigma``). The replica and the comparator's input stage are held on their schematics in every bench, and the replica's layout belongs to the next release (``bhaws:replica_layout``). The plan's Section 4.4 states that ngspice 45 cannot seed ``trnoise`` and that the seeded ``trrandom`` source of Section 4 stands in, as the README says under its required tools.

@@ -27,6 +27,13 @@ proc write_text {file text} {
     return $file
 }
 
+proc read_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # A values.csv as signoff writes it, with CRLF line ends, from the text's
 # lines without their indent.
 proc values_file {name text} {
@@ -71,6 +78,17 @@ proc shell {args} {
 proc shell_end {args} {
     lassign [shell {*}$args] status output
     return [list $status [lindex [split $output \n] end]]
+}
+
+# bhaws bench ifamp through the stand-in signoff of tests/cases/NAME
+proc stand_in {name args} {
+    set path $::env(PATH)
+    set ::env(PATH) [file join $::cases $name]:$path
+    try {
+        return [shell bench ifamp {*}$args]
+    } finally {
+        set ::env(PATH) $path
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -141,6 +159,16 @@ test bench-1.6 {the summary file holds the printed cells, tab-separated} -body {
     close $channel
     set text
 } -result "row\twhere\tunit\tnominal\tleast\tgreatest\tmean\tsd\tsamples\nnf\ttt\tdB\t3.5374\t-\t-\t-\t-\t0\n"
+
+# A folder stands where the new summary would be written.
+test bench-1.7 {a summary that cannot be written whole leaves the last one} -body {
+    set file [write_text [file join $runs unwritten summary.tsv] "last summary\n"]
+    file mkdir $file.partial
+    set status [catch {::bhaws::bench::write_summary $file [summary_of unwritten {
+        nf,tt,3.5373677505,dB,schematic
+    }]} message]
+    list $status [string match "$file is left as it was: couldn't open *" $message] [read_text $file] [file exists $file.partial]
+} -result [list 1 1 "last summary\n" 0]
 
 # ------------------------------------------------------------------------------
 # garbled values
@@ -256,7 +284,7 @@ test bench-4.8 {a bench run that fails} -body {
         set ::env(PATH) $path
     }
 } -result [list 1 [join [list \
-    "stand-in signoff sim signoff/ifamp.toml ac noise op --corner tt,ff_cold --samples 5 --seed 11 --schematic -j 2 --out [file join $runs stub]" \
+    "stand-in signoff sim signoff/ifamp.toml ac noise op --corner tt,ff_cold --samples 5 --seed 11 --schematic -j 2 --out [file join $runs stub signoff]" \
     "SIGNOFF ERROR: stand-in run failed" \
     "bhaws: signoff sim exited with status 4; its lines are above"] \n]]
 
@@ -384,5 +412,48 @@ test bench-5.4 {the summary file has the printed rows} -body {
     close $channel
     list [lindex $lines 0] [expr {[llength $lines] - 1 == [llength [real_lines]] && [llength [real_lines]] > 0}]
 } -result [list "row\twhere\tunit\tnominal\tleast\tgreatest\tmean\tsd\tsamples" 1]
+
+# ------------------------------------------------------------------------------
+# a run after an earlier one
+# ------------------------------------------------------------------------------
+
+# The stand-in empties its --out folder as signoff does, then stops bhaws
+# with SIGINT. The first call, through signoff_missed, gives the summary.
+test bench-6.1 {a run stopped by Ctrl-C leaves the last summary as it was} -body {
+    set folder [file join $runs interrupted]
+    lassign [stand_in signoff_missed -corners tt -mc 0 -runs $folder] first_status
+    set last [read_text [file join $folder summary.tsv]]
+    lassign [stand_in bench_signoff_interrupt -corners tt -mc 0 -runs $folder] status output
+    list $first_status [regexp -line {^gain\ttt\tdB\t17.5\t} $last] $status [lindex [split $output \n] end] \
+        [expr {[read_text [file join $folder summary.tsv]] eq $last}] [glob -nocomplain -directory $folder *.partial]
+} -result {0 1 1 {child killed: interrupt} 1 {}}
+
+# The stand-in writes no values and leaves those of the first call.
+test bench-6.2 {a run without values fails, reads no earlier ones and leaves the last summary} -body {
+    set folder [file join $runs silent]
+    lassign [stand_in signoff_missed -corners tt -mc 0 -runs $folder] first_status
+    set last [read_text [file join $folder summary.tsv]]
+    lassign [stand_in bench_signoff_silent -corners tt -mc 0 -runs $folder] status output
+    list $first_status $status [string match "bhaws: no values file *values.csv" [lindex [split $output \n] end]] \
+        [expr {[read_text [file join $folder summary.tsv]] eq $last}]
+} -result {0 1 1 1}
+
+# The stand-in empties its folder 1.5 s after it starts, as signoff does
+# once it has read its configuration: the first call's 27 run folders,
+# with two samples, are there for the second call's first looks.
+test bench-6.3 {a run counts only its own run folders, never more than the total} -body {
+    set folder [file join $runs again]
+    lassign [stand_in bench_signoff_late -corners tt -mc 2 -seed 11 -runs $folder] first_status first_output
+    lassign [stand_in bench_signoff_late -corners tt -mc 0 -seed 11 -runs $folder] status output
+    set lines [lsearch -all -inline [split $output \n] "run *"]
+    set beyond {}
+    foreach line $lines {
+        if {![regexp {^run ([0-9]+) of ([0-9]+) done: } $line -> count total] || $count > $total} {
+            lappend beyond $line
+        }
+    }
+    list $first_status [llength [lsearch -all -inline [split $first_output \n] "run *"]] \
+        $status [llength $lines] [lindex $lines end] [lsearch -all -inline $lines *sample*] $beyond
+} -result {0 27 0 21 {run 21 of 26 done: tt_offset_0.05_vdd_1.89, op} {} {}}
 
 cleanupTests

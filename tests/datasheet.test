@@ -192,7 +192,21 @@ test datasheet-1.8 {the window's worst places and margins} -body {
 test datasheet-1.9 {levels, layout and verdict rows} -body {
     list [table_row run-levels tt] [table_row run-layout ``ifamp.area_um2``] [table_row run-checks verdict]
 } -result [list [list tt 0.752 1.009 "\u22125.97"] [list ``ifamp.area_um2`` "10634 \u00b5m\u00b2" "area of the cell's outline"] \
-    {verdict PASS {35 of 35} {every check was run}}]
+    {verdict PASS {32 of 32} {every check was run}}]
+
+# A clone without the locked limits beside it: the lock check is not
+# applicable, and the tables are those of the run whose lock passed.
+test datasheet-1.13 {the lock check is not quoted, whatever its status} -body {
+    set text [read_text [file join $fixture report.json]]
+    set start [string first {"lock": } $text]
+    set end [string first {"drc": } $text]
+    set lock {"lock": {"status": "n/a", "seconds": 0.0, "items": [], "figures": {}, "notes": ["no locked limits beside the project"]},
+  }
+    set folder [run_copy no_lock report.json [string range $text $start [expr {$end - 1}]] $lock]
+    set with [::bhaws::datasheet::run_tables ifamp [fixture_run]]
+    set without [::bhaws::datasheet::run_tables ifamp [fixture_run $folder]]
+    list [expr {$with eq $without}] [lsearch -index 0 -exact [dict get [lindex $with end] rows] ``lock``]
+} -result {1 -1}
 
 test datasheet-1.10 {printed numbers: minus sign, no negative zero, limits} -body {
     list [::bhaws::datasheet::number -0.001 2] [::bhaws::datasheet::number -1.006 2] [::bhaws::datasheet::quantity 1276.506 MHz] \

@@ -152,6 +152,54 @@ test message-3 {the caller's folder is kept after a failed command} -body {
     set here [pwd]
     cd $root
     list $message [expr {$here eq $runs}]
-} -result {{unknown corner 'nokit'; corners with tables: ff_cold, ss_hot, tt} 1}
+} -result {{unknown corner 'nokit'; corners with tables of sky130_fd_pr__nfet_01v8: ff_cold, ss_hot, tt} 1}
+
+# ------------------------------------------------------------------------------
+# options of every command
+# ------------------------------------------------------------------------------
+
+# the first words of the usage that -help after each command returns
+test options-1 {-help after any command returns its usage} -body {
+    lmap command $::bhaws::commands {
+        lrange [split [lindex [bhaws $command -help] 0]] 0 2
+    }
+} -result {{usage: bhaws schematic} {usage: bhaws lut} {usage: bhaws size} {usage: bhaws compare} {usage: bhaws sweep} {usage: bhaws bench} {usage: bhaws window} {usage: bhaws crossings} {usage: bhaws model} {usage: bhaws datasheet} {usage: bhaws noise} {usage: bhaws static}}
+
+# Each command stops on the repeated option before it reads or runs
+# anything else.
+test options-2 {an option given twice is an error in every command} -body {
+    set found {}
+    foreach words {
+        {size fbcascode -spec specs/ifamp.tcl -gmid 18 -gmid 12}
+        {size preamp_latch -from ifamp -from ifamp}
+        {compare ifamp -corners tt -corners ss_hot}
+        {sweep ifamp -steps 3 -steps 5}
+        {bench ifamp -mc 1 -mc 2}
+        {window ifamp -span 0:1 -span 0:2}
+        {crossings ifamp -j 1 -j 2}
+        {model ifamp -j 1 -j 2}
+        {datasheet ifamp -doc a -doc b}
+        {noise fit -log a -log b}
+        {static preamp_latch -corner tt -corner tt}
+        {lut build -L 0.15 -L 0.5}
+        {lut lookup -L 0.15 -L 0.5 id_w}
+    } {
+        catch {bhaws {*}$words} message
+        lappend found [string match "*option * is given twice*" $message]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test options-3 {an empty -corners is an error, not every corner} -body {
+    lmap words {{lut build -corners {}} {compare ifamp -corners {}} {bench ifamp -corners {}} {window ifamp -corners {}}} {
+        catch {bhaws {*}$words} message
+        set message
+    }
+} -result [lrepeat 4 {option -corners is empty; leave it out for every one}]
+
+test options-4 {a list that cannot be read names its option} -body {
+    catch {bhaws lut build -L "\{0.15 0.3"} message
+    set message
+} -result "option -L: '\{0.15 0.3' is not a list"
 
 cleanupTests

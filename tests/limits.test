@@ -60,6 +60,12 @@ test limits-1.3 {the locked ifamp file has its seven rows and three corners} -bo
     list [llength [dict get $tables spec]] [llength [dict get $tables corner]]
 } -result {7 3}
 
+test limits-1.4 {numbers without a leading zero read as written} -body {
+    set limits [::bhaws::limits::read [limits_file numbers "zero = 0\nhalf = 0.5\nten = 10\nmilli = 1e-3\nnone = 0e0\n"]]
+    set top [dict get $limits top]
+    list $top [lmap key [dict keys $top] {expr {[dict get $top $key] + 0}}]
+} -result {{zero 0 half 0.5 ten 10 milli 1e-3 none 0e0} {0 0.5 10 0.001 0.0}}
+
 # ------------------------------------------------------------------------------
 # errors
 # ------------------------------------------------------------------------------
@@ -88,5 +94,19 @@ test limits-2.6 {one corner name meaning two corners in two files} -body {
     ::bhaws::limits::corners [list [limits_file first $corner_text] \
         [limits_file second [string map {{temp    = -40} {temp    = -30}} $corner_text]]]
 } -returnCodes error -errorCode {BHAWS LIMITS} -match glob -result {*second.limits.toml: corner cold differs from the one of the same name in another file}
+
+# Tcl's expr reads a leading zero as octal: 010 is 8.
+proc leading_zero {value} {
+    try {
+        ::bhaws::limits::read [limits_file leading_zero [string map [list {temp    = 27} "temp    = $value"] $::corner_text]]
+    } trap {BHAWS LIMITS} message {
+        return [file tail $message]
+    }
+    return "read"
+}
+
+test limits-2.7 {a number with a leading zero} -body {
+    lmap value {010 -010 +007} {leading_zero $value}
+} -result {{leading_zero.limits.toml line 7: number '010' has a leading zero} {leading_zero.limits.toml line 7: number '-010' has a leading zero} {leading_zero.limits.toml line 7: number '+007' has a leading zero}}
 
 cleanupTests

@@ -334,7 +334,7 @@ set build_grid {-L {0.15 0.5} -vds {0.3 0.6} -vsb {0 0.45} -vgs {0.4 0.7 1.0}}
 proc small_build {name args} {
     set output [file join $::runs $name tables]
     set folder [file join $::runs $name runs]
-    return [::bhaws::lut::build {*}$::build_grid -o $output -runs $folder {*}$args]
+    return [::bhaws::lut::build {*}[dict merge $::build_grid [list -o $output -runs $folder] $args]]
 }
 
 test lut-2.1 {one table and one ngspice run per corner, with every length, and a progress line as each ends} -setup {
@@ -473,9 +473,47 @@ test lut-3.9 {an ngspice run that prints a broken point leaves the old table} -b
     failed_build garbled [file join $cases ngspice_garbled.sh]
 } -match glob -result {{BHAWS LUT} {ngspice run in */tt: point '0.3 0 0.4': vdd1#branch is 'nan', not a number} 1 0}
 
-test lut-3.16 {a length that ngspice rejects leaves the old table} -body {
-    failed_build rejected ngspice -L 0.05
-} -match glob -result {{BHAWS LUT} {ngspice exited with status 1 in */tt: Error on line *} 1 0}
+# ngspice would start and fail on 0.05 um, with its reason two lines
+# below its error line; the stand-in fails otherwise, so that a run would
+# show.
+test lut-3.16 {a length below the kit's shortest is refused before ngspice starts, naming the shortest} -body {
+    failed_build rejected [file join $cases ngspice_exit.sh] -L 0.05
+} -result {{BHAWS LUT} {L 0.05 um of sky130_fd_pr__nfet_01v8 is below the kit's shortest length, 0.15 um} 1 0}
+
+# A build that another process holds: the lock names this test's own
+# process, which lives; the stand-in would fail otherwise.
+proc locked_build {name corners locked holder} {
+    set folder [file join $::runs $name runs sky130_fd_pr__nfet_01v8]
+    file mkdir [file join $folder $locked]
+    write_text [file join $folder $locked.lock] "$holder\n"
+    write_text [file join $folder $locked values.txt] "held\n"
+    set ::bhaws::ngspice::program [file join $::cases ngspice_exit.sh]
+    try {
+        small_build $name -device nfet_01v8 -corners $corners -j 1
+    } on error {message options} {
+        return [list [dict get $options -errorcode] $message]
+    } finally {
+        set ::bhaws::ngspice::program ngspice
+    }
+    return built
+}
+
+test lut-3.25 {a second build refuses at once and leaves the first's run folder as it was} -body {
+    set result [locked_build held tt tt [pid]]
+    set folder [file join $runs held runs sky130_fd_pr__nfet_01v8]
+    list $result [read_text [file join $folder tt.lock]] [read_text [file join $folder tt values.txt]]
+} -match glob -result [list [list {BHAWS LUT} "another build (process [pid]) holds the table of sky130_fd_pr__nfet_01v8 at tt through */held/runs/sky130_fd_pr__nfet_01v8/tt.lock; nothing was started"] "[pid]\n" "held\n"]
+
+test lut-3.26 {a refusal at the second corner releases the first} -body {
+    set result [locked_build second {tt ss} ss [pid]]
+    list [lindex $result 0] [file exists [file join $runs second runs sky130_fd_pr__nfet_01v8 tt.lock]]
+} -result {{BHAWS LUT} 0}
+
+test lut-3.27 {a lock whose process has ended is taken over and released} -body {
+    set ended [exec sh -c {echo $$}]
+    set result [locked_build ended tt tt $ended]
+    list $result [file exists [file join $runs ended runs sky130_fd_pr__nfet_01v8 tt.lock]]
+} -match glob -result {{{BHAWS LUT} {ngspice exited with status 3 in */tt: Error: stand-in run failed}} 0}
 
 test lut-3.17 {a real run whose figures are cut short leaves the old table} -body {
     failed_build cut [file join $cases ngspice_cut.sh]
@@ -853,11 +891,19 @@ test lut-8.3 {bin/bhaws fails in one line on an unknown device} -body {
 
 test lut-8.4 {bin/bhaws fails on a table not built} -body {
     shell lut lookup -device nfet_01v8 -corner ss_hot -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
-} -match glob -result {1 {bhaws: no table *ss_hot.tsv; build it with bhaws lut build -corners ss_hot; corners with tables: *tt}}
+} -match glob -result {1 {bhaws: no table of sky130_fd_pr__nfet_01v8 at ss_hot (*ss_hot.tsv); build it with bhaws lut build -device sky130_fd_pr__nfet_01v8 -corners ss_hot; corners with tables of sky130_fd_pr__nfet_01v8: *tt}}
 
 test lut-8.4a {bin/bhaws names an unknown corner, with the corners that have tables} -body {
     shell lut lookup -device nfet_01v8 -corner nokit -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir [file join $runs small] id_w
-} -match glob -result {1 {bhaws: unknown corner 'nokit'; corners with tables: *tt}}
+} -match glob -result {1 {bhaws: unknown corner 'nokit'; corners with tables of sky130_fd_pr__nfet_01v8: *tt}}
+
+# ss is no corner of the limits files, but the nfet has a table there.
+test lut-8.4c {a corner that another device has tables of is no unknown corner} -body {
+    set folder [file join $runs other_device]
+    file mkdir [file join $folder sky130_fd_pr__nfet_01v8]
+    file copy -force [file join $runs small sky130_fd_pr__nfet_01v8 tt.tsv] [file join $folder sky130_fd_pr__nfet_01v8 ss.tsv]
+    shell lut lookup -device pfet_01v8 -corner ss -L 0.3 -vds 0.5 -vsb 0.1 -gmid 13 -dir $folder id_w
+} -match glob -result {1 {bhaws: no table of sky130_fd_pr__pfet_01v8 at ss (*ss.tsv); build it with bhaws lut build -device sky130_fd_pr__pfet_01v8 -corners ss; no corner has a table of sky130_fd_pr__pfet_01v8}}
 
 test lut-8.4b {a garbled limits file is an error, not an unknown corner} -body {
     set project [file join $runs garbled_project]

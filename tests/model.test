@@ -214,7 +214,7 @@ test bad-1.2 {a kit that is not there} -body {
 
 test bad-1.3 {an option that does not exist} -body {
     ::bhaws::model::command ifamp -corner nocorner
-} -returnCodes error -errorCode {BHAWS MODEL} -match glob -result {unknown option '-corner'; usage: bhaws model NAME *}
+} -returnCodes error -errorCode {BHAWS MODEL} -match glob -result {unknown option '-corner'; known: *; usage: bhaws model NAME *}
 
 # A failed fit leaves the model it would have replaced as it was.
 proc failed_fit {fault {stand_in ngspice_model_fit.sh}} {

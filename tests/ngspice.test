@@ -72,6 +72,18 @@ test ngspice-error-lines {error lines found, the title ignored} -body {
     } \n]
 } -result {{doAnalyses: TRAN:  Timestep too small; time = 1e-9} {meas ac edge_hz when transfer_db=-3 fall=1 from=10e6 failed!}}
 
+# ngspice 45's report of an instance that no model bin takes: the reason
+# stands two lines below the line that names the error.
+test ngspice-error-reason {a line ending in a colon is quoted with the two lines after it} -body {
+    ::bhaws::ngspice::error_lines [join {
+        "Error on line 770 or its substitute:"
+        "  m.xg1.msky130_fd_pr__nfet_01v8 dg1 gg1 0 b nshort_model l=5e-08 w=5"
+        ""
+        "could not find a valid modelname"
+        "    Simulation interrupted due to error!"
+    } \n]
+} -result {{Error on line 770 or its substitute: m.xg1.msky130_fd_pr__nfet_01v8 dg1 gg1 0 b nshort_model l=5e-08 w=5 could not find a valid modelname} {could not find a valid modelname} {Simulation interrupted due to error!}}
+
 # One line for each pattern, so that the word filter in front of the
 # patterns is seen to let every one of them through.
 test ngspice-error-words {a line of each error pattern is found} -body {

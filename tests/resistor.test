@@ -187,4 +187,75 @@ test resistor-3.5 {a process named alone is at 27 C with nominal resistors} -bod
     ::bhaws::resistor::corner ss [dict create] [::bhaws::lut::library sky130A]
 } -result {process ss temp 27 res nominal cap nominal}
 
+# Echoes of the deck made up from lines of known intercept and slope,
+# R(l) = r_fixed + r_length l and C(l) = c_fixed + c_length l; the whole
+# numbers of 0.69 um leave a slope of 504.5.
+set echoes {Circuit: * res_high_po table at tt, 27 C, res nominal, cap nominal
+res_dc 0.35 10 10910
+res_dc 0.35 20 20860
+res_dc 0.69 10 5235
+res_dc 0.69 20 10280
+res_dc 1.41 10 2660
+res_dc 1.41 20 5140
+res_dc 2.85 10 1300
+res_dc 2.85 20 2530
+res_dc 5.73 10 640
+res_dc 5.73 20 1250
+res_ac 0.35 10 0.42
+res_ac 0.35 20 0.77
+res_ac 0.69 10 0.79
+res_ac 0.69 20 1.51
+res_ac 1.41 10 1.55
+res_ac 1.41 20 3.03
+res_ac 2.85 10 3.1
+res_ac 2.85 20 6.1
+res_ac 5.73 10 6.2
+res_ac 5.73 20 12.2
+}
+
+#                  w     r_fixed  r_length  c_fixed  c_length
+set echoed_rows {
+                  {0.35  960      995       0.07     0.035}
+                  {0.69  190      504.5     0.07     0.072}
+                  {1.41  180      248       0.07     0.148}
+                  {2.85  70       123       0.1      0.3}
+                  {5.73  30       61        0.2      0.6}
+}
+
+proc echoes_with {from to} {
+    if {[string first $from $::echoes] < 0} {
+        error "the echoes have no '$from'"
+    }
+    return [string map [list $from $to] $::echoes]
+}
+
+test resistor-3.6 {rows give back the intercept and slope of made-up echoes} -body {
+    set wrong {}
+    foreach row [::bhaws::resistor::rows $echoes] expected $echoed_rows {
+        foreach value $row hand $expected column {w r_fixed r_length c_fixed c_length} {
+            set check [near $value $hand 1e-9]
+            if {$check ne "ok"} {
+                lappend wrong "[lindex $expected 0] um $column: $check"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test resistor-3.7 {an echo without its value} -body {
+    ::bhaws::resistor::rows [echoes_with "res_dc 0.69 20 10280" "res_dc 0.69 20 "]
+} -returnCodes error -errorCode {BHAWS RESISTOR} -result {cannot read 'res_dc 0.69 20 '}
+
+test resistor-3.8 {a garbled value} -body {
+    ::bhaws::resistor::rows [echoes_with "res_ac 1.41 10 1.55" "res_ac 1.41 10 1.5S"]
+} -returnCodes error -errorCode {BHAWS RESISTOR} -result {'res_ac 1.41 10 1.5S' holds no positive number}
+
+test resistor-3.9 {a garbled width beside the echoes of every width} -body {
+    ::bhaws::resistor::rows [echoes_with "res_dc 2.85 10 1300" "res_dc 2.85 10 1300\nres_dc 2.8S 10 1300"]
+} -returnCodes error -errorCode {BHAWS RESISTOR} -result {'res_dc 2.8S 10 1300' is of no width and length of the deck}
+
+test resistor-3.10 {a point echoed twice} -body {
+    ::bhaws::resistor::rows [echoes_with "res_ac 5.73 20 12.2" "res_ac 5.73 20 12.2\nres_ac 5.73 20 11.9"]
+} -returnCodes error -errorCode {BHAWS RESISTOR} -result {'res_ac 5.73 20 11.9' gives a second ac value of width 5.73 at length 20}
+
 cleanupTests

@@ -119,6 +119,33 @@ test spec-1.10 {no spec file} -body {
     spec_error [file join $runs specs missing.tcl]
 } -match glob -result {{BHAWS SPEC} {no spec file */missing.tcl}}
 
+# The spec of ifamp on tests/cases/gain_bounds.limits.toml, whose gain row
+# has both a min of 18 and a max of 24 dB, with the gain's margin given.
+proc gain_bounds_spec {name margin} {
+    set text [read_text specs/ifamp.tcl]
+    foreach from {"signoff/ifamp.limits.toml" "gain     2.0"} {
+        if {[string first $from $text] < 0} {
+            error "the spec has no '$from'"
+        }
+    }
+    set text [string map [list signoff/ifamp.limits.toml tests/cases/gain_bounds.limits.toml \
+        "gain     2.0" "gain     $margin"] $text]
+    return [write_text [file join $::runs specs $name.tcl] $text]
+}
+
+test spec-1.11 {a row with both bounds keeps a target at each} -body {
+    dict get [::bhaws::spec::read [gain_bounds_spec gain_bounds 2.0]] targets gain
+} -result {figure ac.gain_db sense {min max} limit {18 24} margin 2.0 target {20.0 22.0} unit dB}
+
+test spec-1.12 {a row with both bounds is missed just outside each, met just inside} -body {
+    set target [dict get [::bhaws::spec::read [gain_bounds_spec gain_bounds 2.0]] targets gain]
+    lmap value {19.99 20.01 21.99 22.01} {::bhaws::spec::miss gain tt $value $target}
+} -result {{row gain at tt: 19.99 dB predicted, target at least 20 (limit 18, margin 2)} {} {} {row gain at tt: 22.01 dB predicted, target at most 22 (limit 24, margin 2)}}
+
+test spec-1.13 {a margin that leaves nothing between both bounds} -body {
+    spec_error [gain_bounds_spec gain_crossed 3.5]
+} -match glob -result {{BHAWS SPEC} {spec file */gain_crossed.tcl: row gain: margin 3.5 leaves nothing between min 18 and max 24}}
+
 # ------------------------------------------------------------------------------
 # hand equations against closed forms
 # ------------------------------------------------------------------------------
@@ -288,7 +315,7 @@ test size-1.1 {gm/ID 12 misses S11 and NF, and nothing is written} -body {
 
 test size-1.2 {missing device tables} -body {
     size_error [file join $runs no_tables] -spec specs/ifamp.tcl -gmid 16 -lut [file join $runs empty]
-} -match glob -result {{BHAWS SIZE} {device tables: no table */empty/sky130_fd_pr__nfet_01v8/tt.tsv; build it with bhaws lut build -corners tt; no corner has a table} {}}
+} -match glob -result {{BHAWS SIZE} {device tables: no table of sky130_fd_pr__nfet_01v8 at tt (*/empty/sky130_fd_pr__nfet_01v8/tt.tsv); build it with bhaws lut build -device sky130_fd_pr__nfet_01v8 -corners tt; no corner has a table of sky130_fd_pr__nfet_01v8} {}}
 
 test size-1.3 {missing resistor table} -setup {
     set folder [file join $runs devices_only]
@@ -359,6 +386,14 @@ test size-2.3 {a figure that cannot be predicted is a miss naming the row} -body
     dict set params m1 length 0.1
     lindex [::bhaws::fbcascode::check $params $spec] 1 0
 } -match glob -result {row gain at tt: no prediction of gain_db: L 0.1 um is not on the length grid 0.15 0.25 0.5 1.0 um of lut/*/tt.tsv; add it with bhaws lut build -L 0.1}
+
+test size-2.4 {the report prints both bounds of a row with both} -body {
+    set spec   [::bhaws::spec::read [gain_bounds_spec gain_bounds 2.0]]
+    set params [::bhaws::schematic::read_params [file join $runs gmid18 ifamp_params.tcl]]
+    lassign [::bhaws::fbcascode::check $params $spec] predictions misses
+    set report [::bhaws::fbcascode::report $spec $params $predictions heading]
+    list $misses [lsearch -inline -regexp $report {^  gain_db }] [lsearch -inline -regexp $report {^  idd_ma }]
+} -match glob -result {{} {  gain_db * dB * >= 20 (18), <= 22 (24)} {  idd_ma * mA * <= 5.5 (6)}}
 
 # A target just past the prediction is missed, one just short of it met,
 # for a row with a lower limit and one with an upper limit, on the design

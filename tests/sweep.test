@@ -348,6 +348,19 @@ test sweep-6.5 {a bench run that fails} -body {
         [file exists [file join $runs ifamp-RD table.tsv]]
 } -result {1 3 {bhaws: 3 of 3 steps failed (steps 1, 2, 3); the last table of this sweep is left in place} 0}
 
+# GIT_DIR on a folder that does not exist makes the tree no checkout to
+# git, as a tree without .git is; the stand-in signoff fails each step.
+test sweep-6.7 {a tree that is no checkout is swept, its commit named none} -body {
+    set stubs [file join $cases signoff_exit]
+    lassign [shell [list PATH=$stubs:$::env(PATH) GIT_DIR=[file join $runs no_checkout .git]] \
+        sweep ifamp -param RD -span 0.5:2 -steps 3 -runs [file join $runs no_checkout]] status output
+    set ::env(GIT_DIR) [file join $runs no_checkout .git]
+    set named [::bhaws::sweep::commit_name]
+    unset ::env(GIT_DIR)
+    list $status [regexp -all -line {^step \d of 3, factor \S+ failed: exit 4: SIGNOFF ERROR: stand-in run failed$} $output] \
+        [string match *commit* $output] $named
+} -result {1 3 0 none}
+
 test sweep-6.6 {a table with a garbled line is refused} -body {
     set text [read_text [file join $runs ifamp-Rfb table.tsv]]
     set file [write_text [file join $runs garbled table.tsv] [regsub {\n5\t1.0\t} $text "\n5\t1.0x\t"]]

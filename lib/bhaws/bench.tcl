@@ -202,6 +202,7 @@ proc ::bhaws::bench::signoff_command {file benches options workers folder} {
 # no value, which is a failed bench run; any other status is a failure.
 proc ::bhaws::bench::run {command {folder ""} {total 0}} {
     variable watch
+    set earlier [expr {$folder ne "" ? [log_times $folder] : {}}]
     if {[catch {open |[list {*}$command 2>@1] r} pipe]} {
         fail "cannot start signoff: $pipe"
     }
@@ -209,7 +210,7 @@ proc ::bhaws::bench::run {command {folder ""} {total 0}} {
 
     # signoff prints when every run has ended, so the run folders are
     # watched meanwhile, and a line is printed as each one ends.
-    set watch [dict create done {} text "" total $total folder $folder]
+    set watch [dict create done {} text "" total $total folder $folder earlier $earlier]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list ::bhaws::bench::pipe_event $pipe]
     while {![dict exists $watch ended]} {
@@ -266,6 +267,17 @@ proc ::bhaws::bench::run_folders {folder} {
     return [lsort [lmap log [glob -nocomplain -directory [file join $folder spec] */*/run.log] {file dirname $log}]]
 }
 
+# Modification time of each run folder's log, by folder, before a run.
+proc ::bhaws::bench::log_times {folder} {
+    set times [dict create]
+    foreach run [run_folders $folder] {
+        if {![catch {file mtime [file join $run run.log]} time]} {
+            dict set times [file normalize $run] $time
+        }
+    }
+    return $times
+}
+
 # Working folders of the running processes. A process that has ended
 # between the listing and the reading is left out.
 proc ::bhaws::bench::busy_folders {} {
@@ -280,19 +292,28 @@ proc ::bhaws::bench::busy_folders {} {
 
 # A run has ended when its log holds output and no process works in its
 # folder: signoff opens the log just before it starts the simulator, so
-# an empty log is a run about to start.
+# an empty log is a run about to start. signoff empties its folder only
+# some time after it starts, so a log left by an earlier run counts once
+# it has been written anew, and a folder removed meanwhile is passed by.
 proc ::bhaws::bench::progress {} {
     variable watch
     set busy [busy_folders]
     foreach run [run_folders [dict get $watch folder]] {
         set key [file normalize $run]
-        if {$key in [dict get $watch done] || $key in $busy || [file size [file join $run run.log]] == 0} {
+        set log [file join $run run.log]
+        if {$key in [dict get $watch done] || $key in $busy
+                || [catch {file size $log} size] || $size == 0 || [catch {file mtime $log} time]} {
+            continue
+        }
+        if {[dict exists $watch earlier $key] && [dict get $watch earlier $key] == $time} {
             continue
         }
         dict lappend watch done $key
         set count [llength [dict get $watch done]]
         set total [dict get $watch total]
-        set of [expr {$total > 0 ? " of $total" : ""}]
+
+        # no total once the count has passed it
+        set of [expr {$count <= $total ? " of $total" : ""}]
         puts "run $count$of done: [file tail $run], [file tail [file dirname $run]]"
         flush stdout
     }
@@ -577,19 +598,37 @@ proc ::bhaws::bench::table {rows} {
     return $lines
 }
 
+# The summary is written beside its file and read back whole before it
+# takes the file's place, so that a stopped or failed run leaves the last
+# summary as it was.
 proc ::bhaws::bench::write_summary {file rows} {
     variable summary_columns
     set lines [list [join $summary_columns \t]]
     foreach text [cells $rows] {
         lappend lines [join $text \t]
     }
-    ::bhaws::ngspice::write_file $file [join $lines \n]\n
+    set partial $file.partial
+    try {
+        ::bhaws::ngspice::write_file $partial [join $lines \n]\n
+        set back [split [string trimright [::bhaws::ngspice::read_file $partial] \n] \n]
+        if {$back ne $lines} {
+            fail "$partial reads back [llength $back] lines, not the [llength $lines] written"
+        }
+    } on error message {
+        file delete $partial
+        fail "$file is left as it was: $message"
+    }
+    file rename -force $partial $file
     return $file
 }
 
 # ------------------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------------------
+
+proc ::bhaws::bench::usage {} {
+    return "usage: bhaws bench NAME ?-corners LIST? ?-mc N? ?-seed S? ?-schematic? ?-j N? ?-runs FOLDER?"
+}
 
 # bhaws bench NAME ?-corners LIST? ?-mc N? ?-seed S? ?-schematic? ?-j N? ?-runs FOLDER?
 # Without -corners each row keeps its own corners, without -mc its own
@@ -598,7 +637,7 @@ proc ::bhaws::bench::write_summary {file rows} {
 # the rows.
 proc ::bhaws::bench::command {args} {
     if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        fail "usage: bhaws bench NAME ?-corners LIST? ?-mc N? ?-seed S? ?-schematic? ?-j N? ?-runs FOLDER?"
+        fail [usage]
     }
     set cell [lindex $args 0]
     set options [option_values [lrange $args 1 end]]
@@ -618,18 +657,23 @@ proc ::bhaws::bench::command {args} {
         set workers [::bhaws::lut::worker_count]
     }
 
-    # A run that leaves no values must not read those of an earlier one.
+    # signoff empties its output folder as it starts, so the summary lies
+    # outside it and stays until a whole new one replaces it.
     set folder [file join runs bench $cell]
     if {[dict exists $options -runs]} {
         set folder [dict get $options -runs]
     }
-    set values_file  [file join $folder spec values.csv]
-    set summary_file [file join $folder summary.tsv]
-    file delete $values_file $summary_file
+    set signoff_folder [file join $folder signoff]
+    set values_file    [file join $signoff_folder spec values.csv]
+    set summary_file   [file join $folder summary.tsv]
+
+    # A run that leaves no values must not read those of an earlier one.
+    file delete $values_file
 
     set total [run_count $file [dict get $configuration includes] [dict get $configuration benches] $options \
         [corners $file [dict get $configuration includes]]]
-    run [signoff_command $file [dict get $configuration benches] $options $workers $folder] $folder $total
+    run [signoff_command $file [dict get $configuration benches] $options $workers $signoff_folder] \
+        $signoff_folder $total
 
     # summary
     set rows [summary [read_values $values_file]]

@@ -74,7 +74,34 @@ proc ::bhaws::bhaws {args} {
     }
 }
 
+# Usage line of each command, which -help after it returns.
+proc ::bhaws::command_usage {command} {
+    switch -- $command {
+        schematic {
+            return "usage: bhaws schematic PARAMS_FILE ?-o FOLDER?"
+        }
+        size {
+            return "usage: bhaws size fbcascode -spec FILE -gmid G ?-o FOLDER? ?-lut FOLDER?,\
+or bhaws size preamp_latch -from CELL -noise-source .noise ?-spec FILE? ?-o FOLDER? ?-lut FOLDER?;\
+known topologies: fbcascode, preamp_latch"
+        }
+        noise {
+            return $::bhaws::noise::usage
+        }
+        static {
+            return [::bhaws::preamp_latch::static_usage]
+        }
+        lut - compare - sweep - bench - model - datasheet - window - crossings {
+            return [::bhaws::${command}::usage]
+        }
+    }
+    error "unknown command '$command'; [usage]"
+}
+
 proc ::bhaws::dispatch {command args} {
+    if {"-help" in $args} {
+        return [list [command_usage $command]]
+    }
     switch -- $command {
         schematic {
             if {[llength $args] == 1} {
@@ -83,7 +110,7 @@ proc ::bhaws::dispatch {command args} {
             if {[llength $args] == 3 && [lindex $args 1] eq "-o"} {
                 return [::bhaws::schematic::write [lindex $args 0] [lindex $args 2]]
             }
-            error "usage: bhaws schematic PARAMS_FILE ?-o FOLDER?"
+            error [command_usage schematic]
         }
         lut {
             return [::bhaws::lut::command {*}$args]
@@ -97,9 +124,7 @@ proc ::bhaws::dispatch {command args} {
                     return [::bhaws::preamp_latch::size_command {*}[lrange $args 1 end]]
                 }
             }
-            error "usage: bhaws size fbcascode -spec FILE -gmid G ?-o FOLDER? ?-lut FOLDER?,\
-or bhaws size preamp_latch -from CELL -noise-source .noise ?-spec FILE? ?-o FOLDER? ?-lut FOLDER?;\
-known topologies: fbcascode, preamp_latch"
+            error [command_usage size]
         }
         compare {
             return [::bhaws::compare::command {*}$args]

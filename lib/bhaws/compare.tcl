@@ -728,6 +728,11 @@ proc ::bhaws::compare::corner_figures {spec params bench_folder netlist library 
     return [list $predicted $simulated [dict get $prediction errors]]
 }
 
+proc ::bhaws::compare::usage {} {
+    return "usage: bhaws compare NAME ?-spec FILE? ?-design FOLDER? ?-corners LIST? ?-extracted? ?-pending FILE?\
+?-lut FOLDER? ?-runs FOLDER? ?-j N? ?-kit KIT?"
+}
+
 # bhaws compare NAME ?-spec FILE? ?-design FOLDER? ?-corners LIST?
 #     ?-extracted? ?-pending FILE? ?-lut FOLDER? ?-runs FOLDER? ?-j N? ?-kit KIT?
 # Prints a table per corner and the listed misses; an error after them
@@ -737,9 +742,8 @@ proc ::bhaws::compare::command {args} {
     variable extracted_figures
     variable tolerance
     variable listing
-    set usage "usage: bhaws compare NAME ?-spec FILE? ?-design FOLDER? ?-corners LIST? ?-extracted? ?-pending FILE? ?-lut FOLDER? ?-runs FOLDER? ?-j N? ?-kit KIT?"
     if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        fail $usage
+        fail [usage]
     }
     set cell [lindex $args 0]
     set options [::bhaws::lut::flag_option_values \

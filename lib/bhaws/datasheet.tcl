@@ -820,11 +820,15 @@ proc ::bhaws::datasheet::run_tables {cell run} {
         [list "``$cell.wiring_fF``" [quantity [dict get $figures $cell.wiring_fF] fF] "capacitance of all wiring in the extracted netlist"]]
     lappend tables [dict create name run-layout keys 1 widths {25 25 50} header {Figure Value Meaning} rows $body]
 
-    # checks and verdict
+    # Checks and verdict. The lock's status depends on whether the locked
+    # limits lie beside the clone, not on the block, so it is not quoted.
     set body {}
     set passed 0
     set total 0
     dict for {check entry} [dict get $report checks] {
+        if {$check eq "lock"} {
+            continue
+        }
         set items [dict_items $report $check]
         set good [llength [lsearch -all -index 0 -exact $items pass]]
         incr passed $good
@@ -1213,7 +1217,7 @@ proc ::bhaws::datasheet::document {context} {
 
     # sign-off
     lappend lines {*}[heading "8. Sign-off" =] \
-        "The checks of $run_words are listed below with their status and the items that passed; the last line is the run's verdict." ""
+        "The checks of $run_words are listed below with their status and the items that passed; the last line is the run's verdict, with the items of the checks listed. The lock check is left out: it compares the limits with the locked copy beside the project, so its status depends on where the clone sits." ""
     lappend lines {*}[table_lines [dict get $by_name run-checks]]
 
     # pending

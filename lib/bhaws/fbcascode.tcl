@@ -1122,8 +1122,11 @@ proc ::bhaws::fbcascode::report {spec params predictions heading} {
         }
         if {[dict exists $targets $figure]} {
             set target [dict get $targets $figure]
-            set sign [expr {[dict get $target sense] eq "min" ? ">=" : "<="}]
-            append line [format "   %s %g (%g)" $sign [dict get $target target] [dict get $target limit]]
+            set bounds {}
+            foreach sense [dict get $target sense] limit [dict get $target limit] goal [dict get $target target] {
+                lappend bounds [format "%s %g (%g)" [expr {$sense eq "min" ? ">=" : "<="}] $goal $limit]
+            }
+            append line "   [join $bounds {, }]"
         }
         lappend lines $line
     }

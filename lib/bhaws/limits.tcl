@@ -56,8 +56,12 @@ proc ::bhaws::limits::read {file} {
         }
 
         # key and value
-        if {![regexp $key_pattern$string_pattern $line -> key value]
-            && ![regexp $key_pattern$number_pattern $line -> key value]
+        if {[regexp $key_pattern$number_pattern $line -> key value]} {
+            # as in TOML; Tcl reads 010 as octal 8
+            if {[regexp {^[-+]?0[0-9]} $value]} {
+                fail "$file line $number: number '$value' has a leading zero"
+            }
+        } elseif {![regexp $key_pattern$string_pattern $line -> key value]
             && ![regexp $key_pattern$truth_pattern $line -> key value]} {
             fail "$file line $number: cannot read '$line'"
         }

@@ -71,9 +71,11 @@ namespace eval ::bhaws::lut {
     variable values_file values.txt
 
     variable cache [dict create]
+    variable minimum_lengths [dict create]
     variable progress stdout
     variable finished 0
     variable made     [dict create]
+    variable claimed  {}
 }
 
 # ------------------------------------------------------------------------------
@@ -119,6 +121,49 @@ proc ::bhaws::lut::library {kit} {
         fail "kit '$kit' has no model library libs.tech/combined/sky130.lib.spice"
     }
     return $file
+}
+
+# Shortest length of a device in um: the least lmin of the bins of the
+# model that the device's subcircuit in the kit's continuous models uses.
+proc ::bhaws::lut::minimum_length {device library} {
+    variable minimum_lengths
+    set key $library/$device
+    if {[dict exists $minimum_lengths $key]} {
+        return [dict get $minimum_lengths $key]
+    }
+    set file [file join [file dirname $library] continuous models_fet.spice]
+    if {![file readable $file]} {
+        fail "the kit has no model file $file, which gives the shortest length of $device"
+    }
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    if {![regexp -line "^M$device\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+(\\S+)" $text -> model]} {
+        fail "$file has no subcircuit of $device with its model"
+    }
+    set shortest ""
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.model\s+(\S+)} $line -> name]} {
+            set inside [expr {[string match $model.* $name] && [string is integer -strict [string range $name [string length $model.] end]]}]
+        }
+        if {$inside && [regexp {\mlmin\s*=\s*(\S+)} $line -> value]} {
+            if {![::bhaws::ngspice::finite $value]} {
+                fail "$file: lmin '$value' of a bin of $model is not a number"
+            }
+            set micrometres [expr {$value * 1e6}]
+            if {$shortest eq "" || $micrometres < $shortest} {
+                set shortest $micrometres
+            }
+            set inside 0
+        }
+    }
+    if {$shortest eq ""} {
+        fail "$file gives no lmin of the bins of $model, the model of $device"
+    }
+    set shortest [format %.6g $shortest]
+    dict set minimum_lengths $key $shortest
+    return $shortest
 }
 
 # Corner name -> {process P temp T}: a corner of a limits file, or one of
@@ -504,22 +549,32 @@ proc ::bhaws::lut::write_partial {file header rows} {
 # build
 # ------------------------------------------------------------------------------
 
-proc ::bhaws::lut::option_values {args_list defaults} {
+# Options {option value} over their defaults. An option given twice, a
+# value that is no Tcl list, and an empty list of corners, crossings or
+# supplies, which would read as every one, are errors; they go through
+# fail, so that each command keeps its code.
+proc ::bhaws::lut::option_values {args_list defaults {fail ::bhaws::lut::fail}} {
     set options $defaults
     if {[llength $args_list] % 2} {
-        fail "options come in pairs; got '$args_list'"
+        {*}$fail "options come in pairs; got '$args_list'"
     }
+    set given {}
     foreach {option value} $args_list {
         if {![dict exists $defaults $option]} {
-            fail "unknown option '$option'; known: [join [dict keys $defaults] {, }]"
+            {*}$fail "unknown option '$option'; known: [join [dict keys $defaults] {, }]"
         }
+        if {$option in $given} {
+            {*}$fail "option $option is given twice"
+        }
+        lappend given $option
+        option_value $option $value $fail
         dict set options $option $value
     }
     return $options
 }
 
 # Options of a table {option value|flag}, in any order; a flag given has
-# the value 1. Errors go through fail, so that each command keeps its code.
+# the value 1. The errors are those of option_values.
 proc ::bhaws::lut::flag_option_values {options words fail} {
     set values [dict create]
     for {set index 0} {$index < [llength $words]} {incr index} {
@@ -537,9 +592,20 @@ proc ::bhaws::lut::flag_option_values {options words fail} {
         if {$index + 1 >= [llength $words]} {
             {*}$fail "option $option has no value"
         }
-        dict set values $option [lindex $words [incr index]]
+        set value [lindex $words [incr index]]
+        option_value $option $value $fail
+        dict set values $option $value
     }
     return $values
+}
+
+proc ::bhaws::lut::option_value {option value fail} {
+    if {![string is list $value]} {
+        {*}$fail "option $option: '$value' is not a list"
+    }
+    if {$option in {-corners -crossings -supplies} && [llength $value] == 0} {
+        {*}$fail "option $option is empty; leave it out for every one"
+    }
 }
 
 # Corners of the limits files and the names asked for by -corners, all of
@@ -769,60 +835,116 @@ proc ::bhaws::lut::build {args} {
     }
     set workers [workers $options]
 
-    # one run per device and corner, with every length
+    # One run per device and corner, with every length. Each run folder is
+    # held from before its old values are cleared until its table is in
+    # place, and let go however the build ends.
     set jobs  {}
     set plans [dict create]
-    foreach device $device_names {
-        set grid [dict create \
-            l   [dict get $options -L] \
-            vds [dict get $options -vds] \
-            vsb [dict get $options -vsb] \
-            vgs [dict get $options -vgs]]
-        foreach {key field} {l lengths vsb vsb} {
-            if {[dict get $grid $key] eq ""} {
-                dict set grid $key [dict get $devices $device $field]
-            }
-        }
-        check_grid L   [dict get $grid l]   0 0
-        check_grid VDS [dict get $grid vds] 0 0
-        check_grid VSB [dict get $grid vsb] 0 1
-        check_grid VGS [dict get $grid vgs] 0 1
-        foreach name $corner_names {
-            set key    $device/$name
-            set corner [dict get $corners $name]
-            set file   [table_file [dict get $options -o] $device $name]
-            set folder [file join [dict get $options -runs] $device $name]
-            file delete $file.partial [file join $folder $values_file]
-            set fixed  [fixed_header [dict get $options -kit] $device $name $corner $library $grid]
-            set old    [previous $file $fixed [dict get $grid l]]
-            if {[dict get $old note] ne ""} {
-                report "lut: [dict get $old note]"
-            }
-            set swept [dict replace $grid l [lsort -real [concat [dict get $grid l] [dict get $old sweep]]]]
-            dict set plans $key [dict create device $device name $name file $file folder $folder \
-                temp [dict get $corner temp] fixed $fixed grid $swept kept [dict get $old kept] \
-                command "bhaws lut build $args"]
-            lappend jobs [list $key $folder [deck $device $corner $library $swept]]
-        }
-    }
-
-    # runs, each table written beside its file as its run ends
-    set finished 0
-    set made [dict create]
     try {
-        ::bhaws::ngspice::run_all $jobs $workers {} [list ::bhaws::lut::run_end $plans [llength $jobs]]
-    } trap {BHAWS NGSPICE} message {
-        foreach partial [dict values $made] {
-            file delete $partial
+        foreach device $device_names {
+            set grid [dict create \
+                l   [dict get $options -L] \
+                vds [dict get $options -vds] \
+                vsb [dict get $options -vsb] \
+                vgs [dict get $options -vgs]]
+            foreach {key field} {l lengths vsb vsb} {
+                if {[dict get $grid $key] eq ""} {
+                    dict set grid $key [dict get $devices $device $field]
+                }
+            }
+            check_grid L   [dict get $grid l]   0 0
+            set shortest [minimum_length $device $library]
+            foreach length [dict get $grid l] {
+                if {$length < $shortest * (1 - 1e-9)} {
+                    fail "L $length um of $device is below the kit's shortest length, $shortest um"
+                }
+            }
+            check_grid VDS [dict get $grid vds] 0 0
+            check_grid VSB [dict get $grid vsb] 0 1
+            check_grid VGS [dict get $grid vgs] 0 1
+            foreach name $corner_names {
+                set key    $device/$name
+                set corner [dict get $corners $name]
+                set file   [table_file [dict get $options -o] $device $name]
+                set folder [file join [dict get $options -runs] $device $name]
+                claim $folder $device $name
+                file delete $file.partial [file join $folder $values_file]
+                set fixed  [fixed_header [dict get $options -kit] $device $name $corner $library $grid]
+                set old    [previous $file $fixed [dict get $grid l]]
+                if {[dict get $old note] ne ""} {
+                    report "lut: [dict get $old note]"
+                }
+                set swept [dict replace $grid l [lsort -real [concat [dict get $grid l] [dict get $old sweep]]]]
+                dict set plans $key [dict create device $device name $name file $file folder $folder \
+                    temp [dict get $corner temp] fixed $fixed grid $swept kept [dict get $old kept] \
+                    command "bhaws lut build $args"]
+                lappend jobs [list $key $folder [deck $device $corner $library $swept]]
+            }
         }
-        fail $message
+
+        # runs, each table written beside its file as its run ends
+        set finished 0
+        set made [dict create]
+        try {
+            ::bhaws::ngspice::run_all $jobs $workers {} [list ::bhaws::lut::run_end $plans [llength $jobs]]
+        } trap {BHAWS NGSPICE} message {
+            foreach partial [dict values $made] {
+                file delete $partial
+            }
+            fail $message
+        }
+        set written {}
+        dict for {key plan} $plans {
+            file rename -force [dict get $made $key] [dict get $plan file]
+            lappend written [dict get $plan file]
+        }
+        return $written
+    } finally {
+        release
     }
-    set written {}
-    dict for {key plan} $plans {
-        file rename -force [dict get $made $key] [dict get $plan file]
-        lappend written [dict get $plan file]
+}
+
+# ------------------------------------------------------------------------------
+# one build per table
+# ------------------------------------------------------------------------------
+
+# A build holds each run folder by a file FOLDER.lock that names its
+# process; a second build refuses at once while that process lives. A lock
+# whose process has ended, as after an interrupt, is taken over. A refusal
+# releases what this build had claimed.
+proc ::bhaws::lut::claim {folder device corner} {
+    variable claimed
+    set lock $folder.lock
+    file mkdir [file dirname $lock]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            lappend claimed $lock
+            return
+        }
+        set holder ""
+        catch {
+            set reader [open $lock r]
+            set holder [string trim [::read $reader]]
+            close $reader
+        }
+        if {[string is integer -strict $holder] && [file isdirectory /proc/$holder]} {
+            release
+            fail "another build (process $holder) holds the table of $device at $corner through $lock; nothing was started"
+        }
+        file delete $lock
     }
-    return $written
+    release
+    fail "cannot claim $lock for the table of $device at $corner"
+}
+
+proc ::bhaws::lut::release {} {
+    variable claimed
+    foreach lock $claimed {
+        file delete $lock
+    }
+    set claimed {}
 }
 
 # ------------------------------------------------------------------------------
@@ -933,17 +1055,21 @@ proc ::bhaws::lut::read {file} {
 # A table of lut/DEVICE/CORNER.tsv, read once while the file is unchanged.
 proc ::bhaws::lut::table {device corner {folder lut}} {
     variable cache
-    set file [table_file $folder [device_name $device] $corner]
+    set device [device_name $device]
+    set file [table_file $folder $device $corner]
     if {![file exists $file]} {
         set built [lsort [lmap path [glob -nocomplain -directory [file dirname $file] *.tsv] {file rootname [file tail $path]}]]
-        set with [expr {[llength $built] ? "corners with tables: [join $built {, }]" : "no corner has a table"}]
+        set with [expr {[llength $built] ? "corners with tables of $device: [join $built {, }]" : "no corner has a table of $device"}]
         if {[catch {dict keys [::bhaws::limits::corners [glob -nocomplain signoff/*.limits.toml]]} known]} {
             fail "no table $file, and the project's corners cannot be read: $known"
         }
+
+        # a corner that another device has tables of is known too
+        lappend known {*}[lmap path [glob -nocomplain -directory $folder */*.tsv] {file rootname [file tail $path]}]
         if {$corner ni $known} {
             fail "unknown corner '$corner'; $with"
         }
-        fail "no table $file; build it with bhaws lut build -corners $corner; $with"
+        fail "no table of $device at $corner ($file); build it with bhaws lut build -device $device -corners $corner; $with"
     }
     set stamp [list [file mtime $file] [file size $file]]
     if {[dict exists $cache $file] && [dict get $cache $file stamp] eq $stamp} {
@@ -1112,6 +1238,10 @@ proc ::bhaws::lut::corner_weights {bracket} {
 
 #   bhaws lut build ?options?
 #   bhaws lut lookup -device D -corner C -L L -vds V -vsb V -gmid G|-vgs V COLUMN ...
+proc ::bhaws::lut::usage {} {
+    return "usage: bhaws lut build ?options? | bhaws lut resistors ?options? | bhaws lut lookup options COLUMN ..."
+}
+
 proc ::bhaws::lut::command {args} {
     set verb [lindex $args 0]
     set rest [lrange $args 1 end]
@@ -1150,7 +1280,7 @@ proc ::bhaws::lut::command {args} {
             return $lines
         }
         default {
-            fail "usage: bhaws lut build ?options? | bhaws lut resistors ?options? | bhaws lut lookup options COLUMN ..."
+            fail [usage]
         }
     }
 }

@@ -874,17 +874,11 @@ or bhaws model NAME -check ?-osdi FILE? ?-table FILE? ?-runs FOLDER? ?-j N? ?-ki
 }
 
 proc ::bhaws::model::option_values {words defaults} {
-    if {[llength $words] % 2} {
-        fail "options come in pairs; got '$words'; [usage]"
-    }
-    set options $defaults
-    foreach {option value} $words {
-        if {![dict exists $defaults $option]} {
-            fail "unknown option '$option'; [usage]"
-        }
-        dict set options $option $value
-    }
-    return $options
+    return [::bhaws::lut::option_values $words $defaults ::bhaws::model::fail_with_usage]
+}
+
+proc ::bhaws::model::fail_with_usage {message} {
+    fail "$message; [usage]"
 }
 
 # bhaws model NAME fits the model to the schematic at the typical corner

@@ -80,18 +80,31 @@ proc ::bhaws::ngspice::read_file {file} {
 # log
 # ------------------------------------------------------------------------------
 
-# The title line is the deck's own text and is not searched.
+# The title line is the deck's own text and is not searched. A line that
+# ends in a colon, as "Error on line 770 or its substitute:", carries its
+# reason on the next two lines, which are quoted with it, each cut to
+# 160 characters.
 proc ::bhaws::ngspice::error_lines {log} {
     variable error_patterns
     variable error_words
     set found {}
-    foreach {line -} [regexp -all -inline -line $error_words $log] {
+    foreach {span -} [regexp -all -inline -line -indices $error_words $log] {
+        set line [string range $log {*}$span]
         if {[string match "Circuit: *" $line]} {
             continue
         }
         foreach pattern $error_patterns {
             if {[regexp $pattern $line]} {
-                lappend found [string trim $line]
+                set line [string trim $line]
+                if {[string index $line end] eq ":"} {
+                    set start [expr {[lindex $span 1] + 1}]
+                    set next [lrange [lsearch -all -inline -not -regexp \
+                        [split [string range $log $start [expr {$start + 4000}]] \n] {^\s*$}] 0 1]
+                    foreach reason $next {
+                        append line " " [string range [string trim $reason] 0 159]
+                    }
+                }
+                lappend found $line
                 break
             }
         }

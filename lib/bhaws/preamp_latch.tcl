@@ -917,6 +917,10 @@ namespace eval ::bhaws::preamp_latch {
 }
 
 # bhaws static NAME ?-corner C? ?-runs FOLDER? ?-kit KIT?
+proc ::bhaws::preamp_latch::static_usage {} {
+    return "usage: bhaws static NAME ?-corner C? ?-runs FOLDER? ?-kit KIT?"
+}
+
 # With the clock held low, the preamplifier's output rms in .tran, driven
 # by its noise source, against the output noise that .noise integrates
 # over the same band with the source's sinc^4 weight. Prints both figures;
@@ -924,7 +928,7 @@ namespace eval ::bhaws::preamp_latch {
 proc ::bhaws::preamp_latch::static_command {args} {
     variable static_tolerance
     if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        fail "usage: bhaws static NAME ?-corner C? ?-runs FOLDER? ?-kit KIT?"
+        fail [static_usage]
     }
     set cell [lindex $args 0]
     set options [::bhaws::lut::option_values [lrange $args 1 end] \

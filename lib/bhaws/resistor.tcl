@@ -159,10 +159,17 @@ proc ::bhaws::resistor::rows {output} {
         }
         lassign $line kind width length value
         set kind [string range $kind 4 end]
+        if {$width ni $widths || $length ni $lengths} {
+            fail "'$line' is of no width and length of the deck"
+        }
         if {![::bhaws::ngspice::finite $value] || $value <= 0} {
             fail "'$line' holds no positive number"
         }
-        dict set values $kind/$width/$length $value
+        if {[dict exists $values $kind/$width/$length]} {
+            fail "'$line' gives a second $kind value of width $width at length $length"
+        }
+        # echo writes whole values as integers
+        dict set values $kind/$width/$length [expr {double($value)}]
     }
     lassign $lengths short long
     set rows {}

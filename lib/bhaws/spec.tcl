@@ -236,9 +236,11 @@ proc ::bhaws::spec::read {file} {
 # targets
 # ------------------------------------------------------------------------------
 
-# Row name -> {figure F sense min|max limit L margin M target T unit U}.
-# Each row of the limits file needs a margin, except the mismatch rows,
-# which the hand equations cannot predict; a margin of no row is an error.
+# Row name -> {figure F sense S limit L margin M target T unit U}: S lists
+# the bounds of the row, min, max or both, and L and T hold one value for
+# each, in the same order. Each row of the limits file needs a margin,
+# except the mismatch rows, which the hand equations cannot predict; a
+# margin of no row is an error.
 proc ::bhaws::spec::targets {limits margins} {
     set targets [dict create]
     set rows    {}
@@ -255,17 +257,25 @@ proc ::bhaws::spec::targets {limits margins} {
         if {![is_number $margin] || $margin < 0} {
             fail "margin '$margin' of row $name is not a number of zero or more"
         }
+        set senses  {}
+        set bounds  {}
+        set goals   {}
         foreach sense {min max} {
             if {[dict exists $row $sense]} {
-                set limit  [dict get $row $sense]
-                set target [expr {$sense eq "min" ? $limit + $margin : $limit - $margin}]
-                dict set targets $name [dict create figure [dict get $row figure] sense $sense \
-                    limit $limit margin $margin target $target unit [dict get $row unit]]
+                set limit [dict get $row $sense]
+                lappend senses $sense
+                lappend bounds $limit
+                lappend goals  [expr {$sense eq "min" ? $limit + $margin : $limit - $margin}]
             }
         }
-        if {![dict exists $targets $name]} {
+        if {[llength $senses] == 0} {
             fail "row $name has neither min nor max"
         }
+        if {[llength $senses] == 2 && [lindex $goals 0] > [lindex $goals 1]} {
+            fail "row $name: margin $margin leaves nothing between min [lindex $bounds 0] and max [lindex $bounds 1]"
+        }
+        dict set targets $name [dict create figure [dict get $row figure] sense $senses \
+            limit $bounds margin $margin target $goals unit [dict get $row unit]]
     }
     foreach name [dict keys $margins] {
         if {$name ni $rows} {
@@ -276,15 +286,16 @@ proc ::bhaws::spec::targets {limits margins} {
 }
 
 # The line that names a missed target, or "" when the predicted value
-# meets it.
+# meets every bound of it.
 proc ::bhaws::spec::miss {row corner value target} {
-    set goal [dict get $target target]
-    if {([dict get $target sense] eq "min" && $value >= $goal)
-        || ([dict get $target sense] eq "max" && $value <= $goal)} {
-        return ""
+    foreach sense [dict get $target sense] limit [dict get $target limit] goal [dict get $target target] {
+        if {($sense eq "min" && $value >= $goal) || ($sense eq "max" && $value <= $goal)} {
+            continue
+        }
+        return [format "row %s at %s: %.4g %s predicted, target %s %g (limit %g, margin %g)" \
+            $row $corner $value [dict get $target unit] \
+            [expr {$sense eq "min" ? "at least" : "at most"}] \
+            $goal $limit [dict get $target margin]]
     }
-    return [format "row %s at %s: %.4g %s predicted, target %s %g (limit %g, margin %g)" \
-        $row $corner $value [dict get $target unit] \
-        [expr {[dict get $target sense] eq "min" ? "at least" : "at most"}] \
-        $goal [dict get $target limit] [dict get $target margin]]
+    return ""
 }

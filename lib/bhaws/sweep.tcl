@@ -564,9 +564,7 @@ proc ::bhaws::sweep::command {args} {
         cpad      [dict get $spec load pad]]
     set unit [lindex [dict get $parameters $parameter] 2]
     set command "bhaws sweep $cell -param $parameter -span [dict get $options -span] -steps [dict get $options -steps]"
-    if {[catch {exec git describe --always --dirty --abbrev=7} commit]} {
-        fail "cannot name the commit of this sweep: $commit"
-    }
+    set commit [commit_name]
 
     # Steps are written to a new folder, which replaces the last table of
     # the same sweep only when every step has run.
@@ -632,6 +630,15 @@ proc ::bhaws::sweep::command {args} {
     file rename $work $final
     lappend lines "" {*}[sensitivity_lines $parameter $rows] "" "table: [file join $final table.tsv]"
     return $lines
+}
+
+# The tree's commit, or none: a tree that is no checkout, or one that git
+# refuses because another user owns it, is swept all the same.
+proc ::bhaws::sweep::commit_name {} {
+    if {[catch {exec git describe --always --dirty --abbrev=7 2>/dev/null} commit]} {
+        return none
+    }
+    return $commit
 }
 
 proc ::bhaws::sweep::step_done {index status output} {

@@ -75,7 +75,7 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages and 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification rows over corners and mismatch |
 | tclsh 8.6 with tcllib | the tool and its tests |
-| ngspice | benches and tests |
+| ngspice | benches and tests; ngspice 45 seeds `trnoise` from the process id, and neither `set rndseed`, `setseed` nor `.options seed` repeats it, so the comparator's noise benches use the nearest source that can be seeded, a `trrandom` Gaussian averaged over one step, which has `trnoise`'s density (the plan, Section 4.4) |
 | xschem | netlist of the schematic |
 | Magic, with the sky130A kit under `PDK_ROOT` | layout and LEF |
 | openvaf | compiles the Verilog-A model |
