@@ -506,8 +506,9 @@ test lut-3.25 {a second build refuses at once and leaves the first's run folder 
 
 test lut-3.26 {a refusal at the second corner releases the first} -body {
     set result [locked_build second {tt ss} ss [pid]]
-    list [lindex $result 0] [file exists [file join $runs second runs sky130_fd_pr__nfet_01v8 tt.lock]]
-} -result {{BHAWS LUT} 0}
+    list [lindex $result 0] [string match "another build (process [pid]) holds the table of * at ss *" [lindex $result 1]] \
+        [file exists [file join $runs second runs sky130_fd_pr__nfet_01v8 tt.lock]]
+} -result {{BHAWS LUT} 1 0}
 
 test lut-3.27 {a lock whose process has ended is taken over and released} -body {
     set ended [exec sh -c {echo $$}]
