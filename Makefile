@@ -2,7 +2,9 @@
 # Makefile    build and sign-off of bhaws designs
 # ==============================================================================
 
+# Magic's start-up file finds the kit through PDK_ROOT in the environment.
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOL     := lib/bhaws/bhaws.tcl lib/bhaws/pkgIndex.tcl $(wildcard lib/bhaws/*.tcl)
