@@ -56,7 +56,7 @@ The commands below are run from the project's root, after ``make``.
 
 ``-span A:B`` is a factor on the design's own value, with 0 < A < 1 < B. The factors run from A to 1 and from 1 to B, each side geometric, so that the middle of an odd step count is the design point exactly. Each step writes a scaled parameter file into ``runs/sweep/NAME-P.partial/step_K/``, the schematic and symbol from it by the project's writer, and its netlist by xschem. It then runs the ac, noise and op benches on that netlist through ``signoff sim signoff/NAME.toml ac noise op --schematic --corner C --samples 0 -j 1``, with the netlist set by ``-D netlist=...``; the bench decks are the project's own, unchanged. Steps run in parallel, one thread each, as many at a time as ``-j`` or the core count gives, and a line is printed as each ends.
 
-The figures of a step are the rows gain, f3db, peaking, s11, nf and idd at the corner, read from signoff's ``values.csv``. signoff exits with 1 when a row is missed, which a sweep expects; a step fails only when signoff exits otherwise, when the netlist cannot be written, or when one of the six figures is missing, and its line then gives signoff's reason. When every step has run, the table is written to ``table.tsv`` and the folder replaces ``runs/sweep/NAME-P``; when any step fails, the other steps still print, the command exits non-zero, and the last table of the same sweep is left in place.
+The figures of a step are the rows gain, f3db, peaking, s11, nf and idd at the corner, read from signoff's ``values.csv``. signoff exits with 1 when a row is missed, which a sweep expects; a step fails only when signoff exits otherwise, when the netlist cannot be written, or when one of the six figures is missing, and its line then gives signoff's reason. When every step has run, the table is written to ``table.tsv``, with the command and the commit of the tree, and the folder replaces ``runs/sweep/NAME-P``; a tree that git does not take as a checkout, with no ``.git`` or owned by another user, is swept all the same and its commit is named ``none``; when any step fails, the other steps still print, the command exits non-zero, and the last table of the same sweep is left in place.
 
 3.2 Parameters
 --------------

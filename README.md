@@ -25,7 +25,7 @@ The project is built and checked with the commands below, run from its root.
 | `make crossings` | runs `bhaws crossings ifamp`, which runs the op, ac and noise benches of `ifamp` after extraction and the comparator's function bench at the six crossings of `signoff/crossings.toml` and at 1.71, 1.8 and 1.89 V, with a fixed and a tracking driver, and writes `doc/ifamp_crossings.rst`; it judges nothing |
 | `make benchmark` | runs the table call below with this tool and with the per-length build of ede581a, taken from git into a run folder, once on all cores and once pinned to two; prints each one's wall and CPU seconds and ngspice processes and the two speed targets of the table build; then runs one sweep and prints its wall time and ngspice runs |
 
-`make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/`, `design/ifamp_ref/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`, which makes `bhaws` a command of the global namespace; from the shell, `bin/bhaws` takes the same commands, braced lists included. Every command finds the project by walking up from the working folder to the first folder that holds `signoff/` and `specs/`, or takes `-project DIR` before its name, and runs in that folder: relative paths in its words are taken from the project's root. `bhaws` alone prints the usage with its commands. Spec and parameter files are read in a safe interpreter, so that `exit`, `exec`, `file`, `open` or `source` in one is a one-line error with its file and line, and the host keeps running. The device tables that `make` builds are in `lut/`. `bhaws size` writes into `design/NAME/` through `make views`, and into the folder of `-o` when it is given.
+`make views` copies the sizers' parameter files and benches, the written schematics and symbols into `design/ifamp/`, `design/ifamp_ref/` and `design/preamp_latch/` and the LEF into `lef/`, where they are committed, and draws the layout's picture `doc/ifamp_layout.png` with `layout/render.py`; `signoff` fails its `rebuilt` check when a committed copy differs from the built one. From Tcl, the package loads with `lappend auto_path lib; package require bhaws`, which makes `bhaws` a command of the global namespace; from the shell, `bin/bhaws` takes the same commands, braced lists included. Every command finds the project by walking up from the working folder to the first folder that holds `signoff/` and `specs/`, or takes `-project DIR` before its name, and runs in that folder: relative paths in its words are taken from the project's root. `bhaws` alone prints the usage with its commands, and `-help` after a command gives that command's usage. An option given twice, an empty `-corners` and a list that cannot be read are errors that name the option. Spec and parameter files are read in a safe interpreter, so that `exit`, `exec`, `file`, `open` or `source` in one is a one-line error with its file and line, and the host keeps running. The device tables that `make` builds are in `lut/`. `bhaws size` writes into `design/NAME/` through `make views`, and into the folder of `-o` when it is given.
 
 The package is loaded and called in each host as below, here from outside the project.
 
@@ -35,7 +35,7 @@ The package is loaded and called in each host as below, here from outside the pr
 | xschem | `xschem --no_x -r -q --script session.tcl`, with the same three commands in `session.tcl` |
 | Magic | `magic -dnull -noconsole session.tcl`, with the same three commands in `session.tcl` |
 
-The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format. One ngspice process sweeps every length of a device at a corner. A build adds its lengths to the table it finds and keeps the table's other lengths, and replaces a table only with a whole one that reads back, so a failed or interrupted build leaves the old tables as they were. A lookup takes only a length of its table, and names the table's lengths when given another.
+The device and resistor tables are built and read as below; `doc/lut.rst` describes the sweep, the columns and the file format. One ngspice process sweeps every length of a device at a corner. A build adds its lengths to the table it finds and keeps the table's other lengths, and replaces a table only with a whole one that reads back, so a failed or interrupted build leaves the old tables as they were. A lookup takes only a length of its table, and names the table's lengths when given another. One build at a time works on a table: a second build of the same table refuses at once while the first runs. A length below the kit's shortest is refused before ngspice starts.
 
     bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}
     bhaws lut resistors -corners {tt ss_hot ff_cold}
@@ -84,6 +84,8 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages and 
 | Python 3 with the `klayout` module, as `PYTHON_EXE` or `python3` | the guard ring check, its tests and the layout's picture |
 
 Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, each with its reason; such a block is not signed off.
+
+The first check of every sign-off run, `lock`, holds the limits files and `signoff/pending` to the locked copies that the team keeps in `../shared/lock/`, beside the project: a limit may not change, and the pending list may only lose or narrow rows. In a clone without that folder beside it the check is not applicable, and the run goes on; the datasheet does not quote it, so `make check` passes there too. In a fresh clone of commit 9de71dd without that folder beside it, with an empty HOME and pinned to three cores (`taskset -c 0-2`), `make check` built the tables, sizes, netlists and layout from nothing and passed in 51 min (3048 s).
 
 ## 4. Layout of the repository
 
