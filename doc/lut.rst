@@ -166,7 +166,7 @@ A lookup takes only the lengths of its table. The kit's models are binned in len
 
 ``tests/lut.test`` reads one point of each device at each of tt, ss_hot and ff_cold from the tables that ``make`` built, and at tt from a small table of three points that it builds itself with the code under test, so that a change to the writer fails without a rebuild. It runs that device alone in a separate deck, its length written as a number: ID from an op run, gm, gds and gmb from central differences of 1 mV in op runs, the five capacitances from AC runs with the gate, the drain and the source driven in turn, and the drain noise integrated over a band of 2% about 1 MHz and about 100 MHz. Each figure must agree within 1%, and so must fT with gm/(2π·Cgg) of the separate run and of the table's own row. The point of the nfet is L 0.5 µm, VDS 0.6 V, VSB 0.3 V and VGS 0.7 V; that of the pfet is L 0.5 µm, VDS 0.7 V, VSB 0.2 V and VGS 1.2 V. gm/gds is above 10 at both, so a table with gm and gds swapped misses by more than ten times. At commit fc1fcfe the largest error of the 78 figures was 0.17%, on gds of the pfet at ss_hot. Tables swept with the length from a parameter missed this check by 5.3% and 6.9% on gds of the nfet at ss_hot and ff_cold and by 1.7% on ID of the pfet at ff_cold.
 
-``tests/lut.test`` also holds the build's other promises. A wrapper of ngspice counts one process per device and corner. A length of 0.05 µm is refused before ngspice starts, naming the shortest. An earlier table keeps its checksum through a build whose ngspice run fails, one whose figures are cut short, one that prints a broken point, one stopped by SIGINT and one whose second run fails after the first has written its table beside the old one, which leaves no partial file. A build adds its lengths to a table and keeps the others line for line. A second build refuses while a live process holds the lock, a refusal at the second corner releases the first, and a lock whose process has ended is taken over and released. The README's own table call, run after ``make`` in a copy of the project, leaves the sizer's parameter file as committed.
+``tests/lut.test`` also holds the build's other promises. A wrapper of ngspice counts one process per device and corner. A length of 0.05 µm is refused before ngspice starts, naming the shortest; the shortest is the least lmin of the device's own bins with the bins in either order and a shorter bin of another model beside them, and a missing model file, a device without its subcircuit and a garbled lmin fail. An earlier table keeps its checksum through a build whose ngspice run fails, one whose figures are cut short, one that prints a broken point, one stopped by SIGINT and one whose second run fails after the first has written its table beside the old one, which leaves no partial file. A build adds its lengths to a table and keeps the others line for line. A second build refuses while a live process holds the lock, a refusal at the second corner releases the first, and a lock whose process has ended is taken over and released. The README's own table call, run after ``make`` in a copy of the project, leaves the sizer's parameter file as committed.
 
 ``tests/lut_benchmark.tcl`` (``make benchmark``) runs ``bhaws lut build -device sky130_fd_pr__nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}`` with this tool and with the per-length build of commit ede581a, each in a tclsh of its own, on all cores and pinned to two. The builds take turns three times and their medians are compared, because single runs on this machine vary by a fifth. The targets are a wall time on two cores of at most 2/3 of the per-length build's, and on all cores of at most its wall time. The run at commit 1541faa on 8 cores gave the figures below; both targets were met, at 0.625 and 0.978.
 

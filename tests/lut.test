@@ -480,6 +480,35 @@ test lut-3.16 {a length below the kit's shortest is refused before ngspice start
     failed_build rejected [file join $cases ngspice_exit.sh] -L 0.05
 } -result {{BHAWS LUT} {L 0.05 um of sky130_fd_pr__nfet_01v8 is below the kit's shortest length, 0.15 um} 1 0}
 
+# A kit of one model file: the device's bins in the order given, and a
+# bin of another model with a shorter lmin, which must not count.
+proc model_kit {name bins} {
+    set folder [file join $::runs kits $name]
+    write_text [file join $folder sky130.lib.spice] "* library\n"
+    set lines [list ".subckt sky130_fd_pr__nfet_01v8 d g s b" \
+        "Msky130_fd_pr__nfet_01v8 d g s b nshort_model l = {l}" ".ends" \
+        ".model nother_model.1 nmos" "+ level = 54 lmin = 1E-8 lmax = 1E-6"]
+    set index 0
+    foreach lmin $bins {
+        lappend lines ".model nshort_model.[incr index] nmos" "+ level = 54 lmin = $lmin lmax = 2E-5"
+    }
+    write_text [file join $folder continuous models_fet.spice] [join $lines \n]\n
+    return [file join $folder sky130.lib.spice]
+}
+
+test lut-3.28 {the shortest length is the least lmin of the device's own bins, in either order} -body {
+    list [::bhaws::lut::minimum_length sky130_fd_pr__nfet_01v8 [model_kit rising {1.8E-7 5E-7}]] \
+        [::bhaws::lut::minimum_length sky130_fd_pr__nfet_01v8 [model_kit falling {5E-7 1.8E-7}]]
+} -result {0.18 0.18}
+
+test lut-3.29 {a missing model file, a device without its subcircuit and a garbled lmin fail} -body {
+    set missing [file join $runs kits missing sky130.lib.spice]
+    set garbled [model_kit garbled {1.8E-7x}]
+    list [catch {::bhaws::lut::minimum_length sky130_fd_pr__nfet_01v8 $missing} one] $one \
+        [catch {::bhaws::lut::minimum_length sky130_fd_pr__pfet_01v8 $garbled} two] $two \
+        [catch {::bhaws::lut::minimum_length sky130_fd_pr__nfet_01v8 $garbled} three] $three
+} -match glob -result {1 {the kit has no model file */missing/continuous/models_fet.spice, which gives the shortest length of sky130_fd_pr__nfet_01v8} 1 {*/garbled/continuous/models_fet.spice has no subcircuit of sky130_fd_pr__pfet_01v8 with its model} 1 {*/garbled/continuous/models_fet.spice: lmin '1.8E-7x' of a bin of nshort_model is not a number}}
+
 # A build that another process holds: the lock names this test's own
 # process, which lives; the stand-in would fail otherwise.
 proc locked_build {name corners locked holder} {
