@@ -45,21 +45,7 @@ The picture below is the built layout, drawn by ``layout/render.py`` with the ki
 
 The core holds two rings. The substrate ring encloses, from the bottom, the VCAS bypass capacitor MCC, the input device M1 and the cascode M2; its bottom strip lies under the VSS rail. Above it the met2 trunk of OUT runs across the cell, and the n-well ring above the trunk encloses the bias device MPB, the load MP and the filter capacitor MCF. Each resistor array has a ring of its own: RX, RFB, RREF and RFILT on the left of the core, RD and the two halves of RCAS on the right.
 
-The figures below were given by ``signoff run signoff/ifamp.toml`` at commit 78ae5a7.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Figure
-     - Value
-     - Meaning
-   * - ``ifamp.area_um2``
-     - 10634 µm²
-     - the cell's outline, 155.25 µm by 68.495 µm
-   * - ``ifamp.wiring_fF``
-     - 759.7 fF
-     - capacitance of all wiring in the extracted netlist
+*Datasheet of ``ifamp``*, Section 6, gives the outline of the cell, its area and the capacitance of its wiring, from the sign-off run that it names.
 
 4. Guard ring check
 ===================

@@ -72,19 +72,7 @@ Both fits are Nelder–Mead minimisations of 1000 iterations from fixed starts, 
 5. Check
 ========
 
-The check runs ``ac.sp``, ``noise.sp`` and ``op.sp`` on the schematic and on the model, each as the cell ``ifamp`` inside the bench circuit; the model is loaded with ``pre_osdi`` in each deck's ``.control`` block. The table below is what ``bhaws model ifamp -check`` printed at commit bc4d0ce with this model. A figure fails outside its tolerance and when either side is missing.
-
-=============  ====  ========  ===========  ==========  =========  =======
-Figure         Unit  Model     Transistors  Difference  Tolerance  Verdict
-=============  ====  ========  ===========  ==========  =========  =======
-gain_db        dB    21.558    21.603       −0.045      0.3        pass
-f3db_mhz       MHz   1665.3    1700.6       −2.07%      10%        pass
-peaking_db     dB    0.006     0.000        +0.006      0.3        pass
-s11_db         dB    −20.54    −20.82       +0.28       1.5        pass
-nf_db          dB    3.546     3.531        +0.015      0.3        pass
-idd_ma         mA    4.9054    4.9054       −0.00%      3%         pass
-in_v           V     0.7503    0.7503       −0.0000     0.01       pass
-=============  ====  ========  ===========  ==========  =========  =======
+The check runs ``ac.sp``, ``noise.sp`` and ``op.sp`` on the schematic and on the model, each as the cell ``ifamp`` inside the bench circuit; the model is loaded with ``pre_osdi`` in each deck's ``.control`` block. It prints a table of each figure on both sides with their difference, its tolerance and a verdict, and writes the same table to its check file. A figure fails outside its tolerance and when either side is missing. *Datasheet of ``ifamp``*, Section 7, gives the check of the committed model.
 
 6. Tests
 ========
@@ -94,4 +82,6 @@ in_v           V     0.7503    0.7503       −0.0000     0.01       pass
 7. Limits
 =========
 
-The model holds only at tt, 1.8 V and 27 °C, and only for small signals about the quiescent point. It is unilateral: a load at OUT does not reach Zin. The fit counts only the bench's 0.4 pF pad as the load; the comparator's input stage, which the bench also puts on OUT, is taken into the model's first pole, and so it is counted twice when the model runs in the same bench, which puts the model's edge about 2% low in Section 5.
+The model holds only at tt, 1.8 V and 27 °C, and only for small signals about the quiescent point. It is unilateral: a load at OUT does not reach Zin. The fit counts only the bench's 0.4 pF pad as the load; the comparator's input stage, which the bench also puts on OUT, is taken into the model's first pole, and it is therefore counted twice when the model runs in the same bench; the model's edge in the check comes out below the schematic's.
+
+The model is fitted to the schematic and leaves out the wiring of the layout. After extraction the block's edge at tt is 1309.7 MHz and its S11 −18.47 dB (*Datasheet of ``ifamp``*, Section 4.1), against the model's 1470.0 MHz and −23.20 dB (the same datasheet, Section 7); both pairs come from ``signoff run signoff/ifamp.toml`` and ``bhaws model ifamp -check`` at commit 5a0118e. A receiver simulated with the model therefore sees a better input match and more bandwidth than the block has.

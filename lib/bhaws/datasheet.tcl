@@ -1209,6 +1209,7 @@ proc ::bhaws::datasheet::document {context} {
         [list "LEF abstract" "``lef/$cell.lef``" "``layout/$cell.tcl`` in Magic; signoff checks its pins and cover and compares it with the built one"] \
         [list "Verilog-A model" "``model/$cell.va``" "compiled with openvaf (*bhaws architecture*, Section 7); its model check is given below"] \
         [list datasheet "``doc/$cell.rst``" "``bhaws datasheet $cell`` from the sign-off run"]]]]
+    lappend lines "The model is fitted to the schematic at tt and leaves out the wiring of the layout; Section 4.1 gives the block after extraction." ""
     lappend lines "``bhaws model $cell -check`` runs the benches on the compiled Verilog-A model and on the transistor-level schematic and compares their figures. The table below is its check file ``$model_file`` as it stood when this datasheet was generated at commit $commit." ""
     variable model_columns
     lappend lines {*}[table_lines [dict create widths {20 10 14 14 14 14 14} \
