@@ -84,4 +84,4 @@ The check runs ``ac.sp``, ``noise.sp`` and ``op.sp`` on the schematic and on the
 
 The model holds only at tt, 1.8 V and 27 °C, and only for small signals about the quiescent point. It is unilateral: a load at OUT does not reach Zin. The fit counts only the bench's 0.4 pF pad as the load; the comparator's input stage, which the bench also puts on OUT, is taken into the model's first pole, and it is therefore counted twice when the model runs in the same bench; the model's edge in the check comes out below the schematic's.
 
-The model is fitted to the schematic and leaves out the wiring of the layout. After extraction the block's edge at tt is 1309.7 MHz and its S11 −18.47 dB (*Datasheet of ``ifamp``*, Section 4.1), against the model's 1470.0 MHz and −23.20 dB (the same datasheet, Section 7); both pairs come from ``signoff run signoff/ifamp.toml`` and ``bhaws model ifamp -check`` at commit 5a0118e. A receiver simulated with the model therefore sees a better input match and more bandwidth than the block has.
+The model is fitted to the schematic and leaves out the wiring of the layout. After extraction the block's edge at tt is 1309.7 MHz and its S11 −18.47 dB (*Datasheet of ``ifamp``*, Section 4.1), against the model's 1470.0 MHz and −23.20 dB (the same datasheet, Section 7); both pairs come from ``signoff run signoff/ifamp.toml`` and ``bhaws model ifamp -check`` at commit 83e08ec. A receiver simulated with the model therefore sees a better input match and more bandwidth than the block has.
