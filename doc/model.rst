@@ -72,7 +72,7 @@ Both fits are Nelder–Mead minimisations of 1000 iterations from fixed starts, 
 5. Check
 ========
 
-The check runs ``ac.sp``, ``noise.sp`` and ``op.sp`` on the schematic and on the model, each as the cell ``ifamp`` inside the bench circuit; the model is loaded with ``pre_osdi`` in each deck's ``.control`` block. It prints a table of each figure on both sides with their difference, its tolerance and a verdict, and writes the same table to its check file. A figure fails outside its tolerance and when either side is missing. *Datasheet of ``ifamp``*, Section 7, gives the check of the committed model.
+The check runs ``ac.sp``, ``noise.sp`` and ``op.sp`` on the schematic and on the model, each as the cell ``ifamp`` inside the bench circuit; the model is loaded with ``pre_osdi`` in each deck's ``.control`` block. A figure fails outside its tolerance and when either side is missing. *Datasheet of ``ifamp``*, Section 7, gives the check of the committed model.
 
 6. Tests
 ========
